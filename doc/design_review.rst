@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan, and each failing case was worked through with small ngspice runs on the kit's models. A second review read the plan and the specification without simulating. The table keeps every case that held, the fix that went into the design, and the test or run that covers it. A covering test that is not built yet says so, and its item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The on switch can't be saturated at IOUT = 0.8 V (at ss_cold, 3.0 V its V_DS is 3.7 mV against a saturation voltage of 0.5 V), so a sizer that demands it rejects the proof block.
+     - high
+     - The switch is sized as a triode switch with I R_on under 10 mV at the lowest output, and the cascode must be saturated at 0.8 V less that drop.
+     - tests/test_size.py (proof block accepted, switch drop under 10 mV at all three corners); fs_compliance at every corner and at the crossings (doc/verification.rst)
+   * - 2
+     - VBC taken from a grounded-source threshold leaves M_cs at or below its saturation edge, because body effect raises the cascode's threshold by 75 to 150 mV at its source.
+     - high
+     - The fit gives V_TH against V_SB. The diode's first L uses the cascode's threshold at its own source, and the sizer then picks the diode L from an ngspice scan so that M_cs sits 150 to 200 mV above its edge, and confirms every margin with an operating point at tt, ss_cold and ff_hot before it writes anything.
+     - tests/test_size.py (margins against a separate ngspice operating point); fs_compliance at every corner and at the crossings (doc/verification.rst)
+   * - 3
+     - A tree that biases its cascodes from stacked diodes starves at ss_cold, 3.0 V (IBN fell to 0.60 uA), a 64% full-scale change.
+     - high
+     - Every cascode in the tree is wide-swing, with its own reduced-W/L diode on its own feed.
+     - tests/test_tree.py (every tree device at least 50 mV above its edge at ss_cold, 3.0 V, in a second simulation of the schematic netlist; IBN and IBC within 0.25% over 3.0 V to 3.6 V at every corner); rows tree_ibn, tree_ibc, tree_ibn_supply and tree_ibc_supply on the extracted tree; fs_supply at every corner and at the crossings
+   * - 4
+     - Dummies tied with their gates to VSS turn on the inverter PMOS, which draws 2 to 3 mA from 36 dummies.
+     - high
+     - PMOS terminals of dummies go to VDD and NMOS terminals to VSS. A bench prints the static supply current.
+     - the tree bench prints I(VDD) next to the hand sum of the branch currents (row tree_supply_current), and tests/test_tree.py compares the two on the schematic netlist; the supply current of the array with its dummies is not measured yet
+   * - 5
+     - A lost sqrt(2) between per-pair and per-device A_VT makes the prediction 1.41 times off, inside the factor of 1.5.
+     - medium
+     - sigma_VT = A_VT,pair / sqrt(2 W L) is written out. The per-device A_VT must match the kit's declared value within 15% from 200 pairs, and the predicted unit sigma our own Monte Carlo of 200 units within 15%.
+     - tests/test_mismatch.py (per-device A_VT within 15% of the kit's declared value for both devices); huesteer check-sigma in CI (own Monte Carlo of 400 units within 15%, sign-off's unit_mismatch within a factor of 1.5)
+   * - 6
+     - r_o of M_cs just above its edge is far below the mid-rail figure, and with L_cas = 0.5 um full scale moved 1.09% over the output range.
+     - high
+     - The fit gives g_ds/I_D against V_DS near the edge. L_cas is at least 1 um and chosen from that slope for a 0.25% target, and the spare headroom buys M_cs its margin.
+     - tests/test_size.py (full-scale change of one unit from the sizer's ngspice sweep); the unit bench in signoff/dac6_unary.toml on the extracted cells; fs_compliance at every corner
+   * - 7
+     - 180 linearity samples at 20 s each take an hour on one core, past the CI budget.
+     - medium
+     - A sample must stay under 8 s, and the fault copies get their own 10 minutes.
+     - CI wall time printed by .ci/run; huesteer sample-times prints each linearity run's time after sign-off (mean 6.0 s, longest 8.9 s, runs in parallel on eight cores, in the run of doc/verification.rst)
+   * - 8
+     - The tree's NMOS cascode bias diode is fed from a PMOS branch, whose diode is fed by a cascoded NMOS leg that needs that same cascode bias. At power-up with the line at 0 V nothing conducts, and only leakage can start the tree. Every row starts from a DC solution, so sign-off would not see it.
+     - high
+     - The diodes that bias the tree's cascode gates are fed through uncascoded mirrors driven straight from the IREF diode, so no cascode gate depends on itself. A VDD ramp bench from all nodes at zero runs at ss_cold.
+     - the tree_ramp bench on the extracted tree at all three corners (row tree_startup); tests/test_tree.py runs it at ss_cold on a hand-written tree with the faulty feed, which holds 2 uA at its operating point and stays off through the ramp
+   * - 9
+     - The currents between the blocks were not defined, so a remote bias split into two halves fed with one unit current would give a 0.5 uA LSB. Every row is relative (endpoint LSB, relative full scale), and sigma moves too little for the factor of 1.5 to notice.
+     - high
+     - IBN is two unit currents into two full unit copies and IBC is two unit currents into two diode halves, written in sizing.toml. The sizer fails when one unit's current is more than 2% from lsb_current at any corner, and the unit bench holds the extracted unit to 1 uA within 2%.
+     - tests/test_size.py; the unit_current and unit_steering rows, and the full_scale row (63 uA within 2% from the extracted tree and array at every corner) in signoff/dac6_unary.toml
+   * - 10
+     - The units' cells keep the common centroid, but their current sources do not. Alternate rows are mirrored, so M_cs sits 1.89 um below its cell's centre in upright rows and above it in mirrored rows, and the on-set of M_cs devices is up to 2.2 um off the centre in y (code 1). The remote-bias M_cs pair sits 2.2 um right of and 0.3 um below the units' M_cs centroid.
+     - low
+     - None for now. A linear gradient of 1 %/mm moves a code's current by about 2e-5 of one unit through this offset, against a unit sigma of 2.6%. Mirroring the unit about its own centre line would remove it, at the cost of a second unit layout.
+     - huesteer check-layout prints the unit-cell centroids; the device offset is noted in doc/layout_check.rst

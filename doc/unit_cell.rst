@@ -1,0 +1,183 @@
+Unit cell and remote bias
+=========================
+
+Each unit sinks one LSB. M_cs (gate VBN) sets the current and carries the matching area, M_cas (gate VBC) holds its drain still, and the steering pair sends the current to IOUT when T is high and to IOUTB when it is low. A local inverter makes the complement of T. The remote bias sits beside the array and turns two currents from the tree into VBN and VBC.
+
+.. list-table:: unit_cell ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - T
+     - in
+     - steers the unit to IOUT when high
+   * - VBN, VBC
+     - in
+     - current-source and cascode gates, from remote_bias
+   * - IOUT, IOUTB
+     - out
+     - outputs, 0.8 V to 2.5 V
+   * - VDD, VSS
+     - supply
+     - 3.0 V to 3.6 V, DAC ground
+
+.. list-table:: remote_bias ports
+   :header-rows: 1
+
+   * - Port
+     - Current
+     - Function
+   * - IBN
+     - 2 unit currents (2 uA) in
+     - feeds two full copies of M_cs under M_cas; the node is VBN
+   * - IBC
+     - 2 unit currents (2 uA) in
+     - feeds two halves of the VBC diode; the node is VBC
+   * - VSS
+     - 
+     - DAC ground
+
+The currents between the blocks are part of the interface. A remote bias fed with half of IBN would give a 0.5 uA LSB while every relative row still passed, so the sizer holds one unit's current to lsb_current within 2%, and sign-off holds the extracted unit to 1 uA within 2% (rows unit_current and unit_steering).
+
+Sizing
+------
+
+``huesteer size designs/dac6_unary.toml`` sized the proof block as below. The sizes and margins are from that command's sizing_report.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W (um)
+     - L (um)
+   * - M_cs (cs)
+     - nfet
+     - 0.84
+     - 4.27
+   * - M_cas (cas)
+     - nfet
+     - 0.84
+     - 1
+   * - switches (sw)
+     - nfet
+     - 0.85
+     - 0.5
+   * - inverter (invn, invp)
+     - nfet, pfet
+     - 0.42, 0.84
+     - 0.5
+   * - VBC diode halves (bc)
+     - nfet
+     - 0.42
+     - 9.68
+
+We take the largest overdrive of M_cs that the stack can carry at 0.8 V, 0.35 V at tt. M_cs is at twice the kit's minimum W, so that a unit halved in W stays legal. The cascode gets the shortest allowed L (1 um), because the g_ds/I_D tables put one unit's full-scale change at 0.11% to 0.20% over the output range with it. The switches are sized as triode switches for a drop of 5 mV at the lowest output and supply. The VBC diode is the one part that comes from a simulation rather than an equation. The sizer starts from V_TH,cas(V_SB = V_DS,cs) + V_OV,cas + V_DS,cs, then runs the remote stack and one unit at 24 diode lengths in one deck per corner and keeps the length that puts M_cs closest to the middle of its 150 mV to 200 mV window at every corner.
+
+Before it writes anything, the sizer runs an operating point of the remote stack and one whole unit at the written sizes, at 3.0 V and IOUT = 0.8 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M_cs above its edge (mV)
+     - cascode above its edge (mV)
+     - switch drop (mV)
+     - unit current (uA)
+     - full-scale change, 0.8 V to 2.5 V (%)
+   * - tt
+     - 175
+     - 214
+     - 4.19
+     - 1.0004
+     - 0.099
+   * - ss_cold
+     - 170
+     - 285
+     - 3.65
+     - 1.0003
+     - 0.079
+   * - ff_hot
+     - 192
+     - 105
+     - 5.08
+     - 1.0005
+     - 0.124
+
+The edge is BSIM's vdsat. ff_hot leaves the cascode the least room.
+
+Extracted unit
+--------------
+
+``signoff sim signoff/dac6_unary.toml unit`` runs benches/unit.sp on the extracted unit_cell and remote_bias (capacitance only) at the three corners, with IBN and IBC ideal and VDD at the corner's supply. ``python3 doc/unit_cell_iv.py`` then draws the output curves below from that run.
+
+.. image:: unit_cell_iv.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I(IOUT) at 1.65 V, T high (uA)
+     - I(IOUTB) at 1.65 V, T low (uA)
+     - change over 0.8 V to 2.5 V (%)
+   * - tt
+     - 1.0004
+     - 1.0004
+     - 0.111
+   * - ss_cold
+     - 1.0003
+     - 1.0003
+     - 0.079
+   * - ff_hot
+     - 1.0005
+     - 1.0005
+     - 0.142
+
+The curves flatten near the top at tt and ss_cold, where the on switch saturates and takes up the rest of the output swing. The remote stack copies the unit's drain voltage onto its own M_cs, so the unit current stays within 0.05% of 1 uA at every corner.
+
+Layout
+------
+
+``huesteer layout`` draws every device with Magic's generator and places and wires them with klayout.db. unit_cell is 11.44 um by 8.74 um (100 um² in sign-off's figure). VSS and VDD run along the bottom and top edges in metal 1, VBN and VBC cross in metal 2, and IOUT and IOUTB run up and down in metal 3, so the unit tiles into rows and columns. The p+ tap under the VSS rail and the n-well strip under the VDD rail tie the wells inside the cell. Units stacked in rows must be mirrored in alternate rows, because the n-well of one row would sit too close to the p-tap of the next (Magic's rule for MV diffusion in n-well to p-tap spacing). remote_bias is 18.63 um by 8.04 um, with the two main stacks sharing the IBN drain in the middle.
+
+Both cells are clean in the kit's KLayout DRC deck and in Magic's full rules, match their xschem netlists in LVS, and go through extraction in ``signoff run signoff/dac6_unary.toml``.
+
+Corner crossings
+----------------
+
+The unit bench also ran once, outside CI, at the crossings that the specification's ranges allow, with ``signoff run signoff/crossings.toml --only spec -v`` on the extracted cells. No crossing comes near a limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, VDD, temperature, passives
+     - I(IOUT) at 1.65 V (uA)
+     - change over 0.8 V to 2.5 V (%)
+   * - ss_cold_low
+     - ss, 3.0 V, -40 C, high
+     - 1.0003
+     - 0.079
+   * - ff_hot_low
+     - ff, 3.0 V, 125 C, low
+     - 1.0005
+     - 0.124
+   * - ff_hot_passives_high
+     - ff, 3.6 V, 125 C, high
+     - 1.0005
+     - 0.142
+   * - ss_cold_passives_low
+     - ss, 3.0 V, -40 C, low
+     - 1.0003
+     - 0.079
+   * - ss_hot
+     - ss, 3.0 V, 125 C, high
+     - 1.0003
+     - 0.116
+   * - ff_cold
+     - ff, 3.6 V, -40 C, low
+     - 1.0005
+     - 0.141
+
+The passives make no difference here, because the unit and the remote bias hold no resistor and the extraction is capacitance only. The tree and the array benches at the crossings are in doc/verification.rst.

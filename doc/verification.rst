@@ -1,0 +1,211 @@
+Verification of dac6_unary
+==========================
+
+Every bench instantiates the extracted bias_tree and the extracted dac6_unary together. The tree's ground VSSB is the bench's ground, the array's ground VSS is a separate source, and IREF (4 uA) is an ideal current from VDD in the benches only. The outputs are held at 1.65 V by ideal sources unless a bench sweeps them.
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+     - Figures
+   * - supply
+     - all T high, VDD swept from 3.0 V to 3.6 V
+     - fs_ua, fs_change_pct, idd_ua, idd_error_pct
+   * - ground
+     - all T high, VSS at -10 mV, 0 and +10 mV from VSSB
+     - up_pct, down_pct, fs_change_pct (the larger side)
+   * - compliance
+     - all T high, IOUT swept from 0.8 V to 2.5 V
+     - fs_change_pct against the current at 1.65 V
+   * - settling
+     - every T steps from 0 to VDD and back in 0.2 ns
+     - rise_ns, fall_ns, settle_ns to 0.5 LSB of the final current
+   * - linearity
+     - one DC sweep of a code source drives T[k] through smooth sources, 64 codes
+     - dnl_lsb, inl_lsb (endpoint line), unit_error_pct (code 32 minus 31)
+
+The linearity deck solves one operating point before its sweep and sets nodesets on every net of the tree from it (alterparam, then reset). Sign-off runs ngspice in HSPICE mode, which solves each point of a DC sweep from a cold start rather than from the previous point. From that start Newton does not converge on the tree: a leg's cascode cut off in one iteration leaves the node under it held only by its unit's output conductance, the next step is tens of volts, and the device limiting folds it back into a cycle. Without the seeds every code fell back to gmin stepping and a sample took 25 s to 40 s; with them each code converges in 13 to 16 iterations, a sample takes about 5 s at each corner, and the 64 currents agree with the unseeded sweep to 3e-9.
+
+The measurements in the decks (DNL and INL from the sweep, the change percentages, the settling time, the supply current against the hand sum) are checked in tests/test_benches.py on ideal stand-ins whose figures are known by hand, including unequal values in both orders where a bench picks the larger side.
+
+Results
+-------
+
+``signoff run signoff/dac6_unary.toml -v`` on the extracted netlists gave the figures below and ended SIGNOFF PASS. The linearity rows are mean + 3 sigma over 30 fixed-seed mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dnl (LSB)
+     - 0.5
+     - see below
+     -
+     - 0.114 at the worst corner (ss_cold)
+   * - inl (LSB)
+     - 1
+     - see below
+     -
+     - 0.393 at the worst corner (ss_cold)
+   * - unit_mismatch (%), stretch, sigma at tt
+     -
+     - 2.57
+     -
+     -
+   * - fs_supply (%)
+     - 1
+     - 0.056
+     - 0.062
+     - 0.052
+   * - fs_ground (%)
+     - 1
+     - 0.0011
+     - 0.0011
+     - 0.0010
+   * - fs_compliance (%)
+     - 1
+     - 0.111
+     - 0.079
+     - 0.142
+   * - full_scale (uA), project row
+     - 61.74 to 64.26
+     - 63.11
+     - 63.06
+     - 63.17
+   * - static_current (% from the hand sum), project row
+     - -5 to 5
+     - 1.73
+     - 1.50
+     - 2.03
+   * - settling (ns), stretch
+     - 
+     - 283
+     - 241
+     - 389
+   * - area (um²), stretch
+     - 
+     - 15346
+     -
+     -
+
+The supply current at full scale is the 4 uA of IREF plus the tree's 9 uA by hand. The array itself draws nothing static, so a dummy whose PMOS conducted would show as tens of uA. Settling is set by the rising edge, where the tail nodes of 63 units charge from the bias lines. It gates nothing.
+
+.. image:: dac6_unary_linearity.png
+
+.. image:: dac6_unary_supply.png
+
+.. image:: dac6_unary_compliance.png
+
+``python3 doc/dac6_unary_benches.py`` draws these plots from the run folders of the same run.
+
+The sizer predicted a unit sigma of 2.60% and mean + 3 sigma of 0.10 LSB (DNL) and 0.33 LSB (INL) at tt (``huesteer predict``). ``huesteer check-sigma --report build/signoff/dac6_unary/report.json`` compares the prediction with sign-off's unit_mismatch figure (2.57% against 2.56% for code 32 minus 31, ratio 1.00) and with our own Monte Carlo of 400 units of the schematic (2.24% against 2.60%, ratio 0.86, inside the 15% bound but near it). The prediction takes gm/I_D of M_cs at V_DS = 1.65 V (5.81 1/V), while M_cs in the unit runs at about 0.46 V (5.64 1/V), which accounts for about 3% of the gap.
+
+Planted faults
+--------------
+
+Signoff's faults check plants each fault in a copy of the project, rebuilds it and holds it against the row it must fail. All five were caught in the same run (484 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Figure in the fault copy
+   * - gate_voltage_tree
+     - fs_ground
+     - 6.80% at ss_cold (limit 1%)
+   * - halved_unit
+     - dnl
+     - 0.61 LSB at ss_cold (limit 0.5)
+   * - lost_centroid
+     - huesteer check-layout
+     - code 3: on-set centroid off the array centre
+   * - missing_dummy
+     - huesteer check-layout
+     - no unit or dummy beside three units
+   * - missing_guard_ring
+     - huesteer check-layout
+     - p+ tap ring open
+
+Corner crossings
+----------------
+
+The supply, ground, compliance, tree and linearity benches also ran once, outside CI, at the crossings the specification's ranges allow, with ``signoff run signoff/crossings.toml --only spec -v``. Every row holds with the same room as at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - fs_supply (%)
+     - fs_ground (%)
+     - fs_compliance (%)
+     - full scale (uA)
+     - IBN over VDD (%)
+   * - ss, 3.0 V, -40 C, passives high
+     - 0.062
+     - 0.0011
+     - 0.079
+     - 63.06
+     - 0.061
+   * - ff, 3.0 V, 125 C, passives low
+     - 0.052
+     - 0.0012
+     - 0.124
+     - 63.14
+     - 0.052
+   * - ff, 3.6 V, 125 C, passives high
+     - 0.052
+     - 0.0010
+     - 0.142
+     - 63.17
+     - 0.052
+   * - ss, 3.0 V, -40 C, passives low
+     - 0.062
+     - 0.0011
+     - 0.079
+     - 63.06
+     - 0.061
+   * - ss, 3.0 V, 125 C, passives high
+     - 0.053
+     - 0.0011
+     - 0.116
+     - 63.10
+     - 0.052
+   * - ff, 3.6 V, -40 C, passives low
+     - 0.063
+     - 0.0012
+     - 0.140
+     - 63.14
+     - 0.062
+
+The linearity bench ran at the same crossings with 30 fixed-seed mismatch samples each, mean + 3 sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dnl (LSB)
+     - inl (LSB)
+   * - ss, 3.0 V, -40 C, passives high
+     - 0.114
+     - 0.393
+   * - ff, 3.0 V, 125 C, passives low
+     - 0.079
+     - 0.274
+   * - ff, 3.6 V, 125 C, passives high
+     - 0.079
+     - 0.274
+   * - ss, 3.0 V, -40 C, passives low
+     - 0.114
+     - 0.393
+   * - ss, 3.0 V, 125 C, passives high
+     - 0.077
+     - 0.268
+   * - ff, 3.6 V, -40 C, passives low
+     - 0.116
+     - 0.400

@@ -1,0 +1,5 @@
+import sys
+
+from huesteer.cli import main
+
+sys.exit(main())

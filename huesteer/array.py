@@ -1,0 +1,372 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from huesteer import InputError, order as switching, read_sizing_file
+from huesteer.layout import (CHANNEL, DIFF_GAP, GRID_NM, JOG, LABELS, LAYERS, LICON, LICON_PITCH, MCON, MCON_PITCH, RISER,
+                             SPINE, STRIP, VIA1_PAD, VIA2_PAD, Sheet, _middle, _snap, extent, gate_strap, jog, rail,
+                             riser_x, row_implants, tap_strip, unit_cell)
+
+NAME = "dac6_unary"
+
+# FLOORPLAN, nm
+N_RING = 2000        # n-well band of the outer ring
+RING_GAP = 600
+P_RING = 900         # p+ tap band of the inner ring
+CLEAR = 1000         # inside the p+ ring, to anything drawn
+RING_TAP = 430
+SPINE_WIDTH = 600    # VBN, VBC and VDD columns beside the grid, met3
+SPINE_PITCH = 1200
+HALF_GAP = 1000      # remote half to its spines
+GRID_GAP = 900       # innermost spine to the dummy column
+TRACK = 300          # T tracks, met3
+TRACK_PITCH = 640
+MET3_SPACE = 300
+BUS = 1000           # IOUT and IOUTB buses above the grid, met2
+BUS_GAP = 600
+
+
+class ArrayError(InputError):
+    pass
+
+
+# SWITCHING ORDER
+
+def read_order(path):
+    """The [array] grid and switching order of a sizing file, refused unless check_order passes."""
+    path = Path(path)
+    table = read_sizing_file(path)
+
+    array = table.get("array")
+    if not isinstance(array, dict):
+        raise ArrayError(f"{path}: no [array] table, so the switching order is unknown")
+    rows, columns, order = array.get("rows"), array.get("columns"), array.get("order")
+    if (rows, columns) != (switching.ROWS, switching.COLUMNS):
+        raise ArrayError(f"{path}: [array] is {columns!r} columns by {rows!r} rows, the layout draws "
+                         f"{switching.COLUMNS} by {switching.ROWS}")
+    if not isinstance(order, list) or not all(
+            isinstance(place, list) and len(place) == 2 and all(type(value) is int for value in place)
+            for place in order):
+        raise ArrayError(f"{path}: [array] order must be a list of [row, column] pairs")
+    places = [tuple(place) for place in order]
+    failures = switching.check_order(places, rows, columns)
+    if failures:
+        raise ArrayError(f"{path}: [array] order is refused, nothing drawn: " + "; ".join(failures[:3])
+                         + (f"; and {len(failures) - 3} more" if len(failures) > 3 else ""))
+    return places
+
+
+# REMOTE BIAS HALF
+
+def remote_half(devices):
+    """One M_cs under one M_cas, with one half of the VBC diode above them."""
+    cs, cas, bc = devices["cs"], devices["cas"], devices["bc"]
+    sheet = Sheet("remote_half")
+
+    # ROWS, bottom to top
+    y_a = _snap(STRIP + CHANNEL + max(extent(cs, -1), extent(cas, -1)))
+    row_a_top = y_a + max(extent(cs, 1), extent(cas, 1))
+    y_b = _snap(row_a_top + CHANNEL + extent(bc, -1))
+    height = _snap(y_b + extent(bc, 1) + 600)
+    height += (2 * GRID_NM - height % (2 * GRID_NM)) % (2 * GRID_NM)
+
+    # DEVICES
+    m_cs = sheet.place(cs, SPINE[1] + 300 - cs.body.left, y_a)
+    m_cas = sheet.place(cas, m_cs.diff.right + DIFF_GAP - cas.diff.left, y_a)
+    row_implants(sheet, [m_cs, m_cas])
+    m_bc = sheet.place(bc, SPINE[1] + 300 - bc.body.left, y_b)
+    row_implants(sheet, [m_bc])
+
+    ibn_x = _snap(m_cas.right.right + 300)
+    ibc_x = riser_x(m_bc.right)
+    width = _snap(max(m_cas.body.right, ibn_x + VIA1_PAD, m_bc.body.right, ibc_x + VIA1_PAD) + 600)
+    width += (2 * GRID_NM - width % (2 * GRID_NM)) % (2 * GRID_NM)
+
+    # WELLS, TAPS AND RAILS
+    sheet.box("hvi", 0, 0, width, height)
+    sheet.box("boundary", 0, 0, width, height)
+    tap_strip(sheet, width, 0, STRIP, "p")
+    sheet.label("met1", "VSS", width // 2, STRIP // 2)
+    y_ibn = _middle(STRIP, y_a - max(extent(cs, -1), extent(cas, -1)))
+    y_ibc = _middle(row_a_top, y_b - extent(bc, -1))
+    rail(sheet, width, y_ibn, "IBN")
+    rail(sheet, width, y_ibc, "IBC")
+
+    # SUPPLY SPINE
+    sheet.box("met1", SPINE[0], 0, SPINE[1], m_bc.left.center().y + JOG // 2)
+    jog(sheet, m_cs.left, SPINE[0])
+    jog(sheet, m_bc.left, SPINE[0])
+
+    # STACK
+    y = m_cs.right.center().y
+    sheet.box("met1", m_cs.right.left, y - JOG // 2, m_cas.left.right, y + JOG // 2)
+    gate_strap(sheet, m_cs.bottom, y_ibn)
+    gate_strap(sheet, m_cas.top, y_ibc)
+    jog(sheet, m_cas.right, ibn_x + VIA1_PAD)
+    sheet.box("met1", ibn_x, y_ibn - VIA1_PAD // 2, ibn_x + VIA1_PAD, m_cas.right.center().y + JOG // 2)
+    sheet.via1(ibn_x + VIA1_PAD // 2, y_ibn)
+
+    # BIAS DIODE
+    # Land the diode's strap on the cascode's via, because a second via beside it breaks via spacing.
+    gate_strap(sheet, m_bc.bottom, y_ibc, m_cas.top.center().x)
+    sheet.box("met1", ibc_x, y_ibc - VIA1_PAD // 2, ibc_x + RISER, m_bc.right.center().y + JOG // 2)
+    sheet.box("met1", ibc_x, y_ibc - VIA1_PAD // 2, ibc_x + VIA1_PAD, y_ibc + VIA1_PAD // 2)
+    sheet.via1(ibc_x + VIA1_PAD // 2, y_ibc)
+    jog(sheet, m_bc.right, ibc_x + RISER)
+    return sheet, (width, height), {"IBN": y_ibn, "IBC": y_ibc, "VSS": STRIP // 2}
+
+
+# ANCHORS READ BACK FROM A CELL
+
+@dataclass
+class Anchors:
+    labels: dict          # net: (x, y) of the cell's own label
+    t_line: db.Box        # met2 line of T
+    iout_column: db.Box   # met3 column of IOUT
+
+
+def anchors(sheet):
+    layout, cell = sheet.layout, sheet.cell
+    labels = {}
+    for layer in LABELS.values():
+        for shape in cell.shapes(layout.layer(*layer)).each():
+            if shape.is_text():
+                labels[shape.text.string] = (shape.text.x, shape.text.y)
+
+    def holding(layer, point):
+        region = db.Region(cell.shapes(layout.layer(*LAYERS[layer]))).merged()
+        found = [polygon.bbox() for polygon in region.each() if polygon.bbox().contains(db.Point(*point))]
+        if not found:
+            raise ArrayError(f"{sheet.name}: no {layer} under its label at {point}")
+        return max(found, key=lambda box: box.width())
+
+    return Anchors(labels, holding("met2", labels["T"]), holding("met3", labels["IOUT"]))
+
+
+def adopt(top, sheet):
+    """Copy a cell drawn on its own sheet into the top layout, sharing device cells by name."""
+    layout = top.layout
+    cell = layout.create_cell(sheet.name)
+    for index in sheet.layout.layer_indexes():
+        cell.shapes(layout.layer(sheet.layout.get_info(index))).insert(sheet.cell.shapes(index))
+    for instance in sheet.cell.each_inst():
+        child = sheet.layout.cell(instance.cell_index)
+        target = layout.cell(child.name)
+        if target is None:
+            target = layout.create_cell(child.name)
+            target.copy_tree(child)
+        cell.insert(db.CellInstArray(target.cell_index(), instance.trans))
+    return cell
+
+
+# RINGS
+
+def _contact_row(sheet, layer, size, pitch, start, stop, across, vertical):
+    """Contacts of one size along a segment from start to stop, centred on across."""
+    count = max(1, (stop - start - size) // pitch + 1)
+    first = start + (stop - start - size - (count - 1) * pitch) // 2
+    first -= first % GRID_NM
+    for index in range(count):
+        low = first + index * pitch
+        if vertical:
+            sheet.box(layer, across - size // 2, low, across + size // 2, low + size)
+        else:
+            sheet.box(layer, low, across - size // 2, low + size, across + size // 2)
+
+
+def ring(sheet, outer, band, kind):
+    """A tap ring in a band inside the box outer, met1 and implant over the whole band, the tap along its middle."""
+    middle = outer.enlarged(-band // 2, -band // 2)
+    half = RING_TAP // 2
+    tap_outer, tap_inner = middle.enlarged(half, half), middle.enlarged(-half, -half)
+    layers = ["met1", "nsdm", "nwell"] if kind == "n" else ["met1", "psdm"]
+    for box in _frame(outer, band):
+        for layer in layers:
+            sheet.box(layer, box.left, box.bottom, box.right, box.top)
+    for box in _frame(tap_outer, RING_TAP):
+        sheet.box("tap", box.left, box.bottom, box.right, box.top)
+        sheet.box("li", box.left, box.bottom, box.right, box.top)
+
+    # Horizontal sides run corner to corner and vertical ones stop short, so no two contacts meet at a corner.
+    for layer, size, pitch in (("licon", LICON, LICON_PITCH), ("mcon", MCON, MCON_PITCH)):
+        for y in (middle.bottom, middle.top):
+            _contact_row(sheet, layer, size, pitch, tap_outer.left + 120, tap_outer.right - 120, y, False)
+        for x in (middle.left, middle.right):
+            _contact_row(sheet, layer, size, pitch, tap_inner.bottom + 2 * pitch, tap_inner.top - 2 * pitch, x, True)
+
+
+def _frame(outer, width):
+    inner = outer.enlarged(-width, -width)
+    return [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            db.Box(outer.left, inner.top, outer.right, outer.top),
+            db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            db.Box(inner.right, inner.bottom, outer.right, inner.top)]
+
+
+# ARRAY
+
+def track_offsets(unit):
+    """x of the seven T tracks within a unit, counted from its left edge, rightmost clear of the IOUT column."""
+    right = unit.iout_column.left - MET3_SPACE - VIA2_PAD // 2
+    right -= right % GRID_NM
+    return [right - (switching.ROWS - 1 - row) * TRACK_PITCH for row in range(switching.ROWS)]
+
+
+def draw(devices, order):
+    """The whole dac6_unary block: units, dummies, remote halves, rings, routing and pins."""
+    top = Sheet(NAME)
+
+    unit_sheet, unit_size = unit_cell(devices)
+    dummy_sheet, _ = unit_cell(devices, dummy=True)
+    half_sheet, (half_width, half_height), half_rails = remote_half(devices)
+    unit = anchors(unit_sheet)
+    cells = {sheet.name: adopt(top, sheet) for sheet in (unit_sheet, dummy_sheet, half_sheet)}
+    width, height = unit_size
+    rows, columns = switching.ROWS + 2, switching.COLUMNS + 2
+
+    # FLOORPLAN
+    ring_inside = N_RING + RING_GAP + P_RING
+    x_half = ring_inside + CLEAR
+    spines = {"VBN": x_half + half_width + HALF_GAP + SPINE_WIDTH // 2}
+    spines["VBC"] = spines["VBN"] + SPINE_PITCH
+    spines["VDD"] = spines["VBC"] + SPINE_PITCH
+    grid_x = spines["VDD"] + SPINE_WIDTH // 2 + GRID_GAP
+    grid_y = ring_inside + CLEAR
+    grid_top = grid_y + rows * height
+    bus_y = {"IOUT": grid_top + BUS_GAP + BUS // 2}
+    bus_y["IOUTB"] = bus_y["IOUT"] + BUS + BUS_GAP
+    block_width = 2 * grid_x + columns * width
+    block_height = bus_y["IOUTB"] + BUS // 2 + CLEAR + ring_inside
+    centre = db.Point(grid_x + columns * width // 2, grid_y + rows * height // 2)
+    turn = db.Trans(db.Trans.R180, 2 * centre.x, 2 * centre.y)
+
+    def row_y(row, y):
+        """Block y of a unit's own y in cell row `row`, whose odd rows are mirrored."""
+        return grid_y + row * height + (height - y if row % 2 else y)
+
+    # UNITS AND DUMMIES
+    for row in range(rows):
+        for column in range(columns):
+            inner = 0 < row < rows - 1 and 0 < column < columns - 1
+            name = "unit_cell" if inner else "dummy_unit"
+            x, y = grid_x + column * width, grid_y + row * height
+            trans = db.Trans(db.Trans.M0, x, y + height) if row % 2 else db.Trans(x, y)
+            top.cell.insert(db.CellInstArray(cells[name].cell_index(), trans))
+
+    # REMOTE BIAS HALVES
+    y_half = centre.y - half_height // 2
+    y_half -= y_half % GRID_NM
+    here = db.Trans(x_half, y_half)
+    for trans in (here, turn * here):
+        top.cell.insert(db.CellInstArray(cells["remote_half"].cell_index(), trans))
+
+    def both(layer, box):
+        for shape in (box, box.transformed(turn)):
+            top.box(layer, shape.left, shape.bottom, shape.right, shape.top)
+
+    # A rail that meets a spine within a via of another rail of its net shares that via, because two would overlap.
+    spine_vias = {}
+
+    def spine_via(x, y):
+        taken = spine_vias.setdefault(x, [])
+        if all(abs(y - other) >= 2 * VIA2_PAD for other in taken):
+            taken.append(y)
+            top.via2(x, y)
+
+    right_edge = x_half + half_width
+    half_vias = []
+    for net, spine in (("IBN", spines["VBN"]), ("IBC", spines["VBC"])):
+        y = y_half + half_rails[net]
+        both("met2", db.Box(right_edge - 100, y - VIA1_PAD // 2, spine, y + VIA1_PAD // 2))
+        half_vias += [db.Point(spine, y), turn * db.Point(spine, y)]
+    y = y_half + half_rails["VSS"]
+    both("met1", db.Box(ring_inside - 100, y - STRIP // 2, x_half + 100, y + STRIP // 2))
+
+    # SPINES
+    mirror_x = 2 * centre.x
+    for net, x in spines.items():
+        bottom, top_end = grid_y, grid_top
+        if net == "VDD":
+            bottom, top_end = N_RING // 2, block_height - N_RING // 2
+        for centre_x in (x, mirror_x - x):
+            stop = block_height if net != "VDD" and centre_x == x else top_end
+            top.box("met3", centre_x - SPINE_WIDTH // 2, bottom, centre_x + SPINE_WIDTH // 2, stop)
+    for end in (N_RING // 2, block_height - N_RING // 2):
+        for centre_x in (spines["VDD"], mirror_x - spines["VDD"]):
+            top.via1(centre_x, end)
+            top.via2(centre_x, end)
+
+    # ROW RAILS TO SPINES AND RING
+    vbn, vbc = unit.labels["VBN"][1], unit.labels["VBC"][1]
+    for row in range(rows):
+        for net, y_cell in (("VBN", vbn), ("VBC", vbc)):
+            y = row_y(row, y_cell)
+            for x in (spines[net], mirror_x - spines[net]):
+                left, right = sorted((x, grid_x if x < centre.x else block_width - grid_x))
+                top.box("met2", left, y - VIA1_PAD // 2, right, y + VIA1_PAD // 2)
+                spine_via(x, y)
+    for point in half_vias:
+        spine_via(point.x, point.y)
+    for boundary in range(rows + 1):
+        low = grid_y + boundary * height - (STRIP if boundary else 0)
+        high = grid_y + boundary * height + (STRIP if boundary < rows else 0)
+        middle = _middle(low, high)
+        if boundary % 2:
+            for x in (spines["VDD"], mirror_x - spines["VDD"]):
+                left, right = sorted((x, grid_x if x < centre.x else block_width - grid_x))
+                top.box("met1", left - SPINE_WIDTH // 2, low, right + SPINE_WIDTH // 2, high)
+                top.via1(x, middle)
+                top.via2(x, middle)
+        else:
+            top.box("met1", ring_inside - 100, low, grid_x, high)
+            top.box("met1", block_width - grid_x, low, block_width - ring_inside + 100, high)
+
+    # T TRACKS TO THE BOTTOM EDGE
+    offsets = track_offsets(unit)
+    t_y = unit.labels["T"][1]
+    line = unit.t_line
+    if offsets[0] - VIA2_PAD // 2 < line.left:
+        raise ArrayError(f"unit_cell's T line starts at {line.left} nm, right of the first T track at {offsets[0]} nm")
+    for code, (unit_row, unit_column) in enumerate(order):
+        x = grid_x + (unit_column + 1) * width + offsets[unit_row]
+        y = row_y(unit_row + 1, t_y)
+        top.via2(x, y)
+        top.box("met3", x - TRACK // 2, 0, x + TRACK // 2, y)
+        top.label("met3", f"T[{code}]", x, N_RING // 2)
+
+    # OUTPUT COLUMNS AND BUSES
+    outputs = {net: unit.labels[net][0] for net in ("IOUT", "IOUTB")}
+    half_column = unit.iout_column.width() // 2
+    for net, x_cell in outputs.items():
+        xs = [grid_x + column * width + x_cell for column in range(1, columns - 1)]
+        y = bus_y[net]
+        top.box("met2", xs[0] - VIA2_PAD, y - BUS // 2, xs[-1] + VIA2_PAD, y + BUS // 2)
+        for x in xs:
+            top.box("met3", x - half_column, grid_top - height, x + half_column, y + BUS // 2)
+            for step in (-BUS // 4, BUS // 4):
+                top.via2(x, y + step)
+        pin = xs[len(xs) // 2]
+        top.box("met3", pin - half_column, y, pin + half_column, block_height)
+        top.label("met3", net, pin, block_height - N_RING // 2)
+
+    # RINGS
+    outer = db.Box(0, 0, block_width, block_height)
+    ring(top, outer, N_RING, "n")
+    ring(top, outer.enlarged(-N_RING - RING_GAP, -N_RING - RING_GAP), P_RING, "p")
+    top.label("met1", "VDD", N_RING // 2, block_height // 2)
+    top.label("met1", "VSS", N_RING + RING_GAP + P_RING // 2, block_height // 2)
+    for net in ("IBN", "IBC"):
+        x = spines["VBN" if net == "IBN" else "VBC"]
+        top.label("met3", net, x, block_height - N_RING // 2)
+
+    top.box("hvi", 0, 0, block_width, block_height)
+    top.box("boundary", 0, 0, block_width, block_height)
+    return top, (block_width, block_height)
+
+
+def write(devices, order, folder):
+    top, size = draw(devices, order)
+    path = Path(folder) / f"{NAME}.gds"
+    top.write(path)
+    return path, size

@@ -1,0 +1,117 @@
+import argparse
+import sys
+from pathlib import Path
+
+from huesteer import InputError, ToolError
+from huesteer.spice import ROOT
+
+DEFAULT_SIZING = "build/dac6_unary/sizing.toml"
+
+
+def fit_command(args):
+    from huesteer import fit
+    if not (args.dc or args.mismatch):
+        raise InputError("fit: name what to fit (--dc, --mismatch)")
+    if args.dc:
+        fit.run_dc(output=Path(args.output), workdir=Path(args.workdir))
+    if args.mismatch:
+        from huesteer import mismatch
+        mismatch.run(output=Path(args.output), workdir=Path(args.workdir) / "mismatch")
+
+
+def predict_command(args):
+    from huesteer import predict
+    predict.main(Path(args.sizing))
+
+
+def check_sigma_command(args):
+    from huesteer import check_sigma
+    if not check_sigma.main(Path(args.sizing), Path(args.report) if args.report else None, Path(args.workdir)):
+        raise SystemExit(1)
+
+
+def check_layout_command(args):
+    from huesteer import check_layout
+    if not check_layout.main(Path(args.gds), Path(args.sizing)):
+        raise SystemExit(1)
+
+
+def size_command(args):
+    from huesteer import size
+    size.main(Path(args.design), Path(args.output) if args.output else None)
+
+
+def schematic_command(args):
+    from huesteer import schematic
+    schematic.write(Path(args.sizing), Path(args.xschem), Path(args.netlist))
+
+
+def layout_command(args):
+    from huesteer import layout, tree_layout
+    layout.build(Path(args.sizing), Path(args.output))
+    tree_layout.build(Path(args.sizing), Path(args.output))
+
+
+def sample_times_command(args):
+    from huesteer import sample_times
+    sample_times.main(Path(args.folder), args.budget)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="huesteer", description="Current-steering DAC sizer for SKY130 thick-oxide devices")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    fit = commands.add_parser("fit", help="characterise the g5v0d10v5 devices in ngspice")
+    fit.add_argument("--dc", action="store_true", help="DC sweeps: V_TH(V_SB), mu C_ox, gm/I_D, g_ds/I_D")
+    fit.add_argument("--output", default=str(ROOT / "models" / "g5v0d10v5.toml"))
+    fit.add_argument("--workdir", default=str(ROOT / "build" / "fit"))
+    fit.add_argument("--mismatch", action="store_true", help="A_VT and A_beta from device pairs in Monte Carlo")
+    fit.set_defaults(handler=fit_command)
+
+    predict = commands.add_parser("predict", help="unit sigma and the DNL and INL statistic through the switching order")
+    predict.add_argument("--sizing", default=DEFAULT_SIZING)
+    predict.set_defaults(handler=predict_command)
+
+    check = commands.add_parser("check-sigma", help="predicted unit sigma against Monte Carlo")
+    check.add_argument("--sizing", default=DEFAULT_SIZING)
+    check.add_argument("--report", help="sign-off's report.json, for its unit_mismatch figure")
+    check.add_argument("--workdir", default=str(ROOT / "build" / "check_sigma"))
+    check.set_defaults(handler=check_sigma_command)
+
+    check_gds = commands.add_parser("check-layout", help="common centroid, dummies and guard rings of dac6_unary's GDS")
+    check_gds.add_argument("gds", help="the block's GDS, such as build/gds/dac6_unary.gds")
+    check_gds.add_argument("--sizing", default=DEFAULT_SIZING, help="sizing.toml, for the array's rows and columns")
+    check_gds.set_defaults(handler=check_layout_command)
+
+    size = commands.add_parser("size", help="size the unit cell and the remote bias")
+    size.add_argument("design", help="design input, such as designs/dac6_unary.toml")
+    size.add_argument("--output", help="folder for sizing.toml (default build/NAME)")
+    size.set_defaults(handler=size_command)
+
+    schematic = commands.add_parser("schematic", help="write xschem schematics and netlist them")
+    schematic.add_argument("--sizing", default=DEFAULT_SIZING)
+    schematic.add_argument("--xschem", default=str(ROOT / "xschem"))
+    schematic.add_argument("--netlist", default=str(ROOT / "build" / "netlist"))
+    schematic.set_defaults(handler=schematic_command)
+
+    layout = commands.add_parser("layout", help="draw and place the devices into GDS")
+    layout.add_argument("--sizing", default=DEFAULT_SIZING)
+    layout.add_argument("--output", default=str(ROOT / "build"))
+    layout.set_defaults(handler=layout_command)
+
+    times = commands.add_parser("sample-times", help="wall time of each sign-off run of one bench")
+    times.add_argument("folder", help="a bench's run folders, such as build/signoff/dac6_unary/spec/linearity")
+    times.add_argument("--budget", type=float, default=8.0, help="seconds a sample may take")
+    times.set_defaults(handler=sample_times_command)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except (InputError, ToolError) as error:
+        print(f"huesteer {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

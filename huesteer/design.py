@@ -1,0 +1,102 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from huesteer import InputError
+
+# g5v0d10v5 devices are rated for 5 V across the gate oxide
+DEVICE_RATING_V = 5.0
+
+KEYS = {"name", "bits", "lsb_current", "iref", "sites", "target_sigma", "supply", "compliance"}
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    bits: int
+    lsb_current: float
+    iref: float
+    sites: int
+    supply_nominal: float
+    supply_min: float
+    supply_max: float
+    compliance_min: float
+    compliance_max: float
+    target_sigma: float | None = None
+
+    @property
+    def units(self):
+        return 2 ** self.bits - 1
+
+
+def _number(table, key, where, low=None, high=None, integer=False):
+    if key not in table:
+        raise InputError(f"{where}: {key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (integer and not isinstance(value, int)):
+        raise InputError(f"{where}: {key} = {value!r} is not a {'whole ' if integer else ''}number")
+    if not math.isfinite(value):
+        raise InputError(f"{where}: {key} = {value!r} is not finite")
+    if low is not None and value < low:
+        raise InputError(f"{where}: {key} = {value} is below {low}")
+    if high is not None and value > high:
+        raise InputError(f"{where}: {key} = {value} is above {high}")
+    return value
+
+
+def _range(table, key, where):
+    part = table.get(key)
+    if not isinstance(part, dict):
+        raise InputError(f"{where}: [{key}] table is missing")
+    unknown = set(part) - {"nominal", "min", "max"}
+    if unknown:
+        raise InputError(f"{where}: unknown key {key}.{sorted(unknown)[0]}")
+    return part
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"{path}: can't read the design input ({error.strerror})") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: not valid TOML ({error})") from None
+    return parse(table, str(path))
+
+
+def parse(table, where="design"):
+    unknown = set(table) - KEYS
+    if unknown:
+        raise InputError(f"{where}: unknown key {sorted(unknown)[0]}")
+    name = table.get("name")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise InputError(f"{where}: name must be a plain identifier, such as dac6_unary")
+
+    bits = _number(table, "bits", where, 1, 8, integer=True)
+    lsb = _number(table, "lsb_current", where, 0.1e-6, 10e-6)
+    iref = _number(table, "iref", where, 0.1e-6, 100e-6)
+    sites = _number(table, "sites", where, 1, 64, integer=True)
+    sigma = table.get("target_sigma")
+    if sigma is not None:
+        sigma = _number(table, "target_sigma", where, 1e-4, 0.2)
+
+    supply = _range(table, "supply", where)
+    supply_min = _number(supply, "min", f"{where} [supply]", 0.0)
+    supply_max = _number(supply, "max", f"{where} [supply]", 0.0, DEVICE_RATING_V)
+    if supply_min >= supply_max:
+        raise InputError(f"{where} [supply]: min = {supply_min} V must be below max = {supply_max} V")
+    supply_nominal = _number(supply, "nominal", f"{where} [supply]", supply_min, supply_max)
+
+    compliance = _range(table, "compliance", where)
+    compliance_min = _number(compliance, "min", f"{where} [compliance]", 0.0)
+    compliance_max = _number(compliance, "max", f"{where} [compliance]", 0.0, supply_min)
+    if compliance_min >= compliance_max:
+        raise InputError(f"{where} [compliance]: min = {compliance_min} V must be below max = {compliance_max} V")
+
+    return Design(name, bits, float(lsb), float(iref), sites, float(supply_nominal), float(supply_min),
+                  float(supply_max), float(compliance_min), float(compliance_max),
+                  None if sigma is None else float(sigma))

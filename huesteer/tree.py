@@ -1,0 +1,747 @@
+import math
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy
+
+from huesteer import InputError, design as design_input, read_sizing_file
+from huesteer.spice import NFET, PFET, Device, corners as spec_corners, header, require, run_many
+
+# DESIGN RULES
+W_MIN = 0.42
+L_MIN = 0.5
+L_MAX = 16.0                  # longest fitted length
+GRID = 0.01
+W_N = 1.0                     # NMOS unit and cascode
+W_P = 2.0                     # PMOS unit and cascode
+L_CASCODE = 1.0
+VOV_N = 0.25                  # NMOS unit overdrive at tt
+VOV_P = 0.35                  # PMOS unit overdrive at tt
+BOTTOM_WINDOW = (0.100, 0.300)  # aim for a mirror device above its saturation edge
+SAT_MIN = 0.050               # every device above its edge, every corner and supply
+CURRENT_ERROR_MAX_PCT = 2.0   # IBN and IBC against their design value
+SUPPLY_CHANGE_MAX_PCT = 0.25  # IBN and IBC over the supply range
+SUPPLY_STEP = 0.02
+SCAN_COUNT = 16
+
+CHECK_CORNERS = ("tt", "ss_cold", "ff_hot")
+ROLES = {"n": "nfet", "nc": "nfet", "nd": "nfet", "p": "pfet", "pc": "pfet", "pd": "pfet"}
+FEED_UNITS = 1                # NMOS units into each cascode bias diode
+
+
+def say(text):
+    print(f"size: tree: {text}", flush=True)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 2)
+
+
+def snap_up(value):
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 2)
+
+
+@dataclass(frozen=True)
+class Part:
+    name: str      # without the X of the kit symbol
+    role: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    row: str       # n_bottom, n_cascode, p_bottom or p_cascode
+    group: str     # margin group
+
+
+@dataclass
+class Tree:
+    design: design_input.Design
+    devices: dict
+    load: dict                      # corner: {"vbn", "vbc"} of the remote bias
+    load_devices: dict = field(default_factory=dict)
+    margins: dict = field(default_factory=dict)
+    bounds: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+
+    @property
+    def sites(self):
+        return self.design.sites
+
+    @property
+    def unit_n(self):
+        return self.design.lsb_current
+
+    @property
+    def input_units(self):
+        return round(self.design.iref / self.unit_n)
+
+    @property
+    def unit_p(self):
+        return branch_current(self.design)
+
+    @property
+    def main_units(self):
+        return round(self.unit_p / self.unit_n)
+
+    def split(self):
+        """IREF and its copies, as (name, NMOS units, current)."""
+        rows = [("input diode", self.input_units), ("main leg into the PMOS diode", self.main_units),
+                ("VCN feed", FEED_UNITS), ("VCP feed", FEED_UNITS)]
+        return [(name, units, units * self.unit_n) for name, units in rows]
+
+    def supply_hand(self):
+        """Static supply current from the design currents of every branch that VDD feeds."""
+        main = self.main_units * self.unit_n
+        vcn_feed = 2 * FEED_UNITS * self.unit_n
+        vcp_feed = FEED_UNITS * self.unit_n
+        return main + vcn_feed + vcp_feed + self.sites * 2 * self.unit_p
+
+    def ports(self):
+        return ports(self.sites)
+
+    def parts(self):
+        return parts(self.sites, self.input_units, self.main_units)
+
+
+def branch_current(design):
+    from huesteer.size import IBC_UNITS, IBN_UNITS
+    if IBN_UNITS != IBC_UNITS:
+        raise InputError(f"IBN of {IBN_UNITS} units and IBC of {IBC_UNITS} units: the tree has one PMOS unit for both")
+    return IBN_UNITS * design.lsb_current
+
+
+def site_names(sites):
+    if sites == 1:
+        return [("IBN", "IBC")]
+    return [(f"IBN{k}", f"IBC{k}") for k in range(1, sites + 1)]
+
+
+def ports(sites):
+    names = ["IREF"]
+    for ibn, ibc in site_names(sites):
+        names += [ibn, ibc]
+    return names + ["VDD", "VSSB"]
+
+
+# TOPOLOGY
+
+def parts(sites, input_units, main_units):
+    found = []
+
+    def add(name, role, drain, gate, source, row, group):
+        body = "VSSB" if ROLES[role] == "nfet" else "VDD"
+        found.append(Part(name, role, drain, gate, source, body, row, group))
+
+    # Input diode and main leg interleaved, so the two share one gradient
+    order = ["I"] * input_units + ["L"] * main_units
+    order = interleave(order)
+    counters = {"I": 0, "L": 0}
+    for kind in order:
+        counters[kind] += 1
+        index = counters[kind]
+        if kind == "I":
+            add(f"MNI{index}", "n", "xin", "IREF", "VSSB", "n_bottom", "n_bottom")
+        else:
+            add(f"MNL{index}", "n", "xleg", "IREF", "VSSB", "n_bottom", "n_bottom")
+    for index in range(1, FEED_UNITS + 1):
+        add(f"MNFN{index}", "n", "fn", "IREF", "VSSB", "n_bottom", "n_feed")
+        add(f"MNFP{index}", "n", "VCP", "IREF", "VSSB", "n_bottom", "n_feed")
+
+    counters = {"I": 0, "L": 0}
+    for kind in order:
+        counters[kind] += 1
+        index = counters[kind]
+        if kind == "I":
+            add(f"MNIC{index}", "nc", "IREF", "VCN", "xin", "n_cascode", "n_cascode")
+        else:
+            add(f"MNLC{index}", "nc", "VGP", "VCN", "xleg", "n_cascode", "n_cascode")
+    add("MNDC", "nd", "VCN", "VCN", "VSSB", "n_cascode", "diode")
+
+    # PMOS diode, feeds and one pair of branches for each site
+    add("MPM", "p", "yp", "VGP", "VDD", "p_bottom", "p_bottom")
+    add("MPFN", "p", "fn", "fn", "VDD", "p_bottom", "diode")
+    add("MPFC", "p", "VCN", "fn", "VDD", "p_bottom", "p_feed")
+    add("MPDC", "pd", "VCP", "VCP", "VDD", "p_bottom", "diode")
+    add("MPMC", "pc", "VGP", "VCP", "yp", "p_cascode", "p_cascode")
+    for site, (ibn, ibc) in enumerate(site_names(sites), start=1):
+        add(f"MPN{site}", "p", f"ybn{site}", "VGP", "VDD", "p_bottom", "p_bottom")
+        add(f"MPC{site}", "p", f"ybc{site}", "VGP", "VDD", "p_bottom", "p_bottom")
+        add(f"MPNC{site}", "pc", ibn, "VCP", f"ybn{site}", "p_cascode", "p_cascode")
+        add(f"MPCC{site}", "pc", ibc, "VCP", f"ybc{site}", "p_cascode", "p_cascode")
+    return found
+
+
+def interleave(order):
+    """Spread the minority kind evenly through the row."""
+    minority = min(set(order), key=order.count)
+    count = order.count(minority)
+    rest = [kind for kind in order if kind != minority]
+    result = list(rest)
+    for index in range(count):
+        position = round((index + 0.5) * len(rest) / count) + index
+        result.insert(min(position, len(result)), minority)
+    return result
+
+
+# EQUATIONS
+
+def vth_body(models, kind, corner, l, vsb):
+    from huesteer.size import vth_body as extended
+    return extended(models, kind, corner, l, vsb)
+
+
+def length_for_vov(models, kind, corner, width, current, vov):
+    densities = models.table(kind, corner)["density"]
+    lengths = [l for l in models.lengths(kind)
+               if L_MIN <= l <= L_MAX and densities[0] <= current * l / width <= densities[-1]]
+    if not lengths:
+        return None
+    low, high = min(lengths), max(lengths)
+
+    def error(l):
+        return models.vov(kind, corner, l, current * l / width) - vov
+
+    if error(low) > 0 or error(high) < 0:
+        return None
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if error(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def edge(models, device, corner, current):
+    return models.vdsat(device.kind, corner, device.l, current * device.l / device.w)
+
+
+def vgs(models, device, corner, current, vsb=0.0):
+    return (vth_body(models, device.kind, corner, device.l, vsb)
+            + models.vov(device.kind, corner, device.l, current * device.l / device.w))
+
+
+def diode_guess(models, kind, unit, cascode, current, feed):
+    """L of a cascode bias diode: V_GS = V_TH,cas(V_SB = bottom's V_DS) + V_OV,cas + bottom's V_DS, at tt."""
+    bottom_vds = edge(models, unit, "tt", current) + sum(BOTTOM_WINDOW) / 2
+    target = vgs(models, cascode, "tt", current, bottom_vds) + bottom_vds
+    best = None
+    lengths = models.lengths(kind)
+    for l in numpy.geomspace(max(L_MIN, min(lengths)), min(L_MAX, max(lengths)), 80):
+        try:
+            value = models.vth(kind, "tt", l) + models.vov(kind, "tt", l, feed * l / W_MIN)
+        except InputError:
+            continue
+        if best is None or abs(value - target) < best[0]:
+            best = (abs(value - target), l)
+    return snap(best[1]) if best else L_MAX / 2
+
+
+def check_inputs(design):
+    units = design.iref / design.lsb_current
+    if abs(units - round(units)) > 1e-6 or round(units) < 1:
+        raise InputError(f"iref = {design.iref:g} A is not a whole number of lsb_current = {design.lsb_current:g} A "
+                         f"units, so the input diode can't be drawn from unit devices")
+    if round(units) > 16:
+        raise InputError(f"iref = {design.iref:g} A needs {round(units)} input units, more than 16")
+
+
+def headroom(tree, models):
+    """Supply each stack needs at each corner, as (need, corner, what), from the fitted tables."""
+    d = tree.devices
+    unit_p, unit_n = tree.unit_p, tree.unit_n
+    middle = sum(BOTTOM_WINDOW) / 2
+    needs = []
+    for corner in CHECK_CORNERS:
+        vbc = tree.load[corner]["vbc"]
+        p_bottom = edge(models, d["p"], corner, unit_p) + middle
+        p_cascode = edge(models, d["pc"], corner, unit_p) + SAT_MIN
+        n_bottom = edge(models, d["n"], corner, unit_n) + middle
+        n_cascode = edge(models, d["nc"], corner, unit_n) + SAT_MIN
+        vsg_p = vgs(models, d["p"], corner, unit_p)
+        vsg_feed = vgs(models, d["p"], corner, unit_n)
+        vsg_pd = vgs(models, d["pc"], corner, unit_p, p_bottom) + p_bottom
+        n_edge = edge(models, d["n"], corner, unit_n) + SAT_MIN
+        needs += [
+            (vbc + p_bottom + p_cascode, corner,
+             f"the PMOS branch into IBC (VBC {vbc:.3f} V, bottom edge + {middle * 1e3:.0f} mV, cascode edge "
+             f"+ {SAT_MIN * 1e3:.0f} mV)"),
+            (vsg_p + n_bottom + n_cascode, corner, "the PMOS diode over the cascoded NMOS leg"),
+            (vsg_pd + n_edge, corner, "the VCP diode over its NMOS feed"),
+            (vsg_feed + n_edge, corner, "the VCN feed diode over its NMOS feed"),
+        ]
+    return needs
+
+
+def size_equations(design, unit_devices, load, models):
+    """Tree devices from the tables, or InputError when the inputs can't fit."""
+    check_inputs(design)
+    missing = [corner for corner in CHECK_CORNERS if corner not in load]
+    if missing:
+        raise InputError(f"no VBN and VBC of the remote bias at {', '.join(missing)}")
+    for corner in CHECK_CORNERS:
+        for key in ("vbn", "vbc"):
+            value = load[corner].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 5:
+                raise InputError(f"{key} of the remote bias at {corner} is {value!r}, not a voltage")
+
+    unit_n = design.lsb_current
+    unit_p = branch_current(design)
+    l_n = length_for_vov(models, "nfet", "tt", W_N, unit_n, VOV_N)
+    l_p = length_for_vov(models, "pfet", "tt", W_P, unit_p, VOV_P)
+    if l_n is None or l_p is None:
+        raise InputError(f"lsb_current = {design.lsb_current:g} A: no fitted L gives the tree's overdrive "
+                         f"({VOV_N} V NMOS at W = {W_N} um, {VOV_P} V PMOS at W = {W_P} um)")
+    devices = {
+        "n": Device("nfet", W_N, snap_up(l_n)),
+        "nc": Device("nfet", W_N, L_CASCODE),
+        "p": Device("pfet", W_P, snap_up(l_p)),
+        "pc": Device("pfet", W_P, L_CASCODE),
+    }
+    feed = FEED_UNITS * unit_n
+    devices["nd"] = Device("nfet", W_MIN, diode_guess(models, "nfet", devices["n"], devices["nc"], unit_n, feed))
+    devices["pd"] = Device("pfet", W_MIN, diode_guess(models, "pfet", devices["p"], devices["pc"], unit_p, feed))
+    load = {corner: {"vbn": load[corner]["vbn"], "vbc": load[corner]["vbc"]} for corner in CHECK_CORNERS}
+    tree = Tree(design, devices, load, dict(unit_devices))
+
+    tree.bounds = headroom(tree, models)
+    need, corner, what = worst_need(tree.bounds)
+    if design.supply_min < need:
+        raise InputError(f"supply.min = {design.supply_min} V can't hold {what} at {corner}: the tree needs "
+                         f"supply.min >= {need:.3f} V")
+    return tree
+
+
+def worst_need(needs):
+    return max(needs, key=lambda item: item[0])
+
+
+# NGSPICE
+
+def subckt(tree, name="bias_tree", overrides=None):
+    devices = dict(tree.devices, **(overrides or {}))
+    lines = [f".subckt {name} {' '.join(tree.ports())}"]
+    lines += [devices[part.role].instance("X" + part.name, part.drain, part.gate, part.source, part.body)
+              for part in tree.parts()]
+    return lines + [".ends"]
+
+
+def load_subckt(tree):
+    d = tree.load_devices
+    lines = [".subckt remote_bias IBN IBC VSS"]
+    for half in (1, 2):
+        lines += [d["cs"].instance(f"XMCS{half}", f"n{half}", "IBN", "VSS", "VSS"),
+                  d["cas"].instance(f"XMCAS{half}", "IBN", "IBC", f"n{half}", "VSS"),
+                  d["bc"].instance(f"XMBC{half}", "IBC", "IBC", "VSS", "VSS")]
+    return lines + [".ends"]
+
+
+def node(net, instance, outer):
+    if outer.get(net) == "0":
+        return "0"
+    return f"v({outer[net]})" if net in outer else f"v({instance}.{net.lower()})"
+
+
+def probe(instance, part, quantity):
+    model = NFET if ROLES[part.role] == "nfet" else PFET
+    return f"@m.{instance}.x{part.name.lower()}.m{model}[{quantity}]"
+
+
+def margin_lines(tree, instance, outer, suffix=""):
+    """let and print lines of every device's saturation margin and overdrive."""
+    lets, names = [], []
+    for part in tree.parts():
+        drain, source = node(part.drain, instance, outer), node(part.source, instance, outer)
+        gate = node(part.gate, instance, outer)
+        vds = f"({drain} - {source})" if ROLES[part.role] == "nfet" else f"({source} - {drain})"
+        vgs = f"({gate} - {source})" if ROLES[part.role] == "nfet" else f"({source} - {gate})"
+        key = part.name.lower() + suffix
+        lets += [f"let sat_{key} = {vds} - {probe(instance, part, 'vdsat')}",
+                 f"let vov_{key} = {vgs} - {probe(instance, part, 'vth')}"]
+        names += [f"sat_{key}", f"vov_{key}"]
+    prints = [f"print {' '.join(names[index:index + 8])}" for index in range(0, len(names), 8)]
+    return lets + prints, names
+
+
+def bench_lines(tree, instance="xtree", subckt_name="bias_tree", suffix=""):
+    """Supply, IREF, the tree and one remote bias per site, with sense sources on IBN and IBC."""
+    outer = {"IREF": f"iref{suffix}", "VDD": "vdd", "VSSB": "0"}
+    nets = [f"iref{suffix}"]
+    lines = [f"Iref{suffix} vref iref{suffix} {tree.design.iref:g}"]
+    for site, (ibn, ibc) in enumerate(site_names(tree.sites), start=1):
+        outer[ibn], outer[ibc] = f"ibn{site}{suffix}", f"ibc{site}{suffix}"
+        nets += [outer[ibn], outer[ibc]]
+        lines += [f"Vsn{site}{suffix} ibn{site}{suffix} ln{site}{suffix} 0",
+                  f"Vsc{site}{suffix} ibc{site}{suffix} lc{site}{suffix} 0",
+                  f"Xload{site}{suffix} ln{site}{suffix} lc{site}{suffix} vss remote_bias"]
+    lines.insert(0, f"{instance} {' '.join(nets)} vdd 0 {subckt_name}")
+    return lines, outer
+
+
+def confirm_deck(tree, corner):
+    """Operating points at the lowest and highest supply, then the supply sweep, at one corner."""
+    design = tree.design
+    lines = [f"* bias tree and remote bias at {corner.name}", header(corner, vdd=design.supply_min)]
+    lines += subckt(tree) + load_subckt(tree)
+    lines += ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd}", "Vss vss 0 0"]
+    body, outer = bench_lines(tree)
+    lines += body
+    sites = range(1, tree.sites + 1)
+    control = []
+    for vdd, suffix in ((design.supply_min, "_lo"), (design.supply_max, "_hi")):
+        margins, _ = margin_lines(tree, "xtree", outer, suffix)
+        control += [f"alter Vdd {vdd}", f"alter Vref {vdd}", "op"] + margins
+        control += [f"let ibn{s}{suffix} = i(Vsn{s})" for s in sites]
+        control += [f"let ibc{s}{suffix} = i(Vsc{s})" for s in sites]
+        control += [f"let supply{suffix} = -i(Vdd)", f"let vcn{suffix} = v(xtree.vcn)",
+                    f"let vcp{suffix} = v(xtree.vcp)", f"let vgp{suffix} = v(xtree.vgp)",
+                    f"let viref{suffix} = v(iref)",
+                    f"print supply{suffix} vcn{suffix} vcp{suffix} vgp{suffix} viref{suffix}"]
+        control += [f"print ibn{s}{suffix} ibc{s}{suffix}" for s in sites]
+    control += [f"alter Vref {design.supply_min}", f"dc Vdd {design.supply_min} {design.supply_max} {SUPPLY_STEP}"]
+    # Stay just inside the sweep, because its last point can fall short of supply.max by rounding.
+    at = min(max(corner.vdd, design.supply_min + 1e-4), design.supply_max - 1e-4)
+    for site in sites:
+        for name, source in ((f"ibn{site}", f"Vsn{site}"), (f"ibc{site}", f"Vsc{site}")):
+            control += [f"meas dc {name}_max max i({source})", f"meas dc {name}_min min i({source})",
+                        f"meas dc {name}_at find i({source}) at={at:.4f}"]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def read_confirm(tree, values, source, suffix, sweep):
+    names = [name for part in tree.parts() for name in (f"sat_{part.name.lower()}", f"vov_{part.name.lower()}")]
+    found = dict(zip(names, require(values, [name + suffix for name in names], source)))
+    groups = {}
+    for part in tree.parts():
+        margin = found[f"sat_{part.name.lower()}"]
+        if part.group not in groups or margin < groups[part.group]:
+            groups[part.group] = margin
+    result = {"margin": groups, "devices": found}
+    keys = ["supply", "vcn", "vcp", "vgp", "viref"]
+    sites = range(1, tree.sites + 1)
+    currents = [f"ibn{s}" for s in sites] + [f"ibc{s}" for s in sites]
+    result.update(zip(keys, require(values, [key + suffix for key in keys], source)))
+    result.update(zip(currents, require(values, [name + suffix for name in currents], source)))
+    if sweep:
+        changes = {}
+        for name in currents:
+            top, bottom, at = require(values, [f"{name}_max", f"{name}_min", f"{name}_at"], source)
+            if at <= 0:
+                raise InputError(f"{source}: {name} at the corner supply is {at:g} A, so the branch is off")
+            changes[name] = 100.0 * (top - bottom) / at
+            result[f"{name}_at"] = at
+        result["supply_change_pct"] = changes
+    return result
+
+
+def supply_label(vdd):
+    return f"{vdd:.1f}".replace(".", "v")
+
+
+def simulate(tree, workdir):
+    table = spec_corners()
+    d = tree.design
+    jobs = [(confirm_deck(tree, table[name]), Path(workdir) / f"tree_{name}", "tree") for name in CHECK_CORNERS]
+    results = {}
+    for name, values in zip(CHECK_CORNERS, run_many(jobs)):
+        for vdd, suffix in ((d.supply_min, "_lo"), (d.supply_max, "_hi")):
+            label = f"{name}_{supply_label(vdd)}"
+            sweep = suffix == "_lo"
+            results[(name, vdd, sweep, label)] = read_confirm(tree, values, f"tree at {label}", suffix, sweep)
+    return results
+
+
+def scan_deck(tree, corner, candidates):
+    design = tree.design
+    lines = [f"* bias tree diode scan at {corner.name}", header(corner, vdd=design.supply_min)]
+    lines += load_subckt(tree) + ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd}", "Vss vss 0 0"]
+    control = ["op"]
+    for index, (nd, pd) in enumerate(candidates):
+        name = f"bias_tree_{index}"
+        lines += subckt(tree, name, {"nd": nd, "pd": pd})
+        body, outer = bench_lines(tree, f"xtree{index}", name, f"_{index}")
+        lines += body
+        for part in tree.parts():
+            if part.group in ("n_bottom", "p_bottom", "n_cascode", "p_cascode"):
+                key = f"{part.name.lower()}_{index}"
+                drain = node(part.drain, f"xtree{index}", outer)
+                source = node(part.source, f"xtree{index}", outer)
+                vds = f"({drain} - {source})" if ROLES[part.role] == "nfet" else f"({source} - {drain})"
+                control += [f"let sat_{key} = {vds} - {probe(f'xtree{index}', part, 'vdsat')}",
+                            f"print sat_{key}"]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def window_miss(margins):
+    low, high = BOTTOM_WINDOW
+    return max(max(low - value, value - high, 0.0) for value in margins)
+
+
+def scan_diodes(tree, workdir):
+    """Diode lengths that keep the NMOS and PMOS mirror devices inside their window at every corner."""
+    picks = {}
+    lengths = {}
+    for role in ("nd", "pd"):
+        guess = tree.devices[role].l
+        span = numpy.geomspace(max(L_MIN, guess / 3), min(L_MAX, guess * 3), SCAN_COUNT)
+        lengths[role] = sorted({snap(l) for l in span})
+    count = max(len(values) for values in lengths.values())
+    candidates = []
+    for index in range(count):
+        nd = lengths["nd"][min(index, len(lengths["nd"]) - 1)]
+        pd = lengths["pd"][min(index, len(lengths["pd"]) - 1)]
+        candidates.append((Device("nfet", W_MIN, nd), Device("pfet", W_MIN, pd)))
+    # Extra sites only load the gates, so one site stands for all in the scan
+    single = Tree(replace(tree.design, sites=1), tree.devices, tree.load, tree.load_devices)
+    say(f"scanning {count} VCN diode lengths from {lengths['nd'][0]} to {lengths['nd'][-1]} um and VCP diode "
+        f"lengths from {lengths['pd'][0]} to {lengths['pd'][-1]} um at {', '.join(CHECK_CORNERS)}")
+    table = spec_corners()
+    jobs = [(scan_deck(single, table[name], candidates), Path(workdir) / f"tree_scan_{name}", "scan")
+            for name in CHECK_CORNERS]
+    outputs = dict(zip(CHECK_CORNERS, run_many(jobs)))
+    for role, bottom, cascode, position in (("nd", "n_bottom", "n_cascode", 0), ("pd", "p_bottom", "p_cascode", 1)):
+        scored = []
+        for index, candidate in enumerate(candidates):
+            bottoms, cascodes = [], []
+            for name in CHECK_CORNERS:
+                for part in single.parts():
+                    if part.group in (bottom, cascode):
+                        key = f"sat_{part.name.lower()}_{index}"
+                        (value,) = require(outputs[name], [key], f"tree scan at {name}")
+                        (bottoms if part.group == bottom else cascodes).append(value)
+            scored.append((candidate[position], bottoms, cascodes))
+        picks[role] = choose(scored)
+    tree.devices.update(picks)
+    return picks
+
+
+def choose(scored):
+    """The candidate whose cascodes stay saturated and whose mirror devices sit closest to the window's middle."""
+    middle = sum(BOTTOM_WINDOW) / 2
+
+    def key(item):
+        _, bottoms, cascodes = item
+        return (min(cascodes) < SAT_MIN, window_miss(bottoms), max(abs(value - middle) for value in bottoms))
+
+    return min(scored, key=key)[0]
+
+
+def judge(tree):
+    """Failures of the confirmed operating points; what only misses an aim becomes a note."""
+    failures = []
+    d = tree.design
+    for (corner, vdd, sweep, label), result in sorted(tree.margins.items(), key=lambda item: item[0][3]):
+        for part in tree.parts():
+            margin = result["devices"][f"sat_{part.name.lower()}"]
+            if margin < SAT_MIN:
+                failures.append(f"{label}: {part.name} is {margin * 1e3:.0f} mV above its saturation edge, "
+                                f"under {SAT_MIN * 1e3:g} mV")
+        for site in range(1, tree.sites + 1):
+            for name in (f"ibn{site}", f"ibc{site}"):
+                error = 100.0 * (result[name] / tree.unit_p - 1)
+                if abs(error) > CURRENT_ERROR_MAX_PCT:
+                    failures.append(f"{label}: {name} is {result[name] * 1e6:.4f} uA, {error:+.2f}% from "
+                                    f"{tree.unit_p * 1e6:g} uA")
+        for group in ("n_bottom", "p_bottom"):
+            if not BOTTOM_WINDOW[0] <= result["margin"][group] <= BOTTOM_WINDOW[1]:
+                tree.notes.append(f"{label}: {group} is {result['margin'][group] * 1e3:.0f} mV above its edge, "
+                                  f"outside the {BOTTOM_WINDOW[0] * 1e3:g} to {BOTTOM_WINDOW[1] * 1e3:g} mV aim")
+        if sweep:
+            for name, change in result["supply_change_pct"].items():
+                if change > SUPPLY_CHANGE_MAX_PCT:
+                    failures.append(f"{corner}: {name} moves {change:.3f}% over {d.supply_min} V to "
+                                    f"{d.supply_max} V, over {SUPPLY_CHANGE_MAX_PCT}%")
+    return failures
+
+
+def size_tree(design, unit_devices, load, models, workdir):
+    """Size, scan and confirm the tree; InputError when it can't be sized or misses a bound."""
+    tree = size_equations(design, unit_devices, load, models)
+    need, corner, what = worst_need(tree.bounds)
+    split = ", ".join(f"{name} {units}" for name, units, _ in tree.split())
+    say(f"{design.sites} site(s), IREF {design.iref * 1e6:g} uA in units of {tree.unit_n * 1e6:g} uA ({split}); "
+        f"supply needs {need:.3f} V at {corner} for {what.split(' (')[0]}")
+    scan_diodes(tree, workdir)
+    say(f"VCN diode {tree.devices['nd'].w}/{tree.devices['nd'].l}, VCP diode {tree.devices['pd'].w}/"
+        f"{tree.devices['pd'].l}; confirming at {', '.join(CHECK_CORNERS)}, {design.supply_min} V and "
+        f"{design.supply_max} V")
+    tree.margins = simulate(tree, workdir)
+    sites = range(1, tree.sites + 1)
+    for key, result in tree.margins.items():
+        groups = ", ".join(f"{group} {value * 1e3:.0f}" for group, value in result["margin"].items())
+        ibn = [result[f"ibn{site}"] for site in sites]
+        ibc = [result[f"ibc{site}"] for site in sites]
+        say(f"{key[3]}: least margin (mV) {groups}; IBN {min(ibn) * 1e6:.4f} to {max(ibn) * 1e6:.4f} uA, "
+            f"IBC {min(ibc) * 1e6:.4f} to {max(ibc) * 1e6:.4f} uA, supply {result['supply'] * 1e6:.3f} uA "
+            f"(hand sum {tree.supply_hand() * 1e6:.3f} uA)")
+        if key[2]:
+            changes = result["supply_change_pct"]
+            worst_ibn = max(value for name, value in changes.items() if name.startswith("ibn"))
+            worst_ibc = max(value for name, value in changes.items() if name.startswith("ibc"))
+            say(f"{key[0]}: over {design.supply_min} V to {design.supply_max} V IBN moves {worst_ibn:.4f}% "
+                f"and IBC {worst_ibc:.4f}% at most")
+    failures = judge(tree)
+    if failures:
+        raise InputError("the sized tree misses its bounds, nothing written:\n  " + "\n  ".join(failures))
+    return tree
+
+
+# SIZING FILE
+
+def sizing_table(tree):
+    table = {
+        "sites": tree.sites,
+        "iref": tree.design.iref,
+        "unit_n": tree.unit_n,
+        "unit_p": tree.unit_p,
+        "supply_hand": round(tree.supply_hand(), 12),
+        "ports": " ".join(tree.ports()),
+        "split": {"input": tree.input_units, "main": tree.main_units, "vcn_feed": FEED_UNITS, "vcp_feed": FEED_UNITS},
+        "device": {role: {"kind": dev.kind, "w": dev.w, "l": dev.l, "nf": dev.nf} for role, dev in tree.devices.items()},
+        "margin": {},
+    }
+    for (corner, vdd, sweep, label), result in tree.margins.items():
+        entry = {group: round(value, 6) for group, value in result["margin"].items()}
+        for key in ("supply", "vcn", "vcp", "vgp", "viref"):
+            entry[key] = round(result[key], 9 if key == "supply" else 6)
+        for site in range(1, tree.sites + 1):
+            entry[f"ibn{site}"] = float(f"{result[f'ibn{site}']:.6e}")
+            entry[f"ibc{site}"] = float(f"{result[f'ibc{site}']:.6e}")
+        if sweep:
+            entry["supply_change_pct"] = {name: round(value, 5) for name, value in result["supply_change_pct"].items()}
+        table["margin"][label] = entry
+    return table
+
+
+def report_lines(tree):
+    lines = ["", "## Bias tree", "",
+             f"{tree.sites} site(s). IREF = {tree.design.iref * 1e6:g} uA in NMOS units of {tree.unit_n * 1e6:g} uA; "
+             f"PMOS units of {tree.unit_p * 1e6:g} uA.", "",
+             "| copy | NMOS units | current (uA) |", "| --- | --- | --- |"]
+    lines += [f"| {name} | {units} | {current * 1e6:g} |" for name, units, current in tree.split()]
+    lines += ["", "| device | kind | W (um) | L (um) |", "| --- | --- | --- | --- |"]
+    lines += [f"| {role} | {dev.kind} | {dev.w:g} | {dev.l:g} |" for role, dev in tree.devices.items()]
+    groups = ["n_bottom", "n_cascode", "n_feed", "p_bottom", "p_cascode", "p_feed"]
+    lines += ["", "Least margin above the saturation edge in each group (mV), from ngspice with the remote bias as load:", "",
+              "| corner, supply | " + " | ".join(groups) + " | IBN (uA) | IBC (uA) | supply (uA) |",
+              "| --- " * (len(groups) + 4) + "|"]
+    for key, result in tree.margins.items():
+        cells = [f"{result['margin'][group] * 1e3:.0f}" for group in groups]
+        lines.append(f"| {key[3]} | " + " | ".join(cells) + f" | {result['ibn1'] * 1e6:.4f} | "
+                     f"{result['ibc1'] * 1e6:.4f} | {result['supply'] * 1e6:.3f} |")
+    lines.append(f"\nHand sum of the branch currents: {tree.supply_hand() * 1e6:.3f} uA.")
+    keys = list(tree.margins)
+    lines += ["", "Every device, V_DS - vdsat / V_GS - V_TH with body effect (mV):", "",
+              "| device | " + " | ".join(key[3] for key in keys) + " |", "| --- " * (len(keys) + 1) + "|"]
+    for part in tree.parts():
+        name = part.name.lower()
+        cells = [f"{tree.margins[key]['devices'][f'sat_{name}'] * 1e3:.0f} / "
+                 f"{tree.margins[key]['devices'][f'vov_{name}'] * 1e3:.0f}" for key in keys]
+        lines.append(f"| {part.name} | " + " | ".join(cells) + " |")
+    if tree.notes:
+        lines += ["", "Notes:", ""] + [f"- {note}" for note in tree.notes]
+    return lines
+
+
+# READING THE SIZING FILE
+
+def read_tree(path):
+    """The [tree] section of a sizing file as (sites, unit counts of the split, sizes by role), or None."""
+    path = Path(path)
+    table = read_sizing_file(path)
+    section = table.get("tree")
+    if section is None:
+        return None
+    if not isinstance(section, dict):
+        raise InputError(f"{path}: [tree] is not a table")
+    sites = section.get("sites")
+    if isinstance(sites, bool) or not isinstance(sites, int) or not 1 <= sites <= 64:
+        raise InputError(f"{path}: [tree] sites = {sites!r} is not a whole number from 1 to 64")
+    split = section.get("split")
+    if not isinstance(split, dict):
+        raise InputError(f"{path}: [tree.split] is missing")
+    counts = {}
+    for key in ("input", "main"):
+        value = split.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 16:
+            raise InputError(f"{path}: [tree.split] {key} = {value!r} is not a whole number of units from 1 to 16")
+        counts[key] = value
+    devices = section.get("device")
+    if not isinstance(devices, dict):
+        raise InputError(f"{path}: no [tree.device.*] tables")
+    sizes = {}
+    for role, kind in ROLES.items():
+        where = f"{path}: [tree.device.{role}]"
+        entry = devices.get(role)
+        if not isinstance(entry, dict):
+            raise InputError(f"{where} is missing")
+        if entry.get("kind") != kind:
+            raise InputError(f"{where}: kind = {entry.get('kind')!r}, the tree needs {kind!r}")
+        values = {}
+        for key, low in (("w", W_MIN), ("l", L_MIN)):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise InputError(f"{where}: {key} = {value!r} is not a size in um")
+            if value < low - 1e-9:
+                raise InputError(f"{where}: {key} = {value} um is below the kit minimum of {low} um")
+            if abs(value / GRID - round(value / GRID)) > 1e-6:
+                raise InputError(f"{where}: {key} = {value} um is off the 10 nm grid of the device generator")
+            values[key] = float(value)
+        nf = entry.get("nf", 1)
+        if nf != 1:
+            raise InputError(f"{where}: nf = {nf!r}, but the tree is drawn with single-finger devices")
+        sizes[role] = Device(kind, values["w"], values["l"], 1)
+    return sites, counts, sizes
+
+
+def load_from_sizing(path):
+    """Design, unit devices and the remote bias's VBN and VBC from a sizing file that the sizer wrote."""
+    path = Path(path)
+    table = read_sizing_file(path)
+    try:
+        source = table["design"]
+        design = design_input.parse({
+            "name": source["name"], "bits": source["bits"], "lsb_current": source["lsb_current"],
+            "iref": source["iref"], "sites": source["sites"],
+            "supply": {"nominal": source["supply_nominal"], "min": source["supply_min"], "max": source["supply_max"]},
+            "compliance": {"min": source["compliance_min"], "max": source["compliance_max"]}}, str(path))
+        devices = {role: Device(entry["kind"], float(entry["w"]), float(entry["l"]), int(entry.get("nf", 1)))
+                   for role, entry in table["device"].items() if role in ("cs", "cas", "bc")}
+        load = {corner: {"vbn": table["margin"][corner]["vbn"], "vbc": table["margin"][corner]["vbc"]}
+                for corner in CHECK_CORNERS}
+    except (KeyError, TypeError) as error:
+        raise InputError(f"{path}: the sizing lacks {error} for the tree") from None
+    if set(devices) != {"cs", "cas", "bc"}:
+        raise InputError(f"{path}: the sizing lacks the remote bias devices cs, cas and bc")
+    return design, devices, load
+
+
+# SCHEMATIC
+
+ROW_Y = {"p_bottom": -700, "p_cascode": -400, "n_cascode": 0, "n_bottom": 300}
+COLUMN_X = 320
+
+
+def cell(sites, input_units, main_units):
+    from huesteer.schematic import Cell, Mos
+    columns = {}
+    placed = []
+    for part in parts(sites, input_units, main_units):
+        column = columns.get(part.row, 0)
+        columns[part.row] = column + 1
+        placed.append(Mos(part.name, part.role, ROLES[part.role], part.drain, part.gate, part.source, part.body,
+                          column * COLUMN_X, ROW_Y[part.row]))
+    directions = {"IREF": "in", "VDD": "inout", "VSSB": "inout"}
+    pins = tuple((name, directions.get(name, "out")) for name in ports(sites))
+    return Cell("bias_tree", pins, tuple(placed))
+
+
+def schematic_cell(path):
+    """The bias_tree cell and its sizes from a sizing file, or None when the sizing has no tree."""
+    from huesteer.schematic import Size
+    found = read_tree(path)
+    if found is None:
+        return None
+    sites, counts, devices = found
+    sizes = {role: Size(device.w, device.l, device.nf, device.kind) for role, device in devices.items()}
+    return cell(sites, counts["input"], counts["main"]), sizes

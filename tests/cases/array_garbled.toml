@@ -1,0 +1,43 @@
+# Provisional sizing whose order is a string of places rather than a list of pairs
+[design]
+name = "dac6_unary"
+bits = 6
+units = 63
+lsb_current = 1e-06
+ibn = 2e-06
+ibc = 2e-06
+
+[device.cs]
+kind = "nfet"
+w = 0.84
+l = 4.0
+
+[device.cas]
+kind = "nfet"
+w = 0.84
+l = 1.0
+
+[device.sw]
+kind = "nfet"
+w = 0.84
+l = 0.5
+
+[device.invn]
+kind = "nfet"
+w = 0.42
+l = 0.5
+
+[device.invp]
+kind = "pfet"
+w = 0.42
+l = 0.5
+
+[device.bc]
+kind = "nfet"
+w = 0.42
+l = 12.0
+
+[array]
+rows = 7
+columns = 9
+order = "3,4 0,8 6,0 2,4"

@@ -1,0 +1,5 @@
+[design]
+name = "dac6_unary"
+
+[array]
+rows = 7

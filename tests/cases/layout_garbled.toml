@@ -1,0 +1,8 @@
+[device.cs]
+kind = "nfet"
+w = 0.84
+l = 4.0
+
+[device.cas
+kind = "nfet"
+w = = 0.84

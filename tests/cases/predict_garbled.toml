@@ -1,0 +1,3 @@
+# Sizing with a broken table header
+[design
+lsb_current = 1e-06

@@ -1,0 +1,14 @@
+# Three units in a line, switched from the middle out
+[design]
+name = "line"
+lsb_current = 1e-06
+
+[device.cs]
+kind = "nfet"
+w = 0.84
+l = 4.0
+
+[array]
+rows = 1
+columns = 3
+order = [[0, 1], [0, 0], [0, 2]]

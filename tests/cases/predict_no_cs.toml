@@ -1,0 +1,14 @@
+# No [device.cs] table
+[design]
+name = "line"
+lsb_current = 1e-06
+
+[device.cas]
+kind = "nfet"
+w = 0.84
+l = 1.0
+
+[array]
+rows = 1
+columns = 3
+order = [[0, 1], [0, 0], [0, 2]]

@@ -1,0 +1,38 @@
+# Cascode width written as a string
+[design]
+name = "dac6_unary"
+bits = 6
+units = 63
+lsb_current = 1e-06
+ibn = 2e-06
+ibc = 2e-06
+
+[device.cs]
+kind = "nfet"
+w = 0.84
+l = 4.0
+
+[device.cas]
+kind = "nfet"
+w = "0.84"
+l = 1.0
+
+[device.sw]
+kind = "nfet"
+w = 0.84
+l = 0.5
+
+[device.invn]
+kind = "nfet"
+w = 0.42
+l = 0.5
+
+[device.invp]
+kind = "pfet"
+w = 0.42
+l = 0.5
+
+[device.bc]
+kind = "nfet"
+w = 0.42
+l = 12.0

@@ -1,0 +1,40 @@
+# Hand-written: the proof block's tree sizes with four sites
+[tree]
+sites = 4
+iref = 4e-06
+
+[tree.split]
+input = 4
+main = 2
+vcn_feed = 1
+vcp_feed = 1
+
+[tree.device.n]
+kind = "nfet"
+w = 1.0
+l = 2.62
+
+[tree.device.nc]
+kind = "nfet"
+w = 1.0
+l = 1.0
+
+[tree.device.p]
+kind = "pfet"
+w = 2.0
+l = 1.94
+
+[tree.device.pc]
+kind = "pfet"
+w = 2.0
+l = 1.0
+
+[tree.device.nd]
+kind = "nfet"
+w = 0.42
+l = 6.77
+
+[tree.device.pd]
+kind = "pfet"
+w = 0.42
+l = 5.12

@@ -1,0 +1,176 @@
+import re
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from huesteer import InputError, array, cli, layout
+from huesteer.order import check_order
+
+CASES = Path(__file__).parent / "cases"
+PROVISIONAL = CASES / "sizing_provisional.toml"
+PORTS = [f"T[{code}]" for code in range(63)] + ["IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS"]
+METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
+
+
+def sizing_order(path):
+    return [tuple(place) for place in tomllib.loads(path.read_text())["array"]["order"]]
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    output = tmp_path_factory.mktemp("array")
+    layout.build(PROVISIONAL, output)
+    source = db.Layout()
+    source.read(str(output / "gds" / "dac6_unary.gds"))
+    return source
+
+
+def instances(source, name):
+    top = source.cell("dac6_unary")
+    return [instance for instance in top.each_inst() if instance.cell.name == name]
+
+
+def grid(source):
+    """{(row, column): bounding box} of the units, rows counted from the bottom."""
+    boxes = [instance.bbox() for instance in instances(source, "unit_cell")]
+    xs = sorted({box.left for box in boxes})
+    ys = sorted({box.bottom for box in boxes})
+    return {(ys.index(box.bottom), xs.index(box.left)): box for box in boxes}
+
+
+def top_labels(source):
+    """{text: whether it lies on its own metal}, from the top cell alone."""
+    top = source.cell("dac6_unary")
+    found = {}
+    for text_layer, metal_layer in METALS.items():
+        text_index, metal_index = source.find_layer(*text_layer), source.find_layer(*metal_layer)
+        if text_index is None:
+            continue
+        metal = db.Region(top.begin_shapes_rec(metal_index))
+        for shape in top.shapes(text_index).each():
+            point = shape.text.trans.disp
+            found[shape.text.string] = not (metal & db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
+    return found
+
+
+# PLACEMENT READ BACK FROM THE GDS
+
+def test_order_read_back_from_the_t_tracks(block):
+    """Each T[k] pin runs up its met3 track into the unit that order[k] names."""
+    units = grid(block)
+    assert len(units) == 63
+    top = block.cell("dac6_unary")
+    tracks = db.Region(top.shapes(block.find_layer(70, 20))).merged()
+    found = {}
+    for shape in top.shapes(block.find_layer(70, 5)).each():
+        match = re.fullmatch(r"T\[(\d+)\]", shape.text.string)
+        if not match:
+            continue
+        point = shape.text.trans.disp
+        track = [polygon.bbox() for polygon in tracks.each() if polygon.bbox().contains(point)]
+        assert len(track) == 1, shape.text.string
+        end = db.Point(track[0].center().x, track[0].top - 1)
+        holders = [place for place, box in units.items() if box.contains(end)]
+        assert len(holders) == 1, shape.text.string
+        found[int(match[1])] = holders[0]
+    assert [found[code] for code in range(63)] == sizing_order(PROVISIONAL)
+
+
+def test_odd_codes_centred_in_the_order():
+    order = sizing_order(PROVISIONAL)
+    assert check_order(order) == []
+    for code in range(1, 64, 2):
+        rows, columns = zip(*order[:code])
+        assert sum(rows) / code == pytest.approx(3, abs=1e-12)
+        assert sum(columns) / code == pytest.approx(4, abs=1e-12)
+
+
+def test_odd_codes_centred_on_the_drawn_units(block):
+    units = grid(block)
+    whole = db.Box()
+    for box in units.values():
+        whole += box
+    order = sizing_order(PROVISIONAL)
+    for code in range(1, 64, 2):
+        centres = [units[place].center() for place in order[:code]]
+        assert sum(point.x for point in centres) / code == pytest.approx(whole.center().x, abs=0.5)
+        assert sum(point.y for point in centres) / code == pytest.approx(whole.center().y, abs=0.5)
+
+
+def test_remote_halves_turn_about_the_array_centre(block):
+    halves = instances(block, "remote_half")
+    assert sorted(half.trans.rot for half in halves) == [db.Trans.R0.rot, db.Trans.R180.rot]
+    whole = db.Box()
+    for box in grid(block).values():
+        whole += box
+    first, second = (half.bbox().center() for half in halves)
+    assert (first.x + second.x, first.y + second.y) == (2 * whole.center().x, 2 * whole.center().y)
+    assert first.x < whole.left and second.x > whole.right or second.x < whole.left and first.x > whole.right
+
+
+def test_one_ring_of_dummies(block):
+    units = grid(block)
+    xs = sorted({box.left for box in units.values()})
+    ys = sorted({box.bottom for box in units.values()})
+    pitch_x, pitch_y = xs[1] - xs[0], ys[1] - ys[0]
+    expected = {(x, y) for x in [xs[0] - pitch_x] + xs + [xs[-1] + pitch_x] for y in [ys[0] - pitch_y] + ys + [ys[-1] + pitch_y]}
+    expected -= {(x, y) for x in xs for y in ys}
+    dummies = {(instance.bbox().left, instance.bbox().bottom) for instance in instances(block, "dummy_unit")}
+    assert len(expected) == 36 and dummies == expected
+
+
+def test_alternate_rows_are_mirrored(block):
+    placed = instances(block, "unit_cell") + instances(block, "dummy_unit")
+    bottoms = sorted({instance.bbox().bottom for instance in placed})
+    assert len(bottoms) == 9
+    for instance in placed:
+        assert instance.trans.is_mirror() == bool(bottoms.index(instance.bbox().bottom) % 2)
+
+
+def test_every_port_is_labelled_on_its_metal_in_the_top_cell(block):
+    found = top_labels(block)
+    assert sorted(found) == sorted(PORTS)
+    assert all(found.values()), [name for name, on_metal in found.items() if not on_metal]
+
+
+# ORDERS AND SIZINGS THAT THE BUILDER REFUSES
+
+def test_swapped_order_is_refused_before_drawing(tmp_path):
+    with pytest.raises(InputError, match=r"order is refused, nothing drawn: code 3: on-set centroid"):
+        layout.build(CASES / "array_swapped.toml", tmp_path)
+    assert not (tmp_path / "gds").exists() and not (tmp_path / "devices").exists()
+
+
+def test_swapped_order_fails_the_command(tmp_path, capsys):
+    status = cli.main(["layout", "--sizing", str(CASES / "array_swapped.toml"), "--output", str(tmp_path)])
+    assert status == 1
+    assert "code 3: on-set centroid" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("array_missing.toml", "no [array] table"),
+    ("array_garbled.toml", "must be a list of [row, column] pairs"),
+    ("absent.toml", "sizing file not found"),
+])
+def test_unusable_sizing_fails_the_build(tmp_path, case, reason):
+    with pytest.raises(InputError, match=re.escape(reason)):
+        layout.build(CASES / case, tmp_path)
+    assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("array_short.toml", "62 places for 63 units, missing [(6, 3)]"),
+    ("array_repeated.toml", "64 places for 63 units, with repeats"),
+    ("array_transposed.toml", "7 columns by 9 rows, the layout draws 9 by 7"),
+    ("array_triple.toml", "must be a list of [row, column] pairs"),
+    ("array_truncated.toml", "not valid TOML"),
+])
+def test_unusable_order_fails(case, reason):
+    with pytest.raises(InputError, match=re.escape(reason)):
+        array.read_order(CASES / case)
+
+
+def test_proof_order_is_read_as_written():
+    assert array.read_order(PROVISIONAL) == sizing_order(PROVISIONAL)

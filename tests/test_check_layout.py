@@ -1,0 +1,349 @@
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from huesteer import check_layout, cli
+from huesteer.array import N_RING, P_RING, RING_GAP
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+PROVISIONAL = CASES / "sizing_provisional.toml"
+ORDER = [tuple(place) for place in tomllib.loads(PROVISIONAL.read_text())["array"]["order"]]
+METAL3, LABEL3 = (70, 20), (70, 5)
+
+
+@pytest.fixture(scope="session")
+def block(tmp_path_factory):
+    output = tmp_path_factory.mktemp("check_layout")
+    subprocess.run([sys.executable, "-m", "huesteer", "layout", "--sizing", str(PROVISIONAL), "--output", str(output)],
+                   cwd=ROOT, check=True, capture_output=True)
+    return output / "gds" / "dac6_unary.gds"
+
+
+def judge(path, capsys, sizing=PROVISIONAL):
+    passed = check_layout.main(path, sizing)
+    return passed, capsys.readouterr().out
+
+
+def mutated(block, tmp_path, change):
+    layout = db.Layout()
+    layout.read(str(block))
+    change(layout, layout.top_cell())
+    path = tmp_path / "mutated.gds"
+    layout.write(str(path))
+    return path
+
+
+# MUTATION HELPERS
+
+def grid(top):
+    """{(row, column): instance} of the units and dummies, row 0 at the bottom, the dummy ring included."""
+    placed = [instance for instance in top.each_inst() if instance.cell.name in ("unit_cell", "dummy_unit")]
+    xs = sorted({instance.bbox().left for instance in placed})
+    ys = sorted({instance.bbox().bottom for instance in placed})
+    return {(ys.index(instance.bbox().bottom), xs.index(instance.bbox().left)): instance for instance in placed}
+
+
+def unit_of(top, code):
+    row, column = ORDER[code]
+    return grid(top)[(row + 1, column + 1)]
+
+
+def labels(layout, top):
+    return {shape.text.string: shape for shape in top.shapes(layout.layer(*LABEL3)).each() if shape.is_text()}
+
+
+def cut(layout, top, layer, box):
+    shapes = top.shapes(layout.layer(*layer))
+    region = db.Region(shapes) - db.Region(box)
+    shapes.clear()
+    shapes.insert(region)
+
+
+def move(instance, dx, dy):
+    instance.transform(db.Trans(dx, dy))
+
+
+# CLEAN BUILD
+
+def test_clean_block_passes(block, capsys):
+    passed, out = judge(block, capsys)
+    assert passed, out
+    assert "63 units from their T wiring" in out and "36 dummies" in out
+    assert out.strip().splitlines()[-1].startswith("huesteer check-layout: PASS")
+
+
+def test_command_exit_status(block, capsys):
+    assert cli.main(["check-layout", str(block), "--sizing", str(PROVISIONAL)]) == 0
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["check-layout", str(block.parent / "absent.gds"), "--sizing", str(PROVISIONAL)])
+    assert stop.value.code == 1
+    assert "GDS not found" in capsys.readouterr().out
+
+
+# COMMON CENTROID
+
+# Moving the unit of order[k] by m nm moves the centroid of the first odd code c that holds it by m (1/c - 1/63),
+# so 5 nm passes for code 1 (4.92 nm) and 6 nm fails (5.90 nm), 27 nm passes for code 5 (4.97 nm) and 28 nm fails.
+# A unit moved in y leaves a gap in its column's IOUT line, so only order[3], in the bottom row, is moved up.
+@pytest.mark.parametrize("index, dx, dy, code", [
+    (0, 5, 0, None),
+    (0, 6, 0, 1),
+    (0, -5, 0, None),
+    (0, -6, 0, 1),
+    (3, 27, 0, None),
+    (3, 28, 0, 5),
+    (3, 0, 27, None),
+    (3, 0, 28, 5),
+])
+def test_unit_moved_to_the_centroid_limit(block, tmp_path, capsys, index, dx, dy, code):
+    path = mutated(block, tmp_path, lambda layout, top: move(unit_of(top, index), dx, dy))
+    passed, out = judge(path, capsys)
+    assert passed == (code is None), out
+    if code is not None:
+        assert f"code {code}: on-set centroid is" in out
+        assert f"code {code + 2}:" not in out
+
+
+@pytest.mark.parametrize("first, fourth, code", [(4, 10, 1), (1, 20, 5)])
+def test_largest_offset_is_named_either_way(block, tmp_path, capsys, first, fourth, code):
+    def change(layout, top):
+        units = unit_of(top, 0), unit_of(top, 3)
+        move(units[0], first, 0)
+        move(units[1], fourth, 0)
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert passed, out
+    assert f"(code {code})" in out
+
+
+def swap_labels(a, b):
+    def change(layout, top):
+        found = labels(layout, top)
+        found[a].text_string, found[b].text_string = b, a
+    return change
+
+
+def test_swap_within_a_pair_passes(block, tmp_path, capsys):
+    assert ORDER[1] == (6 - ORDER[2][0], 8 - ORDER[2][1])
+    passed, out = judge(mutated(block, tmp_path, swap_labels("T[1]", "T[2]")), capsys)
+    assert passed, out
+
+
+def test_swap_across_pairs_fails(block, tmp_path, capsys):
+    passed, out = judge(mutated(block, tmp_path, swap_labels("T[2]", "T[3]")), capsys)
+    assert not passed
+    assert "centroid: FAIL" in out and "code 3: on-set centroid" in out
+
+
+@pytest.mark.parametrize("dx, passes", [(10, True), (11, False)])
+def test_remote_half_moved(block, tmp_path, capsys, dx, passes):
+    def change(layout, top):
+        half = min((instance for instance in top.each_inst() if instance.cell.name == "remote_half"),
+                   key=lambda instance: instance.bbox().left)
+        move(half, dx, 0)
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert passed == passes, out
+    if not passes:
+        assert "remote bias: FAIL" in out and "5.50 nm from the array centre" in out
+
+
+# T WIRING
+
+def test_missing_label_fails(block, tmp_path, capsys):
+    def change(layout, top):
+        top.shapes(layout.layer(*LABEL3)).erase(labels(layout, top)["T[5]"])
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "no label for T[5]" in out
+
+
+def test_unit_found_twice_fails(block, tmp_path, capsys):
+    def change(layout, top):
+        found = labels(layout, top)
+        found["T[8]"].text_trans = found["T[7]"].text_trans
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "T[8] reaches the unit of T[7] again" in out
+
+
+def test_cut_track_reaches_no_switch(block, tmp_path, capsys):
+    def change(layout, top):
+        point = labels(layout, top)["T[4]"].text_pos
+        cut(layout, top, METAL3, db.Box(point.x - 200, 3000, point.x + 200, 3005))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "T[4]: its net gates 0 steering switches into IOUT, so it reaches no unit" in out
+
+
+def test_label_off_metal_fails(block, tmp_path, capsys):
+    def change(layout, top):
+        labels(layout, top)["T[10]"].text_trans = db.Trans(1, 1)
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "T[10] at (0.001, 0.001) um is not on met3" in out
+
+
+def test_label_repeated_fails(block, tmp_path, capsys):
+    def change(layout, top):
+        top.shapes(layout.layer(*LABEL3)).insert(db.Text("T[6]", labels(layout, top)["T[6]"].text_trans))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "T[6] is labelled 2 times" in out
+
+
+# DUMMIES
+
+def remove_dummy(row, column):
+    def change(layout, top):
+        instance = grid(top)[(row, column)]
+        assert instance.cell.name == "dummy_unit"
+        instance.delete()
+    return change
+
+
+def test_corner_dummy_removed(block, tmp_path, capsys):
+    passed, out = judge(mutated(block, tmp_path, remove_dummy(0, 0)), capsys)
+    assert not passed and "dummies: FAIL" in out
+    assert f"beside T[{ORDER.index((0, 0))}] lower left" in out
+    assert sum(line.count("beside") for line in out.splitlines()) == 1
+
+
+def test_edge_dummy_removed(block, tmp_path, capsys):
+    passed, out = judge(mutated(block, tmp_path, remove_dummy(0, 5)), capsys)
+    assert not passed and "dummies: FAIL" in out
+    line = next(line for line in out.splitlines() if "no unit or dummy" in line)
+    for column, side in ((3, "lower right"), (4, "below"), (5, "lower left")):
+        assert f"T[{ORDER.index((0, column))}] {side}" in line
+
+
+@pytest.mark.parametrize("cell, reason", [
+    ("unit_cell", "is not tied off (gate on"),
+    ("remote_half", "devices that are not a copy of the unit's 6"),
+])
+def test_other_cell_in_a_dummy_place(block, tmp_path, capsys, cell, reason):
+    def change(layout, top):
+        grid(top)[(0, 5)].cell_index = layout.cell(cell).cell_index()
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "dummies: FAIL" in out and reason in out
+
+
+# GUARD RINGS
+
+def middle(top):
+    return top.bbox().center().y
+
+
+def test_p_ring_gap_of_one_snap(block, tmp_path, capsys):
+    def change(layout, top):
+        inner = N_RING + RING_GAP
+        cut(layout, top, (65, 44), db.Box(inner, middle(top), inner + P_RING, middle(top) + 5))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "p+ tap ring is open, gap at" in out
+    assert "n-well ring: pass" in out
+
+
+def test_n_well_ring_gap_of_one_snap(block, tmp_path, capsys):
+    def change(layout, top):
+        cut(layout, top, (64, 20), db.Box(0, middle(top), N_RING, middle(top) + 5))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "n-well ring is open, gap at" in out
+    assert "p+ tap ring: pass" in out
+
+
+def test_p_ring_missing(block, tmp_path, capsys):
+    def change(layout, top):
+        inner = N_RING + RING_GAP
+        box = top.bbox()
+        cut(layout, top, (65, 44), db.Box(inner, inner, box.right - inner, box.top - inner))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "no p+ tap ring around the devices" in out
+
+
+def test_p_ring_not_tied(block, tmp_path, capsys):
+    def change(layout, top):
+        inner = N_RING + RING_GAP
+        box = top.bbox()
+        band = db.Region(db.Box(inner, inner, box.right - inner, box.top - inner))
+        band -= db.Region(db.Box(inner + P_RING, inner + P_RING, box.right - inner - P_RING, box.top - inner - P_RING))
+        shapes = top.shapes(layout.layer(66, 44))
+        kept = db.Region(shapes) - band
+        shapes.clear()
+        shapes.insert(kept)
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "p+ tap ring at" in out and "not on its supply" in out
+
+
+def test_device_outside_the_rings(block, tmp_path, capsys):
+    def change(layout, top):
+        dummy = layout.cell("dummy_unit")
+        top.insert(db.CellInstArray(dummy.cell_index(), db.Trans(-2 * dummy.bbox().width(), 0)))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed
+    assert "p+ tap ring (2.835, 2.835; " in out and "leaves 6 devices outside" in out
+    assert "n-well ring (0.000, 0.000; " in out
+
+
+# UNUSABLE INPUTS
+
+def test_missing_gds(tmp_path, capsys):
+    passed, out = judge(tmp_path / "dac6_unary.gds", capsys)
+    assert not passed and "GDS not found" in out
+
+
+def test_garbled_gds(capsys):
+    passed, out = judge(CASES / "check_layout_garbled_gds.txt", capsys)
+    assert not passed and "can't read the GDS" in out
+
+
+def test_truncated_gds(block, tmp_path, capsys):
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(block.read_bytes()[:4000])
+    passed, out = judge(path, capsys)
+    assert not passed and "can't read the GDS" in out
+
+
+def test_no_labels_is_an_empty_array(block, tmp_path, capsys):
+    def change(layout, top):
+        shapes = top.shapes(layout.layer(*LABEL3))
+        for name, shape in labels(layout, top).items():
+            if name.startswith("T["):
+                shapes.erase(shape)
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "no T[k] labels on met3 in the top cell" in out
+
+
+def test_missing_layer_fails(block, tmp_path, capsys):
+    def change(layout, top):
+        layout.clear_layer(layout.layer(*METAL3))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "no shapes on met3.drawing (70/20)" in out
+
+
+def test_unreadable_kit_layer_table(block, tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    passed, out = judge(block, capsys)
+    assert not passed and "can't read the kit's layer table" in out
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("absent.toml", "sizing file not found"),
+    ("check_layout_truncated.toml", "can't read the sizing file"),
+    ("check_layout_no_columns.toml", "[array] needs whole rows and columns"),
+])
+def test_unusable_sizing(block, capsys, case, reason):
+    passed, out = judge(block, capsys, CASES / case)
+    assert not passed and reason in out

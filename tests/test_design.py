@@ -1,0 +1,78 @@
+import copy
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from huesteer import InputError, design
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def proof_table():
+    return tomllib.loads((ROOT / "designs" / "dac6_unary.toml").read_text())
+
+
+def test_proof_block_loads():
+    block = design.load(ROOT / "designs" / "dac6_unary.toml")
+    assert block.units == 63
+    assert block.lsb_current == pytest.approx(1e-6)
+    assert (block.compliance_min, block.compliance_max) == (0.8, 2.5)
+
+
+def test_missing_file_fails():
+    with pytest.raises(InputError, match="can't read"):
+        design.load(CASES / "no_such_design.toml")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(InputError, match="not valid TOML"):
+        design.load(CASES / "design_garbled.toml")
+
+
+def test_unknown_key_fails():
+    with pytest.raises(InputError, match="unknown key kit"):
+        design.load(CASES / "design_unknown_key.toml")
+
+
+def test_supply_over_rating_fails():
+    with pytest.raises(InputError, match=r"max = 5.5 is above 5.0"):
+        design.load(CASES / "design_over_rating.toml")
+
+
+def test_supply_at_rating_passes():
+    table = proof_table()
+    table["supply"]["max"] = design.DEVICE_RATING_V
+    assert design.parse(table).supply_max == design.DEVICE_RATING_V
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("compliance", "max", 3.01, "above 3.0"),
+    ("compliance", "min", 2.6, "must be below max"),
+    ("supply", "min", 3.7, "must be below max"),
+    (None, "bits", 6.5, "not a whole number"),
+    (None, "bits", 9, "above 8"),
+    (None, "lsb_current", -1e-6, "below"),
+    (None, "lsb_current", "1u", "not a number"),
+    (None, "sites", 0, "below 1"),
+    (None, "name", "dac 6", "plain identifier"),
+])
+def test_bad_values_fail(section, key, value, message):
+    table = copy.deepcopy(proof_table())
+    (table[section] if section else table)[key] = value
+    with pytest.raises(InputError, match=message):
+        design.parse(table)
+
+
+def test_compliance_up_to_supply_min_passes():
+    table = proof_table()
+    table["compliance"]["max"] = table["supply"]["min"]
+    assert design.parse(table).compliance_max == 3.0
+
+
+def test_missing_section_fails():
+    table = proof_table()
+    del table["compliance"]
+    with pytest.raises(InputError, match=r"\[compliance\] table is missing"):
+        design.parse(table)

@@ -1,0 +1,80 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from huesteer import InputError, layout
+
+CASES = Path(__file__).parent / "cases"
+PORTS = {
+    "unit_cell": "T VBN VBC IOUT IOUTB VDD VSS".split(),
+    "remote_bias": "IBN IBC VSS".split(),
+}
+METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    output = tmp_path_factory.mktemp("layout")
+    layout.build(CASES / "sizing_provisional.toml", output)
+    return output
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_every_port_is_labelled_on_its_metal(built, cell):
+    path = built / "gds" / f"{cell}.gds"
+    assert path.is_file()
+    source = db.Layout()
+    source.read(str(path))
+    top = source.cell(cell)
+    assert top is not None and [c.name for c in source.top_cells()] == [cell]
+
+    found = {}
+    for text_layer, metal_layer in METALS.items():
+        text_index = source.find_layer(*text_layer)
+        metal_index = source.find_layer(*metal_layer)
+        if text_index is None:
+            continue
+        metal = db.Region(top.begin_shapes_rec(metal_index)) if metal_index is not None else db.Region()
+        for shape in top.shapes(text_index).each():
+            point = shape.text.trans.disp
+            on_metal = not (metal & db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+            found[shape.text.string] = on_metal
+    assert sorted(found) == sorted(PORTS[cell])
+    assert all(found.values()), found
+
+
+def test_devices_drawn_once(built):
+    drawn = sorted(path.name for path in (built / "devices").glob("*.gds"))
+    assert len(drawn) == 6
+    assert "nfet_g5v0d10v5_w0p84_l4.gds" in drawn
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("layout_absent.toml", "not found"),
+    ("layout_garbled.toml", "not valid TOML"),
+    ("layout_missing_bc.toml", "device.bc"),
+    ("layout_narrow_w.toml", "below the kit minimum"),
+    ("layout_short_l.toml", "below the kit minimum"),
+    ("layout_off_grid.toml", "off the 10 nm grid"),
+])
+def test_unusable_sizing_fails(tmp_path, case, reason):
+    with pytest.raises(InputError, match=reason):
+        layout.build(CASES / case, tmp_path)
+
+
+def test_magic_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(layout.LayoutError, match="magic not found"):
+        layout.build(CASES / "sizing_provisional.toml", tmp_path)
+
+
+def test_magic_failure_shows_log(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    stand_in = tools / "magic"
+    stand_in.write_text("#!/bin/sh\necho 'generator stopped: no such device'\nexit 3\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tools))
+    with pytest.raises(layout.LayoutError, match="(?s)exit 3.*generator stopped"):
+        layout.build(CASES / "sizing_provisional.toml", tmp_path / "out")

@@ -1,0 +1,232 @@
+import copy
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from huesteer import InputError, cli, design, schematic, size, spice
+from huesteer.models import Models
+
+ROOT = Path(__file__).parent.parent
+PROOF = ROOT / "designs" / "dac6_unary.toml"
+
+
+@pytest.fixture(scope="module")
+def models():
+    return Models.load()
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sized")
+    plan = size.size(PROOF, workdir=folder / "spice")
+    (folder / "sizing.toml").write_text(size.tomli_w.dumps(size.sizing_table(plan, PROOF)))
+    return plan, folder
+
+
+def proof_table():
+    return tomllib.loads(PROOF.read_text())
+
+
+# PROOF BLOCK
+
+def test_proof_block_is_accepted(sized):
+    plan, _ = sized
+    assert set(plan.margins) == {"tt", "ss_cold", "ff_hot"}
+    for corner, margin in plan.margins.items():
+        assert margin["switch_drop"] < size.SWITCH_DROP_MAX, corner
+        assert margin["cs_margin"] >= size.CS_MARGIN[0], corner
+        assert margin["cas_margin"] >= 0, corner
+        assert abs(margin["unit_error_pct"]) <= size.UNIT_ERROR_MAX_PCT, corner
+
+
+def test_proof_block_device_rules(sized):
+    plan, _ = sized
+    devices = plan.devices
+    assert devices["cs"].w >= 0.84
+    assert devices["cas"].l >= 1.0
+    assert size.VOV_CS_RANGE[0] <= plan.vov_cs <= size.VOV_CS_RANGE[1]
+    for device in devices.values():
+        assert device.w >= size.W_MIN and size.L_MIN <= device.l <= size.L_MAX
+
+
+def test_unit_current_interface(sized):
+    plan, _ = sized
+    assert plan.ibn == pytest.approx(2 * plan.design.lsb_current)
+    assert plan.ibc == pytest.approx(2 * plan.design.lsb_current)
+
+
+# SECOND SIMULATION
+
+def second_deck(corner, netlists, vdd, vout):
+    """Remote bias and one unit from the xschem netlists, with the inverter, at one corner."""
+    return "\n".join([
+        f"* margins at {corner.name}", spice.header(corner, vdd=vdd),
+        f".include {netlists / 'remote_bias.spice'}", f".include {netlists / 'unit_cell.spice'}",
+        "Vdd vdd 0 {vdd}", "Ibn vdd ibn 2u", "Ibc vdd ibc 2u",
+        "Xbias ibn ibc 0 remote_bias", "Xunit vdd ibn ibc out outb vdd 0 unit_cell",
+        f"Vout out 0 {vout}", "Voutb outb 0 1.65",
+        ".control", "op",
+        f"let cs_margin = v(xunit.ncs) - @m.xunit.xmcs.m{spice.NFET}[vdsat]",
+        f"let cas_margin = v(xunit.tail) - v(xunit.ncs) - @m.xunit.xmcas.m{spice.NFET}[vdsat]",
+        "let switch_drop = v(out) - v(xunit.tail)",
+        "let unit_current = -i(vout)",
+        "print cs_margin cas_margin switch_drop unit_current", ".endc", ".end"])
+
+
+def test_margins_match_a_second_simulation(sized, tmp_path):
+    plan, folder = sized
+    schematic.write(folder / "sizing.toml", tmp_path / "xschem", tmp_path / "netlist")
+    corners = spice.corners()
+    jobs = [(second_deck(corners[name], tmp_path / "netlist", plan.design.supply_min, plan.design.compliance_min),
+             tmp_path / name, "margins") for name in size.CHECK_CORNERS]
+    for name, values in zip(size.CHECK_CORNERS, spice.run_many(jobs)):
+        cs, cas, drop, current = spice.require(values, ["cs_margin", "cas_margin", "switch_drop", "unit_current"], name)
+        margin = plan.margins[name]
+        assert cs == pytest.approx(margin["cs_margin"], abs=0.002), name
+        assert cas == pytest.approx(margin["cas_margin"], abs=0.002), name
+        assert drop == pytest.approx(margin["switch_drop"], rel=0.02), name
+        assert current == pytest.approx(plan.design.lsb_current, rel=0.02), name
+
+
+def test_switch_drop_against_hand_calculation(sized, models):
+    # Triode switch at the lowest output: drop = I L / (mu C_ox W (V_GS - V_TH(V_SB)))
+    plan, _ = sized
+    d = plan.design
+    switch = plan.devices["sw"]
+    for name in size.CHECK_CORNERS:
+        overdrive = d.supply_min - d.compliance_min - size.vth_body(models, "nfet", name, switch.l, d.compliance_min)
+        hand = d.lsb_current * switch.l / (models.mu_cox("nfet", name, switch.l) * switch.w * overdrive)
+        assert plan.margins[name]["switch_drop"] == pytest.approx(hand, rel=0.35), name
+
+
+def test_unit_full_scale_estimate_against_simulation(sized):
+    # The g_ds equations and the ngspice sweep agree within a factor of 2
+    plan, _ = sized
+    for name in size.CHECK_CORNERS:
+        estimate = plan.estimate["fs_change_pct"][name]
+        simulated = plan.margins[name]["fs_change_pct"]
+        assert 0.5 < estimate / simulated < 2.0, name
+
+
+# BOUNDS
+
+def with_values(compliance_min=None, supply_min=None):
+    table = copy.deepcopy(proof_table())
+    if compliance_min is not None:
+        table["compliance"]["min"] = round(compliance_min, 4)
+    if supply_min is not None:
+        table["supply"]["min"] = round(supply_min, 4)
+        table["compliance"]["max"] = min(table["compliance"]["max"], round(supply_min, 4))
+    return design.parse(table)
+
+
+def test_compliance_just_past_the_stack_fails(models):
+    floor = size.compliance_floor(models, design.load(PROOF))
+    with pytest.raises(InputError, match=r"compliance.min = .* is below what the stack needs"):
+        size.size_equations(with_values(compliance_min=floor - 0.005), models)
+
+
+def test_compliance_just_inside_the_stack_passes(models):
+    floor = size.compliance_floor(models, design.load(PROOF))
+    plan = size.size_equations(with_values(compliance_min=floor + 0.005), models)
+    assert plan.estimate["stack_need_v"] <= floor + 0.005
+
+
+def test_supply_just_past_the_switch_fails(models):
+    floor = size.supply_floor(models, design.load(PROOF))
+    with pytest.raises(InputError, match=r"supply.min = .* can't turn the on switch on"):
+        size.size_equations(with_values(supply_min=floor - 0.005), models)
+
+
+def test_supply_just_inside_the_switch_passes(models):
+    floor = size.supply_floor(models, design.load(PROOF))
+    plan = size.size_equations(with_values(supply_min=floor + 0.005), models)
+    assert plan.devices["sw"].w <= size.W_SWITCH_MAX
+
+
+# NOTHING WRITTEN ON FAILURE
+
+def test_missing_design_writes_nothing(tmp_path, capsys):
+    assert cli.main(["size", str(tmp_path / "absent.toml"), "--output", str(tmp_path / "out")]) == 1
+    assert "can't read the design input" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_garbled_design_writes_nothing(tmp_path, capsys):
+    garbled = ROOT / "tests" / "cases" / "design_garbled.toml"
+    assert cli.main(["size", str(garbled), "--output", str(tmp_path / "out")]) == 1
+    assert "not valid TOML" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_missed_margin_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "scan_bias_diode", lambda plan, workdir: None)
+    monkeypatch.setattr(size, "confirm", lambda plan, workdir: ["ss_cold: M_cs is 90 mV above its edge, under 150 mV"])
+    with pytest.raises(InputError, match="nothing written"):
+        size.main(PROOF, tmp_path / "out")
+    assert not (tmp_path / "out" / "sizing.toml").exists()
+
+
+# MARGIN WINDOW
+
+def result(cs_margin):
+    return {"cs_margin": cs_margin}
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ((0.175, 0.160, 0.190), 0.0),
+    ((0.149, 0.175, 0.175), pytest.approx(0.001)),
+    ((0.175, 0.149, 0.175), pytest.approx(0.001)),
+    ((0.201, 0.175, 0.175), pytest.approx(0.001)),
+    ((0.175, 0.175, 0.201), pytest.approx(0.001)),
+    ((0.140, 0.205, 0.175), pytest.approx(0.010)),
+    ((0.205, 0.140, 0.175), pytest.approx(0.010)),
+])
+def test_margin_window_takes_the_worst_corner(margins, expected):
+    assert size.badness([result(m) for m in margins]) == expected
+
+
+# JUDGEMENT OF THE CONFIRMED MARGINS
+
+GOOD = {"cs_margin": 0.175, "cas_margin": 0.2, "switch_drop": 0.004, "remote_cs_margin": 0.17,
+        "remote_cas_margin": 0.5, "unit_current": 1.0e-6, "fs_change_pct": 0.1}
+
+
+def judged(**changes):
+    plan = size.Plan(design.load(PROOF), {}, 0.3)
+    plan.margins = {name: dict(GOOD) for name in size.CHECK_CORNERS}
+    plan.margins["ss_cold"].update(changes)
+    return size.judge(plan), plan
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"cs_margin": 0.1495}, "ss_cold: M_cs is"),
+    ({"cas_margin": -0.0005}, "into triode"),
+    ({"switch_drop": 0.0101}, "switch drop"),
+    ({"remote_cas_margin": -0.001}, "remote stack"),
+    ({"remote_cs_margin": -0.001}, "remote stack"),
+    ({"unit_current": 1.0201e-6}, r"\+2.01% from lsb_current"),
+    ({"unit_current": 0.9799e-6}, r"-2.01% from lsb_current"),
+])
+def test_judge_fails_just_past_each_bound(changes, message):
+    failures, _ = judged(**changes)
+    assert len(failures) == 1
+    assert re.search(message, failures[0])
+
+
+@pytest.mark.parametrize("changes", [
+    {"cs_margin": 0.1505}, {"cas_margin": 0.0005}, {"switch_drop": 0.0099},
+    {"unit_current": 1.0199e-6}, {"unit_current": 0.9801e-6},
+])
+def test_judge_passes_just_inside_each_bound(changes):
+    failures, _ = judged(**changes)
+    assert failures == []
+
+
+def test_judge_notes_what_misses_an_aim():
+    failures, plan = judged(cs_margin=0.21, fs_change_pct=0.3)
+    assert failures == []
+    assert any("over the 200 mV aim" in note for note in plan.notes)
+    assert any("over the 0.25% target" in note for note in plan.notes)
