@@ -34,7 +34,7 @@ check-sigma: $(SIZING)
 
 # Own study of the sign-off run: sample times, and the predicted unit sigma against its unit_mismatch figure
 signoff-study: $(SIZING)
-	$(HUESTEER) sample-times build/signoff/$(NAME)/spec/linearity
+	$(HUESTEER) sample-times build/signoff/$(NAME)/spec/linearity --alone build/sample_times
 	$(HUESTEER) check-sigma --sizing $(SIZING) --report build/signoff/$(NAME)/report.json
 
 check-layout: $(SIZING)

@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - 180 linearity samples at 20 s each take an hour on one core, past the CI budget.
      - medium
      - A sample must stay under 8 s, and the fault copies get their own 10 minutes.
-     - CI wall time printed by .ci/run; huesteer sample-times prints each linearity run's time after sign-off (in the clean-clone CI run of commit a2a128d: mean 5.1 s, longest 9.9 s with eight runs in parallel; two runs of the first batch took over 8 s, so the budget is not held by every run under that load, see doc/verification.rst). The time is printed, not gated
+     - CI wall time printed by .ci/run; huesteer sample-times prints each linearity run's time after sign-off (in the clean-clone CI run of commit a2a128d: mean 5.1 s, longest 9.9 s with eight runs in parallel; two runs of the first batch took over 8 s, so the budget is not held by every run under that load, see doc/verification.rst). The time is printed, not gated, and the longest run is run again alone and timed (5.2 s for the longest of the run of commit 7153c5e)
    * - 8
      - The tree's NMOS cascode bias diode is fed from a PMOS branch, whose diode is fed by a cascoded NMOS leg that needs that same cascode bias. At power-up with the line at 0 V nothing conducts, and only leakage can start the tree. Every row starts from a DC solution, so sign-off would not see it.
      - high

@@ -54,7 +54,7 @@ def layout_command(args):
 
 def sample_times_command(args):
     from huesteer import sample_times
-    sample_times.main(Path(args.folder), args.budget)
+    sample_times.main(Path(args.folder), args.budget, Path(args.alone) if args.alone else None)
 
 
 def main(argv=None):
@@ -102,6 +102,7 @@ def main(argv=None):
     times = commands.add_parser("sample-times", help="wall time of each sign-off run of one bench")
     times.add_argument("folder", help="a bench's run folders, such as build/signoff/dac6_unary/spec/linearity")
     times.add_argument("--budget", type=float, default=8.0, help="seconds a sample may take")
+    times.add_argument("--alone", metavar="WORK", help="run the longest run's deck again by itself in WORK and time it")
     times.set_defaults(handler=sample_times_command)
 
     args = parser.parse_args(argv)
