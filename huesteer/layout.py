@@ -38,6 +38,8 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
     "hvi": (75, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -45,13 +47,16 @@ LAYERS = {
     "hvntm": (125, 20),
     "boundary": (235, 4),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # DRAWING RULES, nm
 VIA1 = 150
 VIA1_PAD = 320
 VIA2 = 200
 VIA2_PAD = 370
+VIA3 = 200
+VIA3_LOWER = 400     # met3 over via3, 0.09 um on two adjacent sides
+VIA3_UPPER = 340     # met4 over via3
 STRAP = 320          # gate strap from a poly contact bar to its rail
 JOG = 230            # horizontal wire off a source or drain stripe
 RISER = 230
@@ -293,6 +298,11 @@ class Sheet:
         self.square("via2", x, y, VIA2)
         self.square("met2", x, y, VIA2_PAD)
         self.square("met3", x, y, VIA2_PAD)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, VIA3)
+        self.square("met3", x, y, VIA3_LOWER)
+        self.square("met4", x, y, VIA3_UPPER)
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.text_layers[layer]).insert(db.Text(text, db.Trans(x, y)))
