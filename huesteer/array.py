@@ -1,3 +1,4 @@
+from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -5,8 +6,8 @@ import klayout.db as db
 
 from huesteer import InputError, order as switching, read_sizing_file
 from huesteer.layout import (CHANNEL, DIFF_GAP, GRID_NM, JOG, LABELS, LAYERS, LICON, LICON_PITCH, MCON, MCON_PITCH, RISER,
-                             SPINE, STRIP, VIA1_PAD, VIA2_PAD, Sheet, _middle, _snap, extent, gate_strap, jog, rail,
-                             riser_x, row_implants, tap_strip, unit_cell)
+                             SPINE, STRIP, VIA1_PAD, VIA2_PAD, VIA3_UPPER, Sheet, _middle, _snap, extent, gate_strap, jog,
+                             rail, riser_x, row_implants, tap_strip, unit_cell)
 
 NAME = "dac6_unary"
 
@@ -20,9 +21,12 @@ SPINE_WIDTH = 600    # VBN, VBC and VDD columns beside the grid, met3
 SPINE_PITCH = 1200
 HALF_GAP = 1000      # remote half to its spines
 GRID_GAP = 900       # innermost spine to the dummy column
-TRACK = 300          # T tracks, met3
+TRACK = 300          # T tracks, met4
 TRACK_PITCH = 640
-MET3_SPACE = 300
+SHIELD_SPACE = 400   # met3 wider than 3 um to other met3
+LANDING = 500        # met3 under a track's drop, for the 0.24 um2 minimum area
+SHIELD_TIES = 3      # vias from each shield to each VSS strip it crosses
+STUB_OVERLAP = 500   # met2 from a drop outside the unit's T line into it
 BUS = 1000           # IOUT and IOUTB buses above the grid, met2
 BUS_GAP = 600
 
@@ -124,6 +128,7 @@ class Anchors:
     labels: dict          # net: (x, y) of the cell's own label
     t_line: db.Box        # met2 line of T
     iout_column: db.Box   # met3 column of IOUT
+    ioutb_column: db.Box  # met3 column of IOUTB
 
 
 def anchors(sheet):
@@ -141,7 +146,8 @@ def anchors(sheet):
             raise ArrayError(f"{sheet.name}: no {layer} under its label at {point}")
         return max(found, key=lambda box: box.width())
 
-    return Anchors(labels, holding("met2", labels["T"]), holding("met3", labels["IOUT"]))
+    return Anchors(labels, holding("met2", labels["T"]), holding("met3", labels["IOUT"]),
+                   holding("met3", labels["IOUTB"]))
 
 
 def adopt(top, sheet):
@@ -206,11 +212,21 @@ def _frame(outer, width):
 
 # ARRAY
 
-def track_offsets(unit):
-    """x of the seven T tracks within a unit, counted from its left edge, rightmost clear of the IOUT column."""
-    right = unit.iout_column.left - MET3_SPACE - VIA2_PAD // 2
-    right -= right % GRID_NM
-    return [right - (switching.ROWS - 1 - row) * TRACK_PITCH for row in range(switching.ROWS)]
+def track_band(unit, width):
+    """x span of a column's shield, from the IOUTB column of the unit to its left to the unit's own IOUT column."""
+    return unit.ioutb_column.right - width + SHIELD_SPACE, unit.iout_column.left - SHIELD_SPACE
+
+
+def track_offsets(unit, width):
+    """x of the seven T tracks within a unit, counted from its left edge and centred on the shield."""
+    left, right = track_band(unit, width)
+    first = (left + right) // 2 - (switching.ROWS - 1) * TRACK_PITCH // 2
+    first -= first % GRID_NM
+    offsets = [first + row * TRACK_PITCH for row in range(switching.ROWS)]
+    if offsets[0] - TRACK // 2 < left or offsets[-1] + TRACK // 2 > right:
+        raise ArrayError(f"the {switching.ROWS} T tracks need {(switching.ROWS - 1) * TRACK_PITCH + TRACK} nm, "
+                         f"the shield between the IOUTB and IOUT columns is {right - left} nm wide")
+    return offsets
 
 
 def draw(devices, order):
@@ -323,17 +339,46 @@ def draw(devices, order):
             top.box("met1", block_width - grid_x, low, block_width - ring_inside + 100, high)
 
     # T TRACKS TO THE BOTTOM EDGE
-    offsets = track_offsets(unit)
+    # Each track drops by via3 and via2 through an opening in its column's shield onto the unit's T line.
+    offsets = track_offsets(unit, width)
     t_y = unit.labels["T"][1]
     line = unit.t_line
-    if offsets[0] - VIA2_PAD // 2 < line.left:
-        raise ArrayError(f"unit_cell's T line starts at {line.left} nm, right of the first T track at {offsets[0]} nm")
+    drops = defaultdict(list)
     for code, (unit_row, unit_column) in enumerate(order):
-        x = grid_x + (unit_column + 1) * width + offsets[unit_row]
+        column = unit_column + 1
+        x = grid_x + column * width + offsets[unit_row]
         y = row_y(unit_row + 1, t_y)
+        drops[column].append((x, y))
         top.via2(x, y)
-        top.box("met3", x - TRACK // 2, 0, x + TRACK // 2, y)
-        top.label("met3", f"T[{code}]", x, N_RING // 2)
+        top.square("met3", x, y, LANDING)
+        top.via3(x, y)
+        line_left = grid_x + column * width + line.left + STUB_OVERLAP
+        line_right = grid_x + column * width + line.right - STUB_OVERLAP
+        if not line_left <= x <= line_right:
+            end = line_left if x < line_left else line_right
+            top.box("met2", x, y - line.height() // 2, end, y + line.height() // 2)
+        top.box("met4", x - TRACK // 2, 0, x + TRACK // 2, y + VIA3_UPPER // 2)
+        top.label("met4", f"T[{code}]", x, N_RING // 2)
+
+    # SHIELDS UNDER THE TRACKS
+    # A met3 plate on VSS fills each column's track band over every row that its tracks cross, so no track sees
+    # VBN or VBC. It is tied by via2 and via1 to each VSS strip it crosses.
+    band = track_band(unit, width)
+    shield_top = grid_top - height + STRIP
+    vss_strips = [grid_y + STRIP // 2] + [grid_y + boundary * height for boundary in range(2, rows, 2)]
+    for column, points in sorted(drops.items()):
+        left, right = (grid_x + column * width + edge for edge in band)
+        shield = db.Region(db.Box(left, grid_y, right, shield_top))
+        for x, y in points:
+            shield -= db.Region(db.Box(x, y, x, y).enlarged(LANDING // 2 + SHIELD_SPACE, LANDING // 2 + SHIELD_SPACE))
+        top.cell.shapes(top.layers["met3"]).insert(shield)
+        step = (right - left - 2 * SHIELD_SPACE) // (SHIELD_TIES - 1)
+        for index in range(SHIELD_TIES):
+            x = left + SHIELD_SPACE + index * step
+            x -= x % GRID_NM
+            for y in vss_strips:
+                top.via1(x, y)
+                top.via2(x, y)
 
     # OUTPUT COLUMNS AND BUSES
     outputs = {net: unit.labels[net][0] for net in ("IOUT", "IOUTB")}

@@ -27,11 +27,15 @@ KIT_LAYERS = {  # our name: the kit's layer name in its KLayout layer table
     "met2": "met2.drawing",
     "via2": "via2.drawing",
     "met3": "met3.drawing",
+    "via3": "via3.drawing",
+    "met4": "met4.drawing",
     "nsdm": "nsdm.drawing",
     "psdm": "psdm.drawing",
     "met1_label": "met1.label",
     "met3_label": "met3.label",
+    "met4_label": "met4.label",
 }
+T_METAL = "met4"       # the T[k] pins
 PORTS = {"IOUT": "met3", "IOUTB": "met3", "IBN": "met3", "IBC": "met3", "VDD": "met1", "VSS": "met1"}
 NEIGHBOURS = {(-1, 1): "upper left", (0, 1): "above", (1, 1): "upper right", (-1, 0): "left",
               (1, 0): "right", (-1, -1): "lower left", (0, -1): "below", (1, -1): "lower right"}
@@ -167,7 +171,7 @@ class Netlist:
                                   {"SD": layer["psd"], "G": layer["pgate"], "P": layer["poly"]})
 
         # CONNECTIVITY
-        stack = ["li", "mcon", "met1", "via", "met2", "via2", "met3"]
+        stack = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
         for name in stack + ["psd", "nsd", "ptap", "ntap", "poly", "licon", "nwell"]:
             extractor.connect(layer[name])
         for name in ("psd", "nsd", "ptap", "ntap", "poly", "li"):
@@ -242,7 +246,7 @@ def find_units(netlist, labels, ports, count):
         if match:
             codes[int(match[1])].append(point)
     if not codes:
-        raise CheckError("no T[k] labels on met3 in the top cell, so there is no array to check")
+        raise CheckError(f"no T[k] labels on {T_METAL} in the top cell, so there is no array to check")
     for code, points in sorted(codes.items()):
         if len(points) > 1:
             failures.append(f"T[{code}] is labelled {len(points)} times, at {', '.join(where(p) for p in points)}")
@@ -257,9 +261,9 @@ def find_units(netlist, labels, ports, count):
             for kind in ("ptap", "ntap")}
     units, owner = [], {}
     for code, points in sorted(codes.items()):
-        net = netlist.net_at("met3", points[0])
+        net = netlist.net_at(T_METAL, points[0])
         if net is None:
-            failures.append(f"T[{code}] at {where(points[0])} is not on met3")
+            failures.append(f"T[{code}] at {where(points[0])} is not on {T_METAL}")
             continue
         switches = [device for device in netlist.gated[net]
                     if device.kind == "NMOS" and ports["IOUT"] in (device.source, device.drain)]
@@ -463,23 +467,22 @@ def judge(gds, sizing):
     rows, columns = read_grid(sizing)
     layers = kit_layers()
     layout, top = read_gds(gds, layers)
-    labels = top_labels(layout, top, layers["met3_label"])
-    power = top_labels(layout, top, layers["met1_label"])
+    labels = {metal: top_labels(layout, top, layers[f"{metal}_label"]) for metal in ("met1", "met3", T_METAL)}
     netlist = Netlist(layout, top, layers)
     if not netlist.devices:
         raise CheckError(f"{gds}: no transistors found")
 
     ports = {}
     for name, metal in PORTS.items():
-        points = [point for text, point in (labels if metal == "met3" else power) if text == name]
+        points = [point for text, point in labels[metal] if text == name]
         net = netlist.net_at(metal, points[0]) if points else None
         if net is None:
             raise CheckError(f"no {name} label on {metal} in the top cell, or none over {metal}")
         ports[name] = net
     count = rows * columns
-    units, failures = find_units(netlist, labels, ports, count)
+    units, failures = find_units(netlist, labels[T_METAL], ports, count)
     if not units:
-        raise CheckError(f"no unit found from the {len([1 for text, _ in labels if text.startswith('T[')])} "
+        raise CheckError(f"no unit found from the {len([1 for text, _ in labels[T_METAL] if text.startswith('T[')])} "
                          "T labels: " + "; ".join(failures[:3]))
 
     results = {"units": (failures, [f"{len(units)} units from their T wiring, {len(netlist.devices)} transistors"])}

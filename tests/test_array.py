@@ -11,7 +11,7 @@ from huesteer.order import check_order
 CASES = Path(__file__).parent / "cases"
 PROVISIONAL = CASES / "sizing_provisional.toml"
 PORTS = [f"T[{code}]" for code in range(63)] + ["IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS"]
-METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
+METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20)}
 
 
 def sizing_order(path):
@@ -58,13 +58,13 @@ def top_labels(source):
 # PLACEMENT READ BACK FROM THE GDS
 
 def test_order_read_back_from_the_t_tracks(block):
-    """Each T[k] pin runs up its met3 track into the unit that order[k] names."""
+    """Each T[k] pin runs up its met4 track into the unit that order[k] names."""
     units = grid(block)
     assert len(units) == 63
     top = block.cell("dac6_unary")
-    tracks = db.Region(top.shapes(block.find_layer(70, 20))).merged()
+    tracks = db.Region(top.shapes(block.find_layer(71, 20))).merged()
     found = {}
-    for shape in top.shapes(block.find_layer(70, 5)).each():
+    for shape in top.shapes(block.find_layer(71, 5)).each():
         match = re.fullmatch(r"T\[(\d+)\]", shape.text.string)
         if not match:
             continue

@@ -14,6 +14,7 @@ ROOT = Path(__file__).parent.parent
 PROVISIONAL = CASES / "sizing_provisional.toml"
 ORDER = [tuple(place) for place in tomllib.loads(PROVISIONAL.read_text())["array"]["order"]]
 METAL3, LABEL3 = (70, 20), (70, 5)
+METAL4, LABEL4 = (71, 20), (71, 5)     # T tracks and their pins
 
 
 @pytest.fixture(scope="session")
@@ -53,8 +54,8 @@ def unit_of(top, code):
     return grid(top)[(row + 1, column + 1)]
 
 
-def labels(layout, top):
-    return {shape.text.string: shape for shape in top.shapes(layout.layer(*LABEL3)).each() if shape.is_text()}
+def labels(layout, top, layer=LABEL4):
+    return {shape.text.string: shape for shape in top.shapes(layout.layer(*layer)).each() if shape.is_text()}
 
 
 def cut(layout, top, layer, box):
@@ -157,7 +158,7 @@ def test_remote_half_moved(block, tmp_path, capsys, dx, passes):
 
 def test_missing_label_fails(block, tmp_path, capsys):
     def change(layout, top):
-        top.shapes(layout.layer(*LABEL3)).erase(labels(layout, top)["T[5]"])
+        top.shapes(layout.layer(*LABEL4)).erase(labels(layout, top)["T[5]"])
 
     passed, out = judge(mutated(block, tmp_path, change), capsys)
     assert not passed and "no label for T[5]" in out
@@ -175,7 +176,16 @@ def test_unit_found_twice_fails(block, tmp_path, capsys):
 def test_cut_track_reaches_no_switch(block, tmp_path, capsys):
     def change(layout, top):
         point = labels(layout, top)["T[4]"].text_pos
-        cut(layout, top, METAL3, db.Box(point.x - 200, 3000, point.x + 200, 3005))
+        cut(layout, top, METAL4, db.Box(point.x - 200, 3000, point.x + 200, 3005))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "T[4]: its net gates 0 steering switches into IOUT, so it reaches no unit" in out
+
+
+def test_drop_without_its_via3_reaches_no_switch(block, tmp_path, capsys):
+    def change(layout, top):
+        x = labels(layout, top)["T[4]"].text_pos.x
+        cut(layout, top, (70, 44), db.Box(x - 150, 0, x + 150, top.bbox().top))
 
     passed, out = judge(mutated(block, tmp_path, change), capsys)
     assert not passed and "T[4]: its net gates 0 steering switches into IOUT, so it reaches no unit" in out
@@ -186,12 +196,12 @@ def test_label_off_metal_fails(block, tmp_path, capsys):
         labels(layout, top)["T[10]"].text_trans = db.Trans(1, 1)
 
     passed, out = judge(mutated(block, tmp_path, change), capsys)
-    assert not passed and "T[10] at (0.001, 0.001) um is not on met3" in out
+    assert not passed and "T[10] at (0.001, 0.001) um is not on met4" in out
 
 
 def test_label_repeated_fails(block, tmp_path, capsys):
     def change(layout, top):
-        top.shapes(layout.layer(*LABEL3)).insert(db.Text("T[6]", labels(layout, top)["T[6]"].text_trans))
+        top.shapes(layout.layer(*LABEL4)).insert(db.Text("T[6]", labels(layout, top)["T[6]"].text_trans))
 
     passed, out = judge(mutated(block, tmp_path, change), capsys)
     assert not passed and "T[6] is labelled 2 times" in out
@@ -316,13 +326,26 @@ def test_truncated_gds(block, tmp_path, capsys):
 
 def test_no_labels_is_an_empty_array(block, tmp_path, capsys):
     def change(layout, top):
-        shapes = top.shapes(layout.layer(*LABEL3))
+        shapes = top.shapes(layout.layer(*LABEL4))
         for name, shape in labels(layout, top).items():
             if name.startswith("T["):
                 shapes.erase(shape)
 
     passed, out = judge(mutated(block, tmp_path, change), capsys)
-    assert not passed and "no T[k] labels on met3 in the top cell" in out
+    assert not passed and "no shapes on met4.label (71/5)" in out
+
+
+def test_t_labels_on_met3_are_not_read(block, tmp_path, capsys):
+    def change(layout, top):
+        old = top.shapes(layout.layer(*LABEL4))
+        for name, shape in labels(layout, top).items():
+            if name.startswith("T["):
+                top.shapes(layout.layer(*LABEL3)).insert(shape.text)
+                old.erase(shape)
+        old.insert(db.Text("SPARE", db.Trans(0, 0)))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "no T[k] labels on met4 in the top cell" in out
 
 
 def test_missing_layer_fails(block, tmp_path, capsys):
@@ -331,6 +354,12 @@ def test_missing_layer_fails(block, tmp_path, capsys):
 
     passed, out = judge(mutated(block, tmp_path, change), capsys)
     assert not passed and "no shapes on met3.drawing (70/20)" in out
+
+
+@pytest.mark.parametrize("layer, name", [(METAL4, "met4.drawing (71/20)"), ((70, 44), "via3.drawing (70/44)")])
+def test_missing_track_layer_fails(block, tmp_path, capsys, layer, name):
+    passed, out = judge(mutated(block, tmp_path, lambda layout, top: layout.clear_layer(layout.layer(*layer))), capsys)
+    assert not passed and f"no shapes on {name}" in out
 
 
 def test_unreadable_kit_layer_table(block, tmp_path, capsys, monkeypatch):
