@@ -11,7 +11,12 @@ from huesteer.schematic import subcircuits
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 SIZED = ROOT / "tests" / "cases" / "tree_sizing.toml"
-PATCHES = ("gate_voltage_tree", "halved_unit")
+PATCHES = ("gate_voltage_tree", "halved_unit", "lost_centroid", "missing_dummy", "missing_guard_ring")
+LAYOUT_FAULTS = {  # patch: what check-layout prints on it
+    "lost_centroid": "code 3: on-set centroid is",
+    "missing_dummy": "no unit or dummy at",
+    "missing_guard_ring": "p+ tap ring is open",
+}
 
 
 def run(command, folder):
@@ -83,7 +88,21 @@ def test_halved_unit_narrows_the_unit_of_code_32(tmp_path):
     layout, found = instances(build / "gds" / "dac6_unary.gds", "dac6_unary")
     halves = [box for cell, box in found if cell == "unit_half"]
     assert len(halves) == 1 and [cell for cell, _ in found].count("unit_cell") == 62
-    labels = layout.cell("dac6_unary").shapes(layout.layer(70, 5))
+    labels = layout.cell("dac6_unary").shapes(layout.layer(71, 5))
     x = next(shape.text.x for shape in labels.each() if shape.is_text() and shape.text.string == "T[31]")
     assert halves[0].left < x < halves[0].right
     assert layout.cell("nfet_g5v0d10v5_w0p42_l4p27") is not None
+
+
+@pytest.mark.parametrize("name, says", LAYOUT_FAULTS.items())
+def test_layout_fault_is_caught_by_the_layout_check(tmp_path, name, says):
+    build = plant(name, tmp_path)
+    result = subprocess.run([sys.executable, "-m", "huesteer", "check-layout", build / "gds" / "dac6_unary.gds",
+                             "--sizing", SIZED], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 1 and says in result.stdout, result.stdout + result.stderr
+
+
+def test_unpatched_layout_passes_the_layout_check(tmp_path):
+    build = tmp_path / "build"
+    run([sys.executable, "-m", "huesteer", "layout", "--sizing", SIZED, "--output", build], ROOT)
+    run([sys.executable, "-m", "huesteer", "check-layout", build / "gds" / "dac6_unary.gds", "--sizing", SIZED], ROOT)
