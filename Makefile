@@ -32,10 +32,12 @@ pytest:
 check-sigma: $(SIZING)
 	$(HUESTEER) check-sigma --sizing $(SIZING)
 
-# Own study of the sign-off run: sample times, and the predicted unit sigma against its unit_mismatch figure
+# Own study of the sign-off run: sample times, the predicted unit sigma against its unit_mismatch figure,
+# and the extraction's coupling from the switching nets to IBN and IBC
 signoff-study: $(SIZING)
 	$(HUESTEER) sample-times build/signoff/$(NAME)/spec/linearity --alone build/sample_times
 	$(HUESTEER) check-sigma --sizing $(SIZING) --report build/signoff/$(NAME)/report.json
+	$(HUESTEER) coupling build/signoff/$(NAME)/netlists/$(NAME).spice
 
 check-layout: $(SIZING)
 	$(HUESTEER) check-layout build/gds/$(NAME).gds --sizing $(SIZING)

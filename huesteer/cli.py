@@ -36,6 +36,11 @@ def check_layout_command(args):
         raise SystemExit(1)
 
 
+def coupling_command(args):
+    from huesteer import coupling
+    coupling.main(Path(args.netlist))
+
+
 def size_command(args):
     from huesteer import size
     size.main(Path(args.design), Path(args.output) if args.output else None)
@@ -82,6 +87,11 @@ def main(argv=None):
     check_gds.add_argument("gds", help="the block's GDS, such as build/gds/dac6_unary.gds")
     check_gds.add_argument("--sizing", default=DEFAULT_SIZING, help="sizing.toml, for the array's rows and columns")
     check_gds.set_defaults(handler=check_layout_command)
+
+    coupling = commands.add_parser("coupling", help="coupling capacitance from the switching nets to IBN and IBC")
+    coupling.add_argument("netlist", help="an extraction of dac6_unary, such as "
+                                          "build/signoff/dac6_unary/netlists/dac6_unary.spice")
+    coupling.set_defaults(handler=coupling_command)
 
     size = commands.add_parser("size", help="size the unit cell and the remote bias")
     size.add_argument("design", help="design input, such as designs/dac6_unary.toml")
