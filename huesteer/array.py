@@ -218,12 +218,19 @@ def track_band(unit, width):
 
 
 def track_offsets(unit, width):
-    """x of the seven T tracks within a unit, counted from its left edge and centred on the shield."""
+    """x of the T track of each row within a unit, counted from its left edge and centred on the shield."""
     left, right = track_band(unit, width)
     first = (left + right) // 2 - (switching.ROWS - 1) * TRACK_PITCH // 2
     first -= first % GRID_NM
-    offsets = [first + row * TRACK_PITCH for row in range(switching.ROWS)]
-    if offsets[0] - TRACK // 2 < left or offsets[-1] + TRACK // 2 > right:
+
+    # Give the two outer places to the shortest tracks, because an outer track's fringe reaches past the shield's
+    # edge to the rails of every row it crosses.
+    places, inner = [], [0, switching.ROWS - 1]
+    for row in range(switching.ROWS):
+        places.append(inner[row % 2])
+        inner[row % 2] += 1 if row % 2 == 0 else -1
+    offsets = [first + place * TRACK_PITCH for place in places]
+    if min(offsets) - TRACK // 2 < left or max(offsets) + TRACK // 2 > right:
         raise ArrayError(f"the {switching.ROWS} T tracks need {(switching.ROWS - 1) * TRACK_PITCH + TRACK} nm, "
                          f"the shield between the IOUTB and IOUT columns is {right - left} nm wide")
     return offsets
