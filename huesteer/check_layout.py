@@ -37,6 +37,7 @@ KIT_LAYERS = {  # our name: the kit's layer name in its KLayout layer table
 }
 T_METAL = "met4"       # the T[k] pins
 PORTS = {"IOUT": "met3", "IOUTB": "met3", "IBN": "met3", "IBC": "met3", "VDD": "met1", "VSS": "met1"}
+CROSSING_LAYERS = ["poly", "li", "met1", "met2", "met3", "met4"]   # bottom to top
 NEIGHBOURS = {(-1, 1): "upper left", (0, 1): "above", (1, 1): "upper right", (-1, 0): "left",
               (1, 0): "right", (-1, -1): "lower left", (0, -1): "below", (1, -1): "lower right"}
 
@@ -210,6 +211,12 @@ class Netlist:
         net = self.extractor.netlist().top_circuit().net_by_cluster_id(net_id)
         return net.expanded_name() if net is not None else str(net_id)
 
+    def shapes(self, net_id, layer):
+        net = self.extractor.netlist().top_circuit().net_by_cluster_id(net_id)
+        if net is None:
+            return db.Region()
+        return self.extractor.shapes_of_net(net, self.layers[layer], True).transformed(db.ICplxTrans(self.dbu * 1000))
+
     def polygons(self, layer):
         to_nm = db.ICplxTrans(self.dbu * 1000)
         return list(self.layers[layer].transformed(to_nm).merged().each())
@@ -223,6 +230,8 @@ class Unit:
     switch: Device
     devices: list
     centre: tuple
+    net: int               # T[code]
+    complement: int        # the inverter's output, gating the switch into IOUTB
 
     @property
     def name(self):
@@ -302,7 +311,7 @@ def find_units(netlist, labels, ports, count):
                             f"{where((switch.x, switch.y))}")
             continue
         centre = ((ptap.center().x + ntap.center().x) / 2, (ptap.center().y + ntap.center().y) / 2)
-        units.append(Unit(code, switch, devices, centre))
+        units.append(Unit(code, switch, devices, centre, net, paired[0].gate if paired else None))
     return units, failures
 
 
@@ -414,6 +423,43 @@ def check_dummies(netlist, units, ports, rows, columns):
     return failures, [f"{len(dummies)} dummies, pitch {um(step_x)} by {um(step_y)} um"]
 
 
+def check_shield(netlist, units, ports):
+    """Failures: a switching net above or below IBN or IBC, on any two layers, with no VSS metal between them."""
+    switching = {unit.net: unit.name for unit in units}
+    switching.update({unit.complement: f"{unit.name}'s complement" for unit in units if unit.complement is not None})
+    own = {net: {layer: netlist.shapes(net, layer) for layer in CROSSING_LAYERS} for net in switching}
+    every = {layer: db.Region() for layer in CROSSING_LAYERS}
+    for shapes in own.values():
+        for layer, region in shapes.items():
+            every[layer] += region
+    vss = {layer: netlist.shapes(ports["VSS"], layer) for layer in CROSSING_LAYERS}
+    bias = {port: {layer: netlist.shapes(ports[port], layer) for layer in CROSSING_LAYERS} for port in ("IBN", "IBC")}
+
+    failures, crossings = [], 0
+    for high in reversed(range(len(CROSSING_LAYERS))):
+        for low in reversed(range(high)):
+            upper, lower = CROSSING_LAYERS[high], CROSSING_LAYERS[low]
+            cover = db.Region()
+            for layer in CROSSING_LAYERS[low + 1:high]:
+                cover += vss[layer]
+            for port, theirs in bias.items():
+                for above, overlap in ((True, every[upper] & theirs[lower]), (False, theirs[upper] & every[lower])):
+                    crossings += overlap.count()
+                    bare = overlap - cover
+                    if bare.is_empty():
+                        continue
+                    for net, name in sorted(switching.items(), key=lambda item: item[1]):
+                        found = bare & own[net][upper if above else lower]
+                        if found.is_empty():
+                            continue
+                        over = f"{name} on {upper} over {port} on {lower}" if above else \
+                            f"{port} on {upper} over {name} on {lower}"
+                        failures.append((name, len(failures), f"{over} with no VSS metal between, {found.count()} "
+                                         f"places, first at {span(next(found.each()).bbox())}"))
+    failures = [text for _, _, text in sorted(failures)]
+    return failures, [f"{len(switching)} switching nets, {crossings} crossings of IBN or IBC, every one under VSS metal"]
+
+
 def check_ring(netlist, layer, title, net, devices):
     """Failures: no closed polygon of the layer with every device in its hole, on the given net."""
     points = [db.Point(round(device.x), round(device.y)) for device in devices]
@@ -490,6 +536,7 @@ def judge(gds, sizing):
     results["centroid"] = (centroid_failures, notes)
     results["remote bias"] = check_bias(netlist, units, ports, centre)
     results["dummies"] = check_dummies(netlist, units, ports, rows, columns)
+    results["shield"] = check_shield(netlist, units, ports)
     results["p+ tap ring"] = check_ring(netlist, "ptap", "p+ tap ring", ports["VSS"], netlist.devices)
     results["n-well ring"] = check_ring(netlist, "nwell", "n-well ring", ports["VDD"], netlist.devices)
 

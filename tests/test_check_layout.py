@@ -75,6 +75,7 @@ def test_clean_block_passes(block, capsys):
     passed, out = judge(block, capsys)
     assert passed, out
     assert "63 units from their T wiring" in out and "36 dummies" in out
+    assert "shield: pass, 126 switching nets" in out
     assert out.strip().splitlines()[-1].startswith("huesteer check-layout: PASS")
 
 
@@ -205,6 +206,72 @@ def test_label_repeated_fails(block, tmp_path, capsys):
 
     passed, out = judge(mutated(block, tmp_path, change), capsys)
     assert not passed and "T[6] is labelled 2 times" in out
+
+
+# SHIELD
+# The bottom dummy row is upright, so its VBN rail runs 1.09 um to 1.41 um above the grid's foot and every T track
+# crosses it. A 5 nm slit across the shields there bares the crossings; the same slit between the rails bares none.
+
+GRID_FOOT = N_RING + RING_GAP + P_RING + 1000
+
+
+def slit(y):
+    def change(layout, top):
+        grid_box = db.Box()
+        for instance in grid(top).values():
+            grid_box += instance.bbox()
+        cut(layout, top, METAL3, db.Box(grid_box.left, y, grid_box.right, y + 5))
+    return change
+
+
+@pytest.mark.parametrize("y, passes", [(GRID_FOOT + 1250, False), (GRID_FOOT + 2500, True)])
+def test_slit_in_the_shields(block, tmp_path, capsys, y, passes):
+    passed, out = judge(mutated(block, tmp_path, slit(y)), capsys)
+    assert passed == passes, out
+    if not passes:
+        assert "shield: FAIL" in out and "on met4 over IBN on met2 with no VSS metal between" in out
+        assert "units: pass" in out
+
+
+def band(top, code):
+    """A box over the track band of the column holding the unit of T[code], from the grid's foot to the top unit row."""
+    cell = unit_of(top, code).bbox()
+    top_row = max(instance.bbox().top for (row, _), instance in grid(top).items() if row == 7)
+    return db.Box(cell.left - 1000, GRID_FOOT, cell.left + cell.width() // 2, top_row + 900)
+
+
+def test_shield_removed_from_one_column(block, tmp_path, capsys):
+    def change(layout, top):
+        box = band(top, 0)
+        cut(layout, top, METAL3, box)
+        for via in top.shapes(layout.layer(70, 44)).each():
+            if box.contains(via.bbox().center()):
+                top.shapes(layout.layer(*METAL3)).insert(via.bbox().enlarged(150, 150))
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "shield: FAIL" in out
+    assert "T[0] on met4 over IBN on met2 with no VSS metal between" in out
+
+
+def test_shield_left_floating(block, tmp_path, capsys):
+    passed, out = judge(mutated(block, tmp_path, lambda layout, top: cut(layout, top, (68, 44), band(top, 0))), capsys)
+    assert not passed and "shield: FAIL" in out and "T[0] on met4 over IBN on met2" in out
+    assert "units: pass" in out
+
+
+def test_met3_of_a_track_over_a_rail(block, tmp_path, capsys):
+    """The landing of T[0] stretched down on met3 across its own row's VBC rail, through a hole in the shield."""
+    def change(layout, top):
+        x = labels(layout, top)["T[0]"].text_pos.x
+        landing = next(polygon.bbox() for polygon in db.Region(top.shapes(layout.layer(*METAL3))).merged().each()
+                       if polygon.bbox().left < x < polygon.bbox().right and polygon.bbox().width() < 1000)
+        strip = db.Box(x - 150, landing.bottom - 2000, x + 150, landing.top)
+        cut(layout, top, METAL3, strip.enlarged(300, 300))
+        top.shapes(layout.layer(*METAL3)).insert(strip)
+
+    passed, out = judge(mutated(block, tmp_path, change), capsys)
+    assert not passed and "T[0] on met3 over IBC on met2 with no VSS metal between, 1 places" in out
+    assert "units: pass" in out and "dummies: pass" in out and "T[18]" not in out
 
 
 # DUMMIES
