@@ -46,16 +46,17 @@ We route everything on a regular pattern:
 - VBN and VBC run along every row in met2 and reach three met3 spines on each side of the grid (VBN outermost, then VBC, then VDD). The halves join the VBN and VBC spines on their own side.
 - Every VSS rail runs along its row in met1 out to the p+ ring. Every VDD rail runs in met1 to the VDD spines, which reach the n-well ring at the top and bottom.
 - IOUT and IOUTB run up every column in met3 and join two met2 buses above the grid (IOUT 1.1 um above the grid, IOUTB 2.7 um above it). The column above the middle unit column carries each net on to its pin at the top edge.
-- Each column carries seven T tracks in met3, one for each row, 0.3 um wide on a 0.64 um pitch left of the IOUT column. The track of row r lands on that unit's T line with one via and runs down to the bottom edge, where it is labelled T[k].
+- Each column carries seven T tracks in met4, one for each row, 0.3 um wide on a 0.64 um pitch, centred between the IOUTB column of the unit to the left and the unit's own IOUT column. The two shortest tracks (rows 0 and 1) take the outer places and the longest (row 6) the middle one. The track of row r drops by a via3 and a via2 onto that unit's T line, with a short met2 stub where the track lies left of the line, and runs down to the bottom edge, where it is labelled T[k] on met4.
+- Under the tracks each column has a met3 shield plate on VSS, from the foot of the grid to the VSS strip above the top unit row, 0.4 um clear of the output columns (the spacing of met3 wider than 3 um). It is opened 1.3 um square around each drop and is tied to every VSS strip it crosses by three via2 and via1 stacks. No T track therefore sees a VBN or VBC rail.
 
-Every pin is labelled on its metal in the top cell. T[0] to T[62] sit along the bottom edge, and IOUT, IOUTB, IBN and IBC at the top edge, IBN and IBC over the left spines. VDD is labelled on the n-well ring and VSS on the p+ ring.
+Every pin is labelled on its metal in the top cell. T[0] to T[62] sit along the bottom edge on met4, and IOUT, IOUTB, IBN and IBC at the top edge, IBN and IBC over the left spines. VDD is labelled on the n-well ring and VSS on the p+ ring.
 
 Verification
 ------------
 
 ``python3 -m huesteer layout`` draws dac6_unary after unit_cell and remote_bias (0.5 s, Magic's device generator included), and ``python3 -m huesteer schematic`` writes its schematic and netlist (0.6 s). The netlist is hierarchical, with 63 unit_cell instances (XU0 to XU62, T[k] on XUk) and one remote_bias instance (XBIAS).
 
-We ran ``signoff run`` with ``--only drc,lvs,pex`` on a configuration that lists dac6_unary alone and reads the same build. It took 6.3 s in all:
+We ran ``make all`` and then ``signoff run signoff/dac6_unary.toml --only drc,lvs,pex -v`` at commit c74fcd2:
 
 .. list-table::
    :header-rows: 1
@@ -63,14 +64,63 @@ We ran ``signoff run`` with ``--only drc,lvs,pex`` on a configuration that lists
    * - Check
      - Result
    * - drc
-     - no violation in the kit's KLayout deck or in Magic's full rules
+     - PASS, no violation in the kit's KLayout deck or in Magic's full rules
    * - lvs
-     - 384 devices and 69 ports match, port order as configured
+     - PASS, 384 devices and 69 ports match, port order as configured
    * - pex
-     - 1918 fF of wiring capacitance, no wire resistance (parasitics "c")
+     - PASS, 2317 fF of wiring capacitance, no wire resistance (parasitics "c")
 
-Sign-off measures the area row from this layout (dac6_unary.area_um2). The full ``signoff run signoff/dac6_unary.toml`` was not run for this note. Its linearity, supply, ground, compliance and settling rows wait for their benches.
+The verdict line was SIGNOFF PARTIAL, because ``--only`` leaves the other groups out. Sign-off's area row (dac6_unary.area_um2) is 15,346 um², the same as before the shields, since they fit in the existing track bands. The full ``signoff run signoff/dac6_unary.toml`` was not run for this note.
 
-The tests read the built GDS back. Each T[k] label is followed up its track into a unit, and that unit must be the one that sizing.toml's order names for code k. The on-set centroid of every odd code must be the array centre, both from the order alone and from the drawn unit positions. A sizing whose order swaps the units of codes 2 and 4 must be refused with the failing code named before anything is drawn, as must a sizing without an [array] table, with a garbled or short order, or on another grid.
+Coupling to the bias lines
+--------------------------
+
+A switching net that crosses VBN or VBC kicks the bias at every code step, and the remote M_cs pair must recharge the line before the output settles. ``python3 -m huesteer coupling NETLIST`` reads an extracted netlist and prints, for IBN and IBC (VBN and VBC at block level), the summed capacitance from every T[k] and every unit's complement net (xuK_tb), and the largest one with its name. ``make signoff-study`` runs it on build/signoff/dac6_unary/netlists/dac6_unary.spice.
+
+The figures below come from the pex netlist of ``signoff run signoff/dac6_unary.toml --only drc,lvs,pex -v`` after ``make all``, read by the coupling command of c74fcd2, at 87a1988 (T tracks on met3, before the shields) and at c74fcd2. The settling time is the settling bench's row from ``signoff sim signoff/dac6_unary.toml settling --corner tt`` on the same builds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 87a1988
+     - c74fcd2
+   * - IBN, from all switching nets
+     - 28.99 fF
+     - 5.48 fF
+   * - IBN, from T[k] / from xuK_tb
+     - 27.68 fF / 1.31 fF
+     - 4.17 fF / 1.31 fF
+   * - IBN, largest
+     - 0.804 fF (T[12])
+     - 0.075 fF (T[11])
+   * - IBC, from all switching nets
+     - 32.38 fF
+     - 20.03 fF
+   * - IBC, from T[k] / from xuK_tb
+     - 27.39 fF / 5.00 fF
+     - 15.04 fF / 5.00 fF
+   * - IBC, largest
+     - 0.561 fF (T[12])
+     - 0.254 fF (T[11])
+   * - settling at tt, rise / fall
+     - 282.9 ns / 15.1 ns
+     - 128.0 ns / 5.7 ns
+   * - block wiring capacitance
+     - 1918 fF
+     - 2317 fF
+   * - dac6_unary.area_um2
+     - 15,346 um²
+     - 15,346 um²
+
+The wiring capacitance grows by 399 fF, mostly from the tracks and the bias rails to the shields, which is VSS capacitance and slows no bias line.
+
+What remains is almost all inside the unit. The extraction of unit_cell alone in the same run gives 0.215 fF from T and 0.072 fF from the complement to VBC, and 0.043 fF and 0.021 fF to VBN. Over 63 units that is 18.1 fF of the 20.03 fF on IBC and 4.0 fF of the 5.48 fF on IBN. The VBC rail runs in the 0.7 um channel just below the steering pair and the inverter NMOS, whose lower gate contact bars (poly, li and met1 from the kit's generator) face it. A one-off Magic extraction of unit_cell.gds with the T line cut between the inverter and the steering switch (not part of the build) put 53 aF of the T coupling on the inverter side and 152 aF on the switch side. Moving that coupling needs the unit cell's rows or the generator's gate contacts changed, which this layout leaves as drawn. The array adds 10 aF to 30 aF per unit on top of the lone cell, and the complements of the bottom unit row see 125 aF to IBC against 72 aF elsewhere. We have not traced either.
+
+The IOUT and IOUTB columns still cross VBN and VBC in met3 over met2 in every unit (8.79 fF and 7.40 fF to IBC, 5.30 fF and 5.27 fF to IBN at c74fcd2). The benches hold both outputs at 1.65 V. With a resistive load they move with the code, more slowly than T, and they are not shielded.
+
+One crossing was checked by hand. A met3 track 0.3 um wide over a met2 rail 0.32 um wide, 0.42 um apart in the kit's stack (met2 top at 2.366 um, met3 bottom at 2.786 um), has a plate term of 7.9 aF in oxide (relative permittivity 3.9). Each crossing edge adds half of the fringe term of the line-over-plane formula of Sakurai and Tamaru (IEEE Transactions on Electron Devices, 1983, "Simple formulas for two- and three-dimensional capacitances"), 36.1 aF for the track's two edges and 28.0 aF for the rail's, 72.1 aF in all. Magic's extraction of the same crossing alone gives 74.2 aF, and the coupling tests hold that ratio within 0.75 to 1.33. In the block, T[0] crossed five VBC rails at 87a1988, and its coupling to IBC fell from 469 aF to 240 aF at c74fcd2, so each crossing carried 46 aF. That is less than the lone crossing because the neighbouring tracks, 0.34 um away, screen the track's side edges. Without their fringe the estimate is 36 aF.
+
+The tests read the built GDS back. Each T[k] label is followed up its met4 track into a unit, and that unit must be the one that sizing.toml's order names for code k. The on-set centroid of every odd code must be the array centre, both from the order alone and from the drawn unit positions. A sizing whose order swaps the units of codes 2 and 4 must be refused with the failing code named before anything is drawn, as must a sizing without an [array] table, with a garbled or short order, or on another grid.
 
 ``python3 doc/dac6_unary_layout.py`` drew the picture above from the built GDS.

@@ -6,7 +6,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-SHOWN = {"64/20", "65/20", "65/44", "66/20", "68/20", "69/20", "70/20", "68/5", "69/5", "70/5", "235/4"}
+SHOWN = {"64/20", "65/20", "65/44", "66/20", "68/20", "69/20", "70/20", "71/20", "68/5", "69/5", "70/5", "71/5", "235/4"}
 
 
 def render(gds, png, width=2400):

@@ -1,7 +1,7 @@
 Layout check of dac6_unary
 ==========================
 
-``huesteer check-layout`` judges the common centroid, the dummy ring and the two guard rings of dac6_unary from its GDS alone. It reads the layout as a flat set of shapes and never uses a cell name, an instance or a generator's label inside a cell, so a unit counts where its wiring says it is.
+``huesteer check-layout`` judges the common centroid, the dummy ring, the shields of the bias lines and the two guard rings of dac6_unary from its GDS alone. It reads the layout as a flat set of shapes and never uses a cell name, an instance or a generator's label inside a cell, so a unit counts where its wiring says it is.
 
 .. code-block:: none
 
@@ -15,8 +15,8 @@ Extraction
 The GDS numbers come from the kit's KLayout layer table (sky130A.lyp under $PDK_ROOT/sky130A/libs.tech/klayout/tech). We flatten the top cell and extract it with klayout.db's LayoutToNetlist:
 
 - NMOS and PMOS are found where poly crosses diff, PMOS inside the n-well.
-- Diff, p+ and n+ tap, poly, li, met1, met2 and met3 are joined through licon, mcon, via and via2, and the n-well through its n+ taps.
-- Port nets are probed at the labels of the top cell only: T[k], IOUT, IOUTB, IBN and IBC on met3, VDD and VSS on met1.
+- Diff, p+ and n+ tap, poly, li, met1, met2, met3 and met4 are joined through licon, mcon, via, via2 and via3, and the n-well through its n+ taps.
+- Port nets are probed at the labels of the top cell only: T[k] on met4, IOUT, IOUTB, IBN and IBC on met3, VDD and VSS on met1.
 
 Units
 -----
@@ -25,7 +25,7 @@ Each unit is found from its T[k] label. The label's net must gate exactly one NM
 
 A unit's centre is the midpoint between the centres of its own two body-tie stripes: the p+ tap stripe nearest to the current source among those whose x span covers it, and the n+ tap stripe found the same way from the inverter PMOS. Both stripes span the unit's pitch less a fixed inset at each end, and they lie at the two rails that the unit shares with the rows above and below, so the midpoint is the centre of the unit's pitch cell whether or not the row is mirrored. The array centre is the centroid of all 63 unit centres.
 
-The units fail when a T label is missing, repeated or past the grid, lies off met3, gates no steering switch or more than one, or reaches a switch that another T label has already reached.
+The units fail when a T label is missing, repeated or past the grid, lies off met4, gates no steering switch or more than one, or reaches a switch that another T label has already reached.
 
 Checks
 ------
@@ -46,6 +46,9 @@ Checks
    * - dummies
      - each of the eight neighbour places of every unit, one pitch away, holds a unit or a dummy. A dummy is a group of devices in that place with the same kinds and sizes as the unit's six, every NMOS terminal on VSS and every PMOS terminal on VDD
      - each empty place with the units beside it, or the place whose devices are no tied-off copy
+   * - shield
+     - no shape of a unit's T net or of its complement (the inverter output that gates the switch into IOUTB) overlaps a shape of IBN or IBC on another layer, from poly to met4, unless VSS metal on a layer between them covers the whole overlap
+     - each net, the two layers and the bias net, the number of bare places and the first of them
    * - p+ tap ring
      - one polygon of p+ tap has a hole that holds every transistor of the block, and the polygon is on the net of the VSS label
      - the gap (found by closing the open ring by up to 5 um), the devices left outside, or the net it is on
@@ -58,7 +61,7 @@ The pitch is found from the unit centres, which must form as many columns and ro
 Results on the proof block
 --------------------------
 
-On the build of designs/dac6_unary.toml the check passes in 0.5 s (0.7 s for the whole command):
+On the build of designs/dac6_unary.toml at commit c74fcd2 the check passes in 0.5 s (0.8 s for the whole command):
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +76,8 @@ On the build of designs/dac6_unary.toml the check passes in 0.5 s (0.7 s for the
      - 2 M_cs copies and 4 cascode and diode copies, both centroids 0.00 nm from the array centre
    * - dummies
      - 36 dummies, pitch 11.440 um by 8.740 um
+   * - shield
+     - 126 switching nets, 1638 crossings of IBN or IBC, every one under VSS metal
    * - p+ tap ring
      - closed around all 600 devices, on VSS
    * - n-well ring
@@ -83,9 +88,11 @@ Note that the centroid is that of the unit cells, not of their current sources. 
 Tests and faults
 ----------------
 
-tests/test_check_layout.py builds the block from tests/cases/sizing_provisional.toml once and checks mutated copies of its GDS. The edge cases are the moves of one unit that bring the first odd code holding it just inside and just past 5 nm (5 and 6 nm for the unit of code 1, 27 and 28 nm in x or y for the unit of code 4), and a remote half moved by 10 nm (a 5.0 nm offset, passes) and by 11 nm (fails). A swap of the T labels of one point-symmetric pair passes, and a swap across two pairs fails on code 3. A dummy removed at a corner or at an edge, a 5 nm cut in either ring, a ring without its contacts, a transistor outside the rings, and a missing or garbled GDS, sizing or kit layer table all fail.
+tests/test_check_layout.py builds the block from tests/cases/sizing_provisional.toml once and checks mutated copies of its GDS. The edge cases are the moves of one unit that bring the first odd code holding it just inside and just past 5 nm (5 and 6 nm for the unit of code 1, 27 and 28 nm in x or y for the unit of code 4), and a remote half moved by 10 nm (a 5.0 nm offset, passes) and by 11 nm (fails). A swap of the T labels of one point-symmetric pair passes, and a swap across two pairs fails on code 3. A 5 nm slit across the shields over the bottom row's VBN rail fails, and the same slit between the rails passes. A shield removed from one column, a shield whose ties to VSS are cut, and a track's landing stretched on met3 over a VBC rail through a hole in the shield fail on the shield. T labels moved to met3, a drop without its via3, and a GDS without met4 or via3 fail. A dummy removed at a corner or at an edge, a 5 nm cut in either ring, a ring without its contacts, a transistor outside the rings, and a missing or garbled GDS, sizing or kit layer table all fail.
 
 Sign-off's faults check plants three patches from tests/faults in a copy of the project, runs ``make layout`` and then this command, which must fail with the text shown. All three were caught in 5 s in all.
+
+Applied to a copy of the package at commit c74fcd2 and built from the proof block's sizing with ``huesteer layout``, the three patches still print the texts below, and the fault tests plant them the same way on tests/cases/tree_sizing.toml. Sign-off's faults check itself was not run at that commit.
 
 .. list-table::
    :header-rows: 1
