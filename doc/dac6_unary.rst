@@ -77,7 +77,7 @@ Coupling to the bias lines
 
 A switching net that crosses VBN or VBC kicks the bias at every code step, and the remote M_cs pair must recharge the line before the output settles. ``python3 -m huesteer coupling NETLIST`` reads an extracted netlist and prints, for IBN and IBC (VBN and VBC at block level), the summed capacitance from every T[k] and every unit's complement net (xuK_tb), and the largest one with its name. ``make signoff-study`` runs it on build/signoff/dac6_unary/netlists/dac6_unary.spice.
 
-The figures below come from the pex netlist of ``signoff run signoff/dac6_unary.toml --only drc,lvs,pex -v`` after ``make all``, read by the coupling command of c74fcd2, at 87a1988 (T tracks on met3, before the shields) and at c74fcd2. The settling time is the settling bench's row from ``signoff sim signoff/dac6_unary.toml settling --corner tt`` on the same builds.
+The figures below come from the pex netlist of ``signoff run signoff/dac6_unary.toml --only drc,lvs,pex -v`` after ``make all``, read by the coupling command of c74fcd2, at 87a1988 (T tracks on met3, before the shields) and at c74fcd2. The settling times are the settling bench's rise and fall figures from ``signoff sim signoff/dac6_unary.toml settling --corner CORNER`` on the same builds (at f8cb6d9 for ss_cold and ff_hot, whose layout is that of c74fcd2).
 
 .. list-table::
    :header-rows: 1
@@ -106,12 +106,20 @@ The figures below come from the pex netlist of ``signoff run signoff/dac6_unary.
    * - settling at tt, rise / fall
      - 282.9 ns / 15.1 ns
      - 128.0 ns / 5.7 ns
+   * - settling at ss_cold, rise / fall
+     - 241.4 ns / 78.0 ns
+     - 103.8 ns / 137.9 ns
+   * - settling at ff_hot, rise / fall
+     - 389.0 ns / 129.9 ns
+     - 149.1 ns / 156.5 ns
    * - block wiring capacitance
      - 1918 fF
      - 2317 fF
    * - dac6_unary.area_um2
      - 15,346 um²
      - 15,346 um²
+
+The worst settling time falls from 389 ns to 157 ns. At ss_cold and ff_hot the falling step now sets it, and it takes longer than before there (78 ns to 138 ns, 130 ns to 157 ns). We have not traced why.
 
 The wiring capacitance grows by 399 fF, mostly from the tracks and the bias rails to the shields, which is VSS capacitance and slows no bias line.
 
