@@ -112,21 +112,86 @@ def test_compliance_measurement_by_hand(tmp_path):
     assert values["fs_change_pct"] == pytest.approx(0.2 * 1.7, rel=1e-3)
 
 
+# SETTLING
+
+# Peak of the step minus its 10 ns RC copy, at the end of the bench's 0.2 ns edge, over VDD
+KICK_PEAK = 10 / 0.2 * (1 - numpy.exp(-0.2 / 10))
+
+
+def settling_stand_in(out_ns, outb_ns, vbn_mv=(0, 0), vbc_mv=(0, 0), bias=True):
+    """IOUT follows the step through one pole and IOUTB the complement through another. VBN and VBC move by the
+    given amounts (rising edge, falling edge) at the peak of a 10 ns kick."""
+    lines = [f"Rout step out_pole {out_ns}k", "Cout out_pole 0 1p",
+             f"Routb step outb_pole {outb_ns}k", "Coutb outb_pole 0 1p",
+             "Bdac out 0 I = 63u * v(out_pole) / vdd",
+             "Bdacb outb 0 I = 63u * (1 - v(outb_pole) / vdd)",
+             "Rkick step kick 10k", "Ckick kick 0 1p"]
+    if bias:
+        for net, base, (rise, fall) in (("ibn", 1.134, vbn_mv), ("ibc", 1.541, vbc_mv)):
+            lines.append(f"B{net} {net} 0 V = {base} + (v(step) > v(kick) ? {rise / KICK_PEAK}m : {-fall / KICK_PEAK}m)"
+                         " * (v(step) - v(kick)) / vdd")
+    return lines
+
+
+def settling_figures(stand_in, tmp_path):
+    values = spice.run(ideal_deck("settling", stand_in), tmp_path, "settling")
+    names = ["rise_ns", "fall_ns", "settle_ns", "kick_vbn_mv", "kick_vbc_mv", "bias_kick_mv"]
+    return dict(zip(names, spice.require(values, names, "settling")))
+
+
+def hand_settling_ns(tau_ns):
+    # A pole settles to 0.5 LSB of 63 in tau ln(126), after half of the 0.2 ns edge
+    return tau_ns * numpy.log(126) + 0.1
+
+
 def test_settling_measurement_against_a_time_constant(tmp_path):
-    # A 10 ns pole settles to 0.5 LSB of 63 in tau ln(126), about 48 ns after the 0.2 ns edge
-    stand_in = ["Rfilter step filtered 1k", "Cfilter filtered 0 10p", "Bdac out 0 I = 63u * v(filtered) / vdd"]
-    values = spice.run(ideal_deck("settling", stand_in), tmp_path, "settling")
-    expected = 10 * numpy.log(126) + 0.1
-    assert values["rise_ns"] == pytest.approx(expected, rel=0.03)
-    assert values["fall_ns"] == pytest.approx(expected, rel=0.03)
-    assert values["settle_ns"] == pytest.approx(max(values["rise_ns"], values["fall_ns"]))
+    figures = settling_figures(settling_stand_in(10, 10), tmp_path)
+    assert figures["rise_ns"] == pytest.approx(hand_settling_ns(10), rel=0.01)
+    assert figures["fall_ns"] == pytest.approx(hand_settling_ns(10), rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(hand_settling_ns(10), rel=0.01)
 
 
-@pytest.mark.parametrize("rise_k, fall_k", [(1, 3), (3, 1)])
-def test_settling_takes_the_slower_edge(rise_k, fall_k, tmp_path):
-    stand_in = [f"Bfilter step filtered I = (v(step) - v(filtered)) / (v(step) > 1.65 ? {rise_k}k : {fall_k}k)",
-                "Cfilter filtered 0 10p", "Bdac out 0 I = 63u * v(filtered) / vdd"]
-    values = spice.run(ideal_deck("settling", stand_in), tmp_path, "settling")
-    assert values["rise_ns"] == pytest.approx(10 * rise_k * numpy.log(126), rel=0.05)
-    assert values["fall_ns"] == pytest.approx(10 * fall_k * numpy.log(126), rel=0.05)
-    assert values["settle_ns"] == pytest.approx(10 * max(rise_k, fall_k) * numpy.log(126), rel=0.05)
+@pytest.mark.parametrize("out_ns, outb_ns", [(10, 30), (30, 10)])
+def test_settling_reads_each_edge_on_its_output_and_takes_the_slower(out_ns, outb_ns, tmp_path):
+    # IOUT's pole sets the rising edge and IOUTB's the falling one, so reading one output for both edges shows
+    figures = settling_figures(settling_stand_in(out_ns, outb_ns), tmp_path)
+    assert figures["rise_ns"] == pytest.approx(hand_settling_ns(out_ns), rel=0.01)
+    assert figures["fall_ns"] == pytest.approx(hand_settling_ns(outb_ns), rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(hand_settling_ns(max(out_ns, outb_ns)), rel=0.01)
+
+
+def test_settling_holds_just_inside_the_first_half_of_the_phase(tmp_path):
+    tau = 480 / numpy.log(126)
+    figures = settling_figures(settling_stand_in(tau, 10), tmp_path)
+    assert figures["rise_ns"] == pytest.approx(480.1, rel=0.01)
+
+
+@pytest.mark.parametrize("out_ns, outb_ns", [(520 / numpy.log(126), 10), (10, 520 / numpy.log(126)), (300, 300)])
+def test_settling_fails_when_an_edge_settles_late_in_its_phase(out_ns, outb_ns, tmp_path):
+    # The final value is read from 800 ns after the edge, and a settled point past 500 ns is refused
+    with pytest.raises(spice.SpiceError, match="rise_end|fall_end"):
+        settling_figures(settling_stand_in(out_ns, outb_ns), tmp_path)
+
+
+def test_settling_fails_without_current_on_ioutb(tmp_path):
+    # The first bench read both edges on IOUT, which carries nothing at code 0
+    stand_in = [line for line in settling_stand_in(10, 10) if not line.startswith("Bdacb")]
+    with pytest.raises(spice.SpiceError, match="fall_last"):
+        settling_figures(stand_in, tmp_path)
+
+
+def test_settling_fails_without_the_bias_nets(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ibn"):
+        settling_figures(settling_stand_in(10, 10, bias=False), tmp_path)
+
+
+@pytest.mark.parametrize("vbn_mv, vbc_mv, kick_vbn, kick_vbc", [
+    ((118, -50), (40, 227), 118, 227),
+    ((-40, 227), (118, 50), 227, 118),
+])
+def test_bias_kick_takes_the_larger_edge_and_net(vbn_mv, vbc_mv, kick_vbn, kick_vbc, tmp_path):
+    figures = settling_figures(settling_stand_in(10, 10, vbn_mv, vbc_mv), tmp_path)
+    assert figures["kick_vbn_mv"] == pytest.approx(kick_vbn, rel=2e-3)
+    assert figures["kick_vbc_mv"] == pytest.approx(kick_vbc, rel=2e-3)
+    assert figures["bias_kick_mv"] == pytest.approx(max(kick_vbn, kick_vbc), rel=2e-3)
+
