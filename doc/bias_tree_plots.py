@@ -1,4 +1,4 @@
-"""Plots IBN and IBC against VDD, and IBN through the power ramp, from `signoff sim signoff/dac6_unary.toml tree`
+"""Plots IBN and IBC against VDD and through the power ramp, from `signoff sim signoff/dac6_unary.toml tree`
 and `signoff sim signoff/dac6_unary.toml tree_ramp`."""
 import sys
 from pathlib import Path
@@ -33,8 +33,9 @@ def main():
         line, = supply.plot(vdd, 1e6 * ibn, label=f"IBN, {corner}")
         supply.plot(vdd, 1e6 * ibc, linestyle="--", color=line.get_color(), label=f"IBC, {corner}")
 
-        data = read("tree_ramp", corner, "tree_ramp.txt", 4)
+        data = read("tree_ramp", corner, "tree_ramp.txt", 6)
         ramp.plot(1e6 * data[:, 0], 1e6 * data[:, 3], color=line.get_color(), label=f"IBN, {corner}")
+        ramp.plot(1e6 * data[:, 0], 1e6 * data[:, 5], linestyle="--", color=line.get_color(), label=f"IBC, {corner}")
     supply.set_xlabel("VDD (V)")
     supply.set_ylabel("current into the remote bias (uA)")
     supply.set_title("IBN and IBC against VDD")
@@ -42,10 +43,10 @@ def main():
     supply.legend(fontsize=7, ncol=2)
 
     ramp.set_xlabel("time (us)")
-    ramp.set_ylabel("IBN (uA)")
+    ramp.set_ylabel("current into the remote bias (uA)")
     ramp.set_title("Power-up, VDD from 0 in 10 us")
     ramp.grid(True, alpha=0.3)
-    ramp.legend(fontsize=8)
+    ramp.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "bias_tree.png", dpi=110)
 

@@ -20,7 +20,7 @@ def ideal_deck(bench, stand_in):
     for line in lines:
         # The nodeset seeds name the tree's nets, so they go with the tree
         tree_seed = re.search(r"\bseed_", line)
-        if re.match(r"(?i)^(xtree|xdac|iref)\b", line) or tree_seed or (line.startswith("+") and kept and kept[-1] is None):
+        if re.match(r"(?i)^(xtree|xdac|b?iref)\b", line) or tree_seed or (line.startswith("+") and kept and kept[-1] is None):
             kept.append(None)
             continue
         kept.append(line)
@@ -194,4 +194,32 @@ def test_bias_kick_takes_the_larger_edge_and_net(vbn_mv, vbc_mv, kick_vbn, kick_
     assert figures["kick_vbn_mv"] == pytest.approx(kick_vbn, rel=2e-3)
     assert figures["kick_vbc_mv"] == pytest.approx(kick_vbc, rel=2e-3)
     assert figures["bias_kick_mv"] == pytest.approx(max(kick_vbn, kick_vbc), rel=2e-3)
+
+
+# TREE RAMP
+
+def ramp_stand_in(ibn_ua, ibc_ua):
+    # The tree's branches follow VDD up the ramp and hold their values from 3.0 V
+    return [f"Bibn vdd ibn I = {ibn_ua}u * min(1, v(vdd) / 3.0)",
+            f"Bibc vdd ibc I = {ibc_ua}u * min(1, v(vdd) / 3.0)",
+            ".subckt remote_bias IBN IBC VSS", "Rn IBN VSS 200k", "Rc IBC VSS 200k", ".ends"]
+
+
+@pytest.mark.parametrize("ibn_ua, ibc_ua, error", [(2.02, 1.94, 3.0), (1.94, 2.02, 3.0), (2.06, 1.98, 3.0)])
+def test_ramp_takes_the_larger_error_of_ibn_and_ibc(ibn_ua, ibc_ua, error, tmp_path):
+    values = spice.run(ideal_deck("tree_ramp", ramp_stand_in(ibn_ua, ibc_ua)), tmp_path, "tree_ramp")
+    names = ["ramp_ibn_ua", "ramp_ibc_ua", "ibn_error_pct", "ibc_error_pct", "ramp_error_pct"]
+    ibn, ibc, ibn_error, ibc_error, worst = spice.require(values, names, "tree_ramp")
+    assert (ibn, ibc) == (pytest.approx(ibn_ua, rel=1e-4), pytest.approx(ibc_ua, rel=1e-4))
+    assert ibn_error == pytest.approx(100 * abs(ibn_ua / 2 - 1), abs=1e-3)
+    assert ibc_error == pytest.approx(100 * abs(ibc_ua / 2 - 1), abs=1e-3)
+    assert worst == pytest.approx(error, abs=1e-3)
+
+
+def test_ramp_feeds_iref_from_the_ramping_supply():
+    deck = (ROOT / "benches" / "tree_ramp.sp").read_text()
+    sources = [line for line in deck.splitlines() if re.match(r"(?i)^[vib]\w*\s", line)]
+    assert not [line for line in sources if re.match(r"(?i)^v\w*\s+\w+\s+0\s+\{vdd\}", line)]
+    (iref,) = [line for line in sources if re.search(r"(?i)\biref\b", line.split("I =")[0])]
+    assert iref.split()[1:3] == ["vdd", "iref"]
 

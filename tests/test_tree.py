@@ -140,7 +140,10 @@ def test_supply_current_against_hand_sum(second):
 
 def test_ramp_starts_the_tree(second):
     values, _, _ = second
-    (error,) = spice.require(values["ramp"], ["ramp_error_pct"], "ramp")
+    ibn, ibc, error = spice.require(values["ramp"], ["ramp_ibn_ua", "ramp_ibc_ua", "ramp_error_pct"], "ramp")
+    assert ibn == pytest.approx(2.0, rel=0.02)
+    assert ibc == pytest.approx(2.0, rel=0.02)
+    assert error == pytest.approx(100 * max(abs(ibn / 2 - 1), abs(ibc / 2 - 1)), abs=1e-3)
     assert error < 2.0
 
 
@@ -149,7 +152,8 @@ def test_ramp_catches_a_tree_that_can_stay_off(second):
     values, _, _ = second
     (dc,) = spice.require(values["flawed"], ["ibn_ua"], "flawed")
     assert dc == pytest.approx(2.0, rel=0.02)
-    (error,) = spice.require(values["flawed_ramp"], ["ramp_error_pct"], "flawed ramp")
+    ibn, error = spice.require(values["flawed_ramp"], ["ramp_ibn_ua", "ramp_error_pct"], "flawed ramp")
+    assert ibn < 1.0
     assert error > 50.0
 
 
