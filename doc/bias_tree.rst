@@ -187,12 +187,14 @@ The design review found that a tree whose NMOS cascode bias diode is fed from a 
 
 Both cascode bias diodes are therefore fed by uncascoded NMOS units whose gates hang on IREF. IREF pulls its node up whenever the input cascodes are off, which turns both feeds on, so VCN and VCP are set before any cascoded leg conducts. No cascode gate depends on itself.
 
-The ramp bench (benches/tree_ramp.sp) starts with every node at 0 (``uic``), IREF on, and ramps VDD from 0 to the corner supply in 10 us. It prints IBN 10 us after the ramp. We checked that it tells the two trees apart: tests/test_tree.py runs it at ss_cold on a hand-written tree whose VCN diode is fed from a copy of the main PMOS diode. That tree gives IBN = 2 uA within 2% at its operating point, but 10 us after the ramp its IBN is 0.8 nA (the test asks for less than 1 uA).
+The ramp bench (benches/tree_ramp.sp) starts with every node at 0 (``uic``) and ramps VDD from 0 to the corner supply in 10 us. IREF is fed from the ramping VDD. It gives its 4 uA once VDD is 0.2 V above the IREF node and falls linearly to zero below that, as the drain of a PMOS mirror would, so the reference cannot hold the tree's input up before the supply is there. The bench prints IBN and IBC 10 us after the ramp, the error of each against its 2 uA, and the larger error (ramp_error_pct, row tree_startup).
+
+tests/test_tree.py runs the bench at ss_cold on a hand-written tree whose VCN diode is fed from a copy of the main PMOS diode. That tree gives IBN = 2 uA within 2% at its operating point, but 10 us after the ramp its IBN is 7.4 pA and its IBC 7.5 pA. The test asks for IBN under 1 uA and an error over 50%.
 
 Extracted benches
 -----------------
 
-``signoff sim signoff/dac6_unary.toml tree`` and ``signoff sim signoff/dac6_unary.toml tree_ramp`` run the two benches on the extracted bias_tree and remote_bias (capacitance only) at the three corners, with IREF ideal. benches/tree.sp holds VSSB at 0 and drives the remote bias's VSS from a separate source. It prints IBN and IBC at the corner supply, their change over VDD from 3.0 V to 3.6 V, their change with VSS at -10 mV, 0 and +10 mV, and I(VDD) next to the 9 uA hand sum of the branch currents.
+``signoff sim signoff/dac6_unary.toml tree`` and ``signoff sim signoff/dac6_unary.toml tree_ramp`` run the two benches on the extracted bias_tree and remote_bias (capacitance only) at the three corners, with IREF ideal (fed from the ramping VDD in the ramp bench). The ramp rows below come from the run of commit 0920d89. benches/tree.sp holds VSSB at 0 and drives the remote bias's VSS from a separate source. It prints IBN and IBC at the corner supply, their change over VDD from 3.0 V to 3.6 V, their change with VSS at -10 mV, 0 and +10 mV, and I(VDD) next to the 9 uA hand sum of the branch currents.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +248,17 @@ Extracted benches
      - 2.0027
      - 2.0013
      - 2.0044
-     - tree_startup, 2% from 2 uA
+     - 
+   * - IBC 10 us after the ramp (uA)
+     - 2.0022
+     - 2.0007
+     - 2.0039
+     - 
+   * - Larger error of the two against 2 uA (%)
+     - 0.133
+     - 0.066
+     - 0.220
+     - tree_startup, 2
 
 The supply current is 2% to 3% over the hand sum because the two feed units and the PMOS feed copy are not cascoded and run at a larger V_DS than the input diode. ``python3 doc/bias_tree_plots.py`` draws the plot below from the same runs.
 

@@ -69,7 +69,7 @@ We ran ``signoff run`` with ``--only drc,lvs,pex`` on a configuration that lists
    * - pex
      - 1918 fF of wiring capacitance, no wire resistance (parasitics "c")
 
-Sign-off measures the area row from this layout (dac6_unary.area_um2). The full ``signoff run signoff/dac6_unary.toml`` was not run for this note. Its linearity, supply, ground, compliance and settling rows wait for their benches.
+Sign-off measures the area row from this layout (dac6_unary.area_um2). The full ``signoff run signoff/dac6_unary.toml`` was not run for this note. The benches of the linearity, supply, ground, compliance and settling rows, and their figures, are described in the note Verification of dac6_unary.
 
 The tests read the built GDS back. Each T[k] label is followed up its track into a unit, and that unit must be the one that sizing.toml's order names for code k. The on-set centroid of every odd code must be the array centre, both from the order alone and from the drawn unit positions. A sizing whose order swaps the units of codes 2 and 4 must be refused with the failing code named before anything is drawn, as must a sizing without an [array] table, with a garbled or short order, or on another grid.
 

@@ -19,8 +19,8 @@ Every bench instantiates the extracted bias_tree and the extracted dac6_unary to
      - all T high, IOUT swept from 0.8 V to 2.5 V
      - fs_change_pct against the current at 1.65 V
    * - settling
-     - every T steps from 0 to VDD and back in 0.2 ns
-     - rise_ns, fall_ns, settle_ns to 0.5 LSB of the final current
+     - every T steps from 0 to VDD in 0.2 ns and back 1 us later
+     - rise_ns (IOUT), fall_ns (IOUTB), settle_ns (the larger), kick_vbn_mv, kick_vbc_mv, bias_kick_mv (the larger)
    * - linearity
      - one DC sweep of a code source drives T[k] through smooth sources, 64 codes
      - dnl_lsb, inl_lsb (endpoint line), unit_error_pct (code 32 minus 31)
@@ -29,7 +29,7 @@ The linearity deck solves one operating point before its sweep and sets nodesets
 
 Each sample's run time is printed by ``huesteer sample-times`` after sign-off, as the wall time from a run's deck to the last line of its log. In the clean-clone CI run of commit a2a128d on 2026-12-25 (``.ci/run``, eight cores) it printed 90 runs, mean 5.1 s, longest 9.9 s. Two runs, tt_sample_4 (9.9 s) and tt_sample_8 (8.8 s), took longer than the 8 s of finding 7: both were in the first batch of eight, which started at the same moment; every later run took 4.1 s to 6.3 s. The figure is the wall time of runs that share the cores, so it is printed and does not gate CI, and the 8 s budget is not held by every run under that load. The deck of ff_hot_sample_1 from that run, run alone with ngspice in HSPICE mode (``set ngbehavior=hsa`` in a .spiceinit beside it, then ``ngspice -b run.sp``), took 3.4 s to 4.7 s over three runs. The next clean-clone CI runs printed mean 5.0 s, longest 7.7 s (commit 4a120bf) and mean 7.0 s, longest 11.8 s with 16 runs over 8 s (commit 7153c5e): the wall time of the same decks moves from run to run on this machine. ``huesteer sample-times --alone build/sample_times`` therefore also runs the longest run's deck again by itself, with one ngspice thread, checks that it prints the same figures as its sign-off run, and prints its time; ``make test`` calls it that way. On the build of commit 7153c5e the longest run, ff_hot_sample_30 (11.8 s in parallel), took 5.2 s alone.
 
-The measurements in the decks (DNL and INL from the sweep, the change percentages, the settling time, the supply current against the hand sum) are checked in tests/test_benches.py on ideal stand-ins whose figures are known by hand, including unequal values in both orders where a bench picks the larger side.
+The measurements in the decks (DNL and INL from the sweep, the change percentages, the settling time of each edge, the bias kick, the supply current against the hand sum) are checked in tests/test_benches.py on ideal stand-ins whose figures are known by hand, including unequal values in both orders where a bench picks the larger side. The settling deck must fail on a stand-in whose edge settles late in its phase, whose IOUTB carries nothing, or which has no bias nets.
 
 Results
 -------
@@ -84,18 +84,13 @@ Results
      - 1.73
      - 1.50
      - 2.03
-   * - settling (ns), stretch
-     - 
-     - 283
-     - 241
-     - 389
    * - area (um²), stretch
      - 
      - 15346
      -
      -
 
-The supply current at full scale is the 4 uA of IREF plus the tree's 9 uA by hand. The array itself draws nothing static, so a dummy whose PMOS conducted would show as tens of uA. Settling is set by the rising edge, where the tail nodes of 63 units charge from the bias lines. It gates nothing.
+The supply current at full scale is the 4 uA of IREF plus the tree's 9 uA by hand. The array itself draws nothing static, so a dummy whose PMOS conducted would show as tens of uA. The settling rows are given in their own section below.
 
 .. image:: dac6_unary_linearity.png
 
@@ -106,6 +101,53 @@ The supply current at full scale is the 4 uA of IREF plus the tree's 9 uA by han
 ``python3 doc/dac6_unary_benches.py`` draws these plots from the run folders of the same run.
 
 The sizer predicted a unit sigma of 2.60% and mean + 3 sigma of 0.10 LSB (DNL) and 0.33 LSB (INL) at tt (``huesteer predict``). ``huesteer check-sigma --report build/signoff/dac6_unary/report.json`` compares the prediction with sign-off's unit_mismatch figure (2.57% against 2.56% for code 32 minus 31, ratio 1.00) and with our own Monte Carlo of 400 units of the schematic (2.24% against 2.60%, ratio 0.86, inside the 15% bound but near it). The prediction takes gm/I_D of M_cs at V_DS = 1.65 V (5.81 1/V), while M_cs in the unit runs at about 0.46 V (5.64 1/V), which accounts for about 3% of the gap.
+
+Settling
+--------
+
+The settling bench holds code 63 for 1 us and code 0 for 1 us. Each edge is read on the output that carries the current after it, the rising edge on IOUT and the falling edge on IOUTB. The final value is that output's mean current over the last 200 ns of the phase, and one LSB is its swing over 63. The settled point is the last time the output is 0.5 LSB away from its final value. It must lie in the first half of the phase or the deck fails, so the final value is always read at least 300 ns after it. The deck integrates with Gear's method, because under trapezoidal integration I(Vout) alternates from one time point to the next after the edge and the figure moved with the time step.
+
+The bench also prints the peak move of VBN (net ibn) and VBC (net ibc) from their values just before each edge. kick_vbn_mv and kick_vbc_mv take the larger edge of each line, and bias_kick_mv, the figure of the project's stretch row bias_kick, takes the larger line.
+
+``signoff sim signoff/dac6_unary.toml settling`` on the extracted netlists of commit 0920d89 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rise_ns, on IOUT
+     - 273.9
+     - 223.6
+     - 336.7
+   * - fall_ns, on IOUTB
+     - 297.2
+     - 245.2
+     - 361.7
+   * - settle_ns (row settling, stretch)
+     - 297.2
+     - 245.2
+     - 361.7
+   * - kick_vbn_mv
+     - 145.4
+     - 134.3
+     - 155.1
+   * - kick_vbc_mv
+     - 314.9
+     - 289.7
+     - 336.8
+   * - bias_kick_mv (row bias_kick, stretch)
+     - 314.9
+     - 289.7
+     - 336.8
+
+The falling edge is the slower one at every corner. The first bench, in the sign-off run of commit 5374d1a, read both edges on IOUT with trapezoidal integration and 500 ns phases, and gave 283 ns at tt, 241 ns at ss_cold and 389 ns at ff_hot. Its falling edge measured nothing, because IOUT carries no current at code 0. At ff_hot its final-value window began 11 ns after the settled point.
+
+The slow settling comes from the bias lines, not from the units' tail nodes. The T tracks in met3 cross the met2 VBN and VBC rails of every row below their own, so a full-scale step couples charge onto both lines. The deck of the tt run above, run again with ngspice with its waveforms written out, shows VBN rising from 1.134 V to 1.264 V at the end of the rising edge (1.252 V 1 ns later) and VBC rising from 1.541 V to 1.820 V. The falling edge pulls them down to 0.989 V and 1.227 V. Every M_cs gate moves with VBN, so IOUT starts at 113 uA after the rising edge, and IOUTB is at 28 uA 2 ns after the falling edge, 35 LSB low. Both outputs recover as the two remote M_cs recharge the lines. The tail nodes (the common source of the steering pair) are within 6.5 mV of their final value 2 ns after either edge. On the schematic netlists, which have no wiring capacitance, the same bench settles in under 1 ns at tt. The layout of this run has no grounded shield between the T tracks and the bias lines.
+
+Halving the time step to 0.05 ns moved rise_ns at tt from 273.864 ns to 273.867 ns, left fall_ns at 297.23 ns and moved the kicks by less than 1% (VBC 314.9 mV to 317.6 mV). That pair ran once, outside CI, with ngspice on the deck of the tt run above. tests/test_benches.py runs the same pair on the schematic netlists of the build at tt, in about 90 s on two cores. There fall_ns and settle_ns move by 2.6% (0.77 ns to 0.75 ns), but rise_ns moves by 13% (0.636 ns to 0.556 ns), six time steps after the edge, so that case is listed as an expected failure.
 
 Planted faults
 --------------
