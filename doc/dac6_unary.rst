@@ -70,7 +70,7 @@ We ran ``make all`` and then ``signoff run signoff/dac6_unary.toml --only drc,lv
    * - pex
      - PASS, 2317 fF of wiring capacitance, no wire resistance (parasitics "c")
 
-The verdict line was SIGNOFF PARTIAL, because ``--only`` leaves the other groups out. Sign-off's area row (dac6_unary.area_um2) is 15,346 um², the same as before the shields, since they fit in the existing track bands. The full ``signoff run signoff/dac6_unary.toml`` was not run for this note.
+The verdict line was SIGNOFF PARTIAL, because ``--only`` leaves the other groups out. Sign-off's area row (dac6_unary.area_um2) is 15,346 um², the same as before the shields, since they fit in the existing track bands. The full ``signoff run signoff/dac6_unary.toml`` was not run for this note. The benches of the linearity, supply, ground, compliance and settling rows, and their figures, are described in the note Verification of dac6_unary.
 
 Coupling to the bias lines
 --------------------------
