@@ -4,9 +4,9 @@ from pathlib import Path
 import klayout.db as db
 
 from huesteer import InputError, order as switching, read_sizing_file
-from huesteer.layout import (CHANNEL, DIFF_GAP, GRID_NM, JOG, LABELS, LAYERS, LICON, LICON_PITCH, MCON, MCON_PITCH, RISER,
-                             SPINE, STRIP, VIA1_PAD, VIA2_PAD, Sheet, _middle, _snap, extent, gate_strap, jog, rail,
-                             riser_x, row_implants, tap_strip, unit_cell)
+from huesteer.layout import (CHANNEL, DIFF_GAP, GRID_NM, JOG, LABELS, LAYERS, LICON, LICON_PITCH, MCON, MCON_PITCH,
+                             MET1_SPACE, RISER, SPINE, STRIP, VIA1_PAD, VIA2_PAD, Sheet, _middle, _snap, extent,
+                             finger_stack, gate_strap, jog, rail, riser_x, row_implants, stack_top, tap_strip, unit_cell)
 
 NAME = "dac6_unary"
 
@@ -59,28 +59,54 @@ def read_order(path):
 
 # REMOTE BIAS HALF
 
-def remote_half(devices):
-    """One M_cs under one M_cas, with one half of the VBC diode above them."""
+def remote_half(devices, fingers, stacks):
+    """stacks full unit stacks in a row, M_cs fingers under each cascode's drain, and one half of the VBC diode above."""
     cs, cas, bc = devices["cs"], devices["cas"], devices["bc"]
     sheet = Sheet("remote_half")
 
     # ROWS, bottom to top
     y_a = _snap(STRIP + CHANNEL + max(extent(cs, -1), extent(cas, -1)))
-    row_a_top = y_a + max(extent(cs, 1), extent(cas, 1))
+    row_a_top = y_a + max(stack_top(cs, fingers), extent(cas, 1))
     y_b = _snap(row_a_top + CHANNEL + extent(bc, -1))
     height = _snap(y_b + extent(bc, 1) + 600)
     height += (2 * GRID_NM - height % (2 * GRID_NM)) % (2 * GRID_NM)
+    y_ibn = _middle(STRIP, y_a - max(extent(cs, -1), extent(cas, -1)))
+    y_ibc = _middle(row_a_top, y_b - extent(bc, -1))
 
-    # DEVICES
-    m_cs = sheet.place(cs, SPINE[1] + 300 - cs.body.left, y_a)
-    m_cas = sheet.place(cas, m_cs.diff.right + DIFF_GAP - cas.diff.left, y_a)
-    row_implants(sheet, [m_cs, m_cas])
+    # STACKS, each with its IBN riser at the right
+    x = SPINE[1] + 300 - cs.body.left
+    row, cascodes, ibn_right = [], [], 0
+    for stack in range(stacks):
+        m_fingers = finger_stack(sheet, cs, fingers, x, y_a)
+        m_cs = m_fingers[0]
+        m_cas = sheet.place(cas, m_cs.diff.right + DIFF_GAP - cas.diff.left, y_a)
+        row += m_fingers + [m_cas]
+        cascodes.append(m_cas)
+
+        y = m_cs.right.center().y
+        sheet.box("met1", m_cs.right.left, y - JOG // 2, m_cas.left.right, y + JOG // 2)
+        gate_strap(sheet, m_cs.bottom, y_ibn)
+        gate_strap(sheet, m_cas.top, y_ibc)
+        ibn_x = _snap(m_cas.right.right + 300)
+        jog(sheet, m_cas.right, ibn_x + VIA1_PAD)
+        sheet.box("met1", ibn_x, y_ibn - VIA1_PAD // 2, ibn_x + VIA1_PAD, m_cas.right.center().y + JOG // 2)
+        sheet.via1(ibn_x + VIA1_PAD // 2, y_ibn)
+        ibn_right = ibn_x + VIA1_PAD
+
+        # The first stack's sources reach the supply spine, the others run down their riser to the tap strip.
+        if stack == 0:
+            jog(sheet, m_cs.left, SPINE[0])
+        else:
+            riser = min(m_cs.bottom.left, m_cs.top.left) - MET1_SPACE
+            sheet.box("met1", riser - RISER, STRIP // 2, riser, m_cs.left.center().y)
+        x = _snap(max(m_cas.diff.right + DIFF_GAP, ibn_right + 900) - cs.body.left)
+    row_implants(sheet, row)
+
+    # DIODE HALF
     m_bc = sheet.place(bc, SPINE[1] + 300 - bc.body.left, y_b)
     row_implants(sheet, [m_bc])
-
-    ibn_x = _snap(m_cas.right.right + 300)
     ibc_x = riser_x(m_bc.right)
-    width = _snap(max(m_cas.body.right, ibn_x + VIA1_PAD, m_bc.body.right, ibc_x + VIA1_PAD) + 600)
+    width = _snap(max(cascodes[-1].body.right, ibn_right, m_bc.body.right, ibc_x + VIA1_PAD) + 600)
     width += (2 * GRID_NM - width % (2 * GRID_NM)) % (2 * GRID_NM)
 
     # WELLS, TAPS AND RAILS
@@ -88,28 +114,16 @@ def remote_half(devices):
     sheet.box("boundary", 0, 0, width, height)
     tap_strip(sheet, width, 0, STRIP, "p")
     sheet.label("met1", "VSS", width // 2, STRIP // 2)
-    y_ibn = _middle(STRIP, y_a - max(extent(cs, -1), extent(cas, -1)))
-    y_ibc = _middle(row_a_top, y_b - extent(bc, -1))
     rail(sheet, width, y_ibn, "IBN")
     rail(sheet, width, y_ibc, "IBC")
 
     # SUPPLY SPINE
     sheet.box("met1", SPINE[0], 0, SPINE[1], m_bc.left.center().y + JOG // 2)
-    jog(sheet, m_cs.left, SPINE[0])
     jog(sheet, m_bc.left, SPINE[0])
-
-    # STACK
-    y = m_cs.right.center().y
-    sheet.box("met1", m_cs.right.left, y - JOG // 2, m_cas.left.right, y + JOG // 2)
-    gate_strap(sheet, m_cs.bottom, y_ibn)
-    gate_strap(sheet, m_cas.top, y_ibc)
-    jog(sheet, m_cas.right, ibn_x + VIA1_PAD)
-    sheet.box("met1", ibn_x, y_ibn - VIA1_PAD // 2, ibn_x + VIA1_PAD, m_cas.right.center().y + JOG // 2)
-    sheet.via1(ibn_x + VIA1_PAD // 2, y_ibn)
 
     # BIAS DIODE
     # Land the diode's strap on the cascode's via, because a second via beside it breaks via spacing.
-    gate_strap(sheet, m_bc.bottom, y_ibc, m_cas.top.center().x)
+    gate_strap(sheet, m_bc.bottom, y_ibc, cascodes[0].top.center().x)
     sheet.box("met1", ibc_x, y_ibc - VIA1_PAD // 2, ibc_x + RISER, m_bc.right.center().y + JOG // 2)
     sheet.box("met1", ibc_x, y_ibc - VIA1_PAD // 2, ibc_x + VIA1_PAD, y_ibc + VIA1_PAD // 2)
     sheet.via1(ibc_x + VIA1_PAD // 2, y_ibc)
@@ -213,13 +227,13 @@ def track_offsets(unit):
     return [right - (switching.ROWS - 1 - row) * TRACK_PITCH for row in range(switching.ROWS)]
 
 
-def draw(devices, order):
+def draw(devices, order, fingers, copies):
     """The whole dac6_unary block: units, dummies, remote halves, rings, routing and pins."""
     top = Sheet(NAME)
 
-    unit_sheet, unit_size = unit_cell(devices)
-    dummy_sheet, _ = unit_cell(devices, dummy=True)
-    half_sheet, (half_width, half_height), half_rails = remote_half(devices)
+    unit_sheet, unit_size = unit_cell(devices, fingers)
+    dummy_sheet, _ = unit_cell(devices, fingers, dummy=True)
+    half_sheet, (half_width, half_height), half_rails = remote_half(devices, fingers, copies // 2)
     unit = anchors(unit_sheet)
     cells = {sheet.name: adopt(top, sheet) for sheet in (unit_sheet, dummy_sheet, half_sheet)}
     width, height = unit_size
@@ -365,8 +379,8 @@ def draw(devices, order):
     return top, (block_width, block_height)
 
 
-def write(devices, order, folder):
-    top, size = draw(devices, order)
+def write(devices, order, fingers, copies, folder):
+    top, size = draw(devices, order, fingers, copies)
     path = Path(folder) / f"{NAME}.gds"
     top.write(path)
     return path, size

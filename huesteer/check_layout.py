@@ -284,10 +284,11 @@ def find_units(netlist, labels, ports, count):
                    if device is not cascode and device.gate == ports["IBN"]]
         inverter = [device for device in netlist.gated[net] if device is not switch]
         pmos = [device for device in inverter if device.kind == "PMOS"]
-        if len(cascodes) != 1 or len(sources) != 1 or len(pmos) != 1:
+        # M_cs is drawn in fingers, so a unit has one current source device or more
+        if len(cascodes) != 1 or not sources or len(pmos) != 1:
             failures.append(f"T[{code}]: the switch at {where((switch.x, switch.y))} leads to {len(cascodes)} "
                             f"cascodes, {len(sources)} current sources on IBN and {len(pmos)} inverter PMOS, "
-                            "expected one of each")
+                            "expected one cascode, one inverter PMOS and at least one current source")
             continue
         devices = [switch] + paired + cascodes + sources + inverter
 

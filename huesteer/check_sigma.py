@@ -76,7 +76,7 @@ def deck(netlists, units, ibn, ibc, seed=SEED):
     for index in range(units):
         lines += [f"Vout{index} out{index} 0 {OUTPUT_VOLTAGE}",
                   f"Xunit{index} vdd ibn ibc out{index} outb vdd 0 unit_cell"]
-    probe = f"@m.xunit0.xmcs.m{spice.NFET}"
+    probe = f"@m.xunit0.{spice.finger_name('xmcs', 1)}.m{spice.NFET}"
     lines += [".control", "set numdgt=10", "op", "print all",
               f"let cs_gm_over_id = {probe}[gm] / {probe}[id]", "print cs_gm_over_id", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -109,7 +109,7 @@ def own_monte_carlo(sizing, workdir, units=UNITS, seed=SEED):
     """Currents of units unit cells, written from the sizing by the schematic writer, in one mismatch deck."""
     workdir = Path(workdir)
     ibn, ibc = bias_currents(sizing)
-    schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=(schematic.UNIT_CELL, schematic.REMOTE_BIAS))
+    schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=("unit_cell", "remote_bias"))
     folder = workdir / "spice"
     values = spice.run(deck(workdir / "netlist", units, ibn, ibc, seed), folder, "units")
     return read_currents(values, units, folder / "units.out")

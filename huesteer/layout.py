@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from huesteer import InputError, ToolError, read_sizing_file
+from huesteer.schematic import read_structure
 
 W_MIN_UM = 0.42
 L_MIN_UM = 0.5
@@ -380,16 +381,42 @@ def extent(device, side):
     return device.body.top if side > 0 else -device.body.bottom
 
 
+# CURRENT SOURCE FINGERS
+
+def finger_pitch(device):
+    return device.top.center().y - device.bottom.center().y
+
+
+def stack_top(device, fingers):
+    """Extent above the first finger's centre of a finger stack."""
+    return extent(device, 1) + (fingers - 1) * finger_pitch(device)
+
+
+def finger_stack(sheet, device, fingers, x, y):
+    """Fingers stacked upward from (x, y), sources joined on the left and drains on the right.
+
+    Each finger's lower gate bar lies exactly on the upper bar of the one below, so the gates join without a strap.
+    The risers keep met1 spacing to the bars, which end only 50 nm short of the source and drain stripes."""
+    pitch = finger_pitch(device)
+    placed = [sheet.place(device, x, y + k * pitch) for k in range(fingers)]
+    first, last = placed[0], placed[-1]
+    bar_left = min(first.bottom.left, first.top.left) - MET1_SPACE
+    bar_right = max(first.bottom.right, first.top.right) + MET1_SPACE
+    sheet.box("met1", min(bar_left - RISER, first.left.left), first.left.bottom, bar_left, last.left.top)
+    sheet.box("met1", bar_right, first.right.bottom, max(bar_right + RISER, first.right.right), last.right.top)
+    return placed
+
+
 # UNIT CELL
 
-def unit_cell(devices, dummy=False):
+def unit_cell(devices, fingers, dummy=False):
     cs, cas, sw, invn, invp = (devices[role] for role in ("cs", "cas", "sw", "invn", "invp"))
     sheet = Sheet("dummy_unit" if dummy else "unit_cell")
     spine_left, spine_right = SPINE
 
     # ROWS, bottom to top
     y_a = _snap(STRIP + CHANNEL + max(extent(cs, -1), extent(cas, -1)))
-    row_a_top = y_a + max(extent(cs, 1), extent(cas, 1))
+    row_a_top = y_a + max(stack_top(cs, fingers), extent(cas, 1))
     y_b = _snap(row_a_top + CHANNEL + max(extent(sw, -1), extent(invn, -1)))
     row_b_top = y_b + max(extent(sw, 1), extent(invn, 1))
     y_t = _snap(y_b + max(sw.top.bottom, invn.top.bottom) + VIA1_PAD // 2)
@@ -408,10 +435,11 @@ def unit_cell(devices, dummy=False):
     shift = _snap(max(0, tb_x + VIA1_PAD + MET1_SPACE + VIA1_PAD // 2 - x_iout))
     x_cs += shift
 
-    # ROW A: current source into cascode
-    m_cs = sheet.place(cs, x_cs, y_a)
+    # ROW A: current source fingers into cascode
+    m_fingers = finger_stack(sheet, cs, fingers, x_cs, y_a)
+    m_cs = m_fingers[0]
     m_cas = sheet.place(cas, m_cs.diff.right + DIFF_GAP - cas.diff.left, y_a)
-    row_implants(sheet, [m_cs, m_cas])
+    row_implants(sheet, m_fingers + [m_cas])
 
     # ROW B: steering pair straddling the tail riser, inverter NMOS at the left
     tail_x = riser_x(m_cas.right)
@@ -452,7 +480,7 @@ def unit_cell(devices, dummy=False):
     # DUMMY TIE-OFF
     # One met1 plate over each row shorts every gate, source and drain to the row's supply spine, so no device conducts.
     if dummy:
-        for row in ([m_cs, m_cas], [m_invn, m_sw, m_swb], [m_invp]):
+        for row in (m_fingers + [m_cas], [m_invn, m_sw, m_swb], [m_invp]):
             plate = db.Box()
             for placed in row:
                 for name in ("left", "right", "bottom", "top"):
@@ -497,73 +525,19 @@ def unit_cell(devices, dummy=False):
 
 # REMOTE BIAS
 
-def remote_bias(devices):
-    cs, cas, bc = devices["cs"], devices["cas"], devices["bc"]
+def remote_bias(devices, fingers, copies):
+    """Both remote halves side by side, their rails and tap strips abutting."""
+    from huesteer import array
+    half, (width, height), rails = array.remote_half(devices, fingers, copies // 2)
     sheet = Sheet("remote_bias")
-
-    # ROWS, bottom to top
-    y_a = _snap(STRIP + CHANNEL + max(extent(cs, -1), extent(cas, -1)))
-    row_a_top = y_a + max(extent(cs, 1), extent(cas, 1))
-    y_b = _snap(row_a_top + CHANNEL + extent(bc, -1))
-    y_c = _snap(y_b + extent(bc, 1) + CHANNEL + extent(bc, -1))
-    height = _snap(y_c + extent(bc, 1) + 600)
-
-    # ROW A: mirrored stacks, MCS1 MCAS1 | MCAS2 MCS2
-    m_cs1 = sheet.place(cs, SPINE[1] + 300 - cs.body.left, y_a)
-    m_cas1 = sheet.place(cas, m_cs1.diff.right + DIFF_GAP - cas.diff.left, y_a)
-    m_cas2 = sheet.place(cas, m_cas1.diff.right + DIFF_GAP - cas.diff.left, y_a)
-    m_cs2 = sheet.place(cs, m_cas2.diff.right + DIFF_GAP - cs.diff.left, y_a)
-    row_implants(sheet, [m_cs1, m_cas1, m_cas2, m_cs2])
-
-    # ROWS B AND C: diode halves
-    m_bc1 = sheet.place(bc, SPINE[1] + 300 - bc.body.left, y_b)
-    m_bc2 = sheet.place(bc, SPINE[1] + 300 - bc.body.left, y_c)
-    row_implants(sheet, [m_bc1])
-    row_implants(sheet, [m_bc2])
-
-    ibc_x = riser_x(m_bc1.right)
-    width = _snap(max(m_cs2.body.right, ibc_x + VIA1_PAD, m_bc1.body.right) + 300 + SPINE[1])
-    width += (2 * GRID_NM - width % (2 * GRID_NM)) % (2 * GRID_NM)
-
-    # WELLS, TAPS AND RAILS
-    sheet.box("hvi", 0, 0, width, height)
-    sheet.box("boundary", 0, 0, width, height)
-    tap_strip(sheet, width, 0, STRIP, "p")
-    sheet.label("met1", "VSS", width // 2, STRIP // 2)
-    y_ibn = _middle(STRIP, y_a - max(extent(cs, -1), extent(cas, -1)))
-    y_ibc = _middle(row_a_top, y_b - extent(bc, -1))
-    rail(sheet, width, y_ibn, "IBN")
-    rail(sheet, width, y_ibc, "IBC")
-
-    # SUPPLY SPINES
-    sheet.box("met1", SPINE[0], 0, SPINE[1], m_bc2.left.center().y + JOG // 2)
-    sheet.box("met1", width - SPINE[1], 0, width - SPINE[0], m_cs2.right.center().y + JOG // 2)
-    for stripe in (m_cs1.left, m_bc1.left, m_bc2.left):
-        jog(sheet, stripe, SPINE[0])
-    jog(sheet, m_cs2.right, width - SPINE[0])
-
-    # MAIN STACKS
-    for lower, upper in ((m_cs1.right, m_cas1.left), (m_cas1.right, m_cas2.left), (m_cas2.right, m_cs2.left)):
-        y = lower.center().y
-        sheet.box("met1", lower.left, y - JOG // 2, upper.right, y + JOG // 2)
-    ibn_x = _middle(m_cas1.right.right, m_cas2.left.left)
-    sheet.box("met1", ibn_x - STRAP // 2, y_ibn - VIA1_PAD // 2, ibn_x + STRAP // 2, m_cas1.right.center().y)
-    sheet.via1(ibn_x, y_ibn)
-    for placed in (m_cs1, m_cs2):
-        gate_strap(sheet, placed.bottom, y_ibn)
-    for placed in (m_cas1, m_cas2):
-        gate_strap(sheet, placed.top, y_ibc)
-
-    # BIAS DIODE
-    # Land the diode's strap on the cascode's via, because a second via beside it breaks via spacing.
-    gate_strap(sheet, m_bc1.bottom, y_ibc, m_cas1.top.center().x)
-    sheet.box("met1", m_bc1.x - STRAP // 2, m_bc1.top.bottom, m_bc1.x + STRAP // 2, m_bc2.bottom.top)
-    sheet.box("met1", ibc_x, y_ibc - VIA1_PAD // 2, ibc_x + RISER, m_bc2.right.center().y + JOG // 2)
-    sheet.box("met1", ibc_x, y_ibc - VIA1_PAD // 2, ibc_x + VIA1_PAD, y_ibc + VIA1_PAD // 2)
-    sheet.via1(ibc_x + VIA1_PAD // 2, y_ibc)
-    jog(sheet, m_bc1.right, ibc_x + RISER)
-    jog(sheet, m_bc2.right, ibc_x + RISER)
-    return sheet, (width, height)
+    cell = array.adopt(sheet, half)
+    for index in range(2):
+        sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(index * width, 0)))
+    sheet.box("boundary", 0, 0, 2 * width, height)
+    sheet.label("met1", "VSS", width, rails["VSS"])
+    sheet.label("met2", "IBN", width, rails["IBN"])
+    sheet.label("met2", "IBC", width, rails["IBC"])
+    return sheet, (2 * width, height)
 
 
 # ENTRY POINT
@@ -572,6 +546,7 @@ def build(sizing: Path, output: Path):
     start = time.monotonic()
     sizing, output = Path(sizing), Path(output)
     sizes = read_sizing(sizing)
+    fingers, copies = read_structure(sizing)
     from huesteer import array
     order = array.read_order(sizing)
     distinct = sorted(set(sizes.values()), key=lambda size: size.name)
@@ -583,13 +558,12 @@ def build(sizing: Path, output: Path):
     devices = {role: read[size] for role, size in sizes.items()}
 
     written = []
-    for make in (unit_cell, remote_bias):
-        sheet, (width, height) = make(devices)
+    for sheet, (width, height) in (unit_cell(devices, fingers), remote_bias(devices, fingers, copies)):
         path = output / "gds" / f"{sheet.name}.gds"
         sheet.write(path)
         written.append(path)
         print(f"huesteer layout: wrote {path} ({width / 1000:.2f} x {height / 1000:.2f} um)")
-    path, (width, height) = array.write(devices, order, output / "gds")
+    path, (width, height) = array.write(devices, order, fingers, copies, output / "gds")
     written.append(path)
     print(f"huesteer layout: wrote {path} ({width / 1000:.2f} x {height / 1000:.2f} um)")
     print(f"huesteer layout: done in {time.monotonic() - start:.1f} s")

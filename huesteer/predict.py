@@ -94,8 +94,10 @@ def read_sizing(path):
     if len(places) < 3:
         raise InputError(f"{path}: [array] needs 3 units at least")
 
+    # matching follows the area of all fingers together
+    fingers = positive(cs, "fingers", "[device.cs]", integer=True) if "fingers" in cs else 1
     return Array(str(design.get("name", path.stem)), float(positive(design, "lsb_current", "[design]")),
-                 float(positive(cs, "w", "[device.cs]")), float(positive(cs, "l", "[device.cs]")),
+                 fingers * float(positive(cs, "w", "[device.cs]")), float(positive(cs, "l", "[device.cs]")),
                  rows, columns, tuple(places))
 
 

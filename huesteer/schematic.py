@@ -46,6 +46,7 @@ class Size:
     l: float
     nf: int
     kind: str | None
+    fingers: int = 1  # separate devices of w each
 
 
 @dataclass(frozen=True)
@@ -118,43 +119,57 @@ class Cell:
         return list(found.values())
 
 
-UNIT_CELL = Cell(
-    "unit_cell",
-    (("T", "in"), ("VBN", "in"), ("VBC", "in"), ("IOUT", "out"), ("IOUTB", "out"), ("VDD", "inout"), ("VSS", "inout")),
-    (
-        Mos("MCS", "cs", "nfet", "ncs", "VBN", "VSS", "VSS", 220, 320),
+UNIT_PINS = (("T", "in"), ("VBN", "in"), ("VBC", "in"), ("IOUT", "out"), ("IOUTB", "out"), ("VDD", "inout"),
+             ("VSS", "inout"))
+FINGER_PITCH = 200
+UNITS = 63
+
+
+def current_source(name, drain, gate, fingers, x, y):
+    """M_cs as separate kit devices side by side, MCSF1 to MCSF<fingers>."""
+    return tuple(Mos(f"{name}F{k}", "cs", "nfet", drain, gate, "VSS", "VSS", x + FINGER_PITCH * (k - 1), y)
+                 for k in range(1, fingers + 1))
+
+
+def unit_cell(fingers, name="unit_cell"):
+    return Cell(name, UNIT_PINS, current_source("MCS", "ncs", "VBN", fingers, 220, 320) + (
         Mos("MCAS", "cas", "nfet", "tail", "VBC", "ncs", "VSS", 220, 160),
         Mos("MSW", "sw", "nfet", "IOUT", "T", "tail", "VSS", 0, 0),
         Mos("MSWB", "sw", "nfet", "IOUTB", "TB", "tail", "VSS", 440, 0, mirror=True),
         Mos("MINN", "invn", "nfet", "TB", "T", "VSS", "VSS", -300, 160),
         Mos("MINP", "invp", "pfet", "TB", "T", "VDD", "VDD", -300, 0),
-    ),
-)
+    ))
 
-REMOTE_BIAS = Cell(
-    "remote_bias",
-    (("IBN", "inout"), ("IBC", "inout"), ("VSS", "inout")),
-    (
-        Mos("MCS1", "cs", "nfet", "n1", "IBN", "VSS", "VSS", 0, 160),
-        Mos("MCAS1", "cas", "nfet", "IBN", "IBC", "n1", "VSS", 0, 0),
-        Mos("MCS2", "cs", "nfet", "n2", "IBN", "VSS", "VSS", 300, 160),
-        Mos("MCAS2", "cas", "nfet", "IBN", "IBC", "n2", "VSS", 300, 0),
-        Mos("MBC1", "bc", "nfet", "IBC", "IBC", "VSS", "VSS", 600, 80),
-        Mos("MBC2", "bc", "nfet", "IBC", "IBC", "VSS", "VSS", 900, 80),
-    ),
-)
 
-UNITS = 63
-DAC6_UNARY = Cell(
-    "dac6_unary",
-    tuple((f"T[{code}]", "in") for code in range(UNITS))
-    + (("IBN", "inout"), ("IBC", "inout"), ("IOUT", "out"), ("IOUTB", "out"), ("VDD", "inout"), ("VSS", "inout")),
-    tuple(Instance(f"XU{code}", UNIT_CELL, (f"T[{code}]", "IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS"),
-                   400 * (code % 9), 300 * (code // 9)) for code in range(UNITS))
-    + (Instance("XBIAS", REMOTE_BIAS, ("IBN", "IBC", "VSS"), -400, 0),),
-)
+def remote_bias(fingers, copies):
+    """copies full unit stacks on IBN, each M_cs gated by the drain of its cascode, and the VBC diode in two halves."""
+    pitch = FINGER_PITCH * fingers + 100
+    parts = ()
+    for copy in range(1, copies + 1):
+        x = pitch * (copy - 1)
+        parts += current_source(f"MCS{copy}", f"n{copy}", "IBN", fingers, x, 160)
+        parts += (Mos(f"MCAS{copy}", "cas", "nfet", "IBN", "IBC", f"n{copy}", "VSS", x, 0),)
+    x = pitch * copies
+    parts += (Mos("MBC1", "bc", "nfet", "IBC", "IBC", "VSS", "VSS", x, 80),
+              Mos("MBC2", "bc", "nfet", "IBC", "IBC", "VSS", "VSS", x + 300, 80))
+    return Cell("remote_bias", (("IBN", "inout"), ("IBC", "inout"), ("VSS", "inout")), parts)
 
-CELLS = (UNIT_CELL, REMOTE_BIAS, DAC6_UNARY)
+
+def dac6_unary(unit, bias):
+    return Cell(
+        "dac6_unary",
+        tuple((f"T[{code}]", "in") for code in range(UNITS))
+        + (("IBN", "inout"), ("IBC", "inout"), ("IOUT", "out"), ("IOUTB", "out"), ("VDD", "inout"), ("VSS", "inout")),
+        tuple(Instance(f"XU{code}", unit, (f"T[{code}]", "IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS"),
+                       400 * (code % 9), 300 * (code // 9)) for code in range(UNITS))
+        + (Instance("XBIAS", bias, ("IBN", "IBC", "VSS"), -400, 0),),
+    )
+
+
+def sized_cells(fingers, copies):
+    unit = unit_cell(fingers)
+    bias = remote_bias(fingers, copies)
+    return unit, bias, dac6_unary(unit, bias)
 
 
 def number(value):
@@ -171,6 +186,29 @@ def read_sizing(path):
     if not isinstance(devices, dict) or not devices:
         raise InputError(f"{path}: no [device.*] tables")
     return {role: device_size(path, role, entry) for role, entry in devices.items()}
+
+
+def even_count(value, where, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 2 or value % 2:
+        raise InputError(f"{where}: {what} must be an even whole number of at least 2, found {value!r}")
+    return value
+
+
+def read_structure(path):
+    """Fingers of M_cs and the number of full remote stacks, from [device.cs] and [remote]."""
+    path = Path(path)
+    table = read_sizing_file(path)
+    cs = table.get("device", {}).get("cs") if isinstance(table.get("device"), dict) else None
+    if not isinstance(cs, dict):
+        raise InputError(f"{path}: [device.cs] is missing")
+    if cs.get("nf", 1) != 1:
+        raise InputError(f"{path}: [device.cs] nf = {cs.get('nf')!r}, but M_cs is drawn as separate fingers (fingers)")
+    fingers = even_count(cs.get("fingers"), f"{path}: [device.cs]", "fingers")
+    remote = table.get("remote")
+    if not isinstance(remote, dict):
+        raise InputError(f"{path}: no [remote] table, so the number of remote stacks is unknown")
+    copies = even_count(remote.get("copies"), f"{path}: [remote]", "copies")
+    return fingers, copies
 
 
 def device_size(path, role, entry):
@@ -191,6 +229,9 @@ def device_size(path, role, entry):
     nf = entry.get("nf", 1)
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
         raise InputError(f"{where}: nf must be a whole number of fingers, found {nf!r}")
+    fingers = entry.get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise InputError(f"{where}: fingers must be a whole number of devices, found {fingers!r}")
     kind = entry.get("kind")
     if kind is not None and kind not in MOS:
         raise InputError(f"{where}: kind {kind!r} is neither nfet nor pfet")
@@ -200,7 +241,7 @@ def device_size(path, role, entry):
         raise InputError(f"{where}: finger width {number(w / nf)} um is below the minimum {MIN_W} um")
     if l < MIN_L - 1e-9:
         raise InputError(f"{where}: l = {number(l)} um is below the minimum {MIN_L} um")
-    return Size(w, l, nf, kind)
+    return Size(w, l, nf, kind, fingers)
 
 
 def place(cell, sizes, path):
@@ -396,9 +437,15 @@ def check_netlist(text, cell, placements):
 
 # WRITER
 
-def write(sizing: Path, xschem_dir: Path, netlist_dir: Path, cells=CELLS):
+def write(sizing: Path, xschem_dir: Path, netlist_dir: Path, cells=None):
+    """Schematics, symbols and netlists of the sized cells; cells picks some of them by name, or gives others."""
     sizing, xschem_dir, netlist_dir = Path(sizing), Path(xschem_dir).resolve(), Path(netlist_dir)
     sizes = read_sizing(sizing)
+    sized = {cell.name: cell for cell in sized_cells(*read_structure(sizing))}
+    if cells is None:
+        cells = tuple(sized.values())
+    else:
+        cells = tuple(sized[cell] if isinstance(cell, str) else cell for cell in cells)
     from huesteer import tree
     found = tree.schematic_cell(sizing)
     if found is not None:

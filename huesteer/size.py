@@ -10,13 +10,14 @@ from huesteer import InputError, design as design_input, order as switching
 from huesteer import mismatch, predict
 from huesteer import tree as tree_sizing
 from huesteer.models import Models
-from huesteer.spice import NFET, PFET, ROOT, Device, corners as spec_corners, header, require, run_many
+from huesteer.spice import NFET, PFET, ROOT, Device, corners as spec_corners, finger_name, header, require, run_many
 
 # DESIGN RULES
 W_MIN = 0.42                 # kit minimum W, um
 L_MIN = 0.5                  # kit minimum L, um
 L_MAX = 20.0                 # longest binned nfet_g5v0d10v5
-W_CS_MIN = 2 * W_MIN         # a unit halved in W must stay legal
+W_CS_MIN = 2 * W_MIN         # two fingers of the kit minimum
+FINGER_W_MAX = 2.0           # M_cs finger, um
 L_CAS_MIN = 1.0
 VOV_CS_RANGE = (0.20, 0.35)
 CS_MARGIN = (0.150, 0.200)   # V_DS,cs above its saturation edge
@@ -29,9 +30,10 @@ UNIT_ERROR_MAX_PCT = 2.0     # unit current against lsb_current
 GRID = 0.01                  # drawn sizes snap to this, um
 
 # BIAS CURRENTS
-# Each remote bias half is a full unit copy, so IBN carries two unit currents and the
-# cascode bias diode halves one unit current each.
-IBN_UNITS = 2
+# The remote bias holds COPIES full unit stacks, half of them in each point-symmetric half, so IBN
+# carries one unit current per copy. The cascode bias diode has two halves of one unit current each.
+COPIES = 2
+IBN_UNITS = COPIES
 IBC_UNITS = 2
 
 CHECK_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -55,6 +57,7 @@ class Plan:
     notes: list = field(default_factory=list)
     prediction: dict = field(default_factory=dict)
     tree: object = None
+    copies: int = COPIES
 
     @property
     def unit(self):
@@ -62,7 +65,7 @@ class Plan:
 
     @property
     def ibn(self):
-        return IBN_UNITS * self.unit
+        return self.copies * self.unit
 
     @property
     def ibc(self):
@@ -149,6 +152,15 @@ def matched(models, design, cs):
     return Device("nfet", width, length), sigma
 
 
+def split_fingers(cs):
+    """M_cs as an even number of equal fingers, each at least the kit minimum, with at least the area of cs.
+
+    A unit halved in W is then exactly half of its fingers, which a single narrow device is not."""
+    count = 2 * max(1, math.ceil(round(cs.w / (2 * FINGER_W_MAX), 6)))
+    width = max(W_MIN, snap_up(cs.w / count))
+    return Device("nfet", width, cs.l, fingers=count)
+
+
 def compliance_floor(models, design, vov_cs=VOV_CS_RANGE[0], l_cas=L_CAS_MIN):
     """Lowest compliance.min the stack can serve with the smallest allowed overdrive and cascode."""
     current = design.lsb_current
@@ -219,7 +231,7 @@ def size_equations(design, models):
 
     # INVERTER AND CASCODE BIAS DIODE
     devices = {
-        "cs": cs,
+        "cs": split_fingers(cs),
         "cas": cas,
         "sw": switch,
         "invn": Device("nfet", W_MIN, L_MIN),
@@ -264,8 +276,7 @@ def bias_diode_guess(models, design, cs, cas):
 
 def unit_lines(plan, suffix, ibn, ibc, out, vdd, inverter):
     d = plan.devices
-    lines = [
-        d["cs"].instance(f"XMCS{suffix}", f"ncs{suffix}", ibn, "0", "0"),
+    lines = d["cs"].instances(f"XMCS{suffix}", f"ncs{suffix}", ibn, "0", "0") + [
         d["cas"].instance(f"XMCAS{suffix}", f"tail{suffix}", ibc, f"ncs{suffix}", "0"),
         d["sw"].instance(f"XMSW{suffix}", out, vdd, f"tail{suffix}", "0"),
     ]
@@ -284,15 +295,21 @@ def remote_lines(plan, suffix, bc):
     d = plan.devices
     ibn, ibc = f"ibn{suffix}", f"ibc{suffix}"
     lines = [f"Iibn{suffix} vdd {ibn} {plan.ibn:g}", f"Iibc{suffix} vdd {ibc} {plan.ibc:g}"]
+    for copy in range(1, plan.copies + 1):
+        lines += d["cs"].instances(f"XMCS{copy}{suffix}", f"n{copy}{suffix}", ibn, "0", "0")
+        lines.append(d["cas"].instance(f"XMCAS{copy}{suffix}", ibn, ibc, f"n{copy}{suffix}", "0"))
     for half in (1, 2):
-        lines += [d["cs"].instance(f"XMCS{half}{suffix}", f"n{half}{suffix}", ibn, "0", "0"),
-                  d["cas"].instance(f"XMCAS{half}{suffix}", ibn, ibc, f"n{half}{suffix}", "0"),
-                  bc.instance(f"XMBC{half}{suffix}", ibc, ibc, "0", "0")]
+        lines.append(bc.instance(f"XMBC{half}{suffix}", ibc, ibc, "0", "0"))
     return lines, ibn, ibc
 
 
 def probe(instance, quantity):
     return f"@m.{instance.lower()}.m{NFET}[{quantity}]"
+
+
+def first(plan, instance):
+    """Name of the first finger of an M_cs instance."""
+    return finger_name(instance, 1) if plan.devices["cs"].fingers > 1 else instance
 
 
 def stack_deck(plan, corner, diodes, inverter):
@@ -309,10 +326,10 @@ def stack_deck(plan, corner, diodes, inverter):
         body += unit_lines(plan, suffix, ibn, ibc, f"out{suffix}", "vdd", inverter)
         cs, cas, sw = f"XMCS{suffix}", f"XMCAS{suffix}", f"XMSW{suffix}"
         control += [
-            f"let cs_margin{suffix} = v(ncs{suffix}) - {probe(cs, 'vdsat')}",
+            f"let cs_margin{suffix} = v(ncs{suffix}) - {probe(first(plan, cs), 'vdsat')}",
             f"let cas_margin{suffix} = v(tail{suffix}) - v(ncs{suffix}) - {probe(cas, 'vdsat')}",
             f"let switch_drop{suffix} = v(out{suffix}) - v(tail{suffix})",
-            f"let remote_cs_margin{suffix} = v(n1{suffix}) - {probe('XMCS1' + suffix, 'vdsat')}",
+            f"let remote_cs_margin{suffix} = v(n1{suffix}) - {probe(first(plan, 'XMCS1' + suffix), 'vdsat')}",
             f"let remote_cas_margin{suffix} = v(ibn{suffix}) - v(n1{suffix}) - {probe('XMCAS1' + suffix, 'vdsat')}",
             f"let vbn{suffix} = v(ibn{suffix})",
             f"let vbc{suffix} = v(ibc{suffix})",
@@ -412,6 +429,13 @@ def judge(plan):
 
 # OUTPUT
 
+def device_entry(device):
+    entry = {"kind": device.kind, "w": device.w, "l": device.l, "nf": device.nf}
+    if device.fingers > 1:
+        entry["fingers"] = device.fingers
+    return entry
+
+
 def sizing_table(plan, design_path):
     d = plan.design
     table = {
@@ -419,7 +443,8 @@ def sizing_table(plan, design_path):
                    "lsb_current": d.lsb_current, "ibn": plan.ibn, "ibc": plan.ibc, "iref": d.iref, "sites": d.sites,
                    "supply_min": d.supply_min, "supply_nominal": d.supply_nominal, "supply_max": d.supply_max,
                    "compliance_min": d.compliance_min, "compliance_max": d.compliance_max},
-        "device": {name: {"kind": dev.kind, "w": dev.w, "l": dev.l, "nf": dev.nf} for name, dev in plan.devices.items()},
+        "device": {name: device_entry(dev) for name, dev in plan.devices.items()},
+        "remote": {"copies": plan.copies},
         "choice": {"vov_cs": plan.vov_cs, "stack_need_v": round(plan.estimate["stack_need_v"], 4),
                    "fs_change_estimate_pct": {k: round(v, 4) for k, v in plan.estimate["fs_change_pct"].items()}},
         "margin": {name: {key: round(value, 6) for key, value in margin.items()} for name, margin in plan.margins.items()},
@@ -438,10 +463,11 @@ def sizing_table(plan, design_path):
 
 def report(plan):
     lines = [f"# Sizing of {plan.design.name}", "",
-             f"V_OV of M_cs is {plan.vov_cs:.2f} V (tt). IBN = {plan.ibn * 1e6:g} uA, IBC = {plan.ibc * 1e6:g} uA.", "",
-             "| device | kind | W (um) | L (um) |", "| --- | --- | --- | --- |"]
+             f"V_OV of M_cs is {plan.vov_cs:.2f} V (tt). The remote bias holds {plan.copies} unit stacks, "
+             f"IBN = {plan.ibn * 1e6:g} uA, IBC = {plan.ibc * 1e6:g} uA.", "",
+             "| device | kind | fingers | W of a finger (um) | L (um) |", "| --- | --- | --- | --- | --- |"]
     for name, dev in plan.devices.items():
-        lines.append(f"| {name} | {dev.kind} | {dev.w:g} | {dev.l:g} |")
+        lines.append(f"| {name} | {dev.kind} | {dev.fingers} | {dev.w:g} | {dev.l:g} |")
     lines += ["", f"Operating point at supply.min = {plan.design.supply_min} V and IOUT = {plan.design.compliance_min} V, "
               "remote stack and one unit, from ngspice:", "",
               "| corner | M_cs margin (mV) | cascode margin (mV) | switch drop (mV) | unit current (uA) | unit error (%) | full-scale change (%) |",
@@ -463,7 +489,8 @@ def size(design_path, models=None, workdir=None):
     say(f"{design.name}: {design.units} units of {design.lsb_current * 1e6:g} uA, outputs {design.compliance_min} V to "
         f"{design.compliance_max} V, supply {design.supply_min} V to {design.supply_max} V")
     plan = size_equations(design, models)
-    say(f"equations: V_OV,cs = {plan.vov_cs:.2f} V, M_cs {plan.devices['cs'].w}/{plan.devices['cs'].l}, "
+    cs = plan.devices["cs"]
+    say(f"equations: V_OV,cs = {plan.vov_cs:.2f} V, M_cs {cs.fingers} x {cs.w}/{cs.l}, "
         f"M_cas {plan.devices['cas'].w}/{plan.devices['cas'].l}, switch {plan.devices['sw'].w}/{plan.devices['sw'].l}, "
         f"diode guess {plan.devices['bc'].w}/{plan.devices['bc'].l}")
     match = plan.prediction

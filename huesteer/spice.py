@@ -36,10 +36,21 @@ class Device:
     w: float
     l: float
     nf: int = 1
+    fingers: int = 1  # separate devices in parallel, w each
 
     def instance(self, name, drain, gate, source, body):
         model = NFET if self.kind == "nfet" else PFET
         return f"{name} {drain} {gate} {source} {body} {model} W={self.w:g} L={self.l:g} nf={self.nf} m=1"
+
+    def instances(self, name, drain, gate, source, body):
+        """One line per finger, each a kit device of its own."""
+        if self.fingers == 1:
+            return [self.instance(name, drain, gate, source, body)]
+        return [self.instance(finger_name(name, k), drain, gate, source, body) for k in range(1, self.fingers + 1)]
+
+
+def finger_name(name, finger):
+    return f"{name}F{finger}"
 
 
 @dataclass(frozen=True)

@@ -327,12 +327,15 @@ def subckt(tree, name="bias_tree", overrides=None):
 
 
 def load_subckt(tree):
+    """The remote bias that takes the tree's IBN, one full unit stack for each unit current of it."""
     d = tree.load_devices
+    copies = round(branch_current(tree.design) / tree.design.lsb_current)
     lines = [".subckt remote_bias IBN IBC VSS"]
+    for copy in range(1, copies + 1):
+        lines += d["cs"].instances(f"XMCS{copy}", f"n{copy}", "IBN", "VSS", "VSS")
+        lines.append(d["cas"].instance(f"XMCAS{copy}", "IBN", "IBC", f"n{copy}", "VSS"))
     for half in (1, 2):
-        lines += [d["cs"].instance(f"XMCS{half}", f"n{half}", "IBN", "VSS", "VSS"),
-                  d["cas"].instance(f"XMCAS{half}", "IBN", "IBC", f"n{half}", "VSS"),
-                  d["bc"].instance(f"XMBC{half}", "IBC", "IBC", "VSS", "VSS")]
+        lines.append(d["bc"].instance(f"XMBC{half}", "IBC", "IBC", "VSS", "VSS"))
     return lines + [".ends"]
 
 
@@ -705,7 +708,8 @@ def load_from_sizing(path):
             "iref": source["iref"], "sites": source["sites"],
             "supply": {"nominal": source["supply_nominal"], "min": source["supply_min"], "max": source["supply_max"]},
             "compliance": {"min": source["compliance_min"], "max": source["compliance_max"]}}, str(path))
-        devices = {role: Device(entry["kind"], float(entry["w"]), float(entry["l"]), int(entry.get("nf", 1)))
+        devices = {role: Device(entry["kind"], float(entry["w"]), float(entry["l"]), int(entry.get("nf", 1)),
+                                int(entry.get("fingers", 1)))
                    for role, entry in table["device"].items() if role in ("cs", "cas", "bc")}
         load = {corner: {"vbn": table["margin"][corner]["vbn"], "vbc": table["margin"][corner]["vbc"]}
                 for corner in CHECK_CORNERS}

@@ -76,8 +76,12 @@ def test_halved_unit_narrows_the_unit_of_code_32(tmp_path):
     blocks = subcircuits((build / "netlist" / "dac6_unary.spice").read_text())
     units = {line[0]: line[-1] for line in blocks["dac6_unary"][1] if line[0].startswith("XU")}
     assert [unit for unit, cell in units.items() if cell == "unit_half"] == ["XU31"]
-    sources = {cell: next(line for line in blocks[cell][1] if line[0] == "XMCS") for cell in ("unit_cell", "unit_half")}
-    assert {cell: width(line) for cell, line in sources.items()} == {"unit_cell": "W=0.84", "unit_half": "W=0.42"}
+    sources = {cell: [line for line in blocks[cell][1] if line[0].startswith("XMCS")] for cell in ("unit_cell", "unit_half")}
+    assert {cell: [line[0] for line in lines] for cell, lines in sources.items()} == {
+        "unit_cell": ["XMCSF1", "XMCSF2"], "unit_half": ["XMCSF1"]}
+    assert {width(line) for lines in sources.values() for line in lines} == {"W=0.42"}
+    others = {cell: [line for line in blocks[cell][1] if not line[0].startswith("XMCS")] for cell in sources}
+    assert others["unit_cell"] == others["unit_half"]
 
     # LAYOUT, the variant sits where the track of T[31] ends
     layout, found = instances(build / "gds" / "dac6_unary.gds", "dac6_unary")
@@ -86,4 +90,7 @@ def test_halved_unit_narrows_the_unit_of_code_32(tmp_path):
     labels = layout.cell("dac6_unary").shapes(layout.layer(70, 5))
     x = next(shape.text.x for shape in labels.each() if shape.is_text() and shape.text.string == "T[31]")
     assert halves[0].left < x < halves[0].right
-    assert layout.cell("nfet_g5v0d10v5_w0p42_l4p27") is not None
+    finger = layout.cell("nfet_g5v0d10v5_w0p42_l4p27")
+    fingers = {name: sum(1 for instance in layout.cell(name).each_inst() if instance.cell_index == finger.cell_index())
+               for name in ("unit_cell", "unit_half", "dummy_unit")}
+    assert fingers == {"unit_cell": 2, "unit_half": 1, "dummy_unit": 2}

@@ -9,7 +9,8 @@ ibc = 2e-06
 
 [device.cs]
 kind = "nfet"
-w = 0.84
+w = 0.42
+fingers = 2
 l = 4.0
 
 [device.cas]
@@ -49,3 +50,6 @@ order = [
   [1, 6], [5, 2], [0, 6], [6, 2], [0, 4], [6, 4], [0, 2], [6, 6], [3, 1],
   [3, 7], [2, 7], [4, 1], [0, 3], [6, 5], [2, 1], [4, 7], [0, 5], [6, 3],
 ]
+
+[remote]
+copies = 2

@@ -1,6 +1,7 @@
 [device.cs]
 kind = "nfet"
-w = 0.84
+w = 0.42
+fingers = 2
 l = 4.0
 
 [device.cas

@@ -1,6 +1,7 @@
 [device.cs]
 kind = "nfet"
-w = 0.84
+w = 0.42
+fingers = 2
 l = 4.0
 
 [device.cas]
@@ -22,3 +23,6 @@ l = 0.5
 kind = "pfet"
 w = 0.42
 l = 0.5
+
+[remote]
+copies = 2

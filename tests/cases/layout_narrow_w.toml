@@ -1,6 +1,7 @@
 [device.cs]
 kind = "nfet"
-w = 0.84
+w = 0.42
+fingers = 2
 l = 4.0
 
 [device.cas]
@@ -27,3 +28,6 @@ l = 0.5
 kind = "nfet"
 w = 0.42
 l = 12.0
+
+[remote]
+copies = 2

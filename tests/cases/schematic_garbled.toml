@@ -9,7 +9,8 @@ ibc = 2e-06
 
 [device.cs]
 kind = "nfet"
-w = 0.84
+w = 0.42
+fingers = 2
 l = 4.0
 
 [device.cas]

@@ -11,6 +11,7 @@ ibc = 2e-06
 kind = "nfet"
 w = -0.84
 l = 4.0
+fingers = 2
 
 [device.cas]
 kind = "nfet"
@@ -36,3 +37,6 @@ l = 0.5
 kind = "nfet"
 w = 0.42
 l = 12.0
+
+[remote]
+copies = 2

@@ -9,7 +9,8 @@ ibc = 2e-06
 
 [device.cs]
 kind = "nfet"
-w = 0.84
+w = 0.42
+fingers = 2
 l = 4.0
 
 [device.cas]
@@ -36,3 +37,6 @@ l = 0.5
 kind = "nfet"
 w = 0.42
 l = 12.0
+
+[remote]
+copies = 2
