@@ -337,7 +337,7 @@ def check_bias(netlist, units, ports, centre):
         return ["no array centre, so the remote bias can't be judged"], []
     taken = {device.index for unit in units for device in unit.devices}
     failures, notes = [], []
-    for port, role in (("IBN", "M_cs copies"), ("IBC", "cascode and diode copies")):
+    for port, role in (("IBN", "M_cs fingers"), ("IBC", "cascode and diode copies")):
         devices = [device for device in netlist.gated[ports[port]] if device.index not in taken]
         if len(devices) < 2:
             failures.append(f"{len(devices)} {role} gated by {port} outside the units, so the remote halves "

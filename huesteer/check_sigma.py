@@ -94,15 +94,21 @@ def read_currents(values, units, source):
 
 
 def bias_currents(sizing):
+    """IBN and IBC of the sizing; IBN must be one unit current for each remote stack."""
     table = tomllib.loads(Path(sizing).read_text())
     design = table.get("design", {})
     found = []
-    for key in ("ibn", "ibc"):
+    for key in ("ibn", "ibc", "lsb_current"):
         value = design.get(key)
         if not finite_positive(value):
             raise InputError(f"{sizing}: [design] {key} must be a positive current, found {value!r}")
         found.append(float(value))
-    return found
+    ibn, ibc, unit = found
+    _, copies = schematic.read_structure(sizing)
+    if not math.isclose(ibn, copies * unit, rel_tol=1e-6):
+        raise InputError(f"{sizing}: [design] ibn = {ibn:g} A, but the remote bias holds {copies} stacks of "
+                         f"{unit:g} A")
+    return ibn, ibc
 
 
 def own_monte_carlo(sizing, workdir, units=UNITS, seed=SEED):

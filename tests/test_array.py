@@ -174,3 +174,51 @@ def test_unusable_order_fails(case, reason):
 
 def test_proof_order_is_read_as_written():
     assert array.read_order(PROVISIONAL) == sizing_order(PROVISIONAL)
+
+
+# REMOTE STACKS AND FINGERS
+
+def device_count(source, cell, prefix):
+    return sum(1 for instance in source.cell(cell).each_inst() if instance.cell.name.startswith(prefix))
+
+
+@pytest.fixture(scope="module")
+def eight_copies(tmp_path_factory):
+    output = tmp_path_factory.mktemp("eight_copies")
+    layout.build(CASES / "sizing_eight_copies.toml", output)
+    return output
+
+
+def test_eight_copies_split_into_two_halves(eight_copies):
+    source = db.Layout()
+    source.read(str(eight_copies / "gds" / "dac6_unary.gds"))
+    assert len(instances(source, "remote_half")) == 2
+    assert device_count(source, "remote_half", "nfet_g5v0d10v5_w0p42_l4") == 8   # 4 stacks of 2 fingers
+    assert device_count(source, "remote_half", "nfet_g5v0d10v5_w0p84_l1") == 4   # their cascodes
+    assert device_count(source, "remote_half", "nfet_g5v0d10v5_w0p42_l12") == 1  # diode half
+
+    bias = db.Layout()
+    bias.read(str(eight_copies / "gds" / "remote_bias.gds"))
+    assert [cell.name for cell in bias.top_cells()] == ["remote_bias"]
+    assert device_count(bias, "remote_bias", "remote_half") == 2
+
+
+def test_eight_copies_pass_the_layout_check(eight_copies, capsys):
+    from huesteer import check_layout
+    passed = check_layout.main(eight_copies / "gds" / "dac6_unary.gds", CASES / "sizing_eight_copies.toml")
+    out = capsys.readouterr().out
+    assert passed, out
+    assert "16 M_cs fingers on IBN, centroid 0.00 nm" in out
+
+
+def test_fingers_share_their_gate_bars(block):
+    unit = block.cell("unit_cell")
+    fingers = sorted((instance for instance in unit.each_inst() if instance.cell.name == "nfet_g5v0d10v5_w0p42_l4"),
+                     key=lambda instance: instance.trans.disp.y)
+    assert len(fingers) == 2
+    lower, upper = (instance.trans.disp for instance in fingers)
+    assert lower.x == upper.x
+    metal = block.layer(68, 20)
+    bars = [db.Region(instance.cell.begin_shapes_rec(metal)).transformed(instance.trans) for instance in fingers]
+    shared = (bars[0] & bars[1]).merged()
+    assert shared.count() == 1 and shared.bbox().width() > 3000

@@ -224,7 +224,7 @@ def test_edge_dummy_removed(block, tmp_path, capsys):
 
 @pytest.mark.parametrize("cell, reason", [
     ("unit_cell", "is not tied off (gate on"),
-    ("remote_half", "devices that are not a copy of the unit's 6"),
+    ("remote_half", "devices that are not a copy of the unit's 7"),
 ])
 def test_other_cell_in_a_dummy_place(block, tmp_path, capsys, cell, reason):
     def change(layout, top):
@@ -291,7 +291,7 @@ def test_device_outside_the_rings(block, tmp_path, capsys):
 
     passed, out = judge(mutated(block, tmp_path, change), capsys)
     assert not passed
-    assert "p+ tap ring (2.835, 2.835; " in out and "leaves 6 devices outside" in out
+    assert "p+ tap ring (2.835, 2.835; " in out and "leaves 7 devices outside" in out
     assert "n-well ring (0.000, 0.000; " in out
 
 

@@ -22,7 +22,7 @@ def models():
 def sizing(tmp_path_factory):
     """The provisional sizing with the proof block's M_cs and switching order."""
     table = tomllib.loads((CASES / "sizing_provisional.toml").read_text())
-    table["device"]["cs"].update(w=0.84, l=4.27)
+    table["device"]["cs"].update(w=0.42, fingers=2, l=4.27)
     table["array"] = {"rows": order.ROWS, "columns": order.COLUMNS,
                       "order": [list(place) for place in order.switching_order()]}
     path = tmp_path_factory.mktemp("sizing") / "sizing.toml"
@@ -159,3 +159,24 @@ def test_own_monte_carlo_against_the_prediction(sizing, tmp_path, capsys):
     assert cli.main(["check-sigma", "--sizing", str(sizing), "--workdir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "own Monte Carlo unit sigma (400 units" in out and out.rstrip().endswith("PASS")
+
+
+# REMOTE STACKS
+def test_eight_copies_bias_the_own_monte_carlo(tmp_path):
+    sizing = CASES / "sizing_eight_copies.toml"
+    assert check_sigma.bias_currents(sizing) == (8e-6, 2e-6)
+    currents, _ = check_sigma.own_monte_carlo(sizing, tmp_path, units=8)
+    assert len(currents) == 8
+    assert currents.mean() == pytest.approx(1e-6, rel=0.05)
+    netlist = (tmp_path / "netlist" / "remote_bias.spice").read_text()
+    assert sum(1 for line in netlist.splitlines() if line.startswith("XMCS")) == 16
+
+
+@pytest.mark.parametrize("ibn", [2e-6, 9e-6])
+def test_bias_current_off_the_copies_fails(tmp_path, ibn):
+    table = tomllib.loads((CASES / "sizing_eight_copies.toml").read_text())
+    table["design"]["ibn"] = ibn
+    path = tmp_path / "sizing.toml"
+    path.write_text(tomli_w.dumps(table))
+    with pytest.raises(InputError, match="the remote bias holds 8 stacks"):
+        check_sigma.bias_currents(path)

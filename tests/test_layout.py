@@ -47,7 +47,7 @@ def test_every_port_is_labelled_on_its_metal(built, cell):
 def test_devices_drawn_once(built):
     drawn = sorted(path.name for path in (built / "devices").glob("*.gds"))
     assert len(drawn) == 6
-    assert "nfet_g5v0d10v5_w0p84_l4.gds" in drawn
+    assert "nfet_g5v0d10v5_w0p42_l4.gds" in drawn
 
 
 @pytest.mark.parametrize("case, reason", [

@@ -24,7 +24,7 @@ def models():
 def sizing(tmp_path):
     """The provisional sizing with the proof block's M_cs and switching order."""
     table = tomllib.loads((CASES / "sizing_provisional.toml").read_text())
-    table["device"]["cs"].update(w=0.84, l=4.27)
+    table["device"]["cs"].update(w=0.42, fingers=2, l=4.27)
     table["array"] = {"rows": order.ROWS, "columns": order.COLUMNS,
                       "order": [list(place) for place in order.switching_order()]}
     path = tmp_path / "sizing.toml"
@@ -163,3 +163,17 @@ def test_cli_predict_on_a_garbled_sizing_fails(capsys):
 def test_small_sizing_is_read():
     array = predict.read_sizing(CASES / "predict_line.toml")
     assert array.order == ((0, 1), (0, 0), (0, 2)) and (array.width, array.length) == (0.84, 4.0)
+
+
+def test_fingers_add_up_to_the_matching_width(sizing, tmp_path):
+    assert predict.read_sizing(sizing).width == pytest.approx(0.84)
+    table = tomllib.loads(sizing.read_text())
+    for fingers, passed in ((4, True), (0, False), ("2", False)):
+        table["device"]["cs"]["fingers"] = fingers
+        path = tmp_path / f"fingers_{fingers}.toml"
+        path.write_text(tomli_w.dumps(table))
+        if passed:
+            assert predict.read_sizing(path).width == pytest.approx(4 * 0.42)
+        else:
+            with pytest.raises(InputError, match="fingers must be a positive whole number"):
+                predict.read_sizing(path)

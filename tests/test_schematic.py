@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+import tomli_w
 
 from huesteer import InputError, cli, schematic, spice
 
@@ -19,7 +20,8 @@ PORTS = {
 
 DEVICES = {
     "unit_cell": [
-        ("XMCS", "ncs VBN VSS VSS", NFET, "cs"),
+        ("XMCSF1", "ncs VBN VSS VSS", NFET, "cs"),
+        ("XMCSF2", "ncs VBN VSS VSS", NFET, "cs"),
         ("XMCAS", "tail VBC ncs VSS", NFET, "cas"),
         ("XMSW", "IOUT T tail VSS", NFET, "sw"),
         ("XMSWB", "IOUTB TB tail VSS", NFET, "sw"),
@@ -27,9 +29,11 @@ DEVICES = {
         ("XMINP", "TB T VDD VDD", PFET, "invp"),
     ],
     "remote_bias": [
-        ("XMCS1", "n1 IBN VSS VSS", NFET, "cs"),
+        ("XMCS1F1", "n1 IBN VSS VSS", NFET, "cs"),
+        ("XMCS1F2", "n1 IBN VSS VSS", NFET, "cs"),
         ("XMCAS1", "IBN IBC n1 VSS", NFET, "cas"),
-        ("XMCS2", "n2 IBN VSS VSS", NFET, "cs"),
+        ("XMCS2F1", "n2 IBN VSS VSS", NFET, "cs"),
+        ("XMCS2F2", "n2 IBN VSS VSS", NFET, "cs"),
         ("XMCAS2", "IBN IBC n2 VSS", NFET, "cas"),
         ("XMBC1", "IBC IBC VSS VSS", NFET, "bc"),
         ("XMBC2", "IBC IBC VSS VSS", NFET, "bc"),
@@ -98,8 +102,10 @@ def test_netlist_ports_and_devices(provisional, cell):
 def test_fingers_reach_the_netlist(tmp_path):
     netlist = write_into(tmp_path, CASES / "schematic_fingers.toml")
     _, elements = block((netlist / "unit_cell.spice").read_text(), "unit_cell")
-    current_source = next(element for element in elements if element[0] == "XMCS")
-    assert current_source[-4:] == ["L=4", "W=1.68", "nf=2", "m=1"]
+    fingers = [element for element in elements if element[0].startswith("XMCS")]
+    assert [element[0] for element in fingers] == ["XMCSF1", "XMCSF2", "XMCSF3", "XMCSF4"]
+    assert {tuple(element[1:]) for element in fingers} == {
+        ("ncs", "VBN", "VSS", "VSS", NFET, "L=4", "W=0.84", "nf=1", "m=1")}
 
 
 def test_netlist_is_an_lvs_source(provisional):
@@ -122,9 +128,9 @@ def test_symbols_netlist_in_port_order(tmp_path):
         (("T", "in"), ("IBN", "inout"), ("IBC", "inout"), ("IOUT", "out"), ("IOUTB", "out"), ("VDD", "inout"),
          ("VSS", "inout")),
         (
-            schematic.Instance("x1", schematic.UNIT_CELL, ("T", "IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS"), 0, 0),
-            schematic.Instance("x2", schematic.UNIT_CELL, ("T", "IBN", "IBC", "IOUTB", "IOUT", "VDD", "VSS"), 0, 200),
-            schematic.Instance("xbias", schematic.REMOTE_BIAS, ("IBN", "IBC", "VSS"), 0, 400),
+            schematic.Instance("x1", schematic.unit_cell(2), ("T", "IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS"), 0, 0),
+            schematic.Instance("x2", schematic.unit_cell(2), ("T", "IBN", "IBC", "IOUTB", "IOUT", "VDD", "VSS"), 0, 200),
+            schematic.Instance("xbias", schematic.remote_bias(2, 2), ("IBN", "IBC", "VSS"), 0, 400),
         ),
     )
     netlist = write_into(tmp_path, cells=(pair,))
@@ -139,6 +145,49 @@ def test_symbols_netlist_in_port_order(tmp_path):
     ]
     assert block(text, "unit_cell")[0] == PORTS["unit_cell"].split()
     assert block(text, "remote_bias")[0] == PORTS["remote_bias"].split()
+
+
+# REMOTE STACKS
+
+def test_eight_copies_reach_the_netlist(tmp_path):
+    netlist = write_into(tmp_path, CASES / "sizing_eight_copies.toml")
+    _, elements = block((netlist / "remote_bias.spice").read_text(), "remote_bias")
+    found = {element[0]: element[1:5] for element in elements}
+    expected = {}
+    for copy in range(1, 9):
+        for finger in (1, 2):
+            expected[f"XMCS{copy}F{finger}"] = [f"n{copy}", "IBN", "VSS", "VSS"]
+        expected[f"XMCAS{copy}"] = ["IBN", "IBC", f"n{copy}", "VSS"]
+    expected["XMBC1"] = expected["XMBC2"] = ["IBC", "IBC", "VSS", "VSS"]
+    assert found == expected
+
+    _, elements = block((netlist / "dac6_unary.spice").read_text(), "dac6_unary")
+    assert [element for element in elements if element[-1] == "remote_bias"] == [
+        ["XBIAS", "IBN", "IBC", "VSS", "remote_bias"]]
+
+
+def sizing_with(tmp_path, change):
+    table = tomllib.loads(PROVISIONAL.read_text())
+    change(table)
+    path = tmp_path / "sizing.toml"
+    path.write_text(tomli_w.dumps(table))
+    return path
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda table: table["remote"].update(copies=3), "copies must be an even whole number of at least 2, found 3"),
+    (lambda table: table["remote"].update(copies=0), "copies must be an even whole number of at least 2, found 0"),
+    (lambda table: table["remote"].update(copies="8"), "copies must be an even whole number of at least 2, found '8'"),
+    (lambda table: table.pop("remote"), "no [remote] table"),
+    (lambda table: table["device"]["cs"].update(fingers=1), "fingers must be an even whole number of at least 2, found 1"),
+    (lambda table: table["device"]["cs"].update(fingers=3), "fingers must be an even whole number of at least 2, found 3"),
+    (lambda table: table["device"]["cs"].pop("fingers"), "fingers must be an even whole number of at least 2, found None"),
+    (lambda table: table["device"]["cs"].update(w=0.84, nf=2), "M_cs is drawn as separate fingers"),
+], ids=["odd_copies", "no_copies", "text_copies", "no_remote", "one_finger", "odd_fingers", "no_fingers", "cs_nf"])
+def test_unusable_structure_fails(tmp_path, change, reason):
+    with pytest.raises(InputError, match=re.escape(reason)):
+        write_into(tmp_path, sizing_with(tmp_path, change))
+    assert not (tmp_path / "netlist").exists()
 
 
 # UNUSABLE SIZING
@@ -238,7 +287,7 @@ let iout_high = -i(vout_high)
 let ioutb_high = -i(voutb_high)
 let iout_low = -i(vout_low)
 let ioutb_low = -i(voutb_low)
-let id_cs = @m.xhigh.xmcs.msky130_fd_pr__nfet_g5v0d10v5[id]
+let id_cs = @m.xhigh.xmcsf1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xhigh.xmcsf2.msky130_fd_pr__nfet_g5v0d10v5[id]
 print iout_high ioutb_high iout_low ioutb_low id_cs
 .endc
 .end

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import re
 import tomllib
 from pathlib import Path
@@ -44,7 +45,8 @@ def test_proof_block_is_accepted(sized):
 def test_proof_block_device_rules(sized):
     plan, _ = sized
     devices = plan.devices
-    assert devices["cs"].w >= 0.84
+    assert devices["cs"].fingers >= 2 and devices["cs"].fingers % 2 == 0
+    assert devices["cs"].fingers * devices["cs"].w >= 0.84
     assert devices["cas"].l >= 1.0
     assert size.VOV_CS_RANGE[0] <= plan.vov_cs <= size.VOV_CS_RANGE[1]
     for device in devices.values():
@@ -59,16 +61,16 @@ def test_unit_current_interface(sized):
 
 # SECOND SIMULATION
 
-def second_deck(corner, netlists, vdd, vout):
+def second_deck(corner, netlists, vdd, vout, ibn):
     """Remote bias and one unit from the xschem netlists, with the inverter, at one corner."""
     return "\n".join([
         f"* margins at {corner.name}", spice.header(corner, vdd=vdd),
         f".include {netlists / 'remote_bias.spice'}", f".include {netlists / 'unit_cell.spice'}",
-        "Vdd vdd 0 {vdd}", "Ibn vdd ibn 2u", "Ibc vdd ibc 2u",
+        "Vdd vdd 0 {vdd}", f"Ibn vdd ibn {ibn:g}", "Ibc vdd ibc 2u",
         "Xbias ibn ibc 0 remote_bias", "Xunit vdd ibn ibc out outb vdd 0 unit_cell",
         f"Vout out 0 {vout}", "Voutb outb 0 1.65",
         ".control", "op",
-        f"let cs_margin = v(xunit.ncs) - @m.xunit.xmcs.m{spice.NFET}[vdsat]",
+        f"let cs_margin = v(xunit.ncs) - @m.xunit.xmcsf1.m{spice.NFET}[vdsat]",
         f"let cas_margin = v(xunit.tail) - v(xunit.ncs) - @m.xunit.xmcas.m{spice.NFET}[vdsat]",
         "let switch_drop = v(out) - v(xunit.tail)",
         "let unit_current = -i(vout)",
@@ -79,7 +81,8 @@ def test_margins_match_a_second_simulation(sized, tmp_path):
     plan, folder = sized
     schematic.write(folder / "sizing.toml", tmp_path / "xschem", tmp_path / "netlist")
     corners = spice.corners()
-    jobs = [(second_deck(corners[name], tmp_path / "netlist", plan.design.supply_min, plan.design.compliance_min),
+    jobs = [(second_deck(corners[name], tmp_path / "netlist", plan.design.supply_min, plan.design.compliance_min,
+                         plan.ibn),
              tmp_path / name, "margins") for name in size.CHECK_CORNERS]
     for name, values in zip(size.CHECK_CORNERS, spice.run_many(jobs)):
         cs, cas, drop, current = spice.require(values, ["cs_margin", "cas_margin", "switch_drop", "unit_current"], name)
@@ -230,3 +233,54 @@ def test_judge_notes_what_misses_an_aim():
     assert failures == []
     assert any("over the 200 mV aim" in note for note in plan.notes)
     assert any("over the 0.25% target" in note for note in plan.notes)
+
+
+# FINGERS AND REMOTE STACKS
+
+@pytest.mark.parametrize("width, fingers, finger", [
+    (0.84, 2, 0.42), (0.85, 2, 0.43), (4.0, 2, 2.0), (4.02, 4, 1.01), (8.0, 4, 2.0), (8.02, 6, 1.34)])
+def test_current_source_split_into_even_fingers(width, fingers, finger):
+    found = size.split_fingers(spice.Device("nfet", width, 4.27))
+    assert (found.fingers, found.w, found.l) == (fingers, finger, 4.27)
+    assert found.fingers * found.w >= width - 1e-9
+
+
+def test_sizing_writes_fingers_and_copies(sized):
+    plan, folder = sized
+    table = tomllib.loads((folder / "sizing.toml").read_text())
+    assert table["device"]["cs"]["fingers"] == plan.devices["cs"].fingers == 2
+    assert "fingers" not in table["device"]["cas"]
+    assert table["remote"] == {"copies": size.COPIES}
+    assert table["design"]["ibn"] == pytest.approx(size.COPIES * plan.design.lsb_current)
+    assert schematic.read_structure(folder / "sizing.toml") == (2, size.COPIES)
+
+
+def test_decks_hold_every_copy_and_finger(sized):
+    plan, _ = sized
+    eight = dataclasses.replace(plan, copies=8)
+    deck = size.stack_deck(eight, spice.corners()["tt"], [plan.devices["bc"]], True)
+    names = [line.split()[0] for line in deck.splitlines() if line.startswith("XMCS")]
+    assert sorted(names) == sorted([f"XMCS{copy}_0F{finger}" for copy in range(1, 9) for finger in (1, 2)]
+                                   + ["XMCS_0F1", "XMCS_0F2"])
+    assert f"Iibn_0 vdd ibn_0 {8 * plan.design.lsb_current:g}" in deck
+
+
+def test_eight_copies_keep_the_unit_current(sized, tmp_path):
+    # Each stack takes one unit current, so the unit and its margins stay where two copies put them
+    plan, _ = sized
+    eight = dataclasses.replace(plan, copies=8, margins={}, notes=[])
+    results = size.simulate(eight, [plan.devices["bc"]], True, tmp_path, "copies")
+    for name in size.CHECK_CORNERS:
+        found, before = results[name][0], plan.margins[name]
+        assert found["unit_current"] == pytest.approx(plan.design.lsb_current, rel=size.UNIT_ERROR_MAX_PCT / 100), name
+        assert found["unit_current"] == pytest.approx(before["unit_current"], rel=0.002), name
+        assert found["cs_margin"] == pytest.approx(before["cs_margin"], abs=0.003), name
+
+
+def test_instances_repeat_each_finger():
+    lines = spice.Device("nfet", 0.42, 4.27, fingers=2).instances("XMCS_0", "ncs", "vbn", "0", "0")
+    assert [line.split()[0] for line in lines] == ["XMCS_0F1", "XMCS_0F2"]
+    assert {tuple(line.split()[1:]) for line in lines} == {
+        ("ncs", "vbn", "0", "0", spice.NFET, "W=0.42", "L=4.27", "nf=1", "m=1")}
+    assert spice.Device("nfet", 0.84, 1.0).instances("XMCAS", "d", "g", "s", "b") == [
+        spice.Device("nfet", 0.84, 1.0).instance("XMCAS", "d", "g", "s", "b")]

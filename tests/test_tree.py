@@ -47,7 +47,7 @@ def deck(title, corner, includes, body, vdd=None):
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tree_second")
-    schematic.write(SIZED, folder / "xschem", folder / "netlist", cells=(schematic.REMOTE_BIAS,))
+    schematic.write(SIZED, folder / "xschem", folder / "netlist", cells=("remote_bias",))
     netlists = [folder / "netlist" / "bias_tree.spice", folder / "netlist" / "remote_bias.spice"]
     flawed = [CASES / "tree_flawed_startup.spice", folder / "netlist" / "remote_bias.spice"]
     found, _ = sized_tree()
@@ -460,3 +460,17 @@ def test_guard_rings_enclose_their_devices(drawn, case):
         assert (devices[kind] - rings[kind].holes()).is_empty(), kind
     assert (rings["pmos"] - nwell).is_empty()
     assert (rings["nmos"] & nwell).is_empty()
+
+
+def test_load_matches_the_remote_bias_netlist(tmp_path):
+    # The tree's own load is the remote bias as drawn, finger for finger
+    found, _ = sized_tree()
+    schematic.write(SIZED, tmp_path / "xschem", tmp_path / "netlist", cells=("remote_bias",))
+    drawn = schematic.subcircuits((tmp_path / "netlist" / "remote_bias.spice").read_text())["remote_bias"][1]
+    own = schematic.subcircuits("\n".join(tree.load_subckt(found)))["remote_bias"][1]
+
+    def device(line):
+        return (line[0].upper(),) + tuple(line[1:5]) + tuple(sorted(token for token in line[6:] if token[0] in "WL"))
+
+    assert sorted(map(device, own)) == sorted(map(device, drawn))
+    assert sum(1 for line in own if line[0].startswith("XMCS")) == 4

@@ -42,3 +42,6 @@ l = 12.0
 rows = 7
 columns = 9
 order = "3,4 0,8 6,0 2,4"
+
+[remote]
+copies = 2

@@ -1,4 +1,4 @@
-# Current source in two fingers of 0.84 um, a usable sizing
+# Current source in four separate fingers of 0.84 um, a usable sizing
 [design]
 name = "dac6_unary"
 bits = 6
@@ -9,9 +9,9 @@ ibc = 2e-06
 
 [device.cs]
 kind = "nfet"
-w = 1.68
+w = 0.84
+fingers = 4
 l = 4.0
-nf = 2
 
 [device.cas]
 kind = "nfet"
@@ -37,3 +37,6 @@ l = 0.5
 kind = "nfet"
 w = 0.42
 l = 12.0
+
+[remote]
+copies = 2
