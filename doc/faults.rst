@@ -3,6 +3,8 @@ Specification faults
 
 Two patches in tests/faults plant design errors that only the specification can see. Both leave the block clean in DRC and LVS, so the catch must come from a simulated row. Sign-off's faults check applies each patch to a copy of the project and its build, runs the entry's build command, extracts the copy and simulates the row that the entry names.
 
+The figures below are from ``taskset -c 4-5 signoff run signoff/dac6_unary.toml -v`` on commit 41f487c, run on two cores, which ended SIGNOFF PASS. Its faults check caught all five faults in 54 s. The two specification faults ran their rows in 35 s (gate_voltage_tree) and 39 s (halved_unit), and the clean figures came from the same run's specification check.
+
 .. list-table::
    :header-rows: 1
 
@@ -14,13 +16,13 @@ Two patches in tests/faults plant design errors that only the specification can 
    * - gate_voltage_tree
      - VBN and VBC made at VSSB in the tree, remote diodes removed from the array
      - fs_ground, at most 1%
-     - 0.0011%
-     - 6.80%
+     - 0.0012% (ss_cold)
+     - 6.24% (ss_cold)
    * - halved_unit
-     - M_cs of the unit turned on at code 32 at half its width
-     - dnl, at most 0.5 LSB
-     - 0.10 LSB (predicted)
-     - 0.60 LSB (estimated)
+     - the unit turned on at code 32 keeps one half of its M_cs fingers
+     - dnl_nominal, at most 0.1 LSB
+     - 2.5e-10 LSB (ss_cold)
+     - 0.494 LSB (ff_hot)
 
 gate_voltage_tree
 -----------------
@@ -33,7 +35,7 @@ The ports of both cells stay as they are, so the benches instantiate the faulty 
 - huesteer/array.py leaves the two remote halves out of dac6_unary. The met2 stubs that joined them to the VBN and VBC spines stay and end open.
 - huesteer/tree_layout.py reads remote_bias.gds and places it 1 um below the implant of the tree's p+ ring. A met1 strap ties its VSS spine to the ring (VSSB), and its IBN and IBC rails run in met2 to the port trunks.
 
-In the fault copy, ``signoff run --only drc,lvs`` passes. bias_tree matches with 30 devices (the tree's 24 and the remote bias's 6) and 5 ports, dac6_unary with 378 devices and 69 ports. ``signoff sim`` of the ground bench on the extracted copy gives:
+In the fault copy, ``signoff run --only drc,lvs`` passes. bias_tree matches with 32 devices (the tree's 24 and the remote bias's 8) and 5 ports, dac6_unary with 441 devices and 69 ports. The ground bench of the faults check on the extracted copy printed:
 
 .. list-table::
    :header-rows: 1
@@ -43,60 +45,58 @@ In the fault copy, ``signoff run --only drc,lvs`` passes. bias_tree matches with
      - VSS -10 mV (%)
      - fs_ground (%)
    * - tt
-     - -5.52
-     - +5.67
-     - 5.67
+     - -5.41
+     - +5.56
+     - 5.56
    * - ss_cold
-     - -6.58
-     - +6.80
-     - 6.80
+     - -6.05
+     - +6.24
+     - 6.24
    * - ff_hot
-     - -4.50
-     - +4.60
-     - 4.60
+     - -4.66
+     - +4.77
+     - 4.77
 
-Full scale at tt is 63.11 uA in the same copy, so the row fails on the ground offset alone. We ran the faults check on a copy of signoff/dac6_unary.toml under another name, holding this entry alone:
-
-.. code-block:: sh
-
-   signoff run <copy of the configuration> --only faults -v -j 2
-
-It printed ``pass gate_voltage_tree: caught by spec:fs_ground: 6.801227 % (at most 1) at ss_cold`` after 172 s. Of that, 156 s went to the specification on the clean copy (fs_ground 0.0011% at ss_cold) and 12 s to the fs_ground row of the fault copy.
+Full scale moves by about 2 x 10 mV / V_OV, so the worst corner is the one with the smallest overdrive of M_cs. The row fails on the ground offset alone, at every corner.
 
 halved_unit
 -----------
 
-The unit at code 32 is the one that T[31] drives, at order[31] of sizing.toml's [array] table (row 2, column 0 for the proof block). The patch adds a cell unit_half whose M_cs is 0.42/4.27 um instead of 0.84/4.27 um, and uses it for XU31 in the schematic and for that grid place in the layout. The variant is drawn from the full unit's geometry with the narrow device in M_cs's place, so its rails and tracks line up with its neighbours. The patch touches huesteer/schematic.py, huesteer/layout.py (an extra device size and the variant) and huesteer/array.py (one grid place).
+M_cs is drawn as two equal fingers of 0.42/4.27 um, each a kit device of its own, in every unit and in every stack of the remote bias. The unit at code 32 is the one that T[31] drives, at order[31] of sizing.toml's [array] table (row 2, column 0 for the proof block). The patch adds a cell unit_half that keeps one of the two fingers, and uses it for XU31 in the schematic and for that grid place in the layout. The variant is drawn in the full unit's rows with the upper finger left out, so its rails and tracks line up with its neighbours. The patch touches huesteer/schematic.py, huesteer/layout.py (the variant) and huesteer/array.py (one grid place).
 
-In the fault copy, ``signoff run --only drc,lvs`` passes, with dac6_unary at 384 devices and 69 ports. Extraction gives one 0.42/4.27 um device, on the net xu31_ncs.
+In the fault copy, ``signoff run --only drc,lvs,pex`` passes, with dac6_unary at 448 devices (449 in the design) and 69 ports.
 
-The narrow device does not carry exactly half a unit's current, because the kit's model does not scale the current with W alone at this width. It carries 0.523, 0.445 and 0.587 of a full unit at tt, ss_cold and ff_hot, from an operating point of the remote stack and both unit stacks at 1.65 V. With the endpoint LSB of (62 + r)/63 units, DNL at code 32 is:
+A first version of this fault halved a single 0.84 um M_cs to 0.42 um. At the kit's minimum W the narrow-width shift gives the device a different threshold from the wide one, so it carried 0.45 to 0.59 of a unit over the corners and the dnl row failed at ss_cold only. A finger is the units' own device at the units' own V_GS, so half of the fingers carry half of the current at every corner. ``python3 doc/half_unit_current.py`` on the build of commit 41f487c runs an operating point of the remote bias with one full unit and one reduced unit at 1.65 V, once with the fingers and once with the old single device:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Half-unit current (units)
-     - DNL at code 32, nominal (LSB)
-     - Largest abs(DNL), mean + 3 sigma (LSB)
+     - Full unit (uA)
+     - One of two fingers (units)
+     - Single 0.42 um device on a 0.84 um reference (units)
+     - dnl_nominal in the fault copy (LSB)
    * - tt
-     - 0.523
-     - -0.473
-     - 0.531
+     - 1.0004
+     - 0.5020
+     - 0.5229
+     - 0.4940
    * - ss_cold
-     - 0.445
-     - -0.551
-     - 0.601
+     - 1.0003
+     - 0.5020
+     - 0.4451
+     - 0.4940
    * - ff_hot
-     - 0.587
-     - -0.409
-     - 0.474
+     - 1.0005
+     - 0.5018
+     - 0.5871
+     - 0.4942
 
-The last column takes a unit sigma of 2.60% (``huesteer predict``, tt) at every corner and 3.68% for the half unit, whose area is halved, in 20,000 draws. The linearity bench on the extracted copy without mismatch (``signoff sim`` with ``--samples 0``) printed the same nominal values, 0.473, 0.551 and 0.409 LSB, in 85 s for the three corners. The dnl row should therefore fail at tt and ss_cold and pass at ff_hot, which is enough to catch the fault.
+The half unit sits about 0.2% above one half, because its cascode carries half the current at a smaller V_GS and so leaves the finger a higher drain voltage (0.495 V against 0.457 V at tt). With the endpoint LSB of (62 + r)/63 units, a half unit of r units gives DNL = 63 r / (62 + r) - 1 at code 32, which is -0.4940 for r = 0.5020 and -0.4942 for r = 0.5018. The linearity bench printed 0.4940, 0.4940 and 0.4942 LSB without mismatch, in agreement to the fourth digit.
 
-Its entry stays commented out in signoff/dac6_unary.toml, because the linearity bench is not in the configuration yet, and the fault keeps its row in signoff/pending until the faults check has caught it.
+The fault fails the project's own row dnl_nominal, the largest |DNL| at every corner without mismatch, with a limit of 0.1 LSB. The clean design gives below 1e-9 LSB there. The row costs three linearity runs, where the specification's dnl row runs 90 mismatch samples. The huesteer sizer architecture note (Verification) records 782 s for the faults check that held halved_unit against dnl, 543 s of it on those samples.
 
 Tests
 -----
 
-tests/test_faults.py checks that both patches apply to the current tree, then builds a patched copy of the package from tests/cases/tree_sizing.toml (5 s). For gate_voltage_tree it checks that XBIAS is on VSSB inside bias_tree, in the netlist and the GDS, and that dac6_unary holds no remote bias. For halved_unit it checks that XU31 alone is unit_half with W = 0.42 um and that the one unit_half in the GDS lies over the track labelled T[31].
+tests/test_faults.py checks that both patches apply to the current tree, then builds a patched copy of the package from tests/cases/tree_sizing.toml (5 s). For gate_voltage_tree it checks that XBIAS is on VSSB inside bias_tree, in the netlist and the GDS, and that dac6_unary holds no remote bias. For halved_unit it checks that XU31 alone is unit_half, that unit_half holds XMCSF1 alone where unit_cell holds XMCSF1 and XMCSF2 at the same finger width, that the other devices of both cells are the same, and that in the GDS the one unit_half lies over the track labelled T[31] and draws one finger where unit_cell and the dummies draw two.
