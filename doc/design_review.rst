@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
    * - 9
      - The currents between the blocks were not defined, so a remote bias split into two halves fed with one unit current would give a 0.5 uA LSB. Every row is relative (endpoint LSB, relative full scale), and sigma moves too little for the factor of 1.5 to notice.
      - high
-     - IBN is two unit currents into two full unit copies and IBC is two unit currents into two diode halves, written in sizing.toml. The sizer fails when one unit's current is more than 2% from lsb_current at any corner, and the unit bench holds the extracted unit to 1 uA within 2%.
+     - IBN is one unit current for each full unit stack of the remote bias ([remote] copies, two for the proof block) and IBC is two unit currents into two diode halves, written in sizing.toml. The sizer fails when one unit's current is more than 2% from lsb_current at any corner, and the unit bench holds the extracted unit to 1 uA within 2%.
      - tests/test_size.py; the unit_current and unit_steering rows, and the full_scale row (63 uA within 2% from the extracted tree and array at every corner) in signoff/dac6_unary.toml
    * - 10
      - The units' cells keep the common centroid, but their current sources do not. Alternate rows are mirrored, so M_cs sits 1.89 um below its cell's centre in upright rows and above it in mirrored rows, and the on-set of M_cs devices is up to 2.2 um off the centre in y (code 1). The remote-bias M_cs pair sits 2.2 um right of and 0.3 um below the units' M_cs centroid.

@@ -66,7 +66,7 @@ M_cs is drawn as two equal fingers of 0.42/4.27 um, each a kit device of its own
 
 In the fault copy, ``signoff run --only drc,lvs,pex`` passes, with dac6_unary at 448 devices (449 in the design) and 69 ports.
 
-A first version of this fault halved a single 0.84 um M_cs to 0.42 um. At the kit's minimum W the narrow-width shift gives the device a different threshold from the wide one, so it carried 0.45 to 0.59 of a unit over the corners and the dnl row failed at ss_cold only. A finger is the units' own device at the units' own V_GS, so half of the fingers carry half of the current at every corner. ``python3 doc/half_unit_current.py`` on the build of commit 41f487c runs an operating point of the remote bias with one full unit and one reduced unit at 1.65 V, once with the fingers and once with the old single device:
+A first version of this fault halved a single 0.84 um M_cs to 0.42 um. At the kit's minimum W the model's narrow-width shift changes the current per unit W, so the narrow device carried 0.45 to 0.59 of a unit over the corners and the dnl row failed at ss_cold only. A finger is the units' own device at the units' own V_GS, so half of the fingers carry half of the current at every corner. ``python3 doc/half_unit_current.py`` on the build of commit 41f487c runs an operating point of the remote bias with one full unit and one reduced unit at 1.65 V, once with the fingers and once with the old single device:
 
 .. list-table::
    :header-rows: 1

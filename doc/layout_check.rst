@@ -41,10 +41,10 @@ Checks
      - for every odd code, the centroid of the units of T[0] to T[code-1] lies within 5 nm (one grid snap) of the array centre
      - each failing code, its offset in nm and its x and y parts
    * - remote bias
-     - the devices gated by IBN outside the units (the M_cs copies) and the devices gated by IBC outside the units (cascode and diode copies) each have their centroid within 5 nm of the array centre, with at least two of each
+     - the devices gated by IBN outside the units (the M_cs fingers) and the devices gated by IBC outside the units (cascode and diode copies) each have their centroid within 5 nm of the array centre, with at least two of each
      - the group, its offset and its x and y parts
    * - dummies
-     - each of the eight neighbour places of every unit, one pitch away, holds a unit or a dummy. A dummy is a group of devices in that place with the same kinds and sizes as the unit's six, every NMOS terminal on VSS and every PMOS terminal on VDD
+     - each of the eight neighbour places of every unit, one pitch away, holds a unit or a dummy. A dummy is a group of devices in that place with the same kinds and sizes as the unit's seven, every NMOS terminal on VSS and every PMOS terminal on VDD
      - each empty place with the units beside it, or the place whose devices are no tied-off copy
    * - p+ tap ring
      - one polygon of p+ tap has a hole that holds every transistor of the block, and the polygon is on the net of the VSS label
@@ -58,7 +58,7 @@ The pitch is found from the unit centres, which must form as many columns and ro
 Results on the proof block
 --------------------------
 
-On the build of designs/dac6_unary.toml the check passes in 0.5 s (0.7 s for the whole command):
+On the build of designs/dac6_unary.toml at commit 41f487c, ``make check-layout`` passes in 0.4 s:
 
 .. list-table::
    :header-rows: 1
@@ -66,26 +66,26 @@ On the build of designs/dac6_unary.toml the check passes in 0.5 s (0.7 s for the
    * - Part
      - Result
    * - units
-     - 63 units from their T wiring, 600 transistors
+     - 63 units from their T wiring, 701 transistors
    * - centroid
-     - largest odd-code offset 0.00 nm, array centre (84.450, 43.830) um
+     - largest odd-code offset 0.00 nm, array centre (84.450, 47.250) um
    * - remote bias
-     - 2 M_cs copies and 4 cascode and diode copies, both centroids 0.00 nm from the array centre
+     - 4 M_cs fingers and 4 cascode and diode copies, both centroids 0.00 nm from the array centre
    * - dummies
-     - 36 dummies, pitch 11.440 um by 8.740 um
+     - 36 dummies, pitch 11.440 um by 9.500 um
    * - p+ tap ring
-     - closed around all 600 devices, on VSS
+     - closed around all 701 devices, on VSS
    * - n-well ring
-     - closed around all 600 devices, on VDD
+     - closed around all 701 devices, on VDD
 
-Note that the centroid is that of the unit cells, not of their current sources. Alternate rows are mirrored, so the M_cs of a unit sits 1.89 um below its cell's centre in an upright row and 1.89 um above it in a mirrored one. The on-set centroid of the M_cs devices alone is then off the centroid of all 63 by up to 2.16 um in y (code 1), and the remote halves' M_cs pair is 2.21 um right of and 0.27 um below the units' M_cs centroid. A linear gradient across the array therefore adds an error in proportion to these distances. It matters only where 2 um of the gradient is comparable to a unit's mismatch.
+Note that the centroid is that of the unit cells, not of their current sources. Alternate rows are mirrored, so the two M_cs fingers of a unit sit with their mean 1.79 um below its cell's centre in an upright row and 1.79 um above it in a mirrored one. The on-set centroid of the M_cs fingers alone is then off the centroid of all 63 by up to 2.04 um in y (code 1), and the remote halves' M_cs fingers are 2.21 um right of and 0.26 um below the units' M_cs centroid. These offsets were taken from the device placements in build/gds/dac6_unary.gds of commit 41f487c. A linear gradient across the array therefore adds an error in proportion to these distances. It matters only where 2 um of the gradient is comparable to a unit's mismatch.
 
 Tests and faults
 ----------------
 
 tests/test_check_layout.py builds the block from tests/cases/sizing_provisional.toml once and checks mutated copies of its GDS. The edge cases are the moves of one unit that bring the first odd code holding it just inside and just past 5 nm (5 and 6 nm for the unit of code 1, 27 and 28 nm in x or y for the unit of code 4), and a remote half moved by 10 nm (a 5.0 nm offset, passes) and by 11 nm (fails). A swap of the T labels of one point-symmetric pair passes, and a swap across two pairs fails on code 3. A dummy removed at a corner or at an edge, a 5 nm cut in either ring, a ring without its contacts, a transistor outside the rings, and a missing or garbled GDS, sizing or kit layer table all fail.
 
-Sign-off's faults check plants three patches from tests/faults in a copy of the project, runs ``make layout`` and then this command, which must fail with the text shown. All three were caught in 5 s in all.
+Sign-off's faults check plants three patches from tests/faults in a copy of the project, runs ``make layout`` and then this command, which must fail with the text shown. All three were caught in ``signoff run signoff/dac6_unary.toml -v`` on commit 41f487c.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +95,10 @@ Sign-off's faults check plants three patches from tests/faults in a copy of the 
      - Printed
    * - lost_centroid
      - codes 2 and 3 trade units, which are in different pairs
-     - code 3: on-set centroid is 19195.43 nm from the array centre
+     - code 3: on-set centroid is 19826.97 nm from the array centre
    * - missing_dummy
      - the dummy in the middle of the bottom row is not placed
-     - no unit or dummy at (84.450, 8.870) um, beside T[49] below, T[57] lower right, T[61] lower left
+     - no unit or dummy at (84.450, 9.250) um, beside T[49] below, T[57] lower right, T[61] lower left
    * - missing_guard_ring
      - the left side of the p+ ring's tap stops 0.5 um above the bottom side
      - p+ tap ring is open, gap at (2.835, 3.265; 3.265, 3.765) um

@@ -34,7 +34,7 @@ The measurements in the decks (DNL and INL from the sweep, the change percentage
 Results
 -------
 
-``signoff run signoff/dac6_unary.toml -v`` on the extracted netlists gave the figures below and ended SIGNOFF PASS. The linearity rows are mean + 3 sigma over 30 fixed-seed mismatch samples at each corner.
+``taskset -c 4-5 signoff run signoff/dac6_unary.toml -v`` on the extracted netlists of commit 41f487c gave the figures below and ended SIGNOFF PASS. The dnl and inl rows are mean + 3 sigma over 30 fixed-seed mismatch samples at each corner, and dnl_nominal is the largest |DNL| without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -48,32 +48,37 @@ Results
      - 0.5
      - see below
      -
-     - 0.114 at the worst corner (ss_cold)
+     - 0.094 at the worst corner (ss_cold)
    * - inl (LSB)
      - 1
      - see below
      -
-     - 0.393 at the worst corner (ss_cold)
+     - 0.326 at the worst corner (ss_cold)
+   * - dnl_nominal (LSB), project row
+     - 0.1
+     - 5.4e-11
+     - 2.5e-10
+     - 7.6e-11
    * - unit_mismatch (%), stretch, sigma at tt
      -
-     - 2.57
+     - 2.13
      -
      -
    * - fs_supply (%)
      - 1
      - 0.056
-     - 0.062
+     - 0.063
      - 0.052
    * - fs_ground (%)
      - 1
      - 0.0011
-     - 0.0011
+     - 0.0012
      - 0.0010
    * - fs_compliance (%)
      - 1
-     - 0.111
-     - 0.079
-     - 0.142
+     - 0.110
+     - 0.086
+     - 0.130
    * - full_scale (uA), project row
      - 61.74 to 64.26
      - 63.11
@@ -86,12 +91,12 @@ Results
      - 2.03
    * - settling (ns), stretch
      - 
-     - 283
-     - 241
-     - 389
+     - 305
+     - 272
+     - 407
    * - area (um²), stretch
      - 
-     - 15346
+     - 16502
      -
      -
 
@@ -105,12 +110,12 @@ The supply current at full scale is the 4 uA of IREF plus the tree's 9 uA by han
 
 ``python3 doc/dac6_unary_benches.py`` draws these plots from the run folders of the same run.
 
-The sizer predicted a unit sigma of 2.60% and mean + 3 sigma of 0.10 LSB (DNL) and 0.33 LSB (INL) at tt (``huesteer predict``). ``huesteer check-sigma --report build/signoff/dac6_unary/report.json`` compares the prediction with sign-off's unit_mismatch figure (2.57% against 2.56% for code 32 minus 31, ratio 1.00) and with our own Monte Carlo of 400 units of the schematic (2.24% against 2.60%, ratio 0.86, inside the 15% bound but near it). The prediction takes gm/I_D of M_cs at V_DS = 1.65 V (5.81 1/V), while M_cs in the unit runs at about 0.46 V (5.64 1/V), which accounts for about 3% of the gap.
+The sizer predicted a unit sigma of 2.60% and mean + 3 sigma of 0.10 LSB (DNL) and 0.33 LSB (INL) at tt (``huesteer predict``). ``huesteer check-sigma --report build/signoff/dac6_unary/report.json`` on the same build compares the prediction with sign-off's unit_mismatch figure (2.13% against 2.56% for code 32 minus 31, ratio 0.83) and with our own Monte Carlo of 400 units of the schematic (2.38% against 2.60%, ratio 0.91). Both pass. The prediction takes gm/I_D of M_cs at V_DS = 1.65 V from the fitted tables (5.81 1/V), while each 0.42 um finger in the unit runs at 5.40 1/V (the single 0.84 um device ran at 5.64 1/V). Before M_cs was split into fingers the same comparison gave 2.57% against 2.56% and 2.24% against 2.60%.
 
 Planted faults
 --------------
 
-Signoff's faults check plants each fault in a copy of the project, rebuilds it and holds it against the row it must fail. All five were caught in the same run (484 s).
+Signoff's faults check plants each fault in a copy of the project, rebuilds it and holds it against the row it must fail. All five were caught in the same run, in 54 s for the faults check.
 
 .. list-table::
    :header-rows: 1
@@ -120,10 +125,10 @@ Signoff's faults check plants each fault in a copy of the project, rebuilds it a
      - Figure in the fault copy
    * - gate_voltage_tree
      - fs_ground
-     - 6.80% at ss_cold (limit 1%)
+     - 6.24% at ss_cold (limit 1%)
    * - halved_unit
-     - dnl
-     - 0.61 LSB at ss_cold (limit 0.5)
+     - dnl_nominal
+     - 0.494 LSB at ff_hot, 0.494 at tt and ss_cold (limit 0.1)
    * - lost_centroid
      - huesteer check-layout
      - code 3: on-set centroid off the array centre
