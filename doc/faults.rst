@@ -99,4 +99,4 @@ The fault fails the project's own row dnl_nominal, the largest |DNL| at every co
 Tests
 -----
 
-tests/test_faults.py checks that both patches apply to the current tree, then builds a patched copy of the package from tests/cases/tree_sizing.toml (5 s). For gate_voltage_tree it checks that XBIAS is on VSSB inside bias_tree, in the netlist and the GDS, and that dac6_unary holds no remote bias. For halved_unit it checks that XU31 alone is unit_half, that unit_half holds XMCSF1 alone where unit_cell holds XMCSF1 and XMCSF2 at the same finger width, that the other devices of both cells are the same, and that in the GDS the one unit_half lies over the track labelled T[31] and draws one finger where unit_cell and the dummies draw two.
+tests/test_faults.py checks that every patch in tests/faults applies to the current tree, then builds a patched copy of the package from tests/cases/tree_sizing.toml (5 s). For gate_voltage_tree it checks that XBIAS is on VSSB inside bias_tree, in the netlist and the GDS, and that dac6_unary holds no remote bias. For halved_unit it checks that XU31 alone is unit_half, that unit_half holds XMCSF1 alone where unit_cell holds XMCSF1 and XMCSF2 at the same finger width, that the other devices of both cells are the same, and that in the GDS the one unit_half lies over the track labelled T[31] and draws one finger where unit_cell and the dummies draw two.

@@ -204,6 +204,9 @@ def read_structure(path):
     if cs.get("nf", 1) != 1:
         raise InputError(f"{path}: [device.cs] nf = {cs.get('nf')!r}, but M_cs is drawn as separate fingers (fingers)")
     fingers = even_count(cs.get("fingers"), f"{path}: [device.cs]", "fingers")
+    for role, entry in table["device"].items():
+        if role != "cs" and isinstance(entry, dict) and entry.get("fingers", 1) != 1:
+            raise InputError(f"{path}: [device.{role}] fingers = {entry['fingers']!r}, but only M_cs is drawn in fingers")
     remote = table.get("remote")
     if not isinstance(remote, dict):
         raise InputError(f"{path}: no [remote] table, so the number of remote stacks is unknown")

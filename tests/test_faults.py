@@ -11,7 +11,7 @@ from huesteer.schematic import subcircuits
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 SIZED = ROOT / "tests" / "cases" / "tree_sizing.toml"
-PATCHES = ("gate_voltage_tree", "halved_unit")
+PATCHES = ("gate_voltage_tree", "halved_unit", "lost_centroid", "missing_dummy", "missing_guard_ring")
 
 
 def run(command, folder):
@@ -42,6 +42,10 @@ def plant(name, folder):
 
 def width(line):
     return next(token for token in line if token.startswith("W="))
+
+
+def test_every_patch_is_listed():
+    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(PATCHES)
 
 
 @pytest.mark.parametrize("name", PATCHES)

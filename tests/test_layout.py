@@ -1,7 +1,9 @@
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+import tomli_w
 
 from huesteer import InputError, layout
 
@@ -61,6 +63,20 @@ def test_devices_drawn_once(built):
 def test_unusable_sizing_fails(tmp_path, case, reason):
     with pytest.raises(InputError, match=reason):
         layout.build(CASES / case, tmp_path)
+
+
+@pytest.mark.parametrize("section, key, value, reason", [
+    ("remote", "copies", 5, "copies must be an even whole number of at least 2, found 5"),
+    ("cs", "fingers", 1, "fingers must be an even whole number of at least 2, found 1"),
+])
+def test_unusable_structure_fails_before_drawing(tmp_path, section, key, value, reason):
+    table = tomllib.loads((CASES / "sizing_provisional.toml").read_text())
+    (table["remote"] if section == "remote" else table["device"][section])[key] = value
+    path = tmp_path / "sizing.toml"
+    path.write_text(tomli_w.dumps(table))
+    with pytest.raises(InputError, match=reason):
+        layout.build(path, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
 
 
 def test_magic_missing_fails(tmp_path, monkeypatch):

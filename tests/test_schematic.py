@@ -183,7 +183,9 @@ def sizing_with(tmp_path, change):
     (lambda table: table["device"]["cs"].update(fingers=3), "fingers must be an even whole number of at least 2, found 3"),
     (lambda table: table["device"]["cs"].pop("fingers"), "fingers must be an even whole number of at least 2, found None"),
     (lambda table: table["device"]["cs"].update(w=0.84, nf=2), "M_cs is drawn as separate fingers"),
-], ids=["odd_copies", "no_copies", "text_copies", "no_remote", "one_finger", "odd_fingers", "no_fingers", "cs_nf"])
+    (lambda table: table["device"]["cas"].update(fingers=2), "[device.cas] fingers = 2, but only M_cs is drawn in fingers"),
+], ids=["odd_copies", "no_copies", "text_copies", "no_remote", "one_finger", "odd_fingers", "no_fingers", "cs_nf",
+        "cascode_fingers"])
 def test_unusable_structure_fails(tmp_path, change, reason):
     with pytest.raises(InputError, match=re.escape(reason)):
         write_into(tmp_path, sizing_with(tmp_path, change))
