@@ -3,7 +3,7 @@ Specification faults
 
 Two patches in tests/faults plant design errors that only the specification can see. Both leave the block clean in DRC and LVS, so the catch must come from a simulated row. Sign-off's faults check applies each patch to a copy of the project and its build, runs the entry's build command, extracts the copy and simulates the row that the entry names.
 
-The figures below are from ``taskset -c 4-5 signoff run signoff/dac6_unary.toml -v`` on commit 41f487c, run on two cores, which ended SIGNOFF PASS. Its faults check caught all five faults in 54 s. The two specification faults ran their rows in 35 s (gate_voltage_tree) and 39 s (halved_unit), and the clean figures came from the same run's specification check.
+The figures below are from ``taskset -c 4-5 signoff run signoff/dac6_unary.toml -v`` on commit 41f487c, run on two cores, which ended SIGNOFF PASS. Its faults check caught all five faults in 54 s. The two specification faults ran their rows in 35 s (gate_voltage_tree) and 39 s (halved_unit), and the clean figures came from the same run's specification check. The same command on commit 3900fa7, whose changes since 41f487c touch no drawn cell, printed the same figures and ended SIGNOFF PASS, with 35 s for the faults check.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ In the fault copy, ``signoff run --only drc,lvs`` passes. bias_tree matches with
      - +4.77
      - 4.77
 
-Full scale moves by about 2 x 10 mV / V_OV, so the worst corner is the one with the smallest overdrive of M_cs. The row fails on the ground offset alone, at every corner.
+The row fails on the ground offset alone, at every corner.
 
 halved_unit
 -----------
@@ -92,7 +92,7 @@ A first version of this fault halved a single 0.84 um M_cs to 0.42 um. At the ki
      - 0.5871
      - 0.4942
 
-The half unit sits about 0.2% above one half, because its cascode carries half the current at a smaller V_GS and so leaves the finger a higher drain voltage (0.495 V against 0.457 V at tt). With the endpoint LSB of (62 + r)/63 units, a half unit of r units gives DNL = 63 r / (62 + r) - 1 at code 32, which is -0.4940 for r = 0.5020 and -0.4942 for r = 0.5018. The linearity bench printed 0.4940, 0.4940 and 0.4942 LSB without mismatch, in agreement to the fourth digit.
+The half unit sits about 0.4% above one half, because its cascode carries half the current at a smaller V_GS and so leaves the finger a higher drain voltage (0.495 V against 0.457 V at tt). With the endpoint LSB of (62 + r)/63 units, a half unit of r units gives DNL = 63 r / (62 + r) - 1 at code 32, which is -0.4940 for r = 0.5020 and -0.4942 for r = 0.5018. The linearity bench printed 0.4940, 0.4940 and 0.4942 LSB without mismatch, in agreement to the fourth digit.
 
 The fault fails the project's own row dnl_nominal, the largest |DNL| at every corner without mismatch, with a limit of 0.1 LSB. The clean design gives below 1e-9 LSB there. The row costs three linearity runs, where the specification's dnl row runs 90 mismatch samples. The huesteer sizer architecture note (Verification) records 782 s for the faults check that held halved_unit against dnl, 543 s of it on those samples.
 
