@@ -297,10 +297,11 @@ def find_units(netlist, labels, ports, count):
                    if device is not cascode and device.gate == ports["IBN"]]
         inverter = [device for device in netlist.gated[net] if device is not switch]
         pmos = [device for device in inverter if device.kind == "PMOS"]
-        if len(cascodes) != 1 or len(sources) != 1 or len(pmos) != 1:
+        # M_cs is drawn in fingers, so a unit has one current source device or more
+        if len(cascodes) != 1 or not sources or len(pmos) != 1:
             failures.append(f"T[{code}]: the switch at {where((switch.x, switch.y))} leads to {len(cascodes)} "
                             f"cascodes, {len(sources)} current sources on IBN and {len(pmos)} inverter PMOS, "
-                            "expected one of each")
+                            "expected one cascode, one inverter PMOS and at least one current source")
             continue
         devices = [switch] + paired + cascodes + sources + inverter
 
@@ -349,7 +350,7 @@ def check_bias(netlist, units, ports, centre):
         return ["no array centre, so the remote bias can't be judged"], []
     taken = {device.index for unit in units for device in unit.devices}
     failures, notes = [], []
-    for port, role in (("IBN", "M_cs copies"), ("IBC", "cascode and diode copies")):
+    for port, role in (("IBN", "M_cs fingers"), ("IBC", "cascode and diode copies")):
         devices = [device for device in netlist.gated[ports[port]] if device.index not in taken]
         if len(devices) < 2:
             failures.append(f"{len(devices)} {role} gated by {port} outside the units, so the remote halves "

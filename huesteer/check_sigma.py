@@ -76,7 +76,7 @@ def deck(netlists, units, ibn, ibc, seed=SEED):
     for index in range(units):
         lines += [f"Vout{index} out{index} 0 {OUTPUT_VOLTAGE}",
                   f"Xunit{index} vdd ibn ibc out{index} outb vdd 0 unit_cell"]
-    probe = f"@m.xunit0.xmcs.m{spice.NFET}"
+    probe = f"@m.xunit0.{spice.finger_name('xmcs', 1)}.m{spice.NFET}"
     lines += [".control", "set numdgt=10", "op", "print all",
               f"let cs_gm_over_id = {probe}[gm] / {probe}[id]", "print cs_gm_over_id", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -94,22 +94,28 @@ def read_currents(values, units, source):
 
 
 def bias_currents(sizing):
+    """IBN and IBC of the sizing; IBN must be one unit current for each remote stack."""
     table = tomllib.loads(Path(sizing).read_text())
     design = table.get("design", {})
     found = []
-    for key in ("ibn", "ibc"):
+    for key in ("ibn", "ibc", "lsb_current"):
         value = design.get(key)
         if not finite_positive(value):
             raise InputError(f"{sizing}: [design] {key} must be a positive current, found {value!r}")
         found.append(float(value))
-    return found
+    ibn, ibc, unit = found
+    _, copies = schematic.read_structure(sizing)
+    if not math.isclose(ibn, copies * unit, rel_tol=1e-6):
+        raise InputError(f"{sizing}: [design] ibn = {ibn:g} A, but the remote bias holds {copies} stacks of "
+                         f"{unit:g} A")
+    return ibn, ibc
 
 
 def own_monte_carlo(sizing, workdir, units=UNITS, seed=SEED):
     """Currents of units unit cells, written from the sizing by the schematic writer, in one mismatch deck."""
     workdir = Path(workdir)
     ibn, ibc = bias_currents(sizing)
-    schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=(schematic.UNIT_CELL, schematic.REMOTE_BIAS))
+    schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=("unit_cell", "remote_bias"))
     folder = workdir / "spice"
     values = spice.run(deck(workdir / "netlist", units, ibn, ibc, seed), folder, "units")
     return read_currents(values, units, folder / "units.out")

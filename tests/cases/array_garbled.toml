@@ -9,7 +9,8 @@ ibc = 2e-06
 
 [device.cs]
 kind = "nfet"
-w = 0.84
+w = 0.42
+fingers = 2
 l = 4.0
 
 [device.cas]
@@ -41,3 +42,6 @@ l = 12.0
 rows = 7
 columns = 9
 order = "3,4 0,8 6,0 2,4"
+
+[remote]
+copies = 2
