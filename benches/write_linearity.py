@@ -38,7 +38,8 @@ let inl = abs((iout - iout[0]) / lsb - codes)
 let dnl_lsb = vecmax(dnl)
 let inl_lsb = vecmax(inl)
 let unit_error_pct = 100 * ((iout[32] - iout[31]) / lsb - 1)
-print dnl_lsb inl_lsb unit_error_pct
+let fs_ua = 1e6 * iout[63]
+print dnl_lsb inl_lsb unit_error_pct fs_ua
 wrdata linearity_iout.txt iout
 .endc
 .end

@@ -58,7 +58,7 @@ def hand_figures(weights):
     dnl = numpy.abs(numpy.diff(current) / lsb - 1).max()
     inl = numpy.abs((current - current[0]) / lsb - numpy.arange(UNITS + 1)).max()
     unit = 100 * ((current[32] - current[31]) / lsb - 1)
-    return dnl, inl, unit
+    return dnl, inl, unit, current[63]
 
 
 @pytest.mark.parametrize("case, weights", [
@@ -68,11 +68,12 @@ def hand_figures(weights):
 ])
 def test_linearity_measurement_against_hand_figures(case, weights, tmp_path):
     values = spice.run(ideal_linearity_deck(weights), tmp_path, "linearity")
-    dnl, inl, unit = spice.require(values, ["dnl_lsb", "inl_lsb", "unit_error_pct"], case)
+    dnl, inl, unit, full = spice.require(values, ["dnl_lsb", "inl_lsb", "unit_error_pct", "fs_ua"], case)
     hand = hand_figures(weights)
     assert dnl == pytest.approx(hand[0], rel=1e-3, abs=1e-4)
     assert inl == pytest.approx(hand[1], rel=1e-3, abs=1e-4)
     assert unit == pytest.approx(hand[2], rel=1e-3, abs=1e-3)
+    assert full == pytest.approx(hand[3], rel=1e-5)
 
 
 def test_one_large_unit_by_hand(tmp_path):
@@ -81,6 +82,7 @@ def test_one_large_unit_by_hand(tmp_path):
     values = spice.run(ideal_linearity_deck(weights), tmp_path, "linearity")
     assert values["dnl_lsb"] == pytest.approx(1.5 * 63 / 63.5 - 1, rel=1e-3)
     assert values["unit_error_pct"] == pytest.approx(100 * (1.5 * 63 / 63.5 - 1), rel=1e-3)
+    assert values["fs_ua"] == pytest.approx(63.5, rel=1e-5)
 
 
 # FULL-SCALE BENCHES
