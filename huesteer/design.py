@@ -8,7 +8,7 @@ from huesteer import InputError
 # g5v0d10v5 devices are rated for 5 V across the gate oxide
 DEVICE_RATING_V = 5.0
 
-KEYS = {"name", "bits", "lsb_current", "iref", "sites", "target_sigma", "supply", "compliance"}
+KEYS = {"name", "bits", "lsb_current", "iref", "sites", "target_sigma", "remote_copies", "supply", "compliance"}
 
 
 @dataclass(frozen=True)
@@ -24,6 +24,7 @@ class Design:
     compliance_min: float
     compliance_max: float
     target_sigma: float | None = None
+    remote_copies: int | None = None   # remote M_cs copies on IBN, else the sizer's pick
 
     @property
     def units(self):
@@ -83,6 +84,11 @@ def parse(table, where="design"):
     sigma = table.get("target_sigma")
     if sigma is not None:
         sigma = _number(table, "target_sigma", where, 1e-4, 0.2)
+    copies = table.get("remote_copies")
+    if copies is not None:
+        copies = _number(table, "remote_copies", where, 2, 64, integer=True)
+        if copies % 2:
+            raise InputError(f"{where}: remote_copies = {copies} is odd, but IBN comes in PMOS units of two unit currents")
 
     supply = _range(table, "supply", where)
     supply_min = _number(supply, "min", f"{where} [supply]", 0.0)
@@ -99,4 +105,4 @@ def parse(table, where="design"):
 
     return Design(name, bits, float(lsb), float(iref), sites, float(supply_nominal), float(supply_min),
                   float(supply_max), float(compliance_min), float(compliance_max),
-                  None if sigma is None else float(sigma))
+                  None if sigma is None else float(sigma), copies)

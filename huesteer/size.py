@@ -29,9 +29,9 @@ UNIT_ERROR_MAX_PCT = 2.0     # unit current against lsb_current
 GRID = 0.01                  # drawn sizes snap to this, um
 
 # BIAS CURRENTS
-# Each remote bias half is a full unit copy, so IBN carries two unit currents and the
-# cascode bias diode halves one unit current each.
-IBN_UNITS = 2
+# IBN carries one unit current for each full copy of M_cs in the remote bias, and IBC two, one
+# for each half of the cascode bias diode.
+IBN_UNITS = 2                # remote copies until the matching picks them
 IBC_UNITS = 2
 
 CHECK_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -55,6 +55,8 @@ class Plan:
     notes: list = field(default_factory=list)
     prediction: dict = field(default_factory=dict)
     tree: object = None
+    copies: int = IBN_UNITS
+    matching: tuple = None       # (choice built, free pick) of the tree's matching
 
     @property
     def unit(self):
@@ -62,7 +64,7 @@ class Plan:
 
     @property
     def ibn(self):
-        return IBN_UNITS * self.unit
+        return self.copies * self.unit
 
     @property
     def ibc(self):
@@ -284,10 +286,10 @@ def remote_lines(plan, suffix, bc):
     d = plan.devices
     ibn, ibc = f"ibn{suffix}", f"ibc{suffix}"
     lines = [f"Iibn{suffix} vdd {ibn} {plan.ibn:g}", f"Iibc{suffix} vdd {ibc} {plan.ibc:g}"]
-    for half in (1, 2):
-        lines += [d["cs"].instance(f"XMCS{half}{suffix}", f"n{half}{suffix}", ibn, "0", "0"),
-                  d["cas"].instance(f"XMCAS{half}{suffix}", ibn, ibc, f"n{half}{suffix}", "0"),
-                  bc.instance(f"XMBC{half}{suffix}", ibc, ibc, "0", "0")]
+    for copy in range(1, plan.copies + 1):
+        lines += [d["cs"].instance(f"XMCS{copy}{suffix}", f"n{copy}{suffix}", ibn, "0", "0"),
+                  d["cas"].instance(f"XMCAS{copy}{suffix}", ibn, ibc, f"n{copy}{suffix}", "0")]
+    lines += [bc.instance(f"XMBC{half}{suffix}", ibc, ibc, "0", "0") for half in range(1, IBC_UNITS + 1)]
     return lines, ibn, ibc
 
 
@@ -416,7 +418,8 @@ def sizing_table(plan, design_path):
     d = plan.design
     table = {
         "design": {"name": d.name, "source": str(design_path), "bits": d.bits, "units": d.units,
-                   "lsb_current": d.lsb_current, "ibn": plan.ibn, "ibc": plan.ibc, "iref": d.iref, "sites": d.sites,
+                   "lsb_current": d.lsb_current, "ibn": plan.ibn, "ibc": plan.ibc, "remote_copies": plan.copies,
+                   "iref": d.iref, "sites": d.sites,
                    "supply_min": d.supply_min, "supply_nominal": d.supply_nominal, "supply_max": d.supply_max,
                    "compliance_min": d.compliance_min, "compliance_max": d.compliance_max},
         "device": {name: {"kind": dev.kind, "w": dev.w, "l": dev.l, "nf": dev.nf} for name, dev in plan.devices.items()},
@@ -470,6 +473,15 @@ def size(design_path, models=None, workdir=None):
     say(f"matching: unit sigma {match['unit_sigma'] * 100:.2f}%"
         + (f" (target {match['target_sigma'] * 100:.2f}%)" if "target_sigma" in match else "")
         + f", mean + 3 sigma of the largest |DNL| {match['dnl_lsb']:.3f} LSB and |INL| {match['inl_lsb']:.3f} LSB")
+    plan.matching = tree_sizing.choose_matching(design, plan.devices, models, design.remote_copies)
+    built, free = plan.matching
+    plan.copies = built.counts.copies
+    say(f"matching: N = {free.counts.copies} remote copies of M_cs, {free.counts.diode} PMOS diode unit(s), "
+        f"tree units {free.n.w}/{free.n.l} and {free.p.w}/{free.p.l}, |mean| + 3 sigma of full scale "
+        + ", ".join(f"{corner} {value.spread_pct:.2f}%" for corner, value in free.spreads.items()))
+    if built is not free:
+        say(f"matching: built with N = {built.counts.copies} (remote_copies of the design input): "
+            + ", ".join(f"{corner} {value.spread_pct:.2f}%" for corner, value in built.spreads.items()))
     scan_bias_diode(plan, workdir)
     say(f"diode {plan.devices['bc'].w}/{plan.devices['bc'].l}; confirming at {', '.join(CHECK_CORNERS)}")
     failures = confirm(plan, workdir)
@@ -478,7 +490,7 @@ def size(design_path, models=None, workdir=None):
             f"{m['switch_drop'] * 1e3:.2f} mV, unit {m['unit_current'] * 1e6:.4f} uA, full scale {m['fs_change_pct']:.3f}%")
     if failures:
         raise InputError("the sized stack misses its margins, nothing written:\n  " + "\n  ".join(failures))
-    plan.tree = tree_sizing.size_tree(design, plan.devices, plan.margins, models, workdir)
+    plan.tree = tree_sizing.size_tree(design, plan.devices, plan.margins, models, workdir, plan.matching)
     return plan
 
 

@@ -25,8 +25,9 @@ SUPPLY_STEP = 0.02
 SCAN_COUNT = 16
 
 CHECK_CORNERS = ("tt", "ss_cold", "ff_hot")
-ROLES = {"n": "nfet", "nc": "nfet", "nd": "nfet", "p": "pfet", "pc": "pfet", "pd": "pfet"}
+ROLES = {"n": "nfet", "nc": "nfet", "nd": "nfet", "p": "pfet", "pc": "pfet", "pd": "pfet", "pf": "pfet"}
 FEED_UNITS = 1                # NMOS units into each cascode bias diode
+SPLIT_KEYS = ("input", "main", "diode", "ibn", "ibc")
 
 
 def say(text):
@@ -59,9 +60,15 @@ class Tree:
     devices: dict
     load: dict                      # corner: {"vbn", "vbc"} of the remote bias
     load_devices: dict = field(default_factory=dict)
+    copies: int = 2                 # remote M_cs copies on each IBN
+    diode_units: int = 1            # PMOS units of the PMOS diode
     margins: dict = field(default_factory=dict)
     bounds: list = field(default_factory=list)
     notes: list = field(default_factory=list)
+    matching: object = None         # fullscale.Choice of the sizes
+    spreads: dict = field(default_factory=dict)
+    gm_over_id: dict = field(default_factory=dict)   # corner: role: 1/V, from the confirmed operating points
+    matching_pick: object = None    # the free pick, when the design input fixes N
 
     @property
     def sites(self):
@@ -81,7 +88,20 @@ class Tree:
 
     @property
     def main_units(self):
-        return round(self.unit_p / self.unit_n)
+        return self.diode_units * round(self.unit_p / self.unit_n)
+
+    @property
+    def ibn(self):
+        return self.copies * self.unit_n
+
+    @property
+    def ibc(self):
+        return self.unit_p
+
+    @property
+    def counts(self):
+        return {"input": self.input_units, "main": self.main_units, "diode": self.diode_units,
+                "ibn": pmos_units(self.design, self.copies), "ibc": 1}
 
     def split(self):
         """IREF and its copies, as (name, NMOS units, current)."""
@@ -94,20 +114,28 @@ class Tree:
         main = self.main_units * self.unit_n
         vcn_feed = 2 * FEED_UNITS * self.unit_n
         vcp_feed = FEED_UNITS * self.unit_n
-        return main + vcn_feed + vcp_feed + self.sites * 2 * self.unit_p
+        return main + vcn_feed + vcp_feed + self.sites * (self.ibn + self.ibc)
 
     def ports(self):
         return ports(self.sites)
 
     def parts(self):
-        return parts(self.sites, self.input_units, self.main_units)
+        return parts(self.sites, self.counts)
 
 
 def branch_current(design):
-    from huesteer.size import IBC_UNITS, IBN_UNITS
-    if IBN_UNITS != IBC_UNITS:
-        raise InputError(f"IBN of {IBN_UNITS} units and IBC of {IBC_UNITS} units: the tree has one PMOS unit for both")
-    return IBN_UNITS * design.lsb_current
+    """Current of one PMOS unit, which is IBC."""
+    from huesteer.size import IBC_UNITS
+    return IBC_UNITS * design.lsb_current
+
+
+def pmos_units(design, copies):
+    """PMOS units of one IBN branch of copies unit currents."""
+    from huesteer.size import IBC_UNITS
+    if isinstance(copies, bool) or not isinstance(copies, int) or copies < IBC_UNITS or copies % IBC_UNITS:
+        raise InputError(f"IBN of {copies!r} unit currents: the tree draws IBN from whole PMOS units of "
+                         f"{IBC_UNITS} unit currents, so it must be an even number from {IBC_UNITS}")
+    return copies // IBC_UNITS
 
 
 def site_names(sites):
@@ -125,8 +153,9 @@ def ports(sites):
 
 # TOPOLOGY
 
-def parts(sites, input_units, main_units):
+def parts(sites, counts):
     found = []
+    input_units, main_units = counts["input"], counts["main"]
 
     def add(name, role, drain, gate, source, row, group):
         body = "VSSB" if ROLES[role] == "nfet" else "VDD"
@@ -157,18 +186,31 @@ def parts(sites, input_units, main_units):
             add(f"MNLC{index}", "nc", "VGP", "VCN", "xleg", "n_cascode", "n_cascode")
     add("MNDC", "nd", "VCN", "VCN", "VSSB", "n_cascode", "diode")
 
-    # PMOS diode, feeds and one pair of branches for each site
-    add("MPM", "p", "yp", "VGP", "VDD", "p_bottom", "p_bottom")
-    add("MPFN", "p", "fn", "fn", "VDD", "p_bottom", "diode")
-    add("MPFC", "p", "VCN", "fn", "VDD", "p_bottom", "p_feed")
+    # PMOS diode, feeds and the branches of each site, one PMOS unit and its cascode at a time
+    for unit in numbered("MPM", counts["diode"]):
+        add(unit, "p", "yp", "VGP", "VDD", "p_bottom", "p_bottom")
+    add("MPFN", "pf", "fn", "fn", "VDD", "p_bottom", "diode")
+    add("MPFC", "pf", "VCN", "fn", "VDD", "p_bottom", "p_feed")
     add("MPDC", "pd", "VCP", "VCP", "VDD", "p_bottom", "diode")
-    add("MPMC", "pc", "VGP", "VCP", "yp", "p_cascode", "p_cascode")
+    for unit in numbered("MPMC", counts["diode"]):
+        add(unit, "pc", "VGP", "VCP", "yp", "p_cascode", "p_cascode")
     for site, (ibn, ibc) in enumerate(site_names(sites), start=1):
-        add(f"MPN{site}", "p", f"ybn{site}", "VGP", "VDD", "p_bottom", "p_bottom")
-        add(f"MPC{site}", "p", f"ybc{site}", "VGP", "VDD", "p_bottom", "p_bottom")
-        add(f"MPNC{site}", "pc", ibn, "VCP", f"ybn{site}", "p_cascode", "p_cascode")
-        add(f"MPCC{site}", "pc", ibc, "VCP", f"ybc{site}", "p_cascode", "p_cascode")
+        for unit in numbered(f"MPN{site}", counts["ibn"]):
+            add(unit, "p", f"ybn{site}", "VGP", "VDD", "p_bottom", "p_bottom")
+        for unit in numbered(f"MPC{site}", counts["ibc"]):
+            add(unit, "p", f"ybc{site}", "VGP", "VDD", "p_bottom", "p_bottom")
+        for unit in numbered(f"MPNC{site}", counts["ibn"]):
+            add(unit, "pc", ibn, "VCP", f"ybn{site}", "p_cascode", "p_cascode")
+        for unit in numbered(f"MPCC{site}", counts["ibc"]):
+            add(unit, "pc", ibc, "VCP", f"ybc{site}", "p_cascode", "p_cascode")
     return found
+
+
+def numbered(name, count):
+    """Names of count parallel units; a single unit keeps the bare name."""
+    if count == 1:
+        return [name]
+    return [f"{name}_{index}" for index in range(1, count + 1)]
 
 
 def interleave(order):
@@ -259,7 +301,7 @@ def headroom(tree, models):
         n_bottom = edge(models, d["n"], corner, unit_n) + middle
         n_cascode = edge(models, d["nc"], corner, unit_n) + SAT_MIN
         vsg_p = vgs(models, d["p"], corner, unit_p)
-        vsg_feed = vgs(models, d["p"], corner, unit_n)
+        vsg_feed = vgs(models, d["pf"], corner, unit_n)
         vsg_pd = vgs(models, d["pc"], corner, unit_p, p_bottom) + p_bottom
         n_edge = edge(models, d["n"], corner, unit_n) + SAT_MIN
         needs += [
@@ -273,7 +315,50 @@ def headroom(tree, models):
     return needs
 
 
-def size_equations(design, unit_devices, load, models):
+def base_devices(design, models):
+    """The smallest NMOS and PMOS mirror units, at the tree's overdrive at tt."""
+    l_n = length_for_vov(models, "nfet", "tt", W_N, design.lsb_current, VOV_N)
+    l_p = length_for_vov(models, "pfet", "tt", W_P, branch_current(design), VOV_P)
+    if l_n is None or l_p is None:
+        raise InputError(f"lsb_current = {design.lsb_current:g} A: no fitted L gives the tree's overdrive "
+                         f"({VOV_N} V NMOS at W = {W_N} um, {VOV_P} V PMOS at W = {W_P} um)")
+    return {"n": Device("nfet", W_N, snap_up(l_n)), "p": Device("pfet", W_P, snap_up(l_p))}
+
+
+def mirror_length(models, kind, current, vov):
+    """L on the grid that keeps vov at width W, or None past the fitted lengths."""
+    def length(width):
+        found = length_for_vov(models, kind, "tt", width, current, vov)
+        if found is None or snap_up(found) > L_MAX:
+            return None
+        return snap_up(found)
+    return length
+
+
+def choose_matching(design, unit_devices, models, copies=None):
+    """Remote copies and mirror sizes for the full-scale spread, as (the choice built, the free pick).
+
+    With copies given, the tree keeps the sizes of the free pick and only N changes, so that the
+    tree can be built before the remote bias draws the picked N.
+    """
+    from huesteer import fullscale, mismatch
+    table = mismatch.coefficients(models.source)
+    base = dict(base_devices(design, models), cs=unit_devices["cs"], input=round(design.iref / design.lsb_current),
+                ibc=1, feeds=2 * FEED_UNITS)
+    currents = {"n": design.lsb_current, "p": branch_current(design), "cs": design.lsb_current}
+    cascodes = {"nc": Device("nfet", W_N, L_CASCODE), "pc": Device("pfet", W_P, L_CASCODE),
+                "cas": unit_devices["cas"]}
+    lengths = {"n": mirror_length(models, "nfet", currents["n"], VOV_N),
+               "p": mirror_length(models, "pfet", currents["p"], VOV_P)}
+    free = fullscale.pick(models, table, base, currents, cascodes, design.lsb_current, design.units, lengths)
+    if copies is None or copies == free.counts.copies:
+        return free, free
+    pmos_units(design, copies)
+    built = fullscale.with_copies(models, table, free, copies, pmos_units(design, copies), currents, cascodes)
+    return built, free
+
+
+def size_equations(design, unit_devices, load, models, matching=None):
     """Tree devices from the tables, or InputError when the inputs can't fit."""
     check_inputs(design)
     missing = [corner for corner in CHECK_CORNERS if corner not in load]
@@ -287,22 +372,21 @@ def size_equations(design, unit_devices, load, models):
 
     unit_n = design.lsb_current
     unit_p = branch_current(design)
-    l_n = length_for_vov(models, "nfet", "tt", W_N, unit_n, VOV_N)
-    l_p = length_for_vov(models, "pfet", "tt", W_P, unit_p, VOV_P)
-    if l_n is None or l_p is None:
-        raise InputError(f"lsb_current = {design.lsb_current:g} A: no fitted L gives the tree's overdrive "
-                         f"({VOV_N} V NMOS at W = {W_N} um, {VOV_P} V PMOS at W = {W_P} um)")
+    base = base_devices(design, models)
     devices = {
-        "n": Device("nfet", W_N, snap_up(l_n)),
+        "n": matching.n if matching else base["n"],
         "nc": Device("nfet", W_N, L_CASCODE),
-        "p": Device("pfet", W_P, snap_up(l_p)),
+        "p": matching.p if matching else base["p"],
         "pc": Device("pfet", W_P, L_CASCODE),
+        "pf": base["p"],
     }
     feed = FEED_UNITS * unit_n
     devices["nd"] = Device("nfet", W_MIN, diode_guess(models, "nfet", devices["n"], devices["nc"], unit_n, feed))
     devices["pd"] = Device("pfet", W_MIN, diode_guess(models, "pfet", devices["p"], devices["pc"], unit_p, feed))
     load = {corner: {"vbn": load[corner]["vbn"], "vbc": load[corner]["vbc"]} for corner in CHECK_CORNERS}
     tree = Tree(design, devices, load, dict(unit_devices))
+    if matching:
+        tree.copies, tree.diode_units, tree.matching = matching.counts.copies, matching.counts.diode, matching
 
     tree.bounds = headroom(tree, models)
     need, corner, what = worst_need(tree.bounds)
@@ -327,12 +411,13 @@ def subckt(tree, name="bias_tree", overrides=None):
 
 
 def load_subckt(tree):
+    from huesteer.size import IBC_UNITS
     d = tree.load_devices
     lines = [".subckt remote_bias IBN IBC VSS"]
-    for half in (1, 2):
-        lines += [d["cs"].instance(f"XMCS{half}", f"n{half}", "IBN", "VSS", "VSS"),
-                  d["cas"].instance(f"XMCAS{half}", "IBN", "IBC", f"n{half}", "VSS"),
-                  d["bc"].instance(f"XMBC{half}", "IBC", "IBC", "VSS", "VSS")]
+    for copy in range(1, tree.copies + 1):
+        lines += [d["cs"].instance(f"XMCS{copy}", f"n{copy}", "IBN", "VSS", "VSS"),
+                  d["cas"].instance(f"XMCAS{copy}", "IBN", "IBC", f"n{copy}", "VSS")]
+    lines += [d["bc"].instance(f"XMBC{half}", "IBC", "IBC", "VSS", "VSS") for half in range(1, IBC_UNITS + 1)]
     return lines + [".ends"]
 
 
@@ -398,6 +483,9 @@ def confirm_deck(tree, corner):
                     f"let viref{suffix} = v(iref)",
                     f"print supply{suffix} vcn{suffix} vcp{suffix} vgp{suffix} viref{suffix}"]
         control += [f"print ibn{s}{suffix} ibc{s}{suffix}" for s in sites]
+    control += [f"alter Vdd {corner.vdd}", f"alter Vref {corner.vdd}", "op"]
+    control += [f"let gm_id_{role} = {gm} / {current}" for role, (gm, current) in gm_probes(tree).items()]
+    control += ["print " + " ".join(f"gm_id_{role}" for role in gm_probes(tree))]
     control += [f"alter Vref {design.supply_min}", f"dc Vdd {design.supply_min} {design.supply_max} {SUPPLY_STEP}"]
     # Stay just inside the sweep, because its last point can fall short of supply.max by rounding.
     at = min(max(corner.vdd, design.supply_min + 1e-4), design.supply_max - 1e-4)
@@ -406,6 +494,17 @@ def confirm_deck(tree, corner):
             control += [f"meas dc {name}_max max i({source})", f"meas dc {name}_min min i({source})",
                         f"meas dc {name}_at find i({source}) at={at:.4f}"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def gm_probes(tree):
+    """gm and drain current of the first mirror unit of each kind and of the first remote M_cs, at their own V_DS."""
+    found = {}
+    for role in ("n", "p"):
+        part = next(part for part in tree.parts() if part.role == role)
+        found[role] = (probe("xtree", part, "gm"), f"abs({probe('xtree', part, 'id')})")
+    device = f"@m.xload1.xmcs1.m{NFET}"
+    found["cs"] = (f"{device}[gm]", f"abs({device}[id])")
+    return found
 
 
 def read_confirm(tree, values, source, suffix, sweep):
@@ -448,6 +547,11 @@ def simulate(tree, workdir):
             label = f"{name}_{supply_label(vdd)}"
             sweep = suffix == "_lo"
             results[(name, vdd, sweep, label)] = read_confirm(tree, values, f"tree at {label}", suffix, sweep)
+        roles = list(gm_probes(tree))
+        found = require(values, [f"gm_id_{role}" for role in roles], f"tree at {name}")
+        if not all(value > 0 for value in found):
+            raise InputError(f"tree at {name}: gm/I_D {found} of the mirror units is not positive")
+        tree.gm_over_id[name] = dict(zip(roles, found))
     return results
 
 
@@ -492,7 +596,7 @@ def scan_diodes(tree, workdir):
         pd = lengths["pd"][min(index, len(lengths["pd"]) - 1)]
         candidates.append((Device("nfet", W_MIN, nd), Device("pfet", W_MIN, pd)))
     # Extra sites only load the gates, so one site stands for all in the scan
-    single = Tree(replace(tree.design, sites=1), tree.devices, tree.load, tree.load_devices)
+    single = replace(tree, design=replace(tree.design, sites=1))
     say(f"scanning {count} VCN diode lengths from {lengths['nd'][0]} to {lengths['nd'][-1]} um and VCP diode "
         f"lengths from {lengths['pd'][0]} to {lengths['pd'][-1]} um at {', '.join(CHECK_CORNERS)}")
     table = spec_corners()
@@ -537,11 +641,11 @@ def judge(tree):
                 failures.append(f"{label}: {part.name} is {margin * 1e3:.0f} mV above its saturation edge, "
                                 f"under {SAT_MIN * 1e3:g} mV")
         for site in range(1, tree.sites + 1):
-            for name in (f"ibn{site}", f"ibc{site}"):
-                error = 100.0 * (result[name] / tree.unit_p - 1)
+            for name, design_value in ((f"ibn{site}", tree.ibn), (f"ibc{site}", tree.ibc)):
+                error = 100.0 * (result[name] / design_value - 1)
                 if abs(error) > CURRENT_ERROR_MAX_PCT:
                     failures.append(f"{label}: {name} is {result[name] * 1e6:.4f} uA, {error:+.2f}% from "
-                                    f"{tree.unit_p * 1e6:g} uA")
+                                    f"{design_value * 1e6:g} uA")
         for group in ("n_bottom", "p_bottom"):
             if not BOTTOM_WINDOW[0] <= result["margin"][group] <= BOTTOM_WINDOW[1]:
                 tree.notes.append(f"{label}: {group} is {result['margin'][group] * 1e3:.0f} mV above its edge, "
@@ -554,9 +658,13 @@ def judge(tree):
     return failures
 
 
-def size_tree(design, unit_devices, load, models, workdir):
-    """Size, scan and confirm the tree; InputError when it can't be sized or misses a bound."""
-    tree = size_equations(design, unit_devices, load, models)
+def size_tree(design, unit_devices, load, models, workdir, matching=None):
+    """Size, scan and confirm the tree; InputError when it can't be sized or misses a bound.
+
+    matching is (choice built, free pick) from choose_matching.
+    """
+    built, free = matching or choose_matching(design, unit_devices, models, design.remote_copies)
+    tree = size_equations(design, unit_devices, load, models, built)
     need, corner, what = worst_need(tree.bounds)
     split = ", ".join(f"{name} {units}" for name, units, _ in tree.split())
     say(f"{design.sites} site(s), IREF {design.iref * 1e6:g} uA in units of {tree.unit_n * 1e6:g} uA ({split}); "
@@ -583,7 +691,34 @@ def size_tree(design, unit_devices, load, models, workdir):
     failures = judge(tree)
     if failures:
         raise InputError("the sized tree misses its bounds, nothing written:\n  " + "\n  ".join(failures))
+    predict_spread(tree, models, load, free)
     return tree
+
+
+def predict_spread(tree, models, load, free):
+    """Full-scale spread of the built tree and of the free pick, with the simulated gm/I_D and mean error."""
+    from huesteer import fullscale, mismatch
+    table = mismatch.coefficients(models.source)
+    currents = {"n": tree.unit_n, "p": tree.unit_p, "cs": tree.unit_n}
+    mean = {}
+    for corner in CHECK_CORNERS:
+        swept = next(result for key, result in tree.margins.items() if key[0] == corner and key[2])
+        unit_error = load[corner].get("unit_error_pct", 0.0)
+        mean[corner] = 100.0 * (swept["ibn1_at"] / tree.ibn - 1) + unit_error
+    tree.matching_pick = free
+    tree.spreads = {"built": fullscale.spreads(models, table, tree.matching, currents, mean, tree.gm_over_id),
+                    "pick": fullscale.spreads(models, table, free, currents, mean, tree.gm_over_id)}
+    for name, found in tree.spreads.items():
+        copies = (tree.matching if name == "built" else free).counts.copies
+        say(f"full scale with N = {copies} ({name}): " + ", ".join(
+            f"{corner} sigma {value.sigma_pct:.2f}%, |mean| + 3 sigma {value.spread_pct:.2f}%"
+            for corner, value in found.items()))
+    worst = fullscale.worst_corner(tree.spreads["built"])
+    spread = tree.spreads["built"][worst].spread_pct
+    if spread > fullscale.LIMIT_PCT:
+        tree.notes.append(f"{worst}: |mean| + 3 sigma of full scale is {spread:.2f}% with N = {tree.copies}, over "
+                          f"the {fullscale.LIMIT_PCT}% of the full_scale_spread row; the pick N = "
+                          f"{free.counts.copies} gives {tree.spreads['pick'][worst].spread_pct:.2f}%")
 
 
 # SIZING FILE
@@ -596,7 +731,8 @@ def sizing_table(tree):
         "unit_p": tree.unit_p,
         "supply_hand": round(tree.supply_hand(), 12),
         "ports": " ".join(tree.ports()),
-        "split": {"input": tree.input_units, "main": tree.main_units, "vcn_feed": FEED_UNITS, "vcp_feed": FEED_UNITS},
+        "copies": tree.copies,
+        "split": dict(tree.counts, vcn_feed=FEED_UNITS, vcp_feed=FEED_UNITS),
         "device": {role: {"kind": dev.kind, "w": dev.w, "l": dev.l, "nf": dev.nf} for role, dev in tree.devices.items()},
         "margin": {},
     }
@@ -610,7 +746,25 @@ def sizing_table(tree):
         if sweep:
             entry["supply_change_pct"] = {name: round(value, 5) for name, value in result["supply_change_pct"].items()}
         table["margin"][label] = entry
+    if tree.spreads:
+        table["spread"] = spread_table(tree)
     return table
+
+
+def spread_table(tree):
+    found = {}
+    for name, spreads in tree.spreads.items():
+        choice = tree.matching if name == "built" else tree.matching_pick
+        entry = {"copies": choice.counts.copies, "diode": choice.counts.diode, "main": choice.counts.main,
+                 "n": [choice.n.w, choice.n.l], "p": [choice.p.w, choice.p.l], "gate_area_um2": round(choice.area, 1),
+                 "current_ua": round(choice.current * 1e6, 3)}
+        for corner, value in spreads.items():
+            entry[corner] = {"sigma_pct": round(value.sigma_pct, 4), "mean_pct": round(value.mean_pct, 4),
+                             "spread_pct": round(value.spread_pct, 4),
+                             "terms_pct": {stage: round(100 * term, 4) for stage, term in value.terms.items()},
+                             "gm_over_id": {role: round(gm, 4) for role, gm in value.gm_over_id.items()}}
+        found[name] = entry
+    return found
 
 
 def report_lines(tree):
@@ -638,8 +792,29 @@ def report_lines(tree):
         cells = [f"{tree.margins[key]['devices'][f'sat_{name}'] * 1e3:.0f} / "
                  f"{tree.margins[key]['devices'][f'vov_{name}'] * 1e3:.0f}" for key in keys]
         lines.append(f"| {part.name} | " + " | ".join(cells) + " |")
+    lines += spread_report(tree)
     if tree.notes:
         lines += ["", "Notes:", ""] + [f"- {note}" for note in tree.notes]
+    return lines
+
+
+def spread_report(tree):
+    if not tree.spreads:
+        return []
+    lines = ["", "### Full-scale spread", "",
+             "Sigma of full scale from the tree's mirror stages and the remote copies of M_cs against the units, "
+             "with an ideal IREF, gm/I_D from the operating points above and the mean error of IBN and of one unit "
+             "at the corner supply:", "",
+             "| N | diode units | n (um) | p (um) | gate area (um2) | corner | NMOS split (%) | PMOS mirror (%) | "
+             "remote copies (%) | sigma (%) | mean (%) | abs(mean) + 3 sigma (%) |",
+             "| --- " * 12 + "|"]
+    for name, spreads in tree.spreads.items():
+        choice = tree.matching if name == "built" else tree.matching_pick
+        for corner, value in spreads.items():
+            terms = [f"{100 * value.terms[stage]:.2f}" for stage in ("nmos_split", "pmos_mirror", "remote_copies")]
+            lines.append(f"| {choice.counts.copies} | {choice.counts.diode} | {choice.n.w:g}/{choice.n.l:g} | "
+                         f"{choice.p.w:g}/{choice.p.l:g} | {choice.area:.0f} | {corner} | " + " | ".join(terms)
+                         + f" | {value.sigma_pct:.2f} | {value.mean_pct:+.2f} | {value.spread_pct:.2f} |")
     return lines
 
 
@@ -661,10 +836,10 @@ def read_tree(path):
     if not isinstance(split, dict):
         raise InputError(f"{path}: [tree.split] is missing")
     counts = {}
-    for key in ("input", "main"):
+    for key in SPLIT_KEYS:
         value = split.get(key)
-        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 16:
-            raise InputError(f"{path}: [tree.split] {key} = {value!r} is not a whole number of units from 1 to 16")
+        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 32:
+            raise InputError(f"{path}: [tree.split] {key} = {value!r} is not a whole number of units from 1 to 32")
         counts[key] = value
     devices = section.get("device")
     if not isinstance(devices, dict):
@@ -702,7 +877,7 @@ def load_from_sizing(path):
         source = table["design"]
         design = design_input.parse({
             "name": source["name"], "bits": source["bits"], "lsb_current": source["lsb_current"],
-            "iref": source["iref"], "sites": source["sites"],
+            "iref": source["iref"], "sites": source["sites"], "remote_copies": source.get("remote_copies"),
             "supply": {"nominal": source["supply_nominal"], "min": source["supply_min"], "max": source["supply_max"]},
             "compliance": {"min": source["compliance_min"], "max": source["compliance_max"]}}, str(path))
         devices = {role: Device(entry["kind"], float(entry["w"]), float(entry["l"]), int(entry.get("nf", 1)))
@@ -716,17 +891,35 @@ def load_from_sizing(path):
     return design, devices, load
 
 
+def tree_from_sizing(path):
+    """The sized tree and its remote bias from a sizing file, for decks outside the sizer."""
+    design, devices, load = load_from_sizing(path)
+    found = read_tree(path)
+    if found is None:
+        raise InputError(f"{path}: no [tree] section")
+    _, counts, sizes = found
+    copies = read_sizing_file(Path(path))["tree"].get("copies")
+    if copies is None:
+        raise InputError(f"{path}: [tree] copies is missing")
+    if pmos_units(design, copies) != counts["ibn"]:
+        raise InputError(f"{path}: [tree] copies = {copies} does not match {counts['ibn']} PMOS units of IBN")
+    tree = Tree(design, sizes, load, devices, copies=copies, diode_units=counts["diode"])
+    if counts != tree.counts:
+        raise InputError(f"{path}: [tree.split] {counts} does not follow from its design and copies")
+    return tree
+
+
 # SCHEMATIC
 
 ROW_Y = {"p_bottom": -700, "p_cascode": -400, "n_cascode": 0, "n_bottom": 300}
 COLUMN_X = 320
 
 
-def cell(sites, input_units, main_units):
+def cell(sites, counts):
     from huesteer.schematic import Cell, Mos
     columns = {}
     placed = []
-    for part in parts(sites, input_units, main_units):
+    for part in parts(sites, counts):
         column = columns.get(part.row, 0)
         columns[part.row] = column + 1
         placed.append(Mos(part.name, part.role, ROLES[part.role], part.drain, part.gate, part.source, part.body,
@@ -744,4 +937,4 @@ def schematic_cell(path):
         return None
     sites, counts, devices = found
     sizes = {role: Size(device.w, device.l, device.nf, device.kind) for role, device in devices.items()}
-    return cell(sites, counts["input"], counts["main"]), sizes
+    return cell(sites, counts), sizes

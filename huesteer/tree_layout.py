@@ -253,7 +253,7 @@ def build(sizing, output):
     files = draw_devices(drawn, output / "devices" / "tree")
     read = {size: Device(size, path) for size, path in files.items()}
     devices = {role: read[size] for role, size in drawn.items()}
-    parts = tree_sizing.parts(sites, counts["input"], counts["main"])
+    parts = tree_sizing.parts(sites, counts)
     ports = [name for name in tree_sizing.ports(sites) if name not in ("VDD", "VSSB")]
     sheet, (width, height) = bias_tree(parts, devices, ports)
     path = output / "gds" / "bias_tree.gds"

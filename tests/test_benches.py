@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from huesteer import spice
-from huesteer.tree import parts
+from huesteer.tree import parts, read_tree
 
 ROOT = Path(__file__).parent.parent
 UNITS = 63
@@ -47,7 +47,8 @@ def test_linearity_deck_is_its_writers():
 def test_linearity_seeds_every_net_of_the_tree():
     outer = {"IREF": "iref", "IBN": "ibn", "IBC": "ibc"}
     nets = {outer.get(net, f"xtree.{net.lower()}")
-            for part in parts(1, 4, 2) for net in (part.drain, part.gate, part.source)
+            for part in parts(1, read_tree(ROOT / "tests" / "cases" / "tree_sizing.toml")[1])
+            for net in (part.drain, part.gate, part.source)
             if net not in ("VDD", "VSSB")}
     assert sorted(linearity_writer().TREE_NETS) == sorted(nets)
 
@@ -94,7 +95,7 @@ def test_supply_measurement_by_hand(tmp_path):
     fs, idd, error, change = spice.require(values, ["fs_ua", "idd_ua", "idd_error_pct", "fs_change_pct"], "supply")
     assert fs == pytest.approx(63.0, rel=1e-4)
     assert idd == pytest.approx(10.0, rel=1e-4)
-    assert error == pytest.approx(100 * (10 - 13) / 13, rel=1e-4)
+    assert error == pytest.approx(100 * (10 - 19) / 19, rel=1e-4)
     assert change == pytest.approx(0.6, rel=1e-3)
 
 

@@ -76,3 +76,27 @@ def test_missing_section_fails():
     del table["compliance"]
     with pytest.raises(InputError, match=r"\[compliance\] table is missing"):
         design.parse(table)
+
+
+@pytest.mark.parametrize("copies, message", [
+    (3, "remote_copies = 3 is odd"), (0, "remote_copies = 0 is below 2"), (66, "remote_copies = 66 is above 64"),
+    (2.0, "remote_copies = 2.0 is not a whole number"),
+])
+def test_bad_remote_copies_fail(copies, message):
+    table = proof_table()
+    table["remote_copies"] = copies
+    with pytest.raises(InputError, match=message):
+        design.parse(table)
+
+
+@pytest.mark.parametrize("copies", [2, 20, 64])
+def test_remote_copies_even_pass(copies):
+    table = proof_table()
+    table["remote_copies"] = copies
+    assert design.parse(table).remote_copies == copies
+
+
+def test_remote_copies_left_to_the_sizer():
+    table = proof_table()
+    table.pop("remote_copies", None)
+    assert design.parse(table).remote_copies is None

@@ -29,11 +29,10 @@ def loaded():
 
 def sized_tree():
     """The proof block's tree as the sizer wrote it into the case, with its confirmed figures."""
-    proof, devices, load = tree.load_from_sizing(SIZED)
-    sites, counts, sizes = tree.read_tree(SIZED)
-    found = tree.Tree(proof, sizes, load, devices)
+    found = tree.tree_from_sizing(SIZED)
+    sites, counts, _ = tree.read_tree(SIZED)
     stored = tomllib.loads(SIZED.read_text())["tree"]["margin"]
-    assert (sites, counts["input"], counts["main"]) == (1, found.input_units, found.main_units)
+    assert (sites, counts) == (1, found.counts)
     return found, stored
 
 
@@ -72,8 +71,9 @@ def test_tree_netlist_matches_the_cell(second):
     _, _, folder = second
     text = (folder / "netlist" / "bias_tree.spice").read_text()
     ports, elements = schematic.subcircuits(text)["bias_tree"]
+    found, _ = sized_tree()
     assert ports == ("IREF", "IBN", "IBC", "VDD", "VSSB")
-    assert len(elements) == 24
+    assert len(elements) == len(found.parts()) == 42
     assert all(element[-1] == "m=1" for element in elements)
 
 
@@ -96,7 +96,7 @@ def test_currents_match_the_sizer(second):
         ibn, ibc = spice.require(values[name], ["ibn_ua", "ibc_ua"], name)
         assert ibn * 1e-6 == pytest.approx(stored[label]["ibn1"], rel=1e-3), name
         assert ibc * 1e-6 == pytest.approx(stored[label]["ibc1"], rel=1e-3), name
-        assert ibn * 1e-6 == pytest.approx(found.unit_p, rel=tree.CURRENT_ERROR_MAX_PCT / 100), name
+        assert ibn * 1e-6 == pytest.approx(found.ibn, rel=tree.CURRENT_ERROR_MAX_PCT / 100), name
 
 
 def test_every_device_saturated_at_ss_cold_lowest_supply(second):
@@ -105,7 +105,7 @@ def test_every_device_saturated_at_ss_cold_lowest_supply(second):
     assert spice.corners()["ss_cold"].vdd == found.design.supply_min
     margins = dict(zip(names, spice.require(values["ss_cold"], names, "ss_cold")))
     saturation = {name: value for name, value in margins.items() if name.startswith("sat_")}
-    assert len(saturation) == 24
+    assert len(saturation) == len(found.parts())
     assert min(saturation.values()) >= tree.SAT_MIN, min(saturation, key=saturation.get)
     groups = {}
     for part in found.parts():
@@ -127,10 +127,10 @@ def test_supply_bound_against_simulation(second, loaded, models):
 
 
 def test_supply_current_against_hand_sum(second):
-    # main leg 2 uA, VCN feed 2 x 1 uA, VCP feed 1 uA, IBN and IBC 2 uA each
+    # main leg 8 uA into four PMOS diode units, VCN feed 2 x 1 uA, VCP feed 1 uA, IBN and IBC 2 uA each
     values, _, _ = second
     found, stored = sized_tree()
-    assert found.supply_hand() == pytest.approx(9e-6)
+    assert found.supply_hand() == pytest.approx(15e-6)
     supply, hand, error = spice.require(values["tt"], ["supply_ua", "hand_ua", "supply_error_pct"], "tt")
     assert hand == pytest.approx(found.supply_hand() * 1e6)
     assert supply == pytest.approx(hand, rel=0.05)
@@ -159,8 +159,8 @@ def test_four_sites_sized(tmp_path, loaded, models):
     proof, devices, load = loaded
     found = tree.size_tree(replace(proof, sites=4), devices, load, models, tmp_path)
     assert found.ports() == ["IREF", "IBN1", "IBC1", "IBN2", "IBC2", "IBN3", "IBC3", "IBN4", "IBC4", "VDD", "VSSB"]
-    assert len(found.parts()) == 24 + 3 * 4
-    assert found.supply_hand() == pytest.approx(21e-6)
+    assert len(found.parts()) == 42 + 3 * 4
+    assert found.supply_hand() == pytest.approx(27e-6)
     assert len(found.margins) == 6
     for key, result in found.margins.items():
         assert min(result["margin"].values()) >= tree.SAT_MIN, key
@@ -251,9 +251,7 @@ def test_worst_need_in_both_orders():
 # JUDGEMENT
 
 def judged_tree(loaded, **changes):
-    proof, devices, load = loaded
-    sites, counts, sizes = tree.read_tree(SIZED)
-    found = tree.Tree(proof, sizes, load, devices)
+    found = tree.tree_from_sizing(SIZED)
     for corner in tree.CHECK_CORNERS:
         for vdd, sweep in ((3.0, True), (3.6, False)):
             result = {"devices": {}, "margin": {}, "ibn1": 2e-6, "ibc1": 2e-6}
@@ -404,7 +402,7 @@ def test_interleave_spreads_the_leg():
 
 FOUR = "IREF IBN1 IBC1 IBN2 IBC2 IBN3 IBC3 IBN4 IBC4 VDD VSSB"
 DRAWINGS = {  # sizing: ports, (NMOS, PMOS) devices, (NMOS, PMOS) rows
-    "tree_sizing.toml": ("IREF IBN IBC VDD VSSB", (15, 9), (2, 2)),
+    "tree_sizing.toml": ("IREF IBN IBC VDD VSSB", (27, 15), (4, 3)),
     "tree_four_sites.toml": (FOUR, (15, 21), (2, 4)),
 }
 
@@ -460,3 +458,61 @@ def test_guard_rings_enclose_their_devices(drawn, case):
         assert (devices[kind] - rings[kind].holes()).is_empty(), kind
     assert (rings["pmos"] - nwell).is_empty()
     assert (rings["nmos"] & nwell).is_empty()
+
+
+# UNIT COUNTS
+
+@pytest.mark.parametrize("copies, message", [(3, "must be an even number"), (0, "must be an even number"),
+                                             (True, "must be an even number")])
+def test_odd_ibn_fails(loaded, copies, message):
+    proof, _, _ = loaded
+    with pytest.raises(InputError, match=message):
+        tree.pmos_units(proof, copies)
+
+
+def test_ibn_in_pmos_units(loaded):
+    proof, _, _ = loaded
+    assert [tree.pmos_units(proof, copies) for copies in (2, 4, 20)] == [1, 2, 10]
+
+
+def test_parts_follow_the_counts():
+    counts = {"input": 4, "main": 6, "diode": 3, "ibn": 5, "ibc": 1}
+    found = tree.parts(1, counts)
+    names = [part.name for part in found]
+    assert names.count("MPM_1") == 1 and "MPM" not in names and "MPM_3" in names and "MPM_4" not in names
+    assert [name for name in names if name.startswith("MPN1_")] == [f"MPN1_{k}" for k in range(1, 6)]
+    assert [name for name in names if name.startswith("MPNC1_")] == [f"MPNC1_{k}" for k in range(1, 6)]
+    assert "MPC1" in names and "MPCC1" in names
+    assert sum(1 for part in found if part.name.startswith("MNL") and part.row == "n_bottom") == 6
+    drains = {part.name: part.drain for part in found}
+    assert {drains[f"MPNC1_{k}"] for k in range(1, 6)} == {"IBN"}
+    assert {drains[f"MPN1_{k}"] for k in range(1, 6)} == {"ybn1"}
+
+
+def test_tree_of_the_sizing_carries_its_copies():
+    found = tree.tree_from_sizing(SIZED)
+    stored = tomllib.loads(SIZED.read_text())["tree"]
+    assert found.copies == stored["copies"] and found.counts["diode"] == stored["split"]["diode"]
+    assert found.ibn == pytest.approx(found.copies * 1e-6)
+
+
+def test_sizing_with_unmatched_copies_fails(tmp_path):
+    text = SIZED.read_text().replace("\ncopies = 2\n", "\ncopies = 4\n", 1)
+    assert text != SIZED.read_text()
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(InputError, match="copies = 4 does not match 1 PMOS units"):
+        tree.tree_from_sizing(path)
+
+
+def test_spread_written_for_the_built_tree_and_the_pick():
+    stored = tomllib.loads(SIZED.read_text())["tree"]["spread"]
+    assert stored["built"]["copies"] == 2 and stored["pick"]["copies"] >= 2
+    for name in ("built", "pick"):
+        for corner in tree.CHECK_CORNERS:
+            entry = stored[name][corner]
+            terms = entry["terms_pct"]
+            total = (terms["nmos_split"] ** 2 + terms["pmos_mirror"] ** 2 + terms["remote_copies"] ** 2) ** 0.5
+            assert entry["sigma_pct"] == pytest.approx(total, rel=1e-3)
+            assert entry["spread_pct"] == pytest.approx(abs(entry["mean_pct"]) + 3 * entry["sigma_pct"], rel=1e-3)
+    assert max(stored["pick"][corner]["spread_pct"] for corner in tree.CHECK_CORNERS) <= 4.0

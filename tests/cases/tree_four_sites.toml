@@ -6,6 +6,9 @@ iref = 4e-06
 [tree.split]
 input = 4
 main = 2
+diode = 1
+ibn = 1
+ibc = 1
 vcn_feed = 1
 vcp_feed = 1
 
@@ -28,6 +31,11 @@ l = 1.94
 kind = "pfet"
 w = 2.0
 l = 1.0
+
+[tree.device.pf]
+kind = "pfet"
+w = 2.0
+l = 1.94
 
 [tree.device.nd]
 kind = "nfet"
