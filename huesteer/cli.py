@@ -30,6 +30,17 @@ def check_sigma_command(args):
         raise SystemExit(1)
 
 
+def check_spread_command(args):
+    from huesteer import check_spread
+    if args.monte_carlo:
+        status = check_spread.check_monte_carlo(Path(args.sizing), args.monte_carlo, Path(args.workdir),
+                                                "pick" if args.pick else "built")
+    else:
+        status = check_spread.check_run(Path(args.sizing), Path(args.folder))
+    if status:
+        raise SystemExit(status)
+
+
 def check_layout_command(args):
     from huesteer import check_layout
     if not check_layout.main(Path(args.gds), Path(args.sizing)):
@@ -77,6 +88,17 @@ def main(argv=None):
     check.add_argument("--report", help="sign-off's report.json, for its unit_mismatch figure")
     check.add_argument("--workdir", default=str(ROOT / "build" / "check_sigma"))
     check.set_defaults(handler=check_sigma_command)
+
+    spread = commands.add_parser("check-spread", help="predicted full-scale sigma against sign-off's linearity "
+                                 "samples or our own Monte Carlo")
+    spread.add_argument("--sizing", default=DEFAULT_SIZING)
+    spread.add_argument("--folder", default=str(ROOT / "build" / "signoff" / "dac6_unary" / "spec" / "linearity"),
+                        help="sign-off's linearity run folders")
+    spread.add_argument("--monte-carlo", metavar="CORNER", help="run our own Monte Carlo of the tree at CORNER instead")
+    spread.add_argument("--pick", action="store_true", help="with --monte-carlo, the sizer's pick of N in place "
+                        "of the N built")
+    spread.add_argument("--workdir", default=str(ROOT / "build" / "check_spread"))
+    spread.set_defaults(handler=check_spread_command)
 
     check_gds = commands.add_parser("check-layout", help="common centroid, dummies and guard rings of dac6_unary's GDS")
     check_gds.add_argument("gds", help="the block's GDS, such as build/gds/dac6_unary.gds")

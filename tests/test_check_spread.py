@@ -1,0 +1,153 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from huesteer import InputError, check_spread
+
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def write_sweep(folder, full_scale):
+    folder.mkdir(parents=True, exist_ok=True)
+    currents = np.linspace(0, full_scale, 64)
+    text = "\n".join(f" {code:.10e}  {current:.10e} " for code, current in enumerate(currents))
+    (folder / check_spread.IOUT_FILE).write_text(text + "\n")
+
+
+def write_run(root, sigmas, samples=30, mean=63e-6, seed=3):
+    """Sample folders whose full scale has exactly the given relative sigma at each corner."""
+    rng = np.random.default_rng(seed)
+    for corner, sigma in sigmas.items():
+        draws = rng.standard_normal(samples)
+        draws = (draws - draws.mean()) / draws.std(ddof=1)
+        for index, value in enumerate(draws, start=1):
+            write_sweep(root / f"{corner}_sample_{index}", mean * (1 + sigma / 100 * value))
+    return root
+
+
+def write_sizing(path, predicted):
+    lines = ["[tree.spread.built]", "copies = 2"]
+    for corner, value in predicted.items():
+        lines += [f"[tree.spread.built.{corner}]", f"sigma_pct = {value}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_config(path, samples=30):
+    path.write_text(f'[[spec]]\nname = "full_scale_spread"\nsamples = {samples}\ncorners = {CORNERS!r}\n'.replace("'", '"'))
+    return path
+
+
+# BOUND
+
+def test_bound_is_three_standard_errors_of_a_sigma():
+    assert check_spread.bound(30) == pytest.approx(3 / math.sqrt(58))
+    assert check_spread.bound(30) == pytest.approx(0.394, abs=1e-3)
+
+
+def test_too_few_samples_fail():
+    with pytest.raises(InputError):
+        check_spread.bound(2)
+
+
+# ONE RUN FOLDER
+
+def test_full_scale_is_code_63(tmp_path):
+    write_sweep(tmp_path, 61.2e-6)
+    assert check_spread.read_full_scale(tmp_path) == pytest.approx(61.2e-6)
+
+
+@pytest.mark.parametrize("case", ["spread_truncated_iout.txt", "spread_garbled_iout.txt"])
+def test_truncated_or_garbled_sweep_fails(case, tmp_path):
+    shutil.copy(CASES / case, tmp_path / check_spread.IOUT_FILE)
+    with pytest.raises(InputError, match=check_spread.IOUT_FILE):
+        check_spread.read_full_scale(tmp_path)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(InputError, match="can't read"):
+        check_spread.read_full_scale(tmp_path)
+
+
+def test_dead_full_scale_fails(tmp_path):
+    write_sweep(tmp_path, -1e-9)
+    with pytest.raises(InputError, match="code 63"):
+        check_spread.read_full_scale(tmp_path)
+
+
+# A WHOLE RUN
+
+def test_missing_sample_fails(tmp_path):
+    root = write_run(tmp_path / "linearity", {corner: 5.0 for corner in CORNERS})
+    shutil.rmtree(root / "ss_cold_sample_17")
+    with pytest.raises(InputError, match="ss_cold lacks samples 17"):
+        check_spread.collect(root, CORNERS, 30)
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(InputError, match="no linearity run folders"):
+        check_spread.collect(tmp_path / "nothing", CORNERS, 30)
+
+
+def test_measured_sigma_by_hand(tmp_path):
+    root = write_run(tmp_path / "linearity", {"tt": 5.35, "ss_cold": 6.11, "ff_hot": 4.66})
+    measured = check_spread.collect(root, CORNERS, 30)
+    rows, _ = check_spread.compare(measured, {"tt": 5.35, "ss_cold": 6.11, "ff_hot": 4.66}, 30)
+    for corner, mean, sigma, predicted, ratio, within in rows:
+        assert mean == pytest.approx(63e-6) and ratio == pytest.approx(1.0) and within, corner
+
+
+@pytest.mark.parametrize("ratio, within", [(1.39, True), (1.40, False), (0.61, True), (0.60, False)])
+def test_ratio_just_inside_and_past_the_bound(ratio, within, tmp_path):
+    root = write_run(tmp_path / "linearity", {"tt": 4.0 * ratio})
+    measured = check_spread.collect(root, ["tt"], 30)
+    rows, _ = check_spread.compare(measured, {"tt": 4.0}, 30)
+    assert rows[0][4] == pytest.approx(ratio) and rows[0][5] is within
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_worst_corner_in_both_orders(order):
+    ratios = {"tt": 1.10, "ff_hot": 0.85}
+    rows = [(corner, 63e-6, ratios[corner], 1.0, ratios[corner], True) for corner in order]
+    assert check_spread.worst(rows) == "ff_hot"
+
+
+def test_corner_without_prediction_fails(tmp_path):
+    root = write_run(tmp_path / "linearity", {"tt": 4.0})
+    measured = check_spread.collect(root, ["tt"], 30)
+    with pytest.raises(InputError, match="no predicted sigma at tt"):
+        check_spread.compare(measured, {"ss_cold": 4.0}, 30)
+
+
+def test_check_run_passes_and_fails(tmp_path, capsys):
+    root = write_run(tmp_path / "linearity", {"tt": 4.0, "ss_cold": 4.4, "ff_hot": 3.6})
+    config = write_config(tmp_path / "config.toml")
+    good = write_sizing(tmp_path / "good.toml", {"tt": 4.0, "ss_cold": 4.5, "ff_hot": 3.5})
+    bad = write_sizing(tmp_path / "bad.toml", {"tt": 4.0, "ss_cold": 2.2, "ff_hot": 3.5})
+    assert check_spread.check_run(good, root, config) == 0
+    assert capsys.readouterr().out.strip().endswith("PASS")
+    assert check_spread.check_run(bad, root, config) == 1
+    assert "ss_cold outside the bound" in capsys.readouterr().out
+
+
+def test_sizing_without_prediction_fails(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text("[tree]\nsites = 1\n")
+    with pytest.raises(InputError, match="tree.spread.built"):
+        check_spread.predicted_sigma(path)
+
+
+def test_config_without_the_row_fails(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[spec]]\nname = "dnl"\n')
+    with pytest.raises(InputError, match="full_scale_spread"):
+        check_spread.row_settings(path)
+
+
+def test_project_row_settings():
+    assert check_spread.row_settings() == (30, CORNERS)
