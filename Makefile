@@ -11,7 +11,7 @@ all: schematic layout
 
 size: $(SIZING)
 
-$(SIZING): $(DESIGN) models/g5v0d10v5.toml huesteer/size.py huesteer/tree.py huesteer/design.py
+$(SIZING): $(DESIGN) models/g5v0d10v5.toml huesteer/size.py huesteer/tree.py huesteer/fullscale.py huesteer/design.py
 	$(HUESTEER) size $(DESIGN)
 
 schematic: $(SIZING)
@@ -32,10 +32,12 @@ pytest:
 check-sigma: $(SIZING)
 	$(HUESTEER) check-sigma --sizing $(SIZING)
 
-# Own study of the sign-off run: sample times, and the predicted unit sigma against its unit_mismatch figure
+# Own study of the sign-off run: sample times, the predicted unit sigma against its unit_mismatch figure,
+# and the predicted full-scale sigma against code 63 of its linearity samples
 signoff-study: $(SIZING)
 	$(HUESTEER) sample-times build/signoff/$(NAME)/spec/linearity --alone build/sample_times
 	$(HUESTEER) check-sigma --sizing $(SIZING) --report build/signoff/$(NAME)/report.json
+	$(HUESTEER) check-spread --sizing $(SIZING) --folder build/signoff/$(NAME)/spec/linearity
 
 check-layout: $(SIZING)
 	$(HUESTEER) check-layout build/gds/$(NAME).gds --sizing $(SIZING)

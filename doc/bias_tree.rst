@@ -1,7 +1,7 @@
 Bias tree
 =========
 
-The bias tree turns the reference current IREF into the two currents that each remote bias site needs: IBN into the M_cs copies of the remote bias and IBC into its VBC diode halves, 2 uA each for the proof block. IREF enters an NMOS diode, NMOS legs copy it into a PMOS diode, and PMOS branches source IBN and IBC to every site. Every mirror is cascoded in the wide-swing form, and each cascode gate has its own reduced-W/L diode on its own feed.
+The bias tree turns the reference current IREF into the two currents that each remote bias site needs: IBN into the N copies of M_cs in the remote bias, N unit currents, and IBC into its two VBC diode halves, two unit currents. The proof block is built with N = 2, so both are 2 uA. IREF enters an NMOS diode, NMOS legs copy it into a PMOS diode, and PMOS branches source IBN and IBC to every site. Every mirror is cascoded in the wide-swing form, and each cascode gate has its own reduced-W/L diode on its own feed.
 
 .. list-table:: bias_tree ports (one site)
    :header-rows: 1
@@ -14,7 +14,7 @@ The bias tree turns the reference current IREF into the two currents that each r
      - 4 uA reference into the NMOS input diode; the node is the NMOS mirror gate
    * - IBN, IBC
      - out
-     - 2 uA each into the remote bias (VBN about 1.05 V to 1.20 V, VBC about 1.50 V to 1.59 V)
+     - N uA and 2 uA into the remote bias (VBN about 1.05 V to 1.20 V, VBC about 1.50 V to 1.59 V)
    * - VDD
      - supply
      - 3.0 V to 3.6 V, ties the n-well
@@ -27,12 +27,12 @@ The design input sites sets the number of IBN and IBC pairs, and with more than 
 Topology
 --------
 
-The tree is built from unit devices. An NMOS unit carries 1 uA (lsb_current) and a PMOS unit 2 uA (IBN), and a ratio is a count of identical instances, never a multiplier.
+The tree is built from unit devices. An NMOS unit carries 1 uA (lsb_current) and a PMOS unit 2 uA (IBC), and a ratio is a count of identical instances, never a multiplier. Each unit has its own cascode.
 
 - Input diode. Four NMOS units under four cascodes. The gates of the units hang on IREF, the drain of the cascodes, so the input is a wide-swing cascoded diode and the units of the input and of the leg see the same V_DS.
-- Main leg. Two NMOS units under two cascodes sink 2 uA from the PMOS diode. The input and leg units are interleaved in one row (I L I I L I).
-- PMOS diode and branches. One PMOS unit under its cascode, with the unit's gate (VGP) on the cascode's drain. Each site gets one cascoded PMOS branch for IBN and one for IBC.
-- VCN feed. An uncascoded NMOS unit on IREF sinks 1 uA from a PMOS diode, and an uncascoded PMOS copy sources 1 uA into the VCN diode (0.42/6.77 nfet).
+- Main leg. Two NMOS units for each PMOS diode unit, eight for the proof block, sink 8 uA from the PMOS diode. The input and leg units are interleaved in one row.
+- PMOS diode and branches. Four PMOS units under their cascodes, with the units' gate (VGP) on the cascodes' drain. Each site gets N/2 cascoded PMOS units for IBN and one for IBC.
+- VCN feed. An uncascoded NMOS unit on IREF sinks 1 uA from a PMOS diode, and an uncascoded PMOS copy sources 1 uA into the VCN diode (0.42/6.91 nfet).
 - VCP feed. An uncascoded NMOS unit on IREF sinks 1 uA from the VCP diode (0.42/5.12 pfet).
 
 All NMOS bodies are on VSSB and all PMOS bodies on VDD.
@@ -49,9 +49,9 @@ All NMOS bodies are on VSSB and all PMOS bodies on VDD.
      - 4
      - IREF
    * - main leg
-     - 2
-     - 2
-     - PMOS diode, then 2 uA to each of IBN and IBC at every site
+     - 8
+     - 8
+     - PMOS diode of four units, then N uA to IBN and 2 uA to IBC at every site
    * - VCN feed
      - 1
      - 1
@@ -61,7 +61,7 @@ All NMOS bodies are on VSSB and all PMOS bodies on VDD.
      - 1
      - VCP diode
 
-VDD therefore carries 2 uA (main leg) + 2 x 1 uA (VCN feed) + 1 uA (VCP feed) + 4 uA for each site, which is 9 uA for one site and 21 uA for four.
+VDD therefore carries 8 uA (main leg) + 2 x 1 uA (VCN feed) + 1 uA (VCP feed) + (N + 2) uA for each site, which is 15 uA for one site with N = 2 and 27 uA for four.
 
 .. list-table:: bias_tree devices
    :header-rows: 1
@@ -72,12 +72,12 @@ VDD therefore carries 2 uA (main leg) + 2 x 1 uA (VCN feed) + 1 uA (VCP feed) + 
      - W (um)
      - L (um)
    * - n, NMOS unit
-     - MNI1 to MNI4, MNL1, MNL2, MNFN1, MNFP1
+     - MNI1 to MNI4, MNL1 to MNL8, MNFN1, MNFP1
      - nfet
-     - 1
-     - 2.62
+     - 5.1
+     - 12.89
    * - nc, NMOS cascode
-     - MNIC1 to MNIC4, MNLC1, MNLC2
+     - MNIC1 to MNIC4, MNLC1 to MNLC8
      - nfet
      - 1
      - 1
@@ -85,17 +85,22 @@ VDD therefore carries 2 uA (main leg) + 2 x 1 uA (VCN feed) + 1 uA (VCP feed) + 
      - MNDC
      - nfet
      - 0.42
-     - 6.77
+     - 6.91
    * - p, PMOS unit
-     - MPM, MPN1, MPC1, MPFN, MPFC
+     - MPM_1 to MPM_4, MPN1, MPC1
      - pfet
-     - 2
-     - 1.94
+     - 8.45
+     - 7.16
    * - pc, PMOS cascode
-     - MPMC, MPNC1, MPCC1
+     - MPMC_1 to MPMC_4, MPNC1, MPCC1
      - pfet
      - 2
      - 1
+   * - pf, PMOS feed
+     - MPFN, MPFC
+     - pfet
+     - 2
+     - 1.94
    * - pd, VCP diode
      - MPDC
      - pfet
@@ -105,9 +110,9 @@ VDD therefore carries 2 uA (main leg) + 2 x 1 uA (VCN feed) + 1 uA (VCP feed) + 
 Sizing
 ------
 
-``huesteer size designs/dac6_unary.toml`` sizes the tree after the unit cell and remote bias, from the same fitted tables, and writes it as the [tree] section of sizing.toml. The NMOS unit gets an overdrive of 0.25 V at W = 1 um and the PMOS unit 0.35 V at W = 2 um (tt). Both cascodes have L = 1 um. The two cascode bias diodes are 0.42 um wide. Their first length comes from V_TH,cas(V_SB) + V_OV,cas + V_DS of the unit, and the sizer then runs 16 lengths of each in one deck per corner and keeps the one that puts the units closest to the middle of a 100 mV to 300 mV window above their saturation edge at all three corners.
+``huesteer size designs/dac6_unary.toml`` sizes the tree after the unit cell and remote bias, from the same fitted tables, and writes it as the [tree] section of sizing.toml. The NMOS unit keeps an overdrive of 0.25 V and the PMOS unit 0.35 V (tt). Their W is grown for matching, with L following from the overdrive at each W, up to the longest fitted length of 16 um (see Full-scale spread below). The PMOS feed pair keeps the smallest PMOS unit, 2/1.94 um, because its match does not reach IBN. Both cascodes have L = 1 um. The two cascode bias diodes are 0.42 um wide. Their first length comes from V_TH,cas(V_SB) + V_OV,cas + V_DS of the unit, and the sizer then runs 16 lengths of each in one deck per corner and keeps the one that puts the units closest to the middle of a 100 mV to 300 mV window above their saturation edge at all three corners.
 
-Before it writes anything, the sizer runs the tree with one remote bias on every site (the unit sizes of sizing.toml, VSS at 0) at tt, ss_cold and ff_hot, each at VDD = 3.0 V and 3.6 V, and sweeps VDD over that range. It fails when any device is less than 50 mV above BSIM's vdsat, when IBN or IBC is more than 2% from 2 uA, or when either moves more than 0.25% over the supply range. The least margin in each group, from that run:
+Before it writes anything, the sizer runs the tree with one remote bias on every site (the unit sizes of sizing.toml, VSS at 0) at tt, ss_cold and ff_hot, each at VDD = 3.0 V and 3.6 V, and sweeps VDD over that range. It fails when any device is less than 50 mV above BSIM's vdsat, when IBN or IBC is more than 2% from its design value, or when either moves more than 0.25% over the supply range. The same run prints gm/I_D of the first NMOS unit, the first PMOS unit and the first remote M_cs at each corner supply, for the spread prediction. The least margin in each group, from that run:
 
 .. list-table:: V_DS - vdsat (mV), least in each group
    :header-rows: 1
@@ -122,63 +127,192 @@ Before it writes anything, the sizer runs the tree with one remote bias on every
      - IBN (uA)
      - IBC (uA)
    * - tt, 3.0 V
-     - 189
-     - 533
-     - 991
-     - 218
-     - 576
-     - 1356
-     - 2.0020
-     - 2.0015
+     - 180
+     - 516
+     - 1001
+     - 219
+     - 620
+     - 1367
+     - 2.0010
+     - 2.0008
    * - tt, 3.6 V
-     - 201
-     - 522
-     - 1585
-     - 222
-     - 572
-     - 1940
-     - 2.0032
-     - 2.0028
+     - 189
+     - 506
+     - 1601
+     - 219
+     - 620
+     - 1954
+     - 2.0015
+     - 2.0014
    * - ss_cold, 3.0 V
-     - 178
-     - 679
-     - 956
-     - 193
-     - 794
-     - 1331
-     - 2.0013
+     - 174
+     - 650
+     - 972
+     - 195
+     - 806
+     - 1341
      - 2.0007
+     - 2.0005
    * - ss_cold, 3.6 V
-     - 188
-     - 669
-     - 1551
-     - 197
-     - 801
-     - 1917
-     - 2.0025
-     - 2.0021
+     - 182
+     - 641
+     - 1572
+     - 195
+     - 839
+     - 1930
+     - 2.0012
+     - 2.0011
    * - ff_hot, 3.0 V
-     - 211
-     - 327
-     - 1042
+     - 195
+     - 321
+     - 1045
      - 244
-     - 277
-     - 1375
-     - 2.0033
-     - 2.0026
+     - 336
+     - 1386
+     - 2.0016
+     - 2.0013
    * - ff_hot, 3.6 V
-     - 225
-     - 312
-     - 1637
-     - 248
-     - 272
-     - 1956
-     - 2.0044
-     - 2.0039
+     - 207
+     - 308
+     - 1644
+     - 244
+     - 335
+     - 1969
+     - 2.0020
+     - 2.0018
 
-sizing_report.md lists every device with V_DS - vdsat and V_GS - V_TH, where V_TH is BSIM's threshold with body effect. The input cascodes and the main PMOS cascode have the least room at ff_hot, where the low thresholds put IREF and VGP closest to the cascodes' sources. VCN stays between 1.38 V and 1.50 V above VSSB, and VCP between 1.72 V and 1.89 V below VDD, at every corner and supply.
+sizing_report.md lists every device with V_DS - vdsat and V_GS - V_TH, where V_TH is BSIM's threshold with body effect. The input cascodes and the main PMOS cascode have the least room at ff_hot, where the low thresholds put IREF and VGP closest to the cascodes' sources. VCN stays between 1.37 V and 1.49 V above VSSB, and VCP between 1.71 V and 1.87 V below VDD, at every corner and supply.
 
-The tree also bounds the supply. Before any simulation the sizer works out, for each corner, what the PMOS branch into IBC needs (VBC of the remote bias, the PMOS unit's edge plus 200 mV, the cascode's edge plus 50 mV), what the PMOS diode over the cascoded NMOS leg needs, and what each feed needs. The largest is 2.307 V (PMOS branch at ff_hot) for the proof block, and a design whose supply.min is below it is refused with that bound, and nothing is written. A design whose iref is not a whole number of lsb_current units is refused too.
+The tree also bounds the supply. Before any simulation the sizer works out, for each corner, what the PMOS branch into IBC needs (VBC of the remote bias, the PMOS unit's edge plus 200 mV, the cascode's edge plus 50 mV), what the PMOS diode over the cascoded NMOS leg needs, and what each feed needs. The largest is 2.316 V (PMOS branch at ff_hot) for the proof block, and a design whose supply.min is below it is refused with that bound, and nothing is written. A design whose iref is not a whole number of lsb_current units is refused too.
+
+Full-scale spread
+-----------------
+
+No relative row sees the tree's mismatch, because it moves every unit together. With an ideal IREF, full scale is 63 unit currents, each a copy of IBN / N through M_cs, and IBN is IREF copied through the NMOS split and the PMOS mirror. Each stage adds its own relative error, so the sizer predicts
+
+  sigma_FS^2 = sigma_n^2 (1/4 + 1/M) + sigma_p^2 (1/D + 1/B) + sigma_u^2 (1/N + 1/63)
+
+where M is the number of main leg units, D the PMOS diode units, B = N/2 the PMOS units on IBN, and sigma_n, sigma_p and sigma_u the relative current sigma of one NMOS unit, one PMOS unit and one M_cs. One device has sigma = gm/I_D x A_VT / sqrt(2 W L), with A_VT per pair from the fit. The kit draws no beta mismatch, so the fitted NMOS A_beta (negative) counts as zero, and the PMOS one (+0.022 um) is kept. The cascodes, the cascode bias diodes and IBC move full scale only through V_DS and are left out.
+
+The sizer first picks N, D and the two unit sizes with gm/I_D from the tables (V_DS = 1.65 V) and 0.5% of mean error allowed for. N runs over the even numbers up to 32 and D from 1 to 4. The NMOS and PMOS units grow in steps of 50 nm of W, each with the L that keeps its overdrive, and for every N and D the choice of least gate area with abs(mean) + 3 sigma_FS at most 4% at tt, ss_cold and ff_hot is kept. The gate area counts the tree's units and cascodes and the N remote copies of M_cs and M_cas. Of the choices within 10% of the least area, the one of least current wins. After the operating points it predicts again, with gm/I_D of each device at its own V_DS and the simulated mean error of IBN and of one unit at the corner supply, and writes both the tree as built and the free pick into [tree.spread] of sizing.toml and into sizing_report.md.
+
+For the proof block the pick is N = 20 and D = 4, with NMOS units of 5.1/12.89 um and PMOS units of 8.45/7.16 um (1,958 um² of gate area, 28 uA in the main leg and IBN). The remote bias still draws two copies of M_cs, so the design input sets remote_copies = 2, and the sizer builds the picked tree with N = 2. It also notes that abs(mean) + 3 sigma of full scale is then over 5%.
+
+.. list-table:: Predicted full-scale sigma (%), gm/I_D from the operating points
+   :header-rows: 1
+
+   * - N
+     - Corner
+     - NMOS split
+     - PMOS mirror
+     - Remote copies
+     - sigma_FS
+     - abs(mean) + 3 sigma
+   * - 2 (built)
+     - tt
+     - 0.51
+     - 1.11
+     - 1.76
+     - 2.14
+     - 6.51
+   * - 2 (built)
+     - ss_cold
+     - 0.62
+     - 1.24
+     - 2.10
+     - 2.52
+     - 7.62
+   * - 2 (built)
+     - ff_hot
+     - 0.40
+     - 0.98
+     - 1.43
+     - 1.78
+     - 5.49
+   * - 20 (pick)
+     - tt
+     - 0.51
+     - 0.59
+     - 0.63
+     - 1.00
+     - 3.09
+   * - 20 (pick)
+     - ss_cold
+     - 0.62
+     - 0.66
+     - 0.75
+     - 1.18
+     - 3.59
+   * - 20 (pick)
+     - ff_hot
+     - 0.40
+     - 0.52
+     - 0.51
+     - 0.83
+     - 2.65
+
+By hand at tt, with N = 2 and the gm/I_D that the sizer printed (8.05, 6.21 and 5.55 1/V):
+
+- NMOS unit: 8.05 x 11.8 mV um / sqrt(2 x 5.1 x 12.89 um²) = 0.83%, and with sqrt(1/4 + 1/8) the split gives 0.51%.
+- PMOS unit: 6.21 x 17.15 mV um / sqrt(2 x 8.45 x 7.16 um²) = 0.97%, or 0.99% with the beta term (0.0223 / sqrt(2 x 60.5) = 0.20%). With sqrt(1/4 + 1) the mirror gives 1.11%.
+- M_cs: 5.55 x 11.8 mV um / sqrt(2 x 0.84 x 4.27 um²) = 2.45%, and with sqrt(1/2 + 1/63) the remote copies give 1.76%.
+- Together sqrt(0.51² + 1.11² + 1.76²) = 2.14%, as the sizer writes.
+
+``huesteer check-spread --monte-carlo tt`` is the second simulation. It runs the tree of sizing.toml on the schematic in tt_mm, 25 trees to a deck and 8 decks with seeds from 5113, where each tree feeds its own N remote copies and 63 M_cs whose drains follow V_DS of the first copy. Every instance draws its own threshold shift, so the 200 trees are independent samples. It passes when the measured sigma lies within 3 standard errors of a sigma over 200 samples (15%) of the prediction. With ``--pick`` it runs the same tree with the picked N.
+
+.. list-table:: Full-scale sigma (%) at tt, prediction against our own Monte Carlo (build of commit 9dcf2ab)
+   :header-rows: 1
+
+   * - N
+     - Predicted
+     - Monte Carlo, 200 trees
+     - Ratio
+   * - 2
+     - 2.14
+     - 2.29
+     - 1.07
+   * - 20
+     - 1.00
+     - 1.04
+     - 1.05
+
+``huesteer check-spread`` (``make signoff-study``) reads code 63 of every linearity sample from sign-off's run folders (linearity_iout.txt in build/signoff/dac6_unary/spec/linearity/CORNER_sample_K) and compares its sigma at each corner with the prediction for the tree as built. A sigma over 30 samples has a standard error of 1/sqrt(58) = 13%, so the check allows 3 standard errors, 39%, either way. It fails on a missing sample, a sweep that is not 64 codes in order, an unreadable value or a prediction missing from sizing.toml. ``signoff run signoff/dac6_unary.toml --only spec -v`` on the build of commit 9dcf2ab gave:
+
+.. list-table:: Full scale over 30 linearity samples
+   :header-rows: 1
+
+   * - Corner
+     - Mean (uA)
+     - sigma (%)
+     - Predicted (%)
+     - Ratio
+     - Mean - 3 sigma (uA)
+     - Mean + 3 sigma (uA)
+   * - tt
+     - 62.94
+     - 2.50
+     - 2.14
+     - 1.17
+     - 58.22
+     - 67.66
+   * - ss_cold
+     - 62.89
+     - 2.94
+     - 2.52
+     - 1.17
+     - 57.34
+     - 68.43
+   * - ff_hot
+     - 62.99
+     - 2.10
+     - 1.78
+     - 1.18
+     - 59.02
+     - 66.96
+
+The first tree (single 2/1.94 um PMOS units, a 4:2 NMOS split, N = 2) spread by sigma 5.62%, 6.50% and 4.81% in the same run on the build of commit 6ee6a39, against 6.83%, 7.70% and 5.97% from the same equation with table gm/I_D, a ratio of 0.82. Both builds sit inside the bound on either side of the prediction, and our own Monte Carlo of 200 trees puts the prediction 5% to 7% low.
+
+The full_scale_spread row (63 uA within 5%, mean - 3 sigma against its min and mean + 3 sigma against its max) is therefore not met with N = 2. At ss_cold the lower end is 2.51 uA under 59.85 uA and the upper end 2.28 uA over 66.15 uA. It stays open until the remote bias draws the N of sizing.toml.
 
 Start-up
 --------
@@ -192,7 +326,7 @@ The ramp bench (benches/tree_ramp.sp) starts with every node at 0 (``uic``), IRE
 Extracted benches
 -----------------
 
-``signoff sim signoff/dac6_unary.toml tree`` and ``signoff sim signoff/dac6_unary.toml tree_ramp`` run the two benches on the extracted bias_tree and remote_bias (capacitance only) at the three corners, with IREF ideal. benches/tree.sp holds VSSB at 0 and drives the remote bias's VSS from a separate source. It prints IBN and IBC at the corner supply, their change over VDD from 3.0 V to 3.6 V, their change with VSS at -10 mV, 0 and +10 mV, and I(VDD) next to the 9 uA hand sum of the branch currents.
+``signoff sim signoff/dac6_unary.toml tree`` and ``signoff sim signoff/dac6_unary.toml tree_ramp`` run the two benches on the extracted bias_tree and remote_bias (capacitance only) at the three corners, with IREF ideal. benches/tree.sp holds VSSB at 0 and drives the remote bias's VSS from a separate source. It prints IBN and IBC at the corner supply, their change over VDD from 3.0 V to 3.6 V, their change with VSS at -10 mV, 0 and +10 mV, and I(VDD) next to the 15 uA hand sum of the branch currents. The figures below are from ``signoff run signoff/dac6_unary.toml --only spec -v`` on the build of commit 9dcf2ab.
 
 .. list-table::
    :header-rows: 1
@@ -203,65 +337,65 @@ Extracted benches
      - ff_hot
      - Row, limit
    * - IBN (uA)
-     - 2.0027
      - 2.0013
-     - 2.0044
+     - 2.0007
+     - 2.0020
      - tree_ibn, 1.96 to 2.04
    * - IBC (uA)
-     - 2.0022
-     - 2.0007
-     - 2.0039
+     - 2.0012
+     - 2.0005
+     - 2.0018
      - tree_ibc, 1.96 to 2.04
    * - IBN change over VDD (%)
-     - 0.056
-     - 0.061
-     - 0.052
+     - 0.025
+     - 0.028
+     - 0.021
      - tree_ibn_supply, 0.25
    * - IBC change over VDD (%)
-     - 0.065
-     - 0.070
-     - 0.064
+     - 0.029
+     - 0.032
+     - 0.025
      - tree_ibc_supply, 0.25
    * - IBN change over the ground offset (%)
-     - 0.0010
-     - 0.0012
-     - 0.0009
+     - 0.0003
+     - 0.0005
+     - 0.0003
      - tree_ibn_ground, 0.25
    * - IBC change over the ground offset (%)
-     - 0.0013
-     - 0.0017
-     - 0.0011
+     - 0.0004
+     - 0.0006
+     - 0.0003
      - tree_ibc_ground, 0.25
    * - I(VDD) (uA)
-     - 9.225
-     - 9.195
-     - 9.260
+     - 15.091
+     - 15.066
+     - 15.128
      - 
-   * - I(VDD) against the 9 uA hand sum (%)
-     - +2.50
-     - +2.17
-     - +2.89
+   * - I(VDD) against the 15 uA hand sum (%)
+     - +0.61
+     - +0.44
+     - +0.85
      - tree_supply_current, -5 to +5
-   * - IBN 10 us after the ramp (uA)
-     - 2.0027
-     - 2.0013
-     - 2.0044
-     - tree_startup, 2% from 2 uA
+   * - IBN 10 us after the ramp, from 2 uA (%)
+     - 0.066
+     - 0.034
+     - 0.099
+     - tree_startup, 2
 
-The supply current is 2% to 3% over the hand sum because the two feed units and the PMOS feed copy are not cascoded and run at a larger V_DS than the input diode. ``python3 doc/bias_tree_plots.py`` draws the plot below from the same runs.
+The supply current is under 1% over the hand sum. The two feed units and the PMOS feed copy are not cascoded and run at a larger V_DS than the input diode, but they are now a fifth of the tree's current. ``python3 doc/bias_tree_plots.py`` draws the plot below from the runs of the first tree and was not run again for this one.
 
 .. image:: bias_tree.png
 
 Layout
 ------
 
-``huesteer layout`` draws bias_tree after the unit cell and the array from the [tree] section of sizing.toml, with Magic's device generator for the devices and klayout.db for the rest. The cell is 49.97 um by 44.99 um (2,248 um²). The NMOS units and the NMOS cascodes form two rows inside a p+ tap ring tied to VSSB. The PMOS units and PMOS cascodes form two rows in one n-well, inside an n+ tap ring tied to VDD. A row holds at most eight devices and wraps beyond that.
+``huesteer layout`` draws bias_tree after the unit cell and the array from the [tree] section of sizing.toml, with Magic's device generator for the devices and klayout.db for the rest. The cell is 132.13 um by 86.43 um (11,420 um², bias_tree.area_um2 of sign-off, against 2,248 um² for the first tree). The NMOS units and the NMOS cascodes form four rows inside a p+ tap ring tied to VSSB. The PMOS units and PMOS cascodes form three rows in one n-well, inside an n+ tap ring tied to VDD. A row holds at most eight devices and wraps beyond that.
 
 A tap strip crosses each ring between every pair of rows. Without it, the four-site tree (four PMOS rows) breaks Magic's latch-up rule, which wants every p-diffusion within 15 um of an n-tap (LU.3).
 
 Every device drops its gate and source to met2 tracks below its row and raises its drain to a track above it, so each net has its own track in each channel and no riser crosses a strip. Nets with more than one track, and the ports, join their tracks with met3 trunks right of the rings, and the port trunks run to the top edge. VSSB and VDD tracks land on the met1 of their ring. IREF, IBN and IBC are labelled on their met3 trunks, VSSB on the p+ ring and VDD on the n+ ring.
 
-We ran ``signoff run`` on a configuration that lists bias_tree and remote_bias alone, with the specification's corners, the two tree benches and the nine tree rows, reading the same build (5 s). Every check passed, and the spec rows gave the figures above. The whole ``signoff run signoff/dac6_unary.toml`` was not run for this note.
+``signoff run signoff/dac6_unary.toml --only drc,lvs -v`` on the build of commit 9dcf2ab passed both checks for all four cells. The pex check was not run by itself. The spec run above ran its benches on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -269,15 +403,13 @@ We ran ``signoff run`` on a configuration that lists bias_tree and remote_bias a
    * - Check
      - Result
    * - drc
-     - no violation in the kit's KLayout deck or in Magic's full rules
+     - no violation
    * - lvs
-     - 24 devices and 5 ports match, port order as configured
-   * - pex
-     - 267.5 fF of wiring capacitance
+     - 42 devices and 5 ports match, port order as configured
 
-The same run with ``--only drc,lvs,pex`` on a four-site tree with the sizes of tests/cases/tree_four_sites.toml (60.77 um by 69.57 um, 36 devices, 11 ports) is clean too.
+For the first tree the same checks with ``--only drc,lvs,pex`` were clean on a four-site tree with the sizes of tests/cases/tree_four_sites.toml (60.77 um by 69.57 um, 36 devices, 11 ports). They were not run again after the tree grew.
 
 Tests
 -----
 
-tests/test_tree.py runs in about 37 s on two ngspice processes (``HUESTEER_JOBS=2 python3 -m pytest tests/test_tree.py``). It netlists the tree of a sized proof block with xschem and runs benches/tree.sp on it at the three corners, as a second simulation of the sizer's figures: every device is at least 50 mV above its edge at ss_cold and 3.0 V, IBN and IBC move less than 0.25% over the supply at every corner and agree with the sizer's sweep within 2%, and I(VDD) lies within 5% of the hand sum. The headroom equation for the IBC branch is held to the simulated cascode margin at ss_cold within 30 mV. The test also sizes a tree for four sites, holds the supply bound 5 mV either side, and checks that a load whose VBC is 2.75 V is refused under 3.0 V with nothing written. The layout tests check the labels and that each guard ring is closed around its own devices, for one site and for four.
+tests/test_tree.py (``HUESTEER_JOBS=2 python3 -m pytest tests/test_tree.py``) netlists the tree of a sized proof block with xschem and runs benches/tree.sp on it at the three corners, as a second simulation of the sizer's figures: every device is at least 50 mV above its edge at ss_cold and 3.0 V, IBN and IBC move less than 0.25% over the supply at every corner and agree with the sizer's sweep within 2%, and I(VDD) lies within 5% of the hand sum. The headroom equation for the IBC branch is held to the simulated cascode margin at ss_cold within 30 mV. The test also sizes a tree for four sites, holds the supply bound 5 mV either side, and checks that a load whose VBC is 2.75 V is refused under 3.0 V with nothing written. The layout tests check the labels and that each guard ring is closed around its own devices, for one site and for four. tests/test_fullscale.py holds the spread equation and the pick to figures worked by hand on flat gm/I_D tables, and tests/test_check_spread.py the own check on run folders written by the test, just inside and past its bound.

@@ -23,7 +23,7 @@ Every bench instantiates the extracted bias_tree and the extracted dac6_unary to
      - rise_ns, fall_ns, settle_ns to 0.5 LSB of the final current
    * - linearity
      - one DC sweep of a code source drives T[k] through smooth sources, 64 codes
-     - dnl_lsb, inl_lsb (endpoint line), unit_error_pct (code 32 minus 31)
+     - dnl_lsb, inl_lsb (endpoint line), unit_error_pct (code 32 minus 31), fs_ua (code 63)
 
 The linearity deck solves one operating point before its sweep and sets nodesets on every net of the tree from it (alterparam, then reset). Sign-off runs ngspice in HSPICE mode, which solves each point of a DC sweep from a cold start rather than from the previous point. From that start Newton does not converge on the tree: a leg's cascode cut off in one iteration leaves the node under it held only by its unit's output conductance, the next step is tens of volts, and the device limiting folds it back into a cycle. Without the seeds every code fell back to gmin stepping and a sample took 25 s to 40 s; with them each code converges in 13 to 16 iterations, a sample takes about 5 s at each corner, and the 64 currents agree with the unseeded sweep to 3e-9.
 
@@ -95,7 +95,7 @@ Results
      -
      -
 
-The supply current at full scale is the 4 uA of IREF plus the tree's 9 uA by hand. The array itself draws nothing static, so a dummy whose PMOS conducted would show as tens of uA. Settling is set by the rising edge, where the tail nodes of 63 units charge from the bias lines. It gates nothing.
+The supply current at full scale is the 4 uA of IREF plus the tree's branches by hand, 9 uA in that run and 15 uA since the tree was sized for matching. The array itself draws nothing static, so a dummy whose PMOS conducted would show as tens of uA. Settling is set by the rising edge, where the tail nodes of 63 units charge from the bias lines. It gates nothing.
 
 .. image:: dac6_unary_linearity.png
 
@@ -106,6 +106,32 @@ The supply current at full scale is the 4 uA of IREF plus the tree's 9 uA by han
 ``python3 doc/dac6_unary_benches.py`` draws these plots from the run folders of the same run.
 
 The sizer predicted a unit sigma of 2.60% and mean + 3 sigma of 0.10 LSB (DNL) and 0.33 LSB (INL) at tt (``huesteer predict``). ``huesteer check-sigma --report build/signoff/dac6_unary/report.json`` compares the prediction with sign-off's unit_mismatch figure (2.57% against 2.56% for code 32 minus 31, ratio 1.00) and with our own Monte Carlo of 400 units of the schematic (2.24% against 2.60%, ratio 0.86, inside the 15% bound but near it). The prediction takes gm/I_D of M_cs at V_DS = 1.65 V (5.81 1/V), while M_cs in the unit runs at about 0.46 V (5.64 1/V), which accounts for about 3% of the gap.
+
+Full-scale spread
+-----------------
+
+The project row full_scale_spread holds fs_ua over the 30 linearity samples of each corner. With statistic = "3sigma" and both limits, sign-off forms mean - 3 sigma and mean + 3 sigma at each corner and holds the first against min = 59.85 uA and the second against max = 66.15 uA (a trial configuration under build/ with one bench and rows set just inside and just past either end showed this). ``signoff run signoff/dac6_unary.toml --only spec -v`` gave the figures below, all other rows passing. The rows above were not run again.
+
+.. list-table:: full_scale_spread, mean - 3 sigma to mean + 3 sigma (uA)
+   :header-rows: 1
+
+   * - Build
+     - tt
+     - ss_cold
+     - ff_hot
+     - dnl, inl at the worst corner (LSB)
+   * - first tree, commit 6ee6a39
+     - 52.10 to 73.25
+     - 50.35 to 74.77
+     - 53.74 to 71.86
+     - 0.114, 0.393
+   * - tree sized for matching with N = 2, commit 9dcf2ab
+     - 58.22 to 67.66
+     - 57.34 to 68.43
+     - 59.02 to 66.96
+     - 0.105, 0.336
+
+The row is open until the remote bias draws the N that the sizer picks (N = 20, predicted 3.6% at ss_cold). The bias tree note gives the prediction, its hand calculation and the comparison with our own Monte Carlo and with these samples (``huesteer check-spread``).
 
 Planted faults
 --------------

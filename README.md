@@ -20,6 +20,7 @@ make test     # the tests, the open items and the sign-off run
 | `huesteer layout` | build/gds/unit_cell.gds, remote_bias.gds, bias_tree.gds, dac6_unary.gds |
 | `huesteer predict` | unit sigma and the DNL and INL statistic through the switching order |
 | `huesteer check-sigma [--report R]` | predicted unit sigma against our own Monte Carlo, and against sign-off's unit_mismatch figure |
+| `huesteer check-spread [--monte-carlo CORNER [--pick]]` | predicted full-scale sigma against code 63 of sign-off's linearity samples, or against our own Monte Carlo of the tree |
 | `huesteer check-layout build/gds/dac6_unary.gds` | common centroid, dummies and guard rings, from the layout's connectivity |
 | `huesteer sample-times FOLDER [--alone WORK]` | wall time of each sign-off run of one bench, and of the longest run again by itself |
 
