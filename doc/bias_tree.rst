@@ -260,21 +260,29 @@ By hand at tt, with N = 2 and the gm/I_D that the sizer printed (8.05, 6.21 and 
 
 ``huesteer check-spread --monte-carlo tt`` is the second simulation. It runs the tree of sizing.toml on the schematic in tt_mm, 25 trees to a deck and 8 decks with seeds from 5113, where each tree feeds its own N remote copies and 63 M_cs whose drains follow V_DS of the first copy. Every instance draws its own threshold shift, so the 200 trees are independent samples. It passes when the measured sigma lies within 3 standard errors of a sigma over 200 samples (15%) of the prediction. With ``--pick`` it runs the same tree with the picked N.
 
-.. list-table:: Full-scale sigma (%) at tt, prediction against our own Monte Carlo (build of commit 9dcf2ab)
+.. list-table:: Full-scale sigma (%), prediction against our own Monte Carlo (sizing of commit 9dcf2ab)
    :header-rows: 1
 
-   * - N
+   * - Corner
+     - N
      - Predicted
      - Monte Carlo, 200 trees
      - Ratio
-   * - 2
+   * - tt
+     - 2
      - 2.14
      - 2.29
      - 1.07
-   * - 20
+   * - tt
+     - 20
      - 1.00
      - 1.04
      - 1.05
+   * - ss_cold
+     - 2
+     - 2.52
+     - 2.68
+     - 1.06
 
 ``huesteer check-spread`` (``make signoff-study``) reads code 63 of every linearity sample from sign-off's run folders (linearity_iout.txt in build/signoff/dac6_unary/spec/linearity/CORNER_sample_K) and compares its sigma at each corner with the prediction for the tree as built. A sigma over 30 samples has a standard error of 1/sqrt(58) = 13%, so the check allows 3 standard errors, 39%, either way. It fails on a missing sample, a sweep that is not 64 codes in order, an unreadable value or a prediction missing from sizing.toml. ``signoff run signoff/dac6_unary.toml --only spec -v`` on the build of commit 9dcf2ab gave:
 
@@ -310,7 +318,7 @@ By hand at tt, with N = 2 and the gm/I_D that the sizer printed (8.05, 6.21 and 
      - 59.02
      - 66.96
 
-The first tree (single 2/1.94 um PMOS units, a 4:2 NMOS split, N = 2) spread by sigma 5.62%, 6.50% and 4.81% in the same run on the build of commit 6ee6a39, against 6.83%, 7.70% and 5.97% from the same equation with table gm/I_D, a ratio of 0.82. Both builds sit inside the bound on either side of the prediction, and our own Monte Carlo of 200 trees puts the prediction 5% to 7% low.
+The first tree (single 2/1.94 um PMOS units, a 4:2 NMOS split, N = 2) spread by sigma 5.62%, 6.50% and 4.81% in the same run on the build of commit 6ee6a39, against 6.83%, 7.70% and 5.97% from the same equation with table gm/I_D, a ratio of 0.82. Both builds sit inside the bound on either side of the prediction, and our own Monte Carlo of 200 trees puts the prediction 5% to 7% low at tt and ss_cold.
 
 The full_scale_spread row (63 uA within 5%, mean - 3 sigma against its min and mean + 3 sigma against its max) is therefore not met with N = 2. At ss_cold the lower end is 2.51 uA under 59.85 uA and the upper end 2.28 uA over 66.15 uA. It stays open until the remote bias draws the N of sizing.toml.
 

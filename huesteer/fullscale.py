@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field, replace
 
-from huesteer import InputError, mismatch
+from huesteer import InputError
 from huesteer.spice import Device
 
 # SPREAD TARGETS, % of full scale
@@ -60,7 +60,7 @@ class Choice:
 
 
 def worst_corner(spreads):
-    """The corner of the widest spread; on a tie, the first in CORNERS order that holds it."""
+    """The corner of the widest spread; on a tie, the first given."""
     if not spreads:
         raise InputError("no corner to judge")
     return max(spreads.values(), key=lambda spread: spread.spread_pct).corner
