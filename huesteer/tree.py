@@ -353,7 +353,6 @@ def choose_matching(design, unit_devices, models, copies=None):
     free = fullscale.pick(models, table, base, currents, cascodes, design.lsb_current, design.units, lengths)
     if copies is None or copies == free.counts.copies:
         return free, free
-    pmos_units(design, copies)
     built = fullscale.with_copies(models, table, free, copies, pmos_units(design, copies), currents, cascodes)
     return built, free
 
