@@ -23,7 +23,7 @@ Every bench instantiates the extracted bias_tree and the extracted dac6_unary to
      - rise_ns (IOUT), fall_ns (IOUTB), settle_ns (the larger), kick_vbn_mv, kick_vbc_mv, bias_kick_mv (the larger)
    * - linearity
      - one DC sweep of a code source drives T[k] through smooth sources, 64 codes
-     - dnl_lsb, inl_lsb (endpoint line), unit_error_pct (code 32 minus 31)
+     - dnl_lsb, inl_lsb (endpoint line), unit_error_pct (code 32 minus 31), fs_ua (code 63)
 
 The linearity deck solves one operating point before its sweep and sets nodesets on every net of the tree from it (alterparam, then reset). Sign-off runs ngspice in HSPICE mode, which solves each point of a DC sweep from a cold start rather than from the previous point. From that start Newton does not converge on the tree: a leg's cascode cut off in one iteration leaves the node under it held only by its unit's output conductance, the next step is tens of volts, and the device limiting folds it back into a cycle. Without the seeds every code fell back to gmin stepping and a sample took 25 s to 40 s; with them each code converges in 13 to 16 iterations, a sample takes about 5 s at each corner, and the 64 currents agree with the unseeded sweep to 3e-9.
 
@@ -95,7 +95,7 @@ Results
      -
      -
 
-The supply current at full scale is the 4 uA of IREF plus the tree's 9 uA by hand. The array itself draws nothing static, so a dummy whose PMOS conducted would show as tens of uA. The settling rows are given in their own section below.
+The supply current at full scale is the 4 uA of IREF plus the tree's branches by hand, 9 uA in that run and 15 uA since the tree was sized for matching. The array itself draws nothing static, so a dummy whose PMOS conducted would show as tens of uA. Settling is set by the rising edge, where the tail nodes of 63 units charge from the bias lines. It gates nothing. The settling rows are given in their own section below.
 
 .. image:: dac6_unary_linearity.png
 
@@ -153,6 +153,32 @@ The falling edge is the slower one at every corner. The first bench, in the sign
 The slow settling comes from the bias lines, not from the units' tail nodes. The T tracks in met3 cross the met2 VBN and VBC rails of every row below their own, so a full-scale step couples charge onto both lines. The deck of the tt run above, run again with ngspice with its waveforms written out, shows VBN rising from 1.134 V to 1.264 V at the end of the rising edge (1.252 V 1 ns later) and VBC rising from 1.541 V to 1.820 V. The falling edge pulls them down to 0.989 V and 1.227 V. Every M_cs gate moves with VBN, so IOUT starts at 113 uA after the rising edge, and IOUTB is at 28 uA 2 ns after the falling edge, 35 LSB low. Both outputs recover as the two remote M_cs recharge the lines. The tail nodes (the common source of the steering pair) are within 6.5 mV of their final value 2 ns after either edge. On the schematic netlists, which have no wiring capacitance, the same bench settles in under 1 ns at tt. The layout of this run has no grounded shield between the T tracks and the bias lines.
 
 Halving the time step to 0.05 ns moved rise_ns at tt from 273.864 ns to 273.867 ns, left fall_ns at 297.23 ns and moved the kicks by less than 1% (VBC 314.9 mV to 317.6 mV). That pair ran once, outside CI, with ngspice on the deck of the tt run above. tests/test_benches.py runs the same pair on the schematic netlists of the build at tt, in about 90 s on two cores. There fall_ns and settle_ns move by 2.6% (0.77 ns to 0.75 ns), but rise_ns moves by 13% (0.636 ns to 0.556 ns), six time steps after the edge, so that case is listed as an expected failure.
+
+Full-scale spread
+-----------------
+
+The project row full_scale_spread holds fs_ua over the 30 linearity samples of each corner. With statistic = "3sigma" and both limits, sign-off forms mean - 3 sigma and mean + 3 sigma at each corner and holds the first against min = 59.85 uA and the second against max = 66.15 uA (a trial configuration under build/ with one bench and rows set just inside and just past either end showed this). ``signoff run signoff/dac6_unary.toml --only spec -v`` gave the figures below, all other rows passing. The rows above were not run again.
+
+.. list-table:: full_scale_spread, mean - 3 sigma to mean + 3 sigma (uA)
+   :header-rows: 1
+
+   * - Build
+     - tt
+     - ss_cold
+     - ff_hot
+     - dnl, inl at the worst corner (LSB)
+   * - first tree, commit 6ee6a39
+     - 52.10 to 73.25
+     - 50.35 to 74.77
+     - 53.74 to 71.86
+     - 0.114, 0.393
+   * - tree sized for matching with N = 2, commit 9dcf2ab
+     - 58.22 to 67.66
+     - 57.34 to 68.43
+     - 59.02 to 66.96
+     - 0.105, 0.336
+
+The row is open until the remote bias draws the N that the sizer picks (N = 20, predicted 3.6% at ss_cold). The bias tree note gives the prediction, its hand calculation and the comparison with our own Monte Carlo and with these samples (``huesteer check-spread``).
 
 Planted faults
 --------------

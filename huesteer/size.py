@@ -31,7 +31,8 @@ GRID = 0.01                  # drawn sizes snap to this, um
 
 # BIAS CURRENTS
 # The remote bias holds COPIES full unit stacks, half of them in each point-symmetric half, so IBN
-# carries one unit current per copy. The cascode bias diode has two halves of one unit current each.
+# carries one unit current per copy until the tree's matching picks the count. The cascode bias diode
+# has two halves of one unit current each.
 COPIES = 2
 IBN_UNITS = COPIES
 IBC_UNITS = 2
@@ -58,6 +59,7 @@ class Plan:
     prediction: dict = field(default_factory=dict)
     tree: object = None
     copies: int = COPIES
+    matching: tuple = None       # (choice built, free pick) of the tree's matching
 
     @property
     def unit(self):
@@ -298,8 +300,7 @@ def remote_lines(plan, suffix, bc):
     for copy in range(1, plan.copies + 1):
         lines += d["cs"].instances(f"XMCS{copy}{suffix}", f"n{copy}{suffix}", ibn, "0", "0")
         lines.append(d["cas"].instance(f"XMCAS{copy}{suffix}", ibn, ibc, f"n{copy}{suffix}", "0"))
-    for half in (1, 2):
-        lines.append(bc.instance(f"XMBC{half}{suffix}", ibc, ibc, "0", "0"))
+    lines += [bc.instance(f"XMBC{half}{suffix}", ibc, ibc, "0", "0") for half in range(1, IBC_UNITS + 1)]
     return lines, ibn, ibc
 
 
@@ -440,7 +441,8 @@ def sizing_table(plan, design_path):
     d = plan.design
     table = {
         "design": {"name": d.name, "source": str(design_path), "bits": d.bits, "units": d.units,
-                   "lsb_current": d.lsb_current, "ibn": plan.ibn, "ibc": plan.ibc, "iref": d.iref, "sites": d.sites,
+                   "lsb_current": d.lsb_current, "ibn": plan.ibn, "ibc": plan.ibc, "remote_copies": plan.copies,
+                   "iref": d.iref, "sites": d.sites,
                    "supply_min": d.supply_min, "supply_nominal": d.supply_nominal, "supply_max": d.supply_max,
                    "compliance_min": d.compliance_min, "compliance_max": d.compliance_max},
         "device": {name: device_entry(dev) for name, dev in plan.devices.items()},
@@ -497,6 +499,15 @@ def size(design_path, models=None, workdir=None):
     say(f"matching: unit sigma {match['unit_sigma'] * 100:.2f}%"
         + (f" (target {match['target_sigma'] * 100:.2f}%)" if "target_sigma" in match else "")
         + f", mean + 3 sigma of the largest |DNL| {match['dnl_lsb']:.3f} LSB and |INL| {match['inl_lsb']:.3f} LSB")
+    plan.matching = tree_sizing.choose_matching(design, plan.devices, models, design.remote_copies)
+    built, free = plan.matching
+    plan.copies = built.counts.copies
+    say(f"matching: N = {free.counts.copies} remote copies of M_cs, {free.counts.diode} PMOS diode unit(s), "
+        f"tree units {free.n.w}/{free.n.l} and {free.p.w}/{free.p.l}, |mean| + 3 sigma of full scale "
+        + ", ".join(f"{corner} {value.spread_pct:.2f}%" for corner, value in free.spreads.items()))
+    if built is not free:
+        say(f"matching: built with N = {built.counts.copies} (remote_copies of the design input): "
+            + ", ".join(f"{corner} {value.spread_pct:.2f}%" for corner, value in built.spreads.items()))
     scan_bias_diode(plan, workdir)
     say(f"diode {plan.devices['bc'].w}/{plan.devices['bc'].l}; confirming at {', '.join(CHECK_CORNERS)}")
     failures = confirm(plan, workdir)
@@ -505,7 +516,7 @@ def size(design_path, models=None, workdir=None):
             f"{m['switch_drop'] * 1e3:.2f} mV, unit {m['unit_current'] * 1e6:.4f} uA, full scale {m['fs_change_pct']:.3f}%")
     if failures:
         raise InputError("the sized stack misses its margins, nothing written:\n  " + "\n  ".join(failures))
-    plan.tree = tree_sizing.size_tree(design, plan.devices, plan.margins, models, workdir)
+    plan.tree = tree_sizing.size_tree(design, plan.devices, plan.margins, models, workdir, plan.matching)
     return plan
 
 
