@@ -6,7 +6,7 @@ from huesteer.spice import Device
 
 # SPREAD TARGETS, % of full scale
 LIMIT_PCT = 5.0               # full_scale_spread row
-AIM_PCT = 4.0
+AIM_PCT = 3.5                 # leaves room for the sigma of 30 samples and the prediction's own error
 MEAN_ALLOWANCE_PCT = 0.5      # mean error allowed for before the tree is simulated
 
 COPIES_MAX = 32               # remote M_cs copies on IBN

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 
 from huesteer import InputError, design as design_input, read_sizing_file
-from huesteer.spice import NFET, PFET, Device, corners as spec_corners, header, require, run_many
+from huesteer.spice import NFET, PFET, Device, finger_name, corners as spec_corners, header, require, run_many
 
 # DESIGN RULES
 W_MIN = 0.42
@@ -502,7 +502,9 @@ def gm_probes(tree):
     for role in ("n", "p"):
         part = next(part for part in tree.parts() if part.role == role)
         found[role] = (probe("xtree", part, "gm"), f"abs({probe('xtree', part, 'id')})")
-    device = f"@m.xload1.xmcs1.m{NFET}"
+    cs = tree.load_devices["cs"]
+    first = finger_name("xmcs1", 1) if cs.fingers > 1 else "xmcs1"
+    device = f"@m.xload1.{first.lower()}.m{NFET}"
     found["cs"] = (f"{device}[gm]", f"abs({device}[id])")
     return found
 
