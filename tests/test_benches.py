@@ -95,7 +95,7 @@ def test_supply_measurement_by_hand(tmp_path):
     fs, idd, error, change = spice.require(values, ["fs_ua", "idd_ua", "idd_error_pct", "fs_change_pct"], "supply")
     assert fs == pytest.approx(63.0, rel=1e-4)
     assert idd == pytest.approx(10.0, rel=1e-4)
-    assert error == pytest.approx(100 * (10 - 19) / 19, rel=1e-4)
+    assert error == pytest.approx(100 * (10 - 41) / 41, rel=1e-4)
     assert change == pytest.approx(0.6, rel=1e-3)
 
 
@@ -205,16 +205,16 @@ def ramp_stand_in(ibn_ua, ibc_ua):
     # The tree's branches follow VDD up the ramp and hold their values from 3.0 V
     return [f"Bibn vdd ibn I = {ibn_ua}u * min(1, v(vdd) / 3.0)",
             f"Bibc vdd ibc I = {ibc_ua}u * min(1, v(vdd) / 3.0)",
-            ".subckt remote_bias IBN IBC VSS", "Rn IBN VSS 200k", "Rc IBC VSS 200k", ".ends"]
+            ".subckt remote_bias IBN IBC VSS", "Rn IBN VSS 20k", "Rc IBC VSS 200k", ".ends"]
 
 
-@pytest.mark.parametrize("ibn_ua, ibc_ua, error", [(2.02, 1.94, 3.0), (1.94, 2.02, 3.0), (2.06, 1.98, 3.0)])
+@pytest.mark.parametrize("ibn_ua, ibc_ua, error", [(24.24, 1.94, 3.0), (23.28, 2.02, 3.0), (24.72, 1.98, 3.0)])
 def test_ramp_takes_the_larger_error_of_ibn_and_ibc(ibn_ua, ibc_ua, error, tmp_path):
     values = spice.run(ideal_deck("tree_ramp", ramp_stand_in(ibn_ua, ibc_ua)), tmp_path, "tree_ramp")
     names = ["ramp_ibn_ua", "ramp_ibc_ua", "ibn_error_pct", "ibc_error_pct", "ramp_error_pct"]
     ibn, ibc, ibn_error, ibc_error, worst = spice.require(values, names, "tree_ramp")
     assert (ibn, ibc) == (pytest.approx(ibn_ua, rel=1e-4), pytest.approx(ibc_ua, rel=1e-4))
-    assert ibn_error == pytest.approx(100 * abs(ibn_ua / 2 - 1), abs=1e-3)
+    assert ibn_error == pytest.approx(100 * abs(ibn_ua / 24 - 1), abs=1e-3)
     assert ibc_error == pytest.approx(100 * abs(ibc_ua / 2 - 1), abs=1e-3)
     assert worst == pytest.approx(error, abs=1e-3)
 
@@ -259,3 +259,51 @@ def test_settling_moves_less_than_5_percent_with_half_the_time_step(step_pair, n
     full, half = [spice.require(values, [name], f"settling, {step}")[0]
                   for values, step in zip(step_pair, (STEP, HALF_STEP))]
     assert half == pytest.approx(full, rel=0.05)
+
+
+# DESIGN CURRENTS TYPED INTO THE BENCHES
+
+PROOF = ROOT / "tests" / "cases" / "proof_sizing.toml"
+BUILT = ROOT / "build" / "dac6_unary" / "sizing.toml"
+
+
+def proof_currents(path=PROOF):
+    import tomllib
+    table = tomllib.loads(path.read_text())
+    return {"ibn": table["design"]["ibn"] * 1e6, "ibc": table["design"]["ibc"] * 1e6,
+            "iref": table["design"]["iref"] * 1e6, "tree": table["tree"]["supply_hand"] * 1e6}
+
+
+def typed(bench, pattern):
+    found = re.findall(pattern, (ROOT / "benches" / f"{bench}.sp").read_text())
+    assert len(found) == 1, f"{bench}: {len(found)} matches of {pattern}"
+    return found[0]
+
+
+def hand_sum(bench):
+    terms = typed(bench, r"(?m)^let hand_ua = ([0-9. +]+)$")
+    return sum(float(term) for term in terms.split("+"))
+
+
+def test_benches_hold_the_proof_block_currents():
+    currents = proof_currents()
+    assert float(typed("unit", r"(?m)^Ibn vdd ibn ([0-9.]+)u$")) == pytest.approx(currents["ibn"])
+    assert float(typed("unit", r"(?m)^Ibc vdd ibc ([0-9.]+)u$")) == pytest.approx(currents["ibc"])
+    assert float(typed("tree_ramp", r"ibn_end / ([0-9.]+)u")) == pytest.approx(currents["ibn"])
+    assert float(typed("tree_ramp", r"ibc_end / ([0-9.]+)u")) == pytest.approx(currents["ibc"])
+    assert hand_sum("tree") == pytest.approx(currents["tree"])
+    assert hand_sum("supply") == pytest.approx(currents["iref"] + currents["tree"])
+
+
+def test_tree_rows_hold_the_proof_block_currents():
+    import tomllib
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "dac6_unary.toml").read_text())["spec"]}
+    currents = proof_currents()
+    for row, current in (("tree_ibn", currents["ibn"]), ("tree_ibc", currents["ibc"])):
+        assert (rows[row]["min"], rows[row]["max"]) == (pytest.approx(0.98 * current), pytest.approx(1.02 * current))
+
+
+def test_proof_case_is_the_built_sizing():
+    # The benches are typed for the proof case, so the build must size the same currents
+    assert BUILT.is_file(), f"{BUILT} is missing: run make first"
+    assert proof_currents(BUILT) == proof_currents()

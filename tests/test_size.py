@@ -55,7 +55,9 @@ def test_proof_block_device_rules(sized):
 
 def test_unit_current_interface(sized):
     plan, _ = sized
-    assert plan.ibn == pytest.approx(2 * plan.design.lsb_current)
+    built, _ = plan.matching
+    assert plan.copies == built.counts.copies and plan.copies % 2 == 0
+    assert plan.ibn == pytest.approx(plan.copies * plan.design.lsb_current)
     assert plan.ibc == pytest.approx(2 * plan.design.lsb_current)
 
 
@@ -250,9 +252,9 @@ def test_sizing_writes_fingers_and_copies(sized):
     table = tomllib.loads((folder / "sizing.toml").read_text())
     assert table["device"]["cs"]["fingers"] == plan.devices["cs"].fingers == 2
     assert "fingers" not in table["device"]["cas"]
-    assert table["remote"] == {"copies": size.COPIES}
-    assert table["design"]["ibn"] == pytest.approx(size.COPIES * plan.design.lsb_current)
-    assert schematic.read_structure(folder / "sizing.toml") == (2, size.COPIES)
+    assert table["remote"] == {"copies": plan.copies}
+    assert table["design"]["ibn"] == pytest.approx(plan.copies * plan.design.lsb_current)
+    assert schematic.read_structure(folder / "sizing.toml") == (2, plan.copies)
 
 
 def test_decks_hold_every_copy_and_finger(sized):

@@ -13,6 +13,7 @@ from huesteer.models import Models
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZED = CASES / "tree_sizing.toml"
+PROOF = CASES / "proof_sizing.toml"     # the proof block as built, whose currents the benches hold
 BENCH = ROOT / "benches" / "tree.sp"
 RAMP = ROOT / "benches" / "tree_ramp.sp"
 
@@ -27,11 +28,16 @@ def loaded():
     return tree.load_from_sizing(SIZED)
 
 
-def sized_tree():
-    """The proof block's tree as the sizer wrote it into the case, with its confirmed figures."""
-    found = tree.tree_from_sizing(SIZED)
-    sites, counts, _ = tree.read_tree(SIZED)
-    stored = tomllib.loads(SIZED.read_text())["tree"]["margin"]
+@pytest.fixture(scope="module")
+def proof_loaded():
+    return tree.load_from_sizing(PROOF)
+
+
+def sized_tree(path=SIZED):
+    """A tree as the sizer wrote it into a case, with its confirmed figures."""
+    found = tree.tree_from_sizing(path)
+    sites, counts, _ = tree.read_tree(path)
+    stored = tomllib.loads(path.read_text())["tree"]["margin"]
     assert (sites, counts) == (1, found.counts)
     return found, stored
 
@@ -46,10 +52,10 @@ def deck(title, corner, includes, body, vdd=None):
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tree_second")
-    schematic.write(SIZED, folder / "xschem", folder / "netlist", cells=("remote_bias",))
+    schematic.write(PROOF, folder / "xschem", folder / "netlist", cells=("remote_bias",))
     netlists = [folder / "netlist" / "bias_tree.spice", folder / "netlist" / "remote_bias.spice"]
     flawed = [CASES / "tree_flawed_startup.spice", folder / "netlist" / "remote_bias.spice"]
-    found, _ = sized_tree()
+    found, _ = sized_tree(PROOF)
     corners = spice.corners()
 
     # Every device's margin is printed after the bench's first operating point at ss_cold.
@@ -71,15 +77,15 @@ def test_tree_netlist_matches_the_cell(second):
     _, _, folder = second
     text = (folder / "netlist" / "bias_tree.spice").read_text()
     ports, elements = schematic.subcircuits(text)["bias_tree"]
-    found, _ = sized_tree()
+    found, _ = sized_tree(PROOF)
     assert ports == ("IREF", "IBN", "IBC", "VDD", "VSSB")
-    assert len(elements) == len(found.parts()) == 42
+    assert len(elements) == len(found.parts()) == 64   # 42 with two remote copies, and 22 more PMOS for the other 22
     assert all(element[-1] == "m=1" for element in elements)
 
 
 def test_supply_change_under_limit_at_every_corner(second):
     values, _, _ = second
-    found, stored = sized_tree()
+    found, stored = sized_tree(PROOF)
     for name in tree.CHECK_CORNERS:
         ibn, ibc = spice.require(values[name], ["ibn_supply_pct", "ibc_supply_pct"], name)
         assert 0 <= ibn < tree.SUPPLY_CHANGE_MAX_PCT, name
@@ -91,7 +97,7 @@ def test_supply_change_under_limit_at_every_corner(second):
 
 def test_currents_match_the_sizer(second):
     values, _, _ = second
-    found, stored = sized_tree()
+    found, stored = sized_tree(PROOF)
     for name, label in (("ss_cold", "ss_cold_3v0"), ("ff_hot", "ff_hot_3v6")):
         ibn, ibc = spice.require(values[name], ["ibn_ua", "ibc_ua"], name)
         assert ibn * 1e-6 == pytest.approx(stored[label]["ibn1"], rel=1e-3), name
@@ -101,7 +107,7 @@ def test_currents_match_the_sizer(second):
 
 def test_every_device_saturated_at_ss_cold_lowest_supply(second):
     values, names, _ = second
-    found, stored = sized_tree()
+    found, stored = sized_tree(PROOF)
     assert spice.corners()["ss_cold"].vdd == found.design.supply_min
     margins = dict(zip(names, spice.require(values["ss_cold"], names, "ss_cold")))
     saturation = {name: value for name, value in margins.items() if name.startswith("sat_")}
@@ -115,22 +121,24 @@ def test_every_device_saturated_at_ss_cold_lowest_supply(second):
         assert value == pytest.approx(stored["ss_cold_3v0"][group], abs=0.002), group
 
 
-def test_supply_bound_against_simulation(second, loaded, models):
-    # The bound for the IBC branch leaves its cascode SAT_MIN above its edge, so at supply.min the
-    # simulated margin should be supply.min - bound + SAT_MIN.
+def test_supply_bound_against_simulation(second, proof_loaded, models):
+    # The bound for the IBC branch leaves its cascode SAT_MIN above its edge with the bottom device at the
+    # middle of its window, so at supply.min the simulated margin should be supply.min - bound + SAT_MIN,
+    # plus whatever the bottom device sits below the window's middle.
     values, names, _ = second
-    proof, devices, load = loaded
+    proof, devices, load = proof_loaded
     needs = tree.size_equations(proof, devices, load, models).bounds
     need = next(value for value, corner, what in needs if corner == "ss_cold" and "into IBC" in what)
-    (margin,) = spice.require(values["ss_cold"], ["sat_mpcc1"], "ss_cold")
-    assert margin == pytest.approx(proof.supply_min - need + tree.SAT_MIN, abs=0.03)
+    margin, bottom = spice.require(values["ss_cold"], ["sat_mpcc1", "sat_mpc1"], "ss_cold")
+    middle = sum(tree.BOTTOM_WINDOW) / 2
+    assert margin == pytest.approx(proof.supply_min - need + tree.SAT_MIN + middle - bottom, abs=0.03)
 
 
 def test_supply_current_against_hand_sum(second):
-    # main leg 8 uA into four PMOS diode units, VCN feed 2 x 1 uA, VCP feed 1 uA, IBN and IBC 2 uA each
+    # main leg 8 uA into four PMOS diode units, VCN feed 2 x 1 uA, VCP feed 1 uA, IBN 24 uA, IBC 2 uA
     values, _, _ = second
-    found, stored = sized_tree()
-    assert found.supply_hand() == pytest.approx(15e-6)
+    found, stored = sized_tree(PROOF)
+    assert found.supply_hand() == pytest.approx(37e-6)
     supply, hand, error = spice.require(values["tt"], ["supply_ua", "hand_ua", "supply_error_pct"], "tt")
     assert hand == pytest.approx(found.supply_hand() * 1e6)
     assert supply == pytest.approx(hand, rel=0.05)
@@ -141,9 +149,9 @@ def test_supply_current_against_hand_sum(second):
 def test_ramp_starts_the_tree(second):
     values, _, _ = second
     ibn, ibc, error = spice.require(values["ramp"], ["ramp_ibn_ua", "ramp_ibc_ua", "ramp_error_pct"], "ramp")
-    assert ibn == pytest.approx(2.0, rel=0.02)
+    assert ibn == pytest.approx(24.0, rel=0.02)
     assert ibc == pytest.approx(2.0, rel=0.02)
-    assert error == pytest.approx(100 * max(abs(ibn / 2 - 1), abs(ibc / 2 - 1)), abs=1e-3)
+    assert error == pytest.approx(100 * max(abs(ibn / 24 - 1), abs(ibc / 2 - 1)), abs=1e-3)
     assert error < 2.0
 
 
@@ -515,7 +523,8 @@ def test_tree_of_the_sizing_carries_its_copies():
 
 
 def test_sizing_with_unmatched_copies_fails(tmp_path):
-    text = SIZED.read_text().replace("\ncopies = 2\n", "\ncopies = 4\n", 1)
+    text = SIZED.read_text().replace('ports = "IREF IBN IBC VDD VSSB"\ncopies = 2\n',
+                                     'ports = "IREF IBN IBC VDD VSSB"\ncopies = 4\n', 1)
     assert text != SIZED.read_text()
     path = tmp_path / "sizing.toml"
     path.write_text(text)
