@@ -1,3 +1,4 @@
+import math
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,6 +31,8 @@ SHIELD_TIES = 3      # vias from each shield to each VSS strip it crosses
 STUB_OVERLAP = 500   # met2 from a drop outside the unit's T line into it
 BUS = 1000           # IOUT and IOUTB buses above the grid, met2
 BUS_GAP = 600
+RAIL_COLUMN = 400     # met3 joining the IBN or IBC rails of a remote half's rows
+RAIL_COLUMN_SPACE = 400
 
 
 class ArrayError(InputError):
@@ -64,63 +67,114 @@ def read_order(path):
 
 # REMOTE BIAS HALF
 
-def remote_half(devices, fingers, stacks):
-    """stacks full unit stacks in a row, M_cs fingers under each cascode's drain, and one half of the VBC diode above."""
+def row_counts(stacks, rows):
+    """Stacks in each row, bottom to top, the lower rows taking one more when rows does not divide stacks."""
+    if type(stacks) is not int or type(rows) is not int or not 1 <= rows <= stacks:
+        raise ArrayError(f"{stacks!r} remote stacks can't be drawn in {rows!r} rows")
+    return [stacks // rows + (1 if row < stacks % rows else 0) for row in range(rows)]
+
+
+def half_rows(devices, fingers, stacks):
+    """The row count that gives the narrowest half no taller than the grid, fewest rows on a tie."""
+    _, (_, unit_height) = unit_cell(devices, fingers)
+    limit = (switching.ROWS + 2) * unit_height
+    best = None
+    for rows in range(1, stacks + 1):
+        _, (width, height), _ = remote_half(devices, fingers, stacks, rows)
+        if height <= limit and (best is None or width < best[1]):
+            best = rows, width
+    if best is None:
+        raise ArrayError(f"no row count fits {stacks} remote stacks into the grid's {limit / 1000:.2f} um")
+    return best[0]
+
+
+def remote_half(devices, fingers, stacks, rows=None):
+    """stacks full unit stacks in rows, M_cs fingers under each cascode's drain, and one half of the VBC diode above.
+
+    Each row has its own p+ tap strip and IBN and IBC rails, and two met3 columns at the right join the rails."""
     cs, cas, bc = devices["cs"], devices["cas"], devices["bc"]
+    if rows is None:
+        rows = half_rows(devices, fingers, stacks)
+    counts = row_counts(stacks, rows)
     sheet = Sheet("remote_half")
 
-    # ROWS, bottom to top
-    y_a = _snap(STRIP + CHANNEL + max(extent(cs, -1), extent(cas, -1)))
-    row_a_top = y_a + max(stack_top(cs, fingers), extent(cas, 1))
-    y_b = _snap(row_a_top + CHANNEL + extent(bc, -1))
+    # ROWS, bottom to top, each from its tap strip to the IBC channel above its stacks
+    below = max(extent(cs, -1), extent(cas, -1))
+    stack_height = max(stack_top(cs, fingers), extent(cas, 1))
+    y_a = _snap(STRIP + CHANNEL + below)
+    pitch = _snap(y_a + stack_height + CHANNEL)
+    pitch += (2 * GRID_NM - pitch % (2 * GRID_NM)) % (2 * GRID_NM)
+    rails = {"IBN": [], "IBC": []}
+    for row in range(rows):
+        base = row * pitch
+        rails["IBN"].append(base + _middle(STRIP, y_a - below))
+        rails["IBC"].append(base + _middle(y_a + stack_height, pitch))
+    y_b = _snap((rows - 1) * pitch + y_a + stack_height + CHANNEL + extent(bc, -1))
     height = _snap(y_b + extent(bc, 1) + 600)
     height += (2 * GRID_NM - height % (2 * GRID_NM)) % (2 * GRID_NM)
-    y_ibn = _middle(STRIP, y_a - max(extent(cs, -1), extent(cas, -1)))
-    y_ibc = _middle(row_a_top, y_b - extent(bc, -1))
+    rails["IBC"][-1] = _middle((rows - 1) * pitch + y_a + stack_height, y_b - extent(bc, -1))
 
     # STACKS, each with its IBN riser at the right
-    x = SPINE[1] + 300 - cs.body.left
-    row, cascodes, ibn_right = [], [], 0
-    for stack in range(stacks):
-        m_fingers = finger_stack(sheet, cs, fingers, x, y_a)
-        m_cs = m_fingers[0]
-        m_cas = sheet.place(cas, m_cs.diff.right + DIFF_GAP - cas.diff.left, y_a)
-        row += m_fingers + [m_cas]
-        cascodes.append(m_cas)
+    cascodes, right = [], 0
+    for row, count in enumerate(counts):
+        base, y_ibn, y_ibc = row * pitch, rails["IBN"][row], rails["IBC"][row]
+        x = SPINE[1] + 300 - cs.body.left
+        placed = []
+        for stack in range(count):
+            m_fingers = finger_stack(sheet, cs, fingers, x, base + y_a)
+            m_cs = m_fingers[0]
+            m_cas = sheet.place(cas, m_cs.diff.right + DIFF_GAP - cas.diff.left, base + y_a)
+            placed += m_fingers + [m_cas]
+            cascodes.append(m_cas)
 
-        y = m_cs.right.center().y
-        sheet.box("met1", m_cs.right.left, y - JOG // 2, m_cas.left.right, y + JOG // 2)
-        gate_strap(sheet, m_cs.bottom, y_ibn)
-        gate_strap(sheet, m_cas.top, y_ibc)
-        ibn_x = _snap(m_cas.right.right + 300)
-        jog(sheet, m_cas.right, ibn_x + VIA1_PAD)
-        sheet.box("met1", ibn_x, y_ibn - VIA1_PAD // 2, ibn_x + VIA1_PAD, m_cas.right.center().y + JOG // 2)
-        sheet.via1(ibn_x + VIA1_PAD // 2, y_ibn)
-        ibn_right = ibn_x + VIA1_PAD
+            y = m_cs.right.center().y
+            sheet.box("met1", m_cs.right.left, y - JOG // 2, m_cas.left.right, y + JOG // 2)
+            gate_strap(sheet, m_cs.bottom, y_ibn)
+            gate_strap(sheet, m_cas.top, y_ibc)
+            ibn_x = _snap(m_cas.right.right + 300)
+            jog(sheet, m_cas.right, ibn_x + VIA1_PAD)
+            sheet.box("met1", ibn_x, y_ibn - VIA1_PAD // 2, ibn_x + VIA1_PAD, m_cas.right.center().y + JOG // 2)
+            sheet.via1(ibn_x + VIA1_PAD // 2, y_ibn)
+            right = max(right, m_cas.body.right, ibn_x + VIA1_PAD)
 
-        # The first stack's sources reach the supply spine, the others run down their riser to the tap strip.
-        if stack == 0:
-            jog(sheet, m_cs.left, SPINE[0])
-        else:
-            riser = min(m_cs.bottom.left, m_cs.top.left) - MET1_SPACE
-            sheet.box("met1", riser - RISER, STRIP // 2, riser, m_cs.left.center().y)
-        x = _snap(max(m_cas.diff.right + DIFF_GAP, ibn_right + 900) - cs.body.left)
-    row_implants(sheet, row)
+            # The first stack's sources reach the supply spine, the others run down their riser to the tap strip.
+            if stack == 0:
+                jog(sheet, m_cs.left, SPINE[0])
+            else:
+                riser = min(m_cs.bottom.left, m_cs.top.left) - MET1_SPACE
+                sheet.box("met1", riser - RISER, base + STRIP // 2, riser, m_cs.left.center().y)
+            x = _snap(max(m_cas.diff.right + DIFF_GAP, ibn_x + VIA1_PAD + 900) - cs.body.left)
+        row_implants(sheet, placed)
+    top_cascode = cascodes[-counts[-1]]
 
     # DIODE HALF
     m_bc = sheet.place(bc, SPINE[1] + 300 - bc.body.left, y_b)
     row_implants(sheet, [m_bc])
     ibc_x = riser_x(m_bc.right)
-    width = _snap(max(cascodes[-1].body.right, ibn_right, m_bc.body.right, ibc_x + VIA1_PAD) + 600)
+    right = max(right, m_bc.body.right, ibc_x + VIA1_PAD)
+
+    # RAIL COLUMNS
+    columns = {}
+    if rows > 1:
+        columns["IBN"] = _snap(right + 600 + RAIL_COLUMN // 2)
+        columns["IBC"] = columns["IBN"] + RAIL_COLUMN + RAIL_COLUMN_SPACE
+        right = columns["IBC"] + RAIL_COLUMN // 2
+    width = _snap(right + 600)
     width += (2 * GRID_NM - width % (2 * GRID_NM)) % (2 * GRID_NM)
 
     # WELLS, TAPS AND RAILS
     sheet.box("hvi", 0, 0, width, height)
     sheet.box("boundary", 0, 0, width, height)
-    tap_strip(sheet, width, 0, STRIP, "p")
+    for row in range(rows):
+        tap_strip(sheet, width, row * pitch, row * pitch + STRIP, "p")
+        for net in ("IBN", "IBC"):
+            rail(sheet, width, rails[net][row], net)
     sheet.label("met1", "VSS", width // 2, STRIP // 2)
-    rail(sheet, width, y_ibn, "IBN")
-    rail(sheet, width, y_ibc, "IBC")
+    for net, x in columns.items():
+        sheet.box("met3", x - RAIL_COLUMN // 2, rails[net][0] - VIA2_PAD // 2,
+                  x + RAIL_COLUMN // 2, rails[net][-1] + VIA2_PAD // 2)
+        for y in rails[net]:
+            sheet.via2(x, y)
 
     # SUPPLY SPINE
     sheet.box("met1", SPINE[0], 0, SPINE[1], m_bc.left.center().y + JOG // 2)
@@ -128,12 +182,13 @@ def remote_half(devices, fingers, stacks):
 
     # BIAS DIODE
     # Land the diode's strap on the cascode's via, because a second via beside it breaks via spacing.
-    gate_strap(sheet, m_bc.bottom, y_ibc, cascodes[0].top.center().x)
+    y_ibc = rails["IBC"][-1]
+    gate_strap(sheet, m_bc.bottom, y_ibc, top_cascode.top.center().x)
     sheet.box("met1", ibc_x, y_ibc - VIA1_PAD // 2, ibc_x + RISER, m_bc.right.center().y + JOG // 2)
     sheet.box("met1", ibc_x, y_ibc - VIA1_PAD // 2, ibc_x + VIA1_PAD, y_ibc + VIA1_PAD // 2)
     sheet.via1(ibc_x + VIA1_PAD // 2, y_ibc)
     jog(sheet, m_bc.right, ibc_x + RISER)
-    return sheet, (width, height), {"IBN": y_ibn, "IBC": y_ibc, "VSS": STRIP // 2}
+    return sheet, (width, height), dict(rails, VSS=STRIP // 2)
 
 
 # ANCHORS READ BACK FROM A CELL
@@ -251,6 +306,15 @@ def track_offsets(unit, width):
     return offsets
 
 
+def stub_clearance(y, turned, rails, same_net):
+    """Least distance from a half's stub, on either side, to the grid rails it could touch; a rail of its own net
+    that the stub meets exactly counts as clear."""
+    gaps = [abs(stub - rail_y) for stub in (y, turned) for rail_y in rails]
+    if same_net:
+        gaps = [gap for gap in gaps if gap]
+    return min(gaps, default=math.inf)
+
+
 def draw(devices, order, fingers, copies):
     """The whole dac6_unary block: units, dummies, remote halves, rings, routing and pins."""
     top = Sheet(NAME)
@@ -312,10 +376,24 @@ def draw(devices, order, fingers, copies):
             taken.append(y)
             top.via2(x, y)
 
+    # Each net leaves its half on the one row rail whose stub, and the stub's turned copy, clear the grid's
+    # rails best, because the IBC stub runs under the VBN spine where the VBN rails start.
+    grid_rails = {net: [row_y(row, unit.labels[net][1]) for row in range(rows)] for net in ("VBN", "VBC")}
+
+    def clearance(net, y):
+        turned = 2 * centre.y - y
+        if net == "IBN":
+            return stub_clearance(y, turned, grid_rails["VBN"], True)
+        return min(stub_clearance(y, turned, grid_rails["VBN"], False),
+                   stub_clearance(y, turned, grid_rails["VBC"], True))
+
     right_edge = x_half + half_width
     half_vias = []
     for net, spine in (("IBN", spines["VBN"]), ("IBC", spines["VBC"])):
-        y = y_half + half_rails[net]
+        y = max((y_half + rail_y for rail_y in half_rails[net]), key=lambda y: clearance(net, y))
+        if clearance(net, y) < VIA2_PAD + MET1_SPACE:
+            raise ArrayError(f"no {net} rail of the remote half clears the grid's rails by "
+                             f"{(VIA2_PAD + MET1_SPACE) / 1000:.2f} um")
         both("met2", db.Box(right_edge - 100, y - VIA1_PAD // 2, spine, y + VIA1_PAD // 2))
         half_vias += [db.Point(spine, y), turn * db.Point(spine, y)]
     y = y_half + half_rails["VSS"]
@@ -346,6 +424,7 @@ def draw(devices, order, fingers, copies):
                 spine_via(x, y)
     for point in half_vias:
         spine_via(point.x, point.y)
+    vss_rails = {}
     for boundary in range(rows + 1):
         low = grid_y + boundary * height - (STRIP if boundary else 0)
         high = grid_y + boundary * height + (STRIP if boundary < rows else 0)
@@ -357,8 +436,29 @@ def draw(devices, order, fingers, copies):
                 top.via1(x, middle)
                 top.via2(x, middle)
         else:
-            top.box("met1", ring_inside - 100, low, grid_x, high)
-            top.box("met1", block_width - grid_x, low, block_width - ring_inside + 100, high)
+            vss_rails[boundary] = (low, high)
+
+    # VSS RAILS PAST THE HALVES
+    # A VSS rail that would cross a half stops at a met1 bar in the gap beside the half, and the bar runs on to
+    # the nearest VSS rail that reaches the ring, so the grid keeps its ground with or without the halves.
+    for side in (1, -1):
+        span = (y_half, y_half + half_height) if side > 0 else (2 * centre.y - y_half - half_height, 2 * centre.y - y_half)
+        blocked = {boundary for boundary, (low, high) in vss_rails.items()
+                   if low < span[1] + CLEAR and high > span[0] - CLEAR}
+        free = [boundary for boundary in vss_rails if boundary not in blocked]
+        if blocked and not free:
+            raise ArrayError("every VSS rail of the grid crosses a remote half, so none reaches the p+ ring")
+        bar = sorted(mirror_x // 2 + side * (edge - mirror_x // 2) for edge in (right_edge - 100, right_edge + 500))
+        ring_edge = ring_inside - 100 if side > 0 else block_width - ring_inside + 100
+        grid_edge = grid_x if side > 0 else block_width - grid_x
+        if blocked:
+            middle = (span[0] + span[1]) // 2
+            nearest = min(free, key=lambda boundary: abs(_middle(*vss_rails[boundary]) - middle))
+            ends = [y for boundary in blocked | {nearest} for y in vss_rails[boundary]] + list(span)
+            top.box("met1", bar[0], min(ends), bar[1], max(ends))
+        for boundary, (low, high) in vss_rails.items():
+            start = (bar[0] if side > 0 else bar[1]) if boundary in blocked else ring_edge
+            top.box("met1", start, low, grid_edge, high)
 
     # T TRACKS TO THE BOTTOM EDGE
     # Each track drops by via3 and via2 through an opening in its column's shield onto the unit's T line.

@@ -536,7 +536,7 @@ def unit_cell(devices, fingers, dummy=False):
 # REMOTE BIAS
 
 def remote_bias(devices, fingers, copies):
-    """Both remote halves side by side, their rails and tap strips abutting."""
+    """Both remote halves side by side, each row's rails and tap strip abutting, drawn in the rows of dac6_unary."""
     from huesteer import array
     half, (width, height), rails = array.remote_half(devices, fingers, copies // 2)
     sheet = Sheet("remote_bias")
@@ -545,8 +545,8 @@ def remote_bias(devices, fingers, copies):
         sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(index * width, 0)))
     sheet.box("boundary", 0, 0, 2 * width, height)
     sheet.label("met1", "VSS", width, rails["VSS"])
-    sheet.label("met2", "IBN", width, rails["IBN"])
-    sheet.label("met2", "IBC", width, rails["IBC"])
+    sheet.label("met2", "IBN", width, rails["IBN"][0])
+    sheet.label("met2", "IBC", width, rails["IBC"][0])
     return sheet, (2 * width, height)
 
 
