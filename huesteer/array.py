@@ -439,23 +439,17 @@ def draw(devices, order, fingers, copies):
             vss_rails[boundary] = (low, high)
 
     # VSS RAILS PAST THE HALVES
-    # A VSS rail that would cross a half stops at a met1 bar in the gap beside the half, and the bar runs on to
-    # the nearest VSS rail that reaches the ring, so the grid keeps its ground with or without the halves.
+    # A VSS rail that would cross a half stops at a met1 bar in the gap beside the half, and the bar runs down to
+    # the p+ ring, so the grid keeps its ground with or without the halves.
     for side in (1, -1):
         span = (y_half, y_half + half_height) if side > 0 else (2 * centre.y - y_half - half_height, 2 * centre.y - y_half)
         blocked = {boundary for boundary, (low, high) in vss_rails.items()
                    if low < span[1] + CLEAR and high > span[0] - CLEAR}
-        free = [boundary for boundary in vss_rails if boundary not in blocked]
-        if blocked and not free:
-            raise ArrayError("every VSS rail of the grid crosses a remote half, so none reaches the p+ ring")
         bar = sorted(mirror_x // 2 + side * (edge - mirror_x // 2) for edge in (right_edge - 100, right_edge + 500))
         ring_edge = ring_inside - 100 if side > 0 else block_width - ring_inside + 100
         grid_edge = grid_x if side > 0 else block_width - grid_x
         if blocked:
-            middle = (span[0] + span[1]) // 2
-            nearest = min(free, key=lambda boundary: abs(_middle(*vss_rails[boundary]) - middle))
-            ends = [y for boundary in blocked | {nearest} for y in vss_rails[boundary]] + list(span)
-            top.box("met1", bar[0], min(ends), bar[1], max(ends))
+            top.box("met1", bar[0], ring_inside - 100, bar[1], max(vss_rails[boundary][1] for boundary in blocked))
         for boundary, (low, high) in vss_rails.items():
             start = (bar[0] if side > 0 else bar[1]) if boundary in blocked else ring_edge
             top.box("met1", start, low, grid_edge, high)
