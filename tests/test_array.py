@@ -211,6 +211,122 @@ def test_eight_copies_pass_the_layout_check(eight_copies, capsys):
     assert "16 M_cs fingers on IBN, centroid 0.00 nm" in out
 
 
+# REMOTE ROWS
+
+def cascode_rows(source, cell="remote_half"):
+    """Cascodes in each row of a half, bottom to top, read from their placements."""
+    ys = [instance.trans.disp.y for instance in source.cell(cell).each_inst()
+          if instance.cell.name == "nfet_g5v0d10v5_w0p84_l1"]
+    return [ys.count(y) for y in sorted(set(ys))]
+
+
+def built_devices(output, sizing):
+    sizes = layout.read_sizing(sizing)
+    return {role: layout.Device(size, output / "devices" / f"{size.name}.gds") for role, size in sizes.items()}
+
+
+@pytest.mark.parametrize("stacks, rows, counts", [
+    (12, 4, [3, 3, 3, 3]),
+    (12, 5, [3, 3, 2, 2, 2]),
+    (12, 12, [1] * 12),
+    (1, 1, [1]),
+])
+def test_row_counts(stacks, rows, counts):
+    assert array.row_counts(stacks, rows) == counts
+
+
+@pytest.mark.parametrize("stacks, rows", [(12, 0), (12, 13), (12, "4"), (0, 1)])
+def test_impossible_row_counts_are_refused(stacks, rows):
+    with pytest.raises(array.ArrayError, match="can't be drawn in"):
+        array.row_counts(stacks, rows)
+
+
+@pytest.mark.parametrize("y, turned, rails, same_net, expected", [
+    (1000, 5000, [0, 3000], False, 1000),
+    (1000, 5000, [3000, 0], False, 1000),
+    (5000, 1000, [0, 3000], False, 1000),
+    (0, 5000, [0, 3000], False, 0),
+    (0, 5000, [0, 3000], True, 2000),
+    (0, 5000, [3000, 0], True, 2000),
+])
+def test_stub_clearance(y, turned, rails, same_net, expected):
+    assert array.stub_clearance(y, turned, rails, same_net) == expected
+
+
+def test_stub_clearance_without_rails_is_unbounded():
+    assert array.stub_clearance(0, 0, [], False) == float("inf")
+
+
+def test_two_copies_keep_one_row(block):
+    assert cascode_rows(block) == [1]
+
+
+def test_eight_copies_draw_one_stack_a_row(eight_copies):
+    source = db.Layout()
+    source.read(str(eight_copies / "gds" / "dac6_unary.gds"))
+    assert cascode_rows(source) == [1, 1, 1, 1]
+
+
+@pytest.fixture(scope="module")
+def many_copies(tmp_path_factory):
+    output = tmp_path_factory.mktemp("many_copies")
+    layout.build(CASES / "sizing_24_copies.toml", output)
+    return output
+
+
+def test_24_copies_pass_the_layout_check(many_copies, capsys):
+    from huesteer import check_layout
+    passed = check_layout.main(many_copies / "gds" / "dac6_unary.gds", CASES / "sizing_24_copies.toml")
+    out = capsys.readouterr().out
+    assert passed, out
+    assert "48 M_cs fingers on IBN, centroid 0.00 nm" in out and "26 cascode and diode copies" in out
+
+
+def test_24_copies_take_the_narrowest_rows_that_fit(many_copies):
+    devices = built_devices(many_copies, CASES / "sizing_24_copies.toml")
+    _, (_, unit_height) = layout.unit_cell(devices, 2)
+    limit = (array.switching.ROWS + 2) * unit_height
+    sizes = {rows: array.remote_half(devices, 2, 12, rows)[1] for rows in range(1, 13)}
+    chosen = array.half_rows(devices, 2, 12)
+    fitting = {rows: width for rows, (width, height) in sizes.items() if height <= limit}
+    assert sizes[chosen][1] <= limit
+    assert sizes[chosen][0] == min(fitting.values())
+    assert all(width > sizes[chosen][0] for rows, width in fitting.items() if rows < chosen)
+
+    source = db.Layout()
+    source.read(str(many_copies / "gds" / "dac6_unary.gds"))
+    assert cascode_rows(source) == array.row_counts(12, chosen)
+    assert device_count(source, "remote_half", "nfet_g5v0d10v5_w0p42_l4") == 24
+    assert device_count(source, "remote_half", "nfet_g5v0d10v5_w0p42_l12") == 1
+
+
+def test_24_copies_in_remote_bias_use_the_same_half(many_copies):
+    block, bias = db.Layout(), db.Layout()
+    block.read(str(many_copies / "gds" / "dac6_unary.gds"))
+    bias.read(str(many_copies / "gds" / "remote_bias.gds"))
+    assert cascode_rows(bias) == cascode_rows(block)
+    assert bias.top_cells()[0].bbox().height() == block.cell("remote_half").bbox().height()
+
+
+def test_rows_that_do_not_divide_the_stacks(tmp_path, monkeypatch, capsys):
+    from huesteer import check_layout
+    monkeypatch.setattr(array, "half_rows", lambda devices, fingers, stacks: 5)
+    layout.build(CASES / "sizing_24_copies.toml", tmp_path)
+    source = db.Layout()
+    source.read(str(tmp_path / "gds" / "dac6_unary.gds"))
+    assert cascode_rows(source) == [3, 3, 2, 2, 2]
+    passed = check_layout.main(tmp_path / "gds" / "dac6_unary.gds", CASES / "sizing_24_copies.toml")
+    assert passed, capsys.readouterr().out
+
+
+def test_half_taller_than_any_grid_is_refused(many_copies, monkeypatch):
+    devices = built_devices(many_copies, CASES / "sizing_24_copies.toml")
+    sheet, (width, _) = layout.unit_cell(devices, 2)
+    monkeypatch.setattr(array, "unit_cell", lambda devices, fingers: (sheet, (width, 100)))
+    with pytest.raises(array.ArrayError, match="no row count fits 12 remote stacks"):
+        array.half_rows(devices, 2, 12)
+
+
 def test_fingers_share_their_gate_bars(block):
     unit = block.cell("unit_cell")
     fingers = sorted((instance for instance in unit.each_inst() if instance.cell.name == "nfet_g5v0d10v5_w0p42_l4"),
