@@ -31,7 +31,7 @@ SHIELD_TIES = 3      # vias from each shield to each VSS strip it crosses
 STUB_OVERLAP = 500   # met2 from a drop outside the unit's T line into it
 BUS = 1000           # IOUT and IOUTB buses above the grid, met2
 BUS_GAP = 600
-RAIL_COLUMN = 400     # met3 joining the IBN or IBC rails of a remote half's rows
+RAIL_COLUMN = 400    # met3 joining the IBN or IBC rails of a remote half's rows
 RAIL_COLUMN_SPACE = 400
 
 
