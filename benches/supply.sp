@@ -15,8 +15,8 @@ op
 let full_scale = -i(vout)
 let fs_ua = full_scale * 1e6
 let idd_ua = -i(vdd) * 1e6
-* IREF (4 uA) comes from VDD here, and the tree draws 37 uA by hand; the array itself draws nothing static
-let hand_ua = 4 + 37
+* IREF (4 uA) comes from VDD here, and the tree draws 39 uA by hand; the array itself draws nothing static
+let hand_ua = 4 + 39
 let idd_error_pct = 100 * (idd_ua - hand_ua) / hand_ua
 print fs_ua idd_ua hand_ua idd_error_pct
 dc Vdd 3.0 3.6 0.05

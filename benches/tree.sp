@@ -14,8 +14,8 @@ op
 let ibn_ua = i(Vsn) * 1e6
 let ibc_ua = i(Vsc) * 1e6
 let supply_ua = -i(Vdd) * 1e6
-* main leg 8 uA, VCN feed 1 uA twice, VCP feed 1 uA, IBN 24 uA, IBC 2 uA
-let hand_ua = 8 + 1 + 1 + 1 + 24 + 2
+* main leg 8 uA, VCN feed 1 uA twice, VCP feed 1 uA, IBN 26 uA, IBC 2 uA
+let hand_ua = 8 + 1 + 1 + 1 + 26 + 2
 let supply_error_pct = 100 * (supply_ua - hand_ua) / hand_ua
 print ibn_ua ibc_ua supply_ua hand_ua supply_error_pct
 * Vectors stay in their own plot, so the corner-supply values travel on as variables.

@@ -16,7 +16,7 @@ meas tran ibn_end find i(Vsn) at=20u
 meas tran ibc_end find i(Vsc) at=20u
 let ramp_ibn_ua = ibn_end * 1e6
 let ramp_ibc_ua = ibc_end * 1e6
-let ibn_error_pct = 100 * abs(ibn_end / 24u - 1)
+let ibn_error_pct = 100 * abs(ibn_end / 26u - 1)
 let ibc_error_pct = 100 * abs(ibc_end / 2u - 1)
 let ramp_error_pct = ibn_error_pct
 if ibc_error_pct > ramp_error_pct

@@ -1,7 +1,7 @@
 * unit cell with its remote bias, output swept over the compliance range
-* IBN and IBC are ideal here, in place of the bias tree, one unit current for each of the 24 remote copies on IBN
+* IBN and IBC are ideal here, in place of the bias tree, one unit current for each of the 26 remote copies on IBN
 Vdd vdd 0 {vdd}
-Ibn vdd ibn 24u
+Ibn vdd ibn 26u
 Ibc vdd ibc 2u
 Xbias ibn ibc 0 remote_bias
 Xunit t ibn ibc out outb vdd 0 unit_cell

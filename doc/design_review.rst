@@ -55,10 +55,55 @@ The plan was reviewed before any design work by reviewers who saw only the requi
    * - 9
      - The currents between the blocks were not defined, so a remote bias split into two halves fed with one unit current would give a 0.5 uA LSB. Every row is relative (endpoint LSB, relative full scale), and sigma moves too little for the factor of 1.5 to notice.
      - high
-     - IBN is one unit current for each full unit stack of the remote bias ([remote] copies, two for the proof block) and IBC is two unit currents into two diode halves, written in sizing.toml. The sizer fails when one unit's current is more than 2% from lsb_current at any corner, and the unit bench holds the extracted unit to 1 uA within 2%.
+     - IBN is one unit current for each full unit stack of the remote bias ([remote] copies, 26 for the proof block since row 13) and IBC is two unit currents into two diode halves, written in sizing.toml. The sizer fails when one unit's current is more than 2% from lsb_current at any corner, and the unit bench holds the extracted unit to 1 uA within 2%.
      - tests/test_size.py; the unit_current and unit_steering rows, and the full_scale row (63 uA within 2% from the extracted tree and array at every corner) in signoff/dac6_unary.toml
    * - 10
-     - The units' cells keep the common centroid, but their current sources do not. Alternate rows are mirrored, so M_cs sits 1.89 um below its cell's centre in upright rows and above it in mirrored rows, and the on-set of M_cs devices is up to 2.2 um off the centre in y (code 1). The remote-bias M_cs pair sits 2.2 um right of and 0.3 um below the units' M_cs centroid.
+     - The units' cells keep the common centroid, but their current sources do not. Alternate rows are mirrored, so M_cs sits 1.89 um below its cell's centre in upright rows and above it in mirrored rows, and the on-set of M_cs devices is up to 2.2 um off the centre in y (code 1). The remote-bias M_cs pair of the first release sat 2.2 um right of and 0.3 um below the units' M_cs centroid (not measured again for the 26 copies).
      - low
      - None for now. A linear gradient of 1 %/mm moves a code's current by about 2e-5 of one unit through this offset, against a unit sigma of 2.6%. Mirroring the unit about its own centre line would remove it, at the cost of a second unit layout.
      - huesteer check-layout prints the unit-cell centroids; the device offset is noted in doc/layout_check.rst
+
+Review of the first release
+---------------------------
+
+The signed-off first release (commit 5374d1a) was probed with a sign-off run at another seed, on its extracted netlists and on waveforms of the settling deck. Each case below was mended at its cause, and no limit was eased. The figures before and after are in Verification of dac6_unary, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - The T tracks run in met3 over the met2 VBN and VBC rails of every row below their own (29 fF from the switching nets to IBN and 32 fF to IBC in the extraction). A full-scale step kicks VBN by 145 mV and VBC by 315 mV at tt, and the output took 283 ns to 389 ns to settle while two remote M_cs recharged the lines.
+     - high
+     - The T tracks run on met4 over a met3 plate on VSS in every column, opened only where a track drops to its unit. The extracted coupling falls to 5.5 fF (IBN) and 19 fF (IBC), most of what is left coming from inside the unit cell. The 26 remote copies of row 13 give VBN thirteen times the conductance of the two copies before, so it recovers that much faster.
+     - shield part of ``huesteer check-layout`` (every crossing of a switching net over IBN or IBC has VSS metal between); ``huesteer coupling`` in ``make test``; rows bias_kick and settling (stretch). The coupling left in the unit cell and under the output columns stands in signoff/pending as huesteer:bias_coupling
+   * - 12
+     - The settling bench read only IOUT, which carries nothing at code 0, so its falling edge said nothing. Under trapezoidal integration I(Vout) alternated between time points and the figure moved with the step, and at ff_hot the final-value window began 11 ns after the settled point.
+     - medium
+     - Each edge is read on the output that carries the current after it, with Gear integration, 1 us phases, the final value from the last 200 ns of each phase, and a settled point that must fall in the first 500 ns or the deck fails.
+     - tests/test_benches.py (stand-ins with both edges in both orders, late edges and missing nets fail); the half-step test on the schematic netlists, where fall_ns and settle_ns move under 5% and rise_ns, which settles in 0.6 ns without wiring, moves 13% and is a listed miss
+   * - 13
+     - The tree's mismatch spread full scale by sigma 5.6% (tt), 6.5% (ss_cold) and 4.8% (ff_hot), 52 uA to 75 uA at mean and 3 sigma, and no row saw it. The 1:1 PMOS mirror of single 2/1.94 um devices, the 4:2 NMOS split and two remote M_cs against 63 units each took a share.
+     - high
+     - The sizer scales every mirror device of the tree with the fitted A_VT (NMOS unit 6.25/15.78 um, PMOS unit 10.15/8.54 um, a four-unit PMOS diode, a 4:8 NMOS split) and picks 26 remote copies of the unit stack, so that abs(mean) + 3 sigma of full scale is predicted at most 3.0% at every corner. IBN becomes 26 uA and the tree draws 39 uA.
+     - own row full_scale_spread (mean - 3 sigma and mean + 3 sigma of code 63 within 63 uA +-5%, 30 samples, three corners); ``huesteer check-spread`` against sign-off's samples and against our own Monte Carlo of 200 trees; the hand calculation in Bias tree
+   * - 14
+     - A single M_cs halved from 0.84 um to 0.42 um carried 0.45 to 0.58 of a unit because of the narrow-width shift, so the halved_unit fault failed the dnl row only at ss_cold.
+     - medium
+     - M_cs is two fingers of 0.42/4.27 um in the units and in every remote copy, and the fault drops one finger. The own row dnl_nominal holds the largest |DNL| without mismatch to 0.1 LSB at every corner.
+     - the halved_unit fault fails dnl_nominal at tt, ss_cold and ff_hot (0.494 LSB), in three runs instead of 90 samples
+   * - 15
+     - The start-up bench fed IREF from a source held at full supply while VDD ramped, and judged IBN only.
+     - low
+     - IREF follows the ramping VDD, and the row takes the larger error of IBN and IBC.
+     - row tree_startup at three corners; tests/test_tree.py shows the tree with the faulty feed staying off under the new bench
+   * - 16
+     - With 24 remote copies drawn in one row, each remote half grew to 12 stacks side by side and dac6_unary to 369 um by 98 um (36,067 um²), twice the area of the array itself.
+     - medium
+     - Each half stacks its copies in as many rows as the grid's height allows (12 rows of one stack), with two met3 columns joining the rows' IBN and IBC rails. The block is 172.5 um by 97.7 um (16,853 um²).
+     - tests/test_array.py (row splits, 2, 8 and 24 copies, a five-row build through the layout check); drc, lvs and pex in the sign-off run; huesteer check-layout (remote centroid at the array centre)

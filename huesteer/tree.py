@@ -335,6 +335,11 @@ def mirror_length(models, kind, current, vov):
     return length
 
 
+def parallel(device):
+    """One device of the fingers' total width, whose area and current density are the fingers' together."""
+    return Device(device.kind, round(device.w * device.fingers, 2), device.l)
+
+
 def choose_matching(design, unit_devices, models, copies=None):
     """Remote copies and mirror sizes for the full-scale spread, as (the choice built, the free pick).
 
@@ -343,8 +348,8 @@ def choose_matching(design, unit_devices, models, copies=None):
     """
     from huesteer import fullscale, mismatch
     table = mismatch.coefficients(models.source)
-    base = dict(base_devices(design, models), cs=unit_devices["cs"], input=round(design.iref / design.lsb_current),
-                ibc=1, feeds=2 * FEED_UNITS)
+    base = dict(base_devices(design, models), cs=parallel(unit_devices["cs"]),
+                input=round(design.iref / design.lsb_current), ibc=1, feeds=2 * FEED_UNITS)
     currents = {"n": design.lsb_current, "p": branch_current(design), "cs": design.lsb_current}
     cascodes = {"nc": Device("nfet", W_N, L_CASCODE), "pc": Device("pfet", W_P, L_CASCODE),
                 "cas": unit_devices["cas"]}

@@ -95,7 +95,7 @@ def test_supply_measurement_by_hand(tmp_path):
     fs, idd, error, change = spice.require(values, ["fs_ua", "idd_ua", "idd_error_pct", "fs_change_pct"], "supply")
     assert fs == pytest.approx(63.0, rel=1e-4)
     assert idd == pytest.approx(10.0, rel=1e-4)
-    assert error == pytest.approx(100 * (10 - 41) / 41, rel=1e-4)
+    assert error == pytest.approx(100 * (10 - 43) / 43, rel=1e-4)
     assert change == pytest.approx(0.6, rel=1e-3)
 
 
@@ -208,13 +208,13 @@ def ramp_stand_in(ibn_ua, ibc_ua):
             ".subckt remote_bias IBN IBC VSS", "Rn IBN VSS 20k", "Rc IBC VSS 200k", ".ends"]
 
 
-@pytest.mark.parametrize("ibn_ua, ibc_ua, error", [(24.24, 1.94, 3.0), (23.28, 2.02, 3.0), (24.72, 1.98, 3.0)])
+@pytest.mark.parametrize("ibn_ua, ibc_ua, error", [(26.26, 1.94, 3.0), (25.22, 2.02, 3.0), (26.78, 1.98, 3.0)])
 def test_ramp_takes_the_larger_error_of_ibn_and_ibc(ibn_ua, ibc_ua, error, tmp_path):
     values = spice.run(ideal_deck("tree_ramp", ramp_stand_in(ibn_ua, ibc_ua)), tmp_path, "tree_ramp")
     names = ["ramp_ibn_ua", "ramp_ibc_ua", "ibn_error_pct", "ibc_error_pct", "ramp_error_pct"]
     ibn, ibc, ibn_error, ibc_error, worst = spice.require(values, names, "tree_ramp")
     assert (ibn, ibc) == (pytest.approx(ibn_ua, rel=1e-4), pytest.approx(ibc_ua, rel=1e-4))
-    assert ibn_error == pytest.approx(100 * abs(ibn_ua / 24 - 1), abs=1e-3)
+    assert ibn_error == pytest.approx(100 * abs(ibn_ua / 26 - 1), abs=1e-3)
     assert ibc_error == pytest.approx(100 * abs(ibc_ua / 2 - 1), abs=1e-3)
     assert worst == pytest.approx(error, abs=1e-3)
 

@@ -9,6 +9,7 @@ import pytest
 
 from huesteer import InputError, design, schematic, size, spice, tree, tree_layout
 from huesteer.models import Models
+from huesteer.spice import Device
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -79,7 +80,7 @@ def test_tree_netlist_matches_the_cell(second):
     ports, elements = schematic.subcircuits(text)["bias_tree"]
     found, _ = sized_tree(PROOF)
     assert ports == ("IREF", "IBN", "IBC", "VDD", "VSSB")
-    assert len(elements) == len(found.parts()) == 64   # 42 with two remote copies, and 22 more PMOS for the other 22
+    assert len(elements) == len(found.parts()) == 66   # 42 with two remote copies, and 24 more PMOS for the other 24
     assert all(element[-1] == "m=1" for element in elements)
 
 
@@ -135,10 +136,10 @@ def test_supply_bound_against_simulation(second, proof_loaded, models):
 
 
 def test_supply_current_against_hand_sum(second):
-    # main leg 8 uA into four PMOS diode units, VCN feed 2 x 1 uA, VCP feed 1 uA, IBN 24 uA, IBC 2 uA
+    # main leg 8 uA into four PMOS diode units, VCN feed 2 x 1 uA, VCP feed 1 uA, IBN 26 uA, IBC 2 uA
     values, _, _ = second
     found, stored = sized_tree(PROOF)
-    assert found.supply_hand() == pytest.approx(37e-6)
+    assert found.supply_hand() == pytest.approx(39e-6)
     supply, hand, error = spice.require(values["tt"], ["supply_ua", "hand_ua", "supply_error_pct"], "tt")
     assert hand == pytest.approx(found.supply_hand() * 1e6)
     assert supply == pytest.approx(hand, rel=0.05)
@@ -149,9 +150,9 @@ def test_supply_current_against_hand_sum(second):
 def test_ramp_starts_the_tree(second):
     values, _, _ = second
     ibn, ibc, error = spice.require(values["ramp"], ["ramp_ibn_ua", "ramp_ibc_ua", "ramp_error_pct"], "ramp")
-    assert ibn == pytest.approx(24.0, rel=0.02)
+    assert ibn == pytest.approx(26.0, rel=0.02)
     assert ibc == pytest.approx(2.0, rel=0.02)
-    assert error == pytest.approx(100 * max(abs(ibn / 24 - 1), abs(ibc / 2 - 1)), abs=1e-3)
+    assert error == pytest.approx(100 * max(abs(ibn / 26 - 1), abs(ibc / 2 - 1)), abs=1e-3)
     assert error < 2.0
 
 
@@ -543,3 +544,19 @@ def test_spread_written_for_the_built_tree_and_the_pick():
             assert entry["sigma_pct"] == pytest.approx(total, rel=1e-3)
             assert entry["spread_pct"] == pytest.approx(abs(entry["mean_pct"]) + 3 * entry["sigma_pct"], rel=1e-3)
     assert max(stored["pick"][corner]["spread_pct"] for corner in tree.CHECK_CORNERS) <= 4.0
+
+
+# FINGERS IN THE SPREAD
+
+def test_parallel_fingers_count_their_whole_area():
+    merged = tree.parallel(Device("nfet", 0.42, 4.27, fingers=2))
+    assert (merged.w, merged.l, merged.fingers) == (0.84, 4.27, 1)
+    assert tree.parallel(Device("pfet", 2.0, 1.0)) == Device("pfet", 2.0, 1.0)
+
+
+def test_matching_takes_m_cs_as_its_fingers_together(proof_loaded, models):
+    # Each finger alone would count sqrt(2) too much mismatch for the remote copies
+    design, devices, _ = proof_loaded
+    assert devices["cs"].fingers == 2
+    built, free = tree.choose_matching(design, devices, models)
+    assert built.cs == free.cs == Device("nfet", round(2 * devices["cs"].w, 2), devices["cs"].l)
