@@ -1,7 +1,7 @@
 Bias tree
 =========
 
-The bias tree turns the reference current IREF into the two currents that each remote bias site needs: IBN into the N copies of M_cs in the remote bias, N unit currents, and IBC into its two VBC diode halves, two unit currents. The proof block is built with N = 2, so both are 2 uA. IREF enters an NMOS diode, NMOS legs copy it into a PMOS diode, and PMOS branches source IBN and IBC to every site. Every mirror is cascoded in the wide-swing form, and each cascode gate has its own reduced-W/L diode on its own feed.
+The bias tree turns the reference current IREF into the two currents that each remote bias site needs: IBN into the N copies of M_cs in the remote bias, N unit currents, and IBC into its two VBC diode halves, two unit currents. The proof block is built with N = 26, so IBN is 26 uA and IBC 2 uA. IREF enters an NMOS diode, NMOS legs copy it into a PMOS diode, and PMOS branches source IBN and IBC to every site. Every mirror is cascoded in the wide-swing form, and each cascode gate has its own reduced-W/L diode on its own feed.
 
 .. list-table:: bias_tree ports (one site)
    :header-rows: 1
@@ -61,7 +61,7 @@ All NMOS bodies are on VSSB and all PMOS bodies on VDD.
      - 1
      - VCP diode
 
-VDD therefore carries 8 uA (main leg) + 2 x 1 uA (VCN feed) + 1 uA (VCP feed) + (N + 2) uA for each site, which is 15 uA for one site with N = 2 and 27 uA for four.
+VDD therefore carries 8 uA (main leg) + 2 x 1 uA (VCN feed) + 1 uA (VCP feed) + (N + 2) uA for each site, which is 39 uA for one site with N = 26.
 
 .. list-table:: bias_tree devices
    :header-rows: 1
@@ -196,67 +196,42 @@ where M is the number of main leg units, D the PMOS diode units, B = N/2 the PMO
 
 The sizer first picks N, D and the two unit sizes with gm/I_D from the tables (V_DS = 1.65 V) and 0.5% of mean error allowed for. N runs over the even numbers up to 32 and D from 1 to 4. The NMOS and PMOS units grow in steps of 50 nm of W, each with the L that keeps its overdrive, and for every N and D the choice of least gate area with abs(mean) + 3 sigma_FS at most 4% at tt, ss_cold and ff_hot is kept. The gate area counts the tree's units and cascodes and the N remote copies of M_cs and M_cas. Of the choices within 10% of the least area, the one of least current wins. After the operating points it predicts again, with gm/I_D of each device at its own V_DS and the simulated mean error of IBN and of one unit at the corner supply, and writes both the tree as built and the free pick into [tree.spread] of sizing.toml and into sizing_report.md.
 
-For the proof block the pick is N = 20 and D = 4, with NMOS units of 5.1/12.89 um and PMOS units of 8.45/7.16 um (1,958 um² of gate area, 28 uA in the main leg and IBN). The remote bias still draws two copies of M_cs, so the design input sets remote_copies = 2, and the sizer builds the picked tree with N = 2. It also notes that abs(mean) + 3 sigma of full scale is then over 5%.
+For the proof block the pick is N = 26 and D = 4, with NMOS units of 6.25/15.78 um and PMOS units of 10.15/8.54 um (3,104 um² of gate area, 34 uA in the main leg and IBN). The sizer aims at 3.5% rather than at the row's 5%, so that the spread of a sigma over 30 samples (13%) and the prediction's own error stay inside the row. M_cs enters as its two 0.42 um fingers together (0.84/4.27 um), because they sit side by side and carry one unit current between them.
 
-.. list-table:: Predicted full-scale sigma (%), gm/I_D from the operating points
+.. list-table:: Predicted full-scale sigma (%), gm/I_D from the operating points, sizing of designs/dac6_unary.toml at commit 5e71560
    :header-rows: 1
 
-   * - N
-     - Corner
+   * - Corner
      - NMOS split
      - PMOS mirror
      - Remote copies
      - sigma_FS
      - abs(mean) + 3 sigma
-   * - 2 (built)
-     - tt
+   * - tt
+     - 0.41
+     - 0.47
+     - 0.56
+     - 0.84
+     - 2.63
+   * - ss_cold
      - 0.51
-     - 1.11
-     - 1.76
-     - 2.14
-     - 6.51
-   * - 2 (built)
-     - ss_cold
+     - 0.53
      - 0.62
-     - 1.24
-     - 2.10
-     - 2.52
-     - 7.62
-   * - 2 (built)
-     - ff_hot
-     - 0.40
-     - 0.98
-     - 1.43
-     - 1.78
-     - 5.49
-   * - 20 (pick)
-     - tt
-     - 0.51
-     - 0.59
-     - 0.63
-     - 1.00
-     - 3.09
-   * - 20 (pick)
-     - ss_cold
-     - 0.62
-     - 0.66
-     - 0.75
-     - 1.18
-     - 3.59
-   * - 20 (pick)
-     - ff_hot
-     - 0.40
-     - 0.52
-     - 0.51
-     - 0.83
-     - 2.65
+     - 0.96
+     - 2.95
+   * - ff_hot
+     - 0.33
+     - 0.42
+     - 0.48
+     - 0.72
+     - 2.31
 
-By hand at tt, with N = 2 and the gm/I_D that the sizer printed (8.05, 6.21 and 5.55 1/V):
+By hand at tt, with the gm/I_D that the sizer printed (8.01, 6.20 and 5.44 1/V):
 
-- NMOS unit: 8.05 x 11.8 mV um / sqrt(2 x 5.1 x 12.89 um²) = 0.83%, and with sqrt(1/4 + 1/8) the split gives 0.51%.
-- PMOS unit: 6.21 x 17.15 mV um / sqrt(2 x 8.45 x 7.16 um²) = 0.97%, or 0.99% with the beta term (0.0223 / sqrt(2 x 60.5) = 0.20%). With sqrt(1/4 + 1) the mirror gives 1.11%.
-- M_cs: 5.55 x 11.8 mV um / sqrt(2 x 0.84 x 4.27 um²) = 2.45%, and with sqrt(1/2 + 1/63) the remote copies give 1.76%.
-- Together sqrt(0.51² + 1.11² + 1.76²) = 2.14%, as the sizer writes.
+- NMOS unit: 8.01 x 11.8 mV um / sqrt(2 x 6.25 x 15.78 um²) = 0.67%, and with sqrt(1/4 + 1/8) the split gives 0.41%.
+- PMOS unit: 6.20 x 17.15 mV um / sqrt(2 x 10.15 x 8.54 um²) = 0.81%, or 0.83% with the beta term (0.0223 / sqrt(2 x 86.7) = 0.17%). With sqrt(1/4 + 1/13) the mirror gives 0.47%.
+- M_cs: 5.44 x 11.8 mV um / sqrt(2 x 0.84 x 4.27 um²) = 2.40%, and with sqrt(1/26 + 1/63) the remote copies give 0.56%.
+- Together sqrt(0.41² + 0.47² + 0.56²) = 0.84%, as the sizer writes.
 
 ``huesteer check-spread --monte-carlo tt`` is the second simulation. It runs the tree of sizing.toml on the schematic in tt_mm, 25 trees to a deck and 8 decks with seeds from 5113, where each tree feeds its own N remote copies and 63 M_cs whose drains follow V_DS of the first copy. Every instance draws its own threshold shift, so the 200 trees are independent samples. It passes when the measured sigma lies within 3 standard errors of a sigma over 200 samples (15%) of the prediction. With ``--pick`` it runs the same tree with the picked N.
 

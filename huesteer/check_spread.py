@@ -19,6 +19,7 @@ STANDARD_ERRORS = 3.0         # bound on measured / predicted sigma
 MC_TREES = 25                 # trees in one deck, each with its own draw of every device
 MC_DECKS = 8
 MC_SEED = 5113
+MC_MEAN_TOLERANCE = 0.05      # the deck's full scale against units x lsb_current, which a lost finger halves
 
 
 def say(text):
@@ -187,11 +188,23 @@ def monte_carlo_deck(tree, corner, trees, seed):
                   f"Xtree{index} iref{index} ibn{index} ibc{index} vdd 0 bias_tree",
                   f"Xload{index} ibn{index} ibc{index} 0 remote_bias",
                   f"Efs{index} d{index} 0 xload{index}.n1 0 1"]
-        lines += [cs.instance(f"XU{index}_{unit}", f"d{index}", f"ibn{index}", "0", "0") for unit in range(design.units)]
+        for unit in range(design.units):
+            lines += cs.instances(f"XU{index}_{unit}", f"d{index}", f"ibn{index}", "0", "0")
     control = ["op"] + [f"let fs{index} = -1e6 * i(Efs{index})" for index in range(trees)]
     control += ["print " + " ".join(f"fs{index}" for index in range(start, min(trees, start + 10)))
                 for start in range(0, trees, 10)]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def check_mean(values, design, corner):
+    """Fail unless the Monte Carlo's mean full scale is the block's, units x lsb_current within MC_MEAN_TOLERANCE."""
+    if len(values) == 0:
+        raise InputError(f"own Monte Carlo at {corner}: no full-scale values")
+    full_scale = design.units * design.lsb_current * 1e6
+    mean = float(np.mean(values))
+    if not abs(mean / full_scale - 1) <= MC_MEAN_TOLERANCE:
+        raise InputError(f"own Monte Carlo at {corner}: full scale mean {mean:.3f} uA is more than "
+                         f"{100 * MC_MEAN_TOLERANCE:g}% from {full_scale:g} uA, so the deck does not hold the block")
 
 
 def monte_carlo(tree, corner_name, workdir, decks=MC_DECKS, trees=MC_TREES, seed=MC_SEED):
@@ -222,6 +235,7 @@ def check_monte_carlo(sizing, corner, workdir, which="built"):
     values = monte_carlo(tree, corner, Path(workdir) / which)
     sigma = 100 * values.std(ddof=1) / values.mean()
     ratio = sigma / predicted[corner]
+    check_mean(values, tree.design, corner)
     limit = bound(len(values))
     say(f"own Monte Carlo at {corner}: {len(values)} trees with N = {tree.copies} ({which}), full scale mean "
         f"{values.mean():.3f} uA, sigma {sigma:.3f}% against {predicted[corner]:.3f}% predicted, ratio {ratio:.3f} "

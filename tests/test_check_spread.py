@@ -151,3 +151,34 @@ def test_config_without_the_row_fails(tmp_path):
 
 def test_project_row_settings():
     assert check_spread.row_settings() == (30, CORNERS)
+
+
+# OWN MONTE CARLO DECK
+
+def test_monte_carlo_deck_draws_every_finger_of_every_unit():
+    from huesteer import spice, tree
+    found = tree.tree_from_sizing(CASES / "proof_sizing.toml")
+    deck = check_spread.monte_carlo_deck(found, spice.corners()["tt"], 2, 1)
+    cs = found.load_devices["cs"]
+    units = [line for line in deck.splitlines() if line.startswith("XU0_")]
+    assert cs.fingers == 2 and len(units) == 63 * cs.fingers
+    assert {line.split()[0] for line in units} == {f"XU0_{unit}F{finger}" for unit in range(63) for finger in (1, 2)}
+
+
+@pytest.mark.parametrize("scale, fails", [(1.049, False), (0.951, False), (1.051, True), (0.949, True), (0.5, True)])
+def test_monte_carlo_mean_must_be_the_block_full_scale(scale, fails):
+    from huesteer import design
+    proof = design.load(ROOT / "designs" / "dac6_unary.toml")
+    values = np.full(10, 63.0 * scale)
+    if fails:
+        with pytest.raises(InputError, match="full scale mean"):
+            check_spread.check_mean(values, proof, "tt")
+    else:
+        check_spread.check_mean(values, proof, "tt")
+
+
+def test_monte_carlo_mean_of_nothing_fails():
+    from huesteer import design
+    proof = design.load(ROOT / "designs" / "dac6_unary.toml")
+    with pytest.raises(InputError):
+        check_spread.check_mean(np.array([]), proof, "tt")
