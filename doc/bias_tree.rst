@@ -114,7 +114,7 @@ Sizing
 
 Before it writes anything, the sizer runs the tree with one remote bias on every site (the unit sizes of sizing.toml, VSS at 0) at tt, ss_cold and ff_hot, each at VDD = 3.0 V and 3.6 V, and sweeps VDD over that range. It fails when any device is less than 50 mV above BSIM's vdsat, when IBN or IBC is more than 2% from its design value, or when either moves more than 0.25% over the supply range. The same run prints gm/I_D of the first NMOS unit, the first PMOS unit and the first remote M_cs at each corner supply, for the spread prediction. The least margin in each group, from that run:
 
-.. list-table:: V_DS - vdsat (mV), least in each group
+.. list-table:: V_DS - vdsat (mV), least in each group, sizing of the CI run of commit 5e71560
    :header-rows: 1
 
    * - Corner, VDD
@@ -127,61 +127,61 @@ Before it writes anything, the sizer runs the tree with one remote bias on every
      - IBN (uA)
      - IBC (uA)
    * - tt, 3.0 V
-     - 180
-     - 516
-     - 1001
-     - 219
-     - 620
+     - 182
+     - 514
+     - 1076
+     - 163
+     - 679
      - 1367
-     - 2.0010
+     - 26.014
      - 2.0008
    * - tt, 3.6 V
-     - 189
-     - 506
-     - 1601
-     - 219
-     - 620
+     - 192
+     - 504
+     - 1676
+     - 163
+     - 679
      - 1954
+     - 26.022
      - 2.0015
-     - 2.0014
    * - ss_cold, 3.0 V
-     - 174
-     - 650
-     - 972
-     - 195
-     - 806
+     - 177
+     - 647
+     - 1034
+     - 149
+     - 853
      - 1341
-     - 2.0007
-     - 2.0005
+     - 26.009
+     - 2.0004
    * - ss_cold, 3.6 V
-     - 182
-     - 641
-     - 1572
-     - 195
-     - 839
+     - 185
+     - 639
+     - 1634
+     - 149
+     - 888
      - 1930
+     - 26.018
      - 2.0012
-     - 2.0011
    * - ff_hot, 3.0 V
-     - 195
+     - 198
      - 321
-     - 1045
-     - 244
-     - 336
+     - 1137
+     - 174
+     - 409
      - 1386
-     - 2.0016
-     - 2.0013
+     - 26.022
+     - 2.0014
    * - ff_hot, 3.6 V
-     - 207
+     - 210
      - 308
-     - 1644
-     - 244
-     - 335
+     - 1737
+     - 175
+     - 409
      - 1969
-     - 2.0020
-     - 2.0018
+     - 26.028
+     - 2.0019
 
-sizing_report.md lists every device with V_DS - vdsat and V_GS - V_TH, where V_TH is BSIM's threshold with body effect. The input cascodes and the main PMOS cascode have the least room at ff_hot, where the low thresholds put IREF and VGP closest to the cascodes' sources. VCN stays between 1.37 V and 1.49 V above VSSB, and VCP between 1.71 V and 1.87 V below VDD, at every corner and supply.
+sizing_report.md lists every device with V_DS - vdsat and V_GS - V_TH, where V_TH is BSIM's threshold with body effect. The input cascodes and the main PMOS cascode have the least room at ff_hot, where the low thresholds put IREF and VGP closest to the cascodes' sources. VCN stays between 1.37 V and 1.50 V above VSSB, and VCP between 1.71 V and 1.81 V below VDD, at every corner and supply. The PMOS units sit 149 mV to 175 mV above their edge, below the middle of their window, because the 13 units of the IBN branch and the four of the diode share one VCP diode length.
 
 The tree also bounds the supply. Before any simulation the sizer works out, for each corner, what the PMOS branch into IBC needs (VBC of the remote bias, the PMOS unit's edge plus 200 mV, the cascode's edge plus 50 mV), what the PMOS diode over the cascoded NMOS leg needs, and what each feed needs. The largest is 2.316 V (PMOS branch at ff_hot) for the proof block, and a design whose supply.min is below it is refused with that bound, and nothing is written. A design whose iref is not a whole number of lsb_current units is refused too.
 
@@ -235,31 +235,31 @@ By hand at tt, with the gm/I_D that the sizer printed (8.01, 6.20 and 5.44 1/V):
 
 ``huesteer check-spread --monte-carlo tt`` is the second simulation. It runs the tree of sizing.toml on the schematic in tt_mm, 25 trees to a deck and 8 decks with seeds from 5113, where each tree feeds its own N remote copies and 63 M_cs whose drains follow V_DS of the first copy. Every instance draws its own threshold shift, so the 200 trees are independent samples. It passes when the measured sigma lies within 3 standard errors of a sigma over 200 samples (15%) of the prediction. With ``--pick`` it runs the same tree with the picked N.
 
-.. list-table:: Full-scale sigma (%), prediction against our own Monte Carlo (sizing of commit 9dcf2ab)
+The deck also holds the mean of the 200 full-scale currents to 63 unit currents within 5%. A first version of it drew one finger of each unit's M_cs and gave 31.5 uA, which the ratio of sigmas alone did not show.
+
+.. list-table:: Full-scale sigma (%), prediction against our own Monte Carlo (sizing of commit 5e71560, ``huesteer check-spread --monte-carlo CORNER`` at commit 0327524)
    :header-rows: 1
 
    * - Corner
      - N
      - Predicted
      - Monte Carlo, 200 trees
+     - Mean (uA)
      - Ratio
    * - tt
-     - 2
-     - 2.14
-     - 2.29
-     - 1.07
-   * - tt
-     - 20
-     - 1.00
-     - 1.04
-     - 1.05
+     - 26
+     - 0.839
+     - 0.783
+     - 63.03
+     - 0.93
    * - ss_cold
-     - 2
-     - 2.52
-     - 2.68
-     - 1.06
+     - 26
+     - 0.963
+     - 0.897
+     - 63.01
+     - 0.93
 
-``huesteer check-spread`` (``make signoff-study``) reads code 63 of every linearity sample from sign-off's run folders (linearity_iout.txt in build/signoff/dac6_unary/spec/linearity/CORNER_sample_K) and compares its sigma at each corner with the prediction for the tree as built. A sigma over 30 samples has a standard error of 1/sqrt(58) = 13%, so the check allows 3 standard errors, 39%, either way. It fails on a missing sample, a sweep that is not 64 codes in order, an unreadable value or a prediction missing from sizing.toml. ``signoff run signoff/dac6_unary.toml --only spec -v`` on the build of commit 9dcf2ab gave:
+``huesteer check-spread`` (``make signoff-study``) reads code 63 of every linearity sample from sign-off's run folders (linearity_iout.txt in build/signoff/dac6_unary/spec/linearity/CORNER_sample_K) and compares its sigma at each corner with the prediction for the tree as built. A sigma over 30 samples has a standard error of 1/sqrt(58) = 13%, so the check allows 3 standard errors, 39%, either way. It fails on a missing sample, a sweep that is not 64 codes in order, an unreadable value or a prediction missing from sizing.toml. In the CI run of commit 5e71560 (``make signoff-study``) it gave:
 
 .. list-table:: Full scale over 30 linearity samples
    :header-rows: 1
@@ -272,30 +272,28 @@ By hand at tt, with the gm/I_D that the sizer printed (8.01, 6.20 and 5.44 1/V):
      - Mean - 3 sigma (uA)
      - Mean + 3 sigma (uA)
    * - tt
-     - 62.94
-     - 2.50
-     - 2.14
-     - 1.17
-     - 58.22
-     - 67.66
+     - 63.11
+     - 0.737
+     - 0.839
+     - 0.88
+     - 61.71
+     - 64.50
    * - ss_cold
-     - 62.89
-     - 2.94
-     - 2.52
-     - 1.17
-     - 57.34
-     - 68.43
+     - 63.09
+     - 0.851
+     - 0.963
+     - 0.88
+     - 61.48
+     - 64.70
    * - ff_hot
-     - 62.99
-     - 2.10
-     - 1.78
-     - 1.18
-     - 59.02
-     - 66.96
+     - 63.13
+     - 0.629
+     - 0.717
+     - 0.88
+     - 61.94
+     - 64.32
 
-The first tree (single 2/1.94 um PMOS units, a 4:2 NMOS split, N = 2) spread by sigma 5.62%, 6.50% and 4.81% in the same run on the build of commit 6ee6a39, against 6.83%, 7.70% and 5.97% from the same equation with table gm/I_D, a ratio of 0.82. Both builds sit inside the bound on either side of the prediction, and our own Monte Carlo of 200 trees puts the prediction 5% to 7% low at tt and ss_cold.
-
-The full_scale_spread row (63 uA within 5%, mean - 3 sigma against its min and mean + 3 sigma against its max) is therefore not met with N = 2. At ss_cold the lower end is 2.51 uA under 59.85 uA and the upper end 2.28 uA over 66.15 uA. It stays open until the remote bias draws the N of sizing.toml.
+The first tree (single 2/1.94 um PMOS units, a 4:2 NMOS split, N = 2) spread by sigma 5.62%, 6.50% and 4.81% in the CI run of commit 87a1988, against 6.83%, 7.70% and 5.97% from the same equation with table gm/I_D, a ratio of 0.82. The prediction is high by 12% against these samples and by 7% against our own Monte Carlo of 200 trees, both inside their bounds. The full_scale_spread row holds at every corner, with 1.6 uA to spare at the low end at ss_cold.
 
 Start-up
 --------
@@ -304,14 +302,14 @@ The design review found that a tree whose NMOS cascode bias diode is fed from a 
 
 Both cascode bias diodes are therefore fed by uncascoded NMOS units whose gates hang on IREF. IREF pulls its node up whenever the input cascodes are off, which turns both feeds on, so VCN and VCP are set before any cascoded leg conducts. No cascode gate depends on itself.
 
-The ramp bench (benches/tree_ramp.sp) starts with every node at 0 (``uic``) and ramps VDD from 0 to the corner supply in 10 us. IREF is fed from the ramping VDD. It gives its 4 uA once VDD is 0.2 V above the IREF node and falls linearly to zero below that, as the drain of a PMOS mirror would, so the reference cannot hold the tree's input up before the supply is there. The bench prints IBN and IBC 10 us after the ramp, the error of each against its 2 uA, and the larger error (ramp_error_pct, row tree_startup).
+The ramp bench (benches/tree_ramp.sp) starts with every node at 0 (``uic``) and ramps VDD from 0 to the corner supply in 10 us. IREF is fed from the ramping VDD. It gives its 4 uA once VDD is 0.2 V above the IREF node and falls linearly to zero below that, as the drain of a PMOS mirror would, so the reference cannot hold the tree's input up before the supply is there. The bench prints IBN and IBC 10 us after the ramp, the error of each against its design value (26 uA and 2 uA), and the larger error (ramp_error_pct, row tree_startup).
 
-tests/test_tree.py runs the bench at ss_cold on a hand-written tree whose VCN diode is fed from a copy of the main PMOS diode. That tree gives IBN = 2 uA within 2% at its operating point, but 10 us after the ramp its IBN is 7.4 pA and its IBC 7.5 pA. The test asks for IBN under 1 uA and an error over 50%.
+tests/test_tree.py runs the bench at ss_cold on a hand-written tree whose VCN diode is fed from a copy of the main PMOS diode. That tree, sized for two remote copies, gives IBN = 2 uA within 2% at its operating point, but 10 us after the ramp its IBN is 7.4 pA and its IBC 7.5 pA. The test asks for IBN under 1 uA and an error over 50%.
 
 Extracted benches
 -----------------
 
-``signoff sim signoff/dac6_unary.toml tree`` and ``signoff sim signoff/dac6_unary.toml tree_ramp`` run the two benches on the extracted bias_tree and remote_bias (capacitance only) at the three corners, with IREF ideal (fed from the ramping VDD in the ramp bench). The ramp rows below come from the run of commit 0920d89. benches/tree.sp holds VSSB at 0 and drives the remote bias's VSS from a separate source. It prints IBN and IBC at the corner supply, their change over VDD from 3.0 V to 3.6 V, their change with VSS at -10 mV, 0 and +10 mV, and I(VDD) next to the hand sum of the branch currents.
+The tree and tree_ramp benches run on the extracted bias_tree and remote_bias (capacitance only) at the three corners, with IREF ideal (fed from the ramping VDD in the ramp bench). benches/tree.sp holds VSSB at 0 and drives the remote bias's VSS from a separate source. It prints IBN and IBC at the corner supply, their change over VDD from 3.0 V to 3.6 V, their change with VSS at -10 mV, 0 and +10 mV, and I(VDD) next to the hand sum of the branch currents. The figures below are from the CI run of commit 5e71560.
 
 .. list-table::
    :header-rows: 1
@@ -322,75 +320,75 @@ Extracted benches
      - ff_hot
      - Row, limit
    * - IBN (uA)
-     - 2.0013
-     - 2.0007
-     - 2.0020
-     - tree_ibn, 1.96 to 2.04
+     - 26.018
+     - 26.009
+     - 26.028
+     - tree_ibn, 25.48 to 26.52
    * - IBC (uA)
      - 2.0012
-     - 2.0005
-     - 2.0018
+     - 2.0004
+     - 2.0019
      - tree_ibc, 1.96 to 2.04
    * - IBN change over VDD (%)
-     - 0.025
      - 0.028
-     - 0.021
+     - 0.032
+     - 0.023
      - tree_ibn_supply, 0.25
    * - IBC change over VDD (%)
-     - 0.029
-     - 0.032
-     - 0.025
+     - 0.033
+     - 0.036
+     - 0.028
      - tree_ibc_supply, 0.25
    * - IBN change over the ground offset (%)
-     - 0.0003
      - 0.0005
+     - 0.0007
      - 0.0003
      - tree_ibn_ground, 0.25
    * - IBC change over the ground offset (%)
+     - 0.0005
+     - 0.0008
      - 0.0004
-     - 0.0006
-     - 0.0003
      - tree_ibc_ground, 0.25
    * - I(VDD) (uA)
-     - 15.091
-     - 15.066
-     - 15.128
+     - 39.108
+     - 39.075
+     - 39.154
      - 
-   * - I(VDD) against the 15 uA hand sum (%)
-     - +0.61
-     - +0.44
-     - +0.85
+   * - I(VDD) against the 39 uA hand sum (%)
+     - +0.28
+     - +0.19
+     - +0.39
      - tree_supply_current, -5 to +5
    * - IBN 10 us after the ramp (uA)
-     - 2.0027
-     - 2.0013
-     - 2.0044
+     - 26.018
+     - 26.009
+     - 26.028
      - 
    * - IBC 10 us after the ramp (uA)
-     - 2.0022
-     - 2.0007
-     - 2.0039
+     - 2.0012
+     - 2.0004
+     - 2.0019
      - 
-   * - Larger error of the two against 2 uA (%)
-     - 0.133
-     - 0.066
-     - 0.220
+   * - Larger error of the two (%)
+     - 0.071
+     - 0.036
+     - 0.107
      - tree_startup, 2
 
-The supply current is under 1% over the hand sum. The two feed units and the PMOS feed copy are not cascoded and run at a larger V_DS than the input diode, but they are now a fifth of the tree's current. ``python3 doc/bias_tree_plots.py`` draws the plot below from the runs of the first tree and was not run again for this one.
+The supply current is under 0.4% over the hand sum. The two feed units and the PMOS feed copy are not cascoded and run at a larger V_DS than the input diode, but they carry only 3 uA of the tree's 39 uA. ``python3 doc/bias_tree_plots.py`` draws the plot below from the runs of the first tree and was not run again for this one.
 
 .. image:: bias_tree.png
 
 Layout
 ------
 
-``huesteer layout`` draws bias_tree after the unit cell and the array from the [tree] section of sizing.toml, with Magic's device generator for the devices and klayout.db for the rest. The cell is 132.13 um by 86.43 um (11,420 um², bias_tree.area_um2 of sign-off, against 2,248 um² for the first tree). The NMOS units and the NMOS cascodes form four rows inside a p+ tap ring tied to VSSB. The PMOS units and PMOS cascodes form three rows in one n-well, inside an n+ tap ring tied to VDD. A row holds at most eight devices and wraps beyond that.
+``huesteer layout`` draws bias_tree after the unit cell and the array from the [tree] section of sizing.toml, with Magic's device generator for the devices and klayout.db for the rest. The cell is 155.25 um by 122.10 um (18,956 um², bias_tree.area_um2 in the CI run of commit 5e71560, against 2,248 um² for the first tree). The NMOS units and the NMOS cascodes form four rows inside a p+ tap ring tied to VSSB. The PMOS units and PMOS cascodes form three rows in one n-well, inside an n+ tap ring tied to VDD. A row holds at most eight devices and wraps beyond that.
 
 A tap strip crosses each ring between every pair of rows. Without it, the four-site tree (four PMOS rows) breaks Magic's latch-up rule, which wants every p-diffusion within 15 um of an n-tap (LU.3).
 
 Every device drops its gate and source to met2 tracks below its row and raises its drain to a track above it, so each net has its own track in each channel and no riser crosses a strip. Nets with more than one track, and the ports, join their tracks with met3 trunks right of the rings, and the port trunks run to the top edge. VSSB and VDD tracks land on the met1 of their ring. IREF, IBN and IBC are labelled on their met3 trunks, VSSB on the p+ ring and VDD on the n+ ring.
 
-``signoff run signoff/dac6_unary.toml --only drc,lvs -v`` on the build of commit 9dcf2ab passed both checks for all four cells. The pex check was not run by itself. The spec run above ran its benches on the extracted netlists.
+The CI run of commit 5e71560 passed drc, lvs and pex for all four cells.
 
 .. list-table::
    :header-rows: 1
@@ -400,11 +398,11 @@ Every device drops its gate and source to met2 tracks below its row and raises i
    * - drc
      - no violation
    * - lvs
-     - 42 devices and 5 ports match, port order as configured
+     - 66 devices and 5 ports match, port order as configured
 
 For the first tree the same checks with ``--only drc,lvs,pex`` were clean on a four-site tree with the sizes of tests/cases/tree_four_sites.toml (60.77 um by 69.57 um, 36 devices, 11 ports). They were not run again after the tree grew.
 
 Tests
 -----
 
-tests/test_tree.py (``HUESTEER_JOBS=2 python3 -m pytest tests/test_tree.py``) netlists the tree of a sized proof block with xschem and runs benches/tree.sp on it at the three corners, as a second simulation of the sizer's figures: every device is at least 50 mV above its edge at ss_cold and 3.0 V, IBN and IBC move less than 0.25% over the supply at every corner and agree with the sizer's sweep within 2%, and I(VDD) lies within 5% of the hand sum. The headroom equation for the IBC branch is held to the simulated cascode margin at ss_cold within 30 mV. The test also sizes a tree for four sites, holds the supply bound 5 mV either side, and checks that a load whose VBC is 2.75 V is refused under 3.0 V with nothing written. The layout tests check the labels and that each guard ring is closed around its own devices, for one site and for four. tests/test_fullscale.py holds the spread equation and the pick to figures worked by hand on flat gm/I_D tables, and tests/test_check_spread.py the own check on run folders written by the test, just inside and past its bound.
+tests/test_tree.py (``HUESTEER_JOBS=2 python3 -m pytest tests/test_tree.py``) netlists the tree of a sized proof block with xschem and runs benches/tree.sp on it at the three corners, as a second simulation of the sizer's figures: every device is at least 50 mV above its edge at ss_cold and 3.0 V, IBN and IBC move less than 0.25% over the supply at every corner and agree with the sizer's sweep within 2%, and I(VDD) lies within 5% of the hand sum. The headroom equation for the IBC branch is held to the simulated cascode margin at ss_cold within 30 mV, after the difference of the PMOS unit's simulated margin from the middle of its window. The test also sizes a tree for four sites, holds the supply bound 5 mV either side, and checks that a load whose VBC is 2.75 V is refused under 3.0 V with nothing written. The layout tests check the labels and that each guard ring is closed around its own devices, for one site and for four. tests/test_fullscale.py holds the spread equation and the pick to figures worked by hand on flat gm/I_D tables, and tests/test_check_spread.py the own check on run folders written by the test, just inside and past its bound.

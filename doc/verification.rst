@@ -34,9 +34,9 @@ The measurements in the decks (DNL and INL from the sweep, the change percentage
 Results
 -------
 
-``taskset -c 4-5 signoff run signoff/dac6_unary.toml -v`` on the extracted netlists of commit 41f487c gave the figures below and ended SIGNOFF PASS. The dnl and inl rows are mean + 3 sigma over 30 fixed-seed mismatch samples at each corner, and dnl_nominal is the largest |DNL| without mismatch.
+The release was signed off by the clean-clone CI run of commit 5e71560 (``CI=true HOME=$(mktemp -d) bash .ci/run`` in a fresh clone, eight cores shared with other work), which ended SIGNOFF PASS: lock, drc, lvs, pex, spec 21 of 21 and faults 5 of 5. The figures before the changes of the first-release review come from the same command on commit 87a1988, whose design is that of the signed-off first release (5374d1a). The dnl and inl rows are mean + 3 sigma over 30 fixed-seed mismatch samples at each corner, dnl_nominal is the largest |DNL| without mismatch, and full_scale_spread gives mean - 3 sigma and mean + 3 sigma of code 63 over the same samples.
 
-.. list-table::
+.. list-table:: After, commit 5e71560
    :header-rows: 1
 
    * - Row
@@ -46,34 +46,39 @@ Results
      - ff_hot
    * - dnl (LSB)
      - 0.5
-     - see below
-     -
-     - 0.094 at the worst corner (ss_cold)
+     - 0.101
+     - 0.113
+     - 0.089
    * - inl (LSB)
      - 1
-     - see below
-     -
-     - 0.326 at the worst corner (ss_cold)
+     - 0.313
+     - 0.348
+     - 0.274
    * - dnl_nominal (LSB), project row
      - 0.1
-     - 5.4e-11
-     - 2.5e-10
-     - 7.6e-11
+     - 2e-10
+     - 2e-10
+     - 2e-10
+   * - full_scale_spread (uA), project row
+     - 59.85 to 66.15
+     - 61.71 to 64.50
+     - 61.48 to 64.70
+     - 61.94 to 64.32
    * - unit_mismatch (%), stretch, sigma at tt
-     -
-     - 2.13
-     -
-     -
+     - 
+     - 2.36
+     - 
+     - 
    * - fs_supply (%)
      - 1
-     - 0.056
-     - 0.063
-     - 0.052
+     - 0.029
+     - 0.034
+     - 0.024
    * - fs_ground (%)
      - 1
-     - 0.0011
-     - 0.0012
-     - 0.0010
+     - 0.0008
+     - 0.0009
+     - 0.0007
    * - fs_compliance (%)
      - 1
      - 0.110
@@ -81,21 +86,101 @@ Results
      - 0.130
    * - full_scale (uA), project row
      - 61.74 to 64.26
+     - 63.07
+     - 63.04
+     - 63.10
+   * - static_current (% from the hand sum), project row
+     - -5 to 5
+     - 0.25
+     - 0.17
+     - 0.37
+   * - settling (ns), stretch
+     - 
+     - 19.6
+     - 17.9
+     - 22.0
+   * - bias_kick (mV), project stretch row
+     - 
+     - 108.8
+     - 102.9
+     - 115.1
+
+.. list-table:: Before, commit 87a1988
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dnl (LSB)
+     - 0.5
+     - 0.096
+     - 0.114
+     - 0.079
+   * - inl (LSB)
+     - 1
+     - 0.331
+     - 0.393
+     - 0.274
+   * - full scale, mean - 3 sigma to mean + 3 sigma (uA), no row then
+     - 
+     - 52.10 to 73.25
+     - 50.35 to 74.77
+     - 53.74 to 71.86
+   * - unit_mismatch (%), stretch, sigma at tt
+     - 
+     - 2.57
+     - 
+     - 
+   * - fs_supply (%)
+     - 1
+     - 0.056
+     - 0.062
+     - 0.052
+   * - fs_ground (%)
+     - 1
+     - 0.0011
+     - 0.0011
+     - 0.0010
+   * - fs_compliance (%)
+     - 1
+     - 0.111
+     - 0.079
+     - 0.142
+   * - full_scale (uA), project row
+     - 61.74 to 64.26
      - 63.11
      - 63.06
      - 63.17
-   * - static_current (% from the hand sum), project row
-     - -5 to 5
-     - 1.73
-     - 1.50
-     - 2.03
-   * - area (um²), stretch
+   * - settling (ns), stretch, first bench
      - 
-     - 16502
-     -
-     -
+     - 283
+     - 241
+     - 389
 
-The supply current at full scale is the 4 uA of IREF plus the tree's branches by hand, 9 uA in that run and 15 uA since the tree was sized for matching. The array itself draws nothing static, so a dummy whose PMOS conducted would show as tens of uA. Settling is set by the rising edge, where the tail nodes of 63 units charge from the bias lines. It gates nothing. The settling rows are given in their own section below.
+The before spread of full scale was computed from code 63 of linearity_iout.txt in the 30 run folders of each corner of that run, with the same statistic as the row. The supply current at full scale is the 4 uA of IREF plus the tree's 39 uA by hand (8 uA main leg, 3 uA of feeds, 26 uA of IBN and 2 uA of IBC), against 4 uA plus 9 uA before. The array itself draws nothing static, so a dummy whose PMOS conducted would show as tens of uA.
+
+.. list-table:: Areas (signoff's CELL.area_um2, um²)
+   :header-rows: 1
+
+   * - Cell
+     - Before, commit 87a1988
+     - After, commit 5e71560
+   * - dac6_unary
+     - 15,346
+     - 16,853
+   * - bias_tree
+     - 2,248
+     - 18,956
+   * - remote_bias
+     - 150
+     - 1,800
+   * - unit_cell
+     - 100
+     - 109
+
+The tree grew eightfold because its mirror units were scaled up for matching (6.25/15.78 um NMOS and 10.15/8.54 um PMOS units, against 1/2.62 um and 2/1.94 um). It is now larger than the DAC it feeds. The sizer's pick trades its area against the number of remote copies, and 26 copies (34 uA in the main leg and IBN) was the least current within 10% of the least gate area, as the bias tree note describes.
 
 .. image:: dac6_unary_linearity.png
 
@@ -103,9 +188,9 @@ The supply current at full scale is the 4 uA of IREF plus the tree's branches by
 
 .. image:: dac6_unary_compliance.png
 
-``python3 doc/dac6_unary_benches.py`` draws these plots from the run folders of the same run.
+``python3 doc/dac6_unary_benches.py`` draws these plots from the run folders of a sign-off run. The plots in the repository were drawn from the run folders of the CI run of 5e71560.
 
-The sizer predicted a unit sigma of 2.60% and mean + 3 sigma of 0.10 LSB (DNL) and 0.33 LSB (INL) at tt (``huesteer predict``). ``huesteer check-sigma --report build/signoff/dac6_unary/report.json`` on the same build compares the prediction with sign-off's unit_mismatch figure (2.13% against 2.56% for code 32 minus 31, ratio 0.83) and with our own Monte Carlo of 400 units of the schematic (2.38% against 2.60%, ratio 0.91). Both pass. The prediction takes gm/I_D of M_cs at V_DS = 1.65 V from the fitted tables (5.81 1/V), while each 0.42 um finger in the unit runs at 5.40 1/V (the single 0.84 um device ran at 5.64 1/V). Before M_cs was split into fingers the same comparison gave 2.57% against 2.56% and 2.24% against 2.60%.
+The sizer predicted a unit sigma of 2.60% and mean + 3 sigma of 0.10 LSB (DNL) and 0.33 LSB (INL) at tt (``huesteer predict``). ``huesteer check-sigma --report build/signoff/dac6_unary/report.json`` in the run of 5e71560 compared the prediction with sign-off's unit_mismatch figure (2.36% against 2.56% for code 32 minus 31, ratio 0.92) and with our own Monte Carlo of 400 units of the schematic (2.36% against 2.60%, ratio 0.91). Both pass. The prediction takes gm/I_D of M_cs at V_DS = 1.65 V from the fitted tables (5.81 1/V), while the first unit's finger runs at 5.50 1/V.
 
 Settling
 --------
@@ -114,76 +199,56 @@ The settling bench holds code 63 for 1 us and code 0 for 1 us. Each edge is read
 
 The bench also prints the peak move of VBN (net ibn) and VBC (net ibc) from their values just before each edge. kick_vbn_mv and kick_vbc_mv take the larger edge of each line, and bias_kick_mv, the figure of the project's stretch row bias_kick, takes the larger line.
 
-``signoff sim signoff/dac6_unary.toml settling`` on the extracted netlists of commit 0920d89 gave:
-
-.. list-table::
+.. list-table:: Settling and kick before (this bench on the extracted netlists of 87a1988, ``signoff sim signoff/dac6_unary.toml settling`` at commit 0920d89) and after (the CI run of 5e71560)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - rise_ns, on IOUT
+   * - rise_ns on IOUT, before
      - 273.9
      - 223.6
      - 336.7
-   * - fall_ns, on IOUTB
+   * - rise_ns on IOUT, after
+     - 18.9
+     - 17.2
+     - 21.3
+   * - fall_ns on IOUTB, before
      - 297.2
      - 245.2
      - 361.7
-   * - settle_ns (row settling, stretch)
-     - 297.2
-     - 245.2
-     - 361.7
-   * - kick_vbn_mv
+   * - fall_ns on IOUTB, after
+     - 19.6
+     - 17.9
+     - 22.0
+   * - kick_vbn_mv, before
      - 145.4
      - 134.3
      - 155.1
-   * - kick_vbc_mv
+   * - kick_vbn_mv, after
+     - 22.9
+     - 21.8
+     - 23.9
+   * - kick_vbc_mv, before
      - 314.9
      - 289.7
      - 336.8
-   * - bias_kick_mv (row bias_kick, stretch)
-     - 314.9
-     - 289.7
-     - 336.8
+   * - kick_vbc_mv, after
+     - 108.8
+     - 102.9
+     - 115.1
 
-The falling edge is the slower one at every corner. The first bench, in the sign-off run of commit 5374d1a, read both edges on IOUT with trapezoidal integration and 500 ns phases, and gave 283 ns at tt, 241 ns at ss_cold and 389 ns at ff_hot. Its falling edge measured nothing, because IOUT carries no current at code 0. At ff_hot its final-value window began 11 ns after the settled point.
+The first bench, in the sign-off run of commit 5374d1a, read both edges on IOUT with trapezoidal integration and 500 ns phases, and gave 283 ns at tt, 241 ns at ss_cold and 389 ns at ff_hot. Its falling edge measured nothing, because IOUT carries no current at code 0, and at ff_hot its final-value window began 11 ns after the settled point.
 
-The slow settling comes from the bias lines, not from the units' tail nodes. The T tracks in met3 cross the met2 VBN and VBC rails of every row below their own, so a full-scale step couples charge onto both lines. The deck of the tt run above, run again with ngspice with its waveforms written out, shows VBN rising from 1.134 V to 1.264 V at the end of the rising edge (1.252 V 1 ns later) and VBC rising from 1.541 V to 1.820 V. The falling edge pulls them down to 0.989 V and 1.227 V. Every M_cs gate moves with VBN, so IOUT starts at 113 uA after the rising edge, and IOUTB is at 28 uA 2 ns after the falling edge, 35 LSB low. Both outputs recover as the two remote M_cs recharge the lines. The tail nodes (the common source of the steering pair) are within 6.5 mV of their final value 2 ns after either edge. On the schematic netlists, which have no wiring capacitance, the same bench settles in under 1 ns at tt. The layout of this run has no grounded shield between the T tracks and the bias lines.
+The slow settling came from the bias lines, not from the units' tail nodes. The T tracks in met3 crossed the met2 VBN and VBC rails of every row below their own, so a full-scale step coupled charge onto both lines. The tt deck of the before run, run again with its waveforms written out, shows VBN rising from 1.134 V to 1.264 V at the end of the rising edge and VBC from 1.541 V to 1.820 V, and the falling edge pulling them down to 0.989 V and 1.227 V. Every M_cs gate moves with VBN, so IOUTB was at 28 uA 2 ns after the falling edge, 35 LSB low, while the tail nodes were within 6.5 mV of their final value. Two changes mend it. The T tracks now run on met4 over grounded met3 plates, which cut the extracted coupling from the switching nets to IBN from 29.0 fF to 5.5 fF and to IBC from 32.4 fF to 19.2 fF (``huesteer coupling`` on the pex netlists of 87a1988 and of the run of 5e71560). The 26 remote copies of M_cs that the full-scale spread needs give VBN thirteen times the conductance of the two copies before, so the line recovers that much faster. The settling aim of 50 ns is met at every corner. VBC still kicks by about 110 mV, mostly through the coupling left inside the unit cell, which stands in signoff/pending as huesteer:bias_coupling.
 
-Halving the time step to 0.05 ns moved rise_ns at tt from 273.864 ns to 273.867 ns, left fall_ns at 297.23 ns and moved the kicks by less than 1% (VBC 314.9 mV to 317.6 mV). That pair ran once, outside CI, with ngspice on the deck of the tt run above. tests/test_benches.py runs the same pair on the schematic netlists of the build at tt, in about 90 s on two cores. There fall_ns and settle_ns move by 2.6% (0.77 ns to 0.75 ns), but rise_ns moves by 13% (0.636 ns to 0.556 ns), six time steps after the edge, so that case is listed as an expected failure.
-
-Full-scale spread
------------------
-
-The project row full_scale_spread holds fs_ua over the 30 linearity samples of each corner. With statistic = "3sigma" and both limits, sign-off forms mean - 3 sigma and mean + 3 sigma at each corner and holds the first against min = 59.85 uA and the second against max = 66.15 uA (a trial configuration under build/ with one bench and rows set just inside and just past either end showed this). ``signoff run signoff/dac6_unary.toml --only spec -v`` gave the figures below, all other rows passing. The rows above were not run again.
-
-.. list-table:: full_scale_spread, mean - 3 sigma to mean + 3 sigma (uA)
-   :header-rows: 1
-
-   * - Build
-     - tt
-     - ss_cold
-     - ff_hot
-     - dnl, inl at the worst corner (LSB)
-   * - first tree, commit 6ee6a39
-     - 52.10 to 73.25
-     - 50.35 to 74.77
-     - 53.74 to 71.86
-     - 0.114, 0.393
-   * - tree sized for matching with N = 2, commit 9dcf2ab
-     - 58.22 to 67.66
-     - 57.34 to 68.43
-     - 59.02 to 66.96
-     - 0.105, 0.336
-
-The row is open until the remote bias draws the N that the sizer picks (N = 20, predicted 3.6% at ss_cold). The bias tree note gives the prediction, its hand calculation and the comparison with our own Monte Carlo and with these samples (``huesteer check-spread``).
+Halving the time step to 0.05 ns moved rise_ns at tt from 273.864 ns to 273.867 ns, left fall_ns at 297.23 ns and moved the kicks by less than 1% (VBC 314.9 mV to 317.6 mV). That pair ran once, outside CI, with ngspice on the tt deck of the before run, and was not run again on the design of 5e71560. tests/test_benches.py runs the same pair on the schematic netlists of the build at tt, in about 90 s on two cores. There fall_ns and settle_ns move by 2.6% (0.77 ns to 0.75 ns), but rise_ns moves by 13% (0.636 ns to 0.556 ns), six time steps after the edge, so that case is listed as an expected failure.
 
 Planted faults
 --------------
 
-Signoff's faults check plants each fault in a copy of the project, rebuilds it and holds it against the row it must fail. All five were caught in the same run, in 54 s for the faults check.
+Signoff's faults check plants each fault in a copy of the project, rebuilds it and holds it against the row it must fail. All five were caught in the run of 5e71560, in 36 s for the faults check, against 551 s in the run of 87a1988, when halved_unit was held against the 90 samples of dnl.
 
 .. list-table::
    :header-rows: 1
@@ -193,10 +258,10 @@ Signoff's faults check plants each fault in a copy of the project, rebuilds it a
      - Figure in the fault copy
    * - gate_voltage_tree
      - fs_ground
-     - 6.24% at ss_cold (limit 1%)
+     - 4.77% to 6.24% over the corners, 6.24% at ss_cold (limit 1%)
    * - halved_unit
      - dnl_nominal
-     - 0.494 LSB at ff_hot, 0.494 at tt and ss_cold (limit 0.1)
+     - 0.494 LSB at tt, ss_cold and ff_hot (limit 0.1)
    * - lost_centroid
      - huesteer check-layout
      - code 3: on-set centroid off the array centre
