@@ -30,11 +30,11 @@ Floorplan
 
 .. image:: dac6_unary_layout.png
 
-The block is 168.90 um by 90.86 um (15,346 um²) with the proof block's sizing. The units and dummies form a grid of 11 by 9 cells of 11.44 um by 8.74 um, whose lower left corner is at (21.53, 4.50) um. Alternate rows are mirrored, so neighbouring rows share their VSS or VDD rail and n-well. The bottom row of the grid has its VSS rail on the outer edge and the top row its VDD rail.
+The block is 172.50 um by 97.70 um (16,853 um²) with the proof block's sizing. The units and dummies form a grid of 11 by 9 cells of 11.44 um by 9.50 um, whose lower left corner is at (21.53, 4.50) um. Alternate rows are mirrored, so neighbouring rows share their VSS or VDD rail and n-well. The bottom row of the grid has its VSS rail on the outer edge and the top row its VDD rail.
 
-Each remote bias half holds half of the N remote copies of the unit's stack, drawn exactly as in the unit (two M_cs fingers under M_cas), in rows with one half of the VBC diode above the top row. Every row has its own p+ tap strip and its own IBN and IBC rails in met2. Two met3 columns at the right end of the half join the rails of all rows, so each net leaves the half on one met2 stub to its spine, on the row rail that stays clearest of the grid's rails. The layout takes the row count that gives the narrowest half no taller than the grid (9 cells), and the fewest rows on a tie, because a half's width adds to the block's width while its height costs nothing. For the proof block (N = 24) that is 12 rows of one stack, 13.93 um by 59.78 um, placed left of the grid at (4.50, 17.36) um. Four rows of three stacks would be 30.32 um wide. The other half is the same cell turned by 180 degrees about the array centre (86.25, 47.25) um, so it sits right of the grid and the pair's centroid is the array centre. A VSS rail of the grid that would cross a half stops at a met1 bar in the gap beside the half, and the bar runs down to the p+ ring.
+Each remote bias half holds half of the N remote copies of the unit's stack, drawn exactly as in the unit (two M_cs fingers under M_cas), in rows with one half of the VBC diode above the top row. Every row has its own p+ tap strip and its own IBN and IBC rails in met2. Two met3 columns at the right end of the half join the rails of all rows, so each net leaves the half on one met2 stub to its spine, on the row rail that stays clearest of the grid's rails. The layout takes the row count that gives the narrowest half no taller than the grid (9 cells), and the fewest rows on a tie, because a half's width adds to the block's width while its height costs nothing. For the proof block (N = 26) that is 13 rows of one stack. Four rows of three or four stacks would be about 30 um wide. The other half is the same cell turned by 180 degrees about the array centre (86.25, 47.25) um, so it sits right of the grid and the pair's centroid is the array centre. A VSS rail of the grid that would cross a half stops at a met1 bar in the gap beside the half, and the bar runs down to the p+ ring.
 
-After ``make all`` at commit 6cba2ef, ``signoff run signoff/dac6_unary.toml --only drc,lvs,pex -v`` passed all three groups, with dac6_unary.area_um2 = 16,853 um² (172.50 um by 97.70 um, against 36,067 um² with all 12 stacks of a half in one row) and the remote_bias cell at 27.86 um by 59.78 um.
+The CI run of commit 5e71560 passed drc, lvs and pex, with dac6_unary.area_um2 = 16,853 um² (against 36,067 um² for 24 copies with all 12 stacks of a half in one row, at commit 2a1b1ed) and the remote_bias cell at 27.86 um by 64.60 um.
 
 The dummies are drawn with the unit's devices in the unit's places. One met1 plate over each device row shorts every gate, source and drain to that row's supply spine, so the NMOS devices are tied to VSS and the PMOS to VDD and none conducts. Sign-off's LVS drops shorted dummies, so the schematic holds the 63 units and one remote_bias only.
 

@@ -3,7 +3,7 @@ Specification faults
 
 Two patches in tests/faults plant design errors that only the specification can see. Both leave the block clean in DRC and LVS, so the catch must come from a simulated row. Sign-off's faults check applies each patch to a copy of the project and its build, runs the entry's build command, extracts the copy and simulates the row that the entry names.
 
-The figures below are from ``taskset -c 4-5 signoff run signoff/dac6_unary.toml -v`` on commit 41f487c, run on two cores, which ended SIGNOFF PASS. Its faults check caught all five faults in 54 s. The two specification faults ran their rows in 35 s (gate_voltage_tree) and 39 s (halved_unit), and the clean figures came from the same run's specification check. The same command on commit 3900fa7, whose changes since 41f487c touch no drawn cell, printed the same figures and ended SIGNOFF PASS, with 35 s for the faults check.
+The figures below are from the clean-clone CI run of commit 5e71560, which ended SIGNOFF PASS. Its faults check caught all five faults in 36 s, against 551 s in the CI run of 87a1988, where halved_unit was held against the 90 samples of dnl. The clean figures came from the same run's specification check. The same figures, bar the last digit, came from ``taskset -c 4-5 signoff run signoff/dac6_unary.toml -v`` on commit 41f487c, whose remote bias held two copies (54 s for the faults check on two cores).
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ The figures below are from ``taskset -c 4-5 signoff run signoff/dac6_unary.toml 
    * - halved_unit
      - the unit turned on at code 32 keeps one half of its M_cs fingers
      - dnl_nominal, at most 0.1 LSB
-     - 2.5e-10 LSB (ss_cold)
-     - 0.494 LSB (ff_hot)
+     - 1.7e-10 LSB (ss_cold)
+     - 0.494 LSB (ff_hot, 0.494 at tt and ss_cold)
 
 gate_voltage_tree
 -----------------

@@ -61,7 +61,7 @@ The pitch is found from the unit centres, which must form as many columns and ro
 Results on the proof block
 --------------------------
 
-On the build of designs/dac6_unary.toml at commit 41f487c, ``make check-layout`` passes in 0.4 s:
+In the CI run of commit 5e71560, ``make check-layout`` passed in 0.7 s:
 
 .. list-table::
    :header-rows: 1
@@ -69,21 +69,21 @@ On the build of designs/dac6_unary.toml at commit 41f487c, ``make check-layout``
    * - Part
      - Result
    * - units
-     - 63 units from their T wiring, 701 transistors
+     - 63 units from their T wiring, 773 transistors
    * - centroid
-     - largest odd-code offset 0.00 nm, array centre (84.450, 47.250) um
+     - largest odd-code offset 0.00 nm, array centre (86.250, 47.250) um
    * - remote bias
-     - 4 M_cs fingers and 4 cascode and diode copies, both centroids 0.00 nm from the array centre
+     - 52 M_cs fingers and 28 cascode and diode copies, both centroids 0.00 nm from the array centre
    * - dummies
      - 36 dummies, pitch 11.440 um by 9.500 um
    * - shield
-     - 126 switching nets, 1638 crossings of IBN or IBC, every one under VSS metal
+     - 126 switching nets, 2070 crossings of IBN or IBC, every one under VSS metal
    * - p+ tap ring
-     - closed around all 701 devices, on VSS
+     - closed around all 773 devices, on VSS
    * - n-well ring
-     - closed around all 701 devices, on VDD
+     - closed around all 773 devices, on VDD
 
-Note that the centroid is that of the unit cells, not of their current sources. Alternate rows are mirrored, so the two M_cs fingers of a unit sit with their mean 1.79 um below its cell's centre in an upright row and 1.79 um above it in a mirrored one. The on-set centroid of the M_cs fingers alone is then off the centroid of all 63 by up to 2.04 um in y (code 1), and the remote halves' M_cs fingers are 2.21 um right of and 0.26 um below the units' M_cs centroid. These offsets were taken from the device placements in build/gds/dac6_unary.gds of commit 41f487c. A linear gradient across the array therefore adds an error in proportion to these distances. It matters only where 2 um of the gradient is comparable to a unit's mismatch.
+Note that the centroid is that of the unit cells, not of their current sources. Alternate rows are mirrored, so the two M_cs fingers of a unit sit with their mean 1.79 um below its cell's centre in an upright row and 1.79 um above it in a mirrored one. The on-set centroid of the M_cs fingers alone is then off the centroid of all 63 by up to 2.04 um in y (code 1), and the remote halves' M_cs fingers of the two-copy build were 2.21 um right of and 0.26 um below the units' M_cs centroid. These offsets were taken from the device placements in build/gds/dac6_unary.gds of commit 41f487c and were not measured again for the 26 copies. A linear gradient across the array therefore adds an error in proportion to these distances. It matters only where 2 um of the gradient is comparable to a unit's mismatch.
 
 Tests and faults
 ----------------

@@ -53,10 +53,10 @@ M_cs is drawn as an even number of equal fingers, each a kit device of its own a
      - 2
      - even, at least 2; half of the stacks in each half of the remote bias
    * - [design] ibn
-     - 2e-6 A
+     - 26e-6 A
      - copies times lsb_current
 
-The sizer keeps two stacks for now, because the tree delivers IBN of two unit currents. A remote bias of 8 stacks has been drawn from the sizing of commit 41f487c edited by hand (copies = 8). It is clean in DRC and matches in LVS in ``signoff run signoff/dac6_unary.toml --only drc,lvs -v`` (remote_bias at 26 devices, dac6_unary at 467), and ``huesteer check-layout`` finds its 16 M_cs fingers centred on the array. tests/cases/sizing_eight_copies.toml holds that sizing for the tests.
+The sizer takes the number of stacks from the full-scale spread of the bias tree (26 for the proof block, see Bias tree). A remote bias of 8 stacks was drawn first from the sizing of commit 41f487c edited by hand (copies = 8). It is clean in DRC and matches in LVS in ``signoff run signoff/dac6_unary.toml --only drc,lvs -v`` (remote_bias at 26 devices, dac6_unary at 467), and ``huesteer check-layout`` finds its 16 M_cs fingers centred on the array. tests/cases/sizing_eight_copies.toml holds that sizing for the tests.
 
 The currents between the blocks are part of the interface. A remote bias fed with half of IBN would give a 0.5 uA LSB while every relative row still passed, so the sizer holds one unit's current to lsb_current within 2%, and sign-off holds the extracted unit to 1 uA within 2% (rows unit_current and unit_steering).
 
