@@ -40,6 +40,7 @@ signoff-study: $(SIZING)
 	$(HUESTEER) check-sigma --sizing $(SIZING) --report build/signoff/$(NAME)/report.json
 	$(HUESTEER) coupling build/signoff/$(NAME)/netlists/$(NAME).spice
 	$(HUESTEER) check-spread --sizing $(SIZING) --folder build/signoff/$(NAME)/spec/linearity
+	$(HUESTEER) step-check build/signoff/$(NAME)/spec/settling/tt
 
 check-layout: $(SIZING)
 	$(HUESTEER) check-layout build/gds/$(NAME).gds --sizing $(SIZING)

@@ -52,6 +52,12 @@ def coupling_command(args):
     coupling.main(Path(args.netlist))
 
 
+def step_check_command(args):
+    from huesteer import step_check
+    if step_check.check(Path(args.folder), Path(args.work)):
+        raise SystemExit(1)
+
+
 def size_command(args):
     from huesteer import size
     size.main(Path(args.design), Path(args.output) if args.output else None)
@@ -114,6 +120,11 @@ def main(argv=None):
     coupling.add_argument("netlist", help="an extraction of dac6_unary, such as "
                                           "build/signoff/dac6_unary/netlists/dac6_unary.spice")
     coupling.set_defaults(handler=coupling_command)
+
+    step = commands.add_parser("step-check", help="a sign-off settling run again at half its time step")
+    step.add_argument("folder", help="one settling run, such as build/signoff/dac6_unary/spec/settling/tt")
+    step.add_argument("--work", default=str(ROOT / "build" / "step_check"))
+    step.set_defaults(handler=step_check_command)
 
     size = commands.add_parser("size", help="size the unit cell and the remote bias")
     size.add_argument("design", help="design input, such as designs/dac6_unary.toml")
