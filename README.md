@@ -23,6 +23,7 @@ make test     # the tests, the open items and the sign-off run
 | `huesteer check-spread [--monte-carlo CORNER [--pick]]` | predicted full-scale sigma against code 63 of sign-off's linearity samples, or against our own Monte Carlo of the tree |
 | `huesteer check-layout build/gds/dac6_unary.gds` | common centroid, dummies, shields and guard rings, from the layout's connectivity |
 | `huesteer coupling NETLIST` | coupling capacitance from the T[k] and *_tb nets to IBN and IBC in an extracted netlist |
+| `huesteer step-check FOLDER` | one sign-off settling run again at half its time step, every figure within 5% |
 | `huesteer sample-times FOLDER [--alone WORK]` | wall time of each sign-off run of one bench, and of the longest run again by itself |
 
 In a checkout, `python3 -m huesteer` runs the checkout's own package; the Makefile calls it that way.
