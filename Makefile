@@ -37,7 +37,7 @@ check-sigma: $(SIZING)
 # sigma against code 63 of its linearity samples
 signoff-study: $(SIZING)
 	$(HUESTEER) sample-times build/signoff/$(NAME)/spec/linearity --alone build/sample_times
-	$(HUESTEER) check-sigma --sizing $(SIZING) --report build/signoff/$(NAME)/report.json
+	$(HUESTEER) check-sigma --sizing $(SIZING) --report build/signoff/$(NAME)/report.json --folder build/signoff/$(NAME)/spec/linearity
 	$(HUESTEER) coupling build/signoff/$(NAME)/netlists/$(NAME).spice
 	$(HUESTEER) check-spread --sizing $(SIZING) --folder build/signoff/$(NAME)/spec/linearity
 

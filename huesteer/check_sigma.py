@@ -7,16 +7,24 @@ from pathlib import Path
 
 import numpy as np
 
-from huesteer import InputError, ToolError, mismatch, predict, schematic, spice
+from huesteer import InputError, ToolError, check_spread, mismatch, predict, schematic, spice
+from huesteer.fullscale import device_sigma
 from huesteer.models import Models
 
-UNITS = 400
-SEED = 1301
+STANDARD_ERROR = 0.02  # of the own Monte Carlo's sigma
+DECKS = 4
+# Each deck has its own remote bias, whose draw moves all its units together, so the sigma is pooled
+# about each deck's own mean and every deck gives up one degree of freedom.
+UNITS_PER_DECK = math.ceil((math.ceil(1 / (2 * STANDARD_ERROR ** 2)) + DECKS) / DECKS)
+UNITS = DECKS * UNITS_PER_DECK
+SEED = 1301  # first deck; deck k has SEED + k
 OUTPUT_VOLTAGE = 1.65
 OWN_TOLERANCE = 0.15  # own Monte Carlo against the prediction
 REPORT_FACTOR = 1.5  # sign-off's figure against the prediction, either way
+POOLED_TOLERANCE = 0.10  # pooled code steps of sign-off's samples against the prediction
 BIAS_ERROR_MAX = 0.10  # mean unit current against lsb_current
 ROW = "unit_mismatch"
+SAMPLES_ROW = "dnl"  # the locked row whose linearity samples are pooled
 
 
 @dataclass(frozen=True)
@@ -61,10 +69,11 @@ def say(text):
 
 
 # OWN MONTE CARLO
-def deck(netlists, units, ibn, ibc, seed=SEED):
-    corner = spice.corners()[predict.CORNER]
-    lines = [f"* unit currents of {units} unit cells on one remote bias, mismatch at {corner.name}",
-             spice.header(corner, mismatch=True).rstrip(),
+def deck(netlists, units, ibn, ibc, seed=SEED, corner=predict.CORNER, fingers=2, drawn=True):
+    corner = spice.corners()[corner]
+    lines = [f"* unit currents of {units} unit cells on one remote bias, {'mismatch' if drawn else 'nominal'} "
+             f"at {corner.name}",
+             spice.header(corner, mismatch=drawn).rstrip(),
              f".option seed={seed}",
              f".include {Path(netlists).resolve() / 'remote_bias.spice'}",
              f".include {Path(netlists).resolve() / 'unit_cell.spice'}",
@@ -76,14 +85,16 @@ def deck(netlists, units, ibn, ibc, seed=SEED):
     for index in range(units):
         lines += [f"Vout{index} out{index} 0 {OUTPUT_VOLTAGE}",
                   f"Xunit{index} vdd ibn ibc out{index} outb vdd 0 unit_cell"]
-    probe = f"@m.xunit0.{spice.finger_name('xmcs', 1)}.m{spice.NFET}"
+    device = spice.finger_name("xmcs", 1) if fingers > 1 else "xmcs"
+    probe = f"@m.xunit0.{device}.m{spice.NFET}"
     lines += [".control", "set numdgt=10", "op", "print all",
-              f"let cs_gm_over_id = {probe}[gm] / {probe}[id]", "print cs_gm_over_id", ".endc", ".end"]
+              f"let cs_gm_over_id = {probe}[gm] / {probe}[id]", "let cs_vds = v(xunit0.ncs)",
+              "print cs_gm_over_id cs_vds", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_currents(values, units, source):
-    """Unit currents and gm/I_D of the first unit's M_cs."""
+    """Unit currents and gm/I_D of the first finger of the first unit's M_cs."""
     names = [f"vout{index}#branch" for index in range(units)]
     # the unit sinks current out of each output source
     currents = -np.array(spice.require(values, names, source))
@@ -111,14 +122,87 @@ def bias_currents(sizing):
     return ibn, ibc
 
 
-def own_monte_carlo(sizing, workdir, units=UNITS, seed=SEED):
-    """Currents of units unit cells, written from the sizing by the schematic writer, in one mismatch deck."""
+def cs_fingers(sizing):
+    cs = tomllib.loads(Path(sizing).read_text()).get("device", {}).get("cs", {})
+    return cs.get("fingers", 1) if isinstance(cs, dict) else 1
+
+
+def own_monte_carlo(sizing, workdir, units=UNITS_PER_DECK, decks=DECKS, seed=SEED):
+    """Currents of units unit cells in each of decks mismatch decks, [deck, unit], and gm/I_D of the first.
+
+    The netlists are written from the sizing by the schematic writer.
+    """
     workdir = Path(workdir)
     ibn, ibc = bias_currents(sizing)
+    fingers = cs_fingers(sizing)
     schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=("unit_cell", "remote_bias"))
-    folder = workdir / "spice"
-    values = spice.run(deck(workdir / "netlist", units, ibn, ibc, seed), folder, "units")
-    return read_currents(values, units, folder / "units.out")
+    jobs = [(deck(workdir / "netlist", units, ibn, ibc, seed + index, fingers=fingers), workdir / f"spice_{index}",
+             "units") for index in range(decks)]
+    found = [read_currents(values, units, folder / f"{name}.out")
+             for (_, folder, name), values in zip(jobs, spice.run_many(jobs))]
+    return np.array([currents for currents, _ in found]), found[0][1]
+
+
+def pooled_deck_sigma(currents):
+    """Relative sigma of the unit currents about each deck's own mean."""
+    currents = np.atleast_2d(currents)
+    errors = currents / currents.mean(axis=1, keepdims=True) - 1
+    return math.sqrt(float(np.sum(errors ** 2)) / (errors.size - len(currents)))
+
+
+def operating_points(sizing, workdir, corners):
+    """gm/I_D of one M_cs finger and V_DS of M_cs in a unit on its remote bias, without mismatch, per corner."""
+    workdir = Path(workdir)
+    ibn, ibc = bias_currents(sizing)
+    fingers = cs_fingers(sizing)
+    schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=("unit_cell", "remote_bias"))
+    jobs = [(deck(workdir / "netlist", 1, ibn, ibc, corner=corner, fingers=fingers, drawn=False),
+             workdir / f"op_{corner}", "unit") for corner in corners]
+    found = {}
+    for corner, (_, folder, name), values in zip(corners, jobs, spice.run_many(jobs)):
+        gm_over_id, vds = spice.require(values, ["cs_gm_over_id", "cs_vds"], folder / f"{name}.out")
+        if not (gm_over_id > 0 and vds > 0):
+            raise spice.SpiceError(f"{folder / name}.out: M_cs at {corner} has gm/I_D {gm_over_id:g} 1/V and "
+                                   f"V_DS {vds:g} V")
+        found[corner] = (gm_over_id, vds)
+    return found
+
+
+def predictions(models, array, points):
+    """Predicted unit sigma per corner from the fitted nfet coefficients at each corner's operating point."""
+    table = mismatch.coefficients(models.source)
+    return {corner: device_sigma(table, "nfet", gm_over_id, array.width, array.length)
+            for corner, (gm_over_id, _) in points.items()}
+
+
+# SIGN-OFF RUN FOLDERS
+def pooled_sigma(sweeps):
+    """Unit sigma relative to the mean LSB, pooled over every code step of every sample, and its step count.
+
+    The endpoint LSB of a sample is the mean of its steps, so each sample gives up one degree of freedom.
+    """
+    sweeps = np.atleast_2d(np.asarray(sweeps, float))
+    steps = np.diff(sweeps, axis=1)
+    lsb = steps.mean(axis=1, keepdims=True)
+    if sweeps.shape[1] < 3 or not np.all(lsb > 0):
+        raise InputError("a linearity sample has no positive LSB")
+    errors = steps / lsb - 1
+    return math.sqrt(float(np.sum(errors ** 2)) / (errors.size - len(sweeps))), errors.size
+
+
+def pooled_run(folder, limits=spice.LIMITS):
+    """Pooled unit sigma of the sign-off run's linearity samples at each corner, {corner: (sigma, steps)}."""
+    samples, corners = check_spread.row_settings(limits, SAMPLES_ROW)
+    sweeps = check_spread.collect(folder, corners, samples, read=check_spread.read_sweep)
+    return {corner: pooled_sigma(values) for corner, values in sweeps.items()}
+
+
+def worst(comparisons):
+    """The corner of {corner: comparison} whose ratio lies furthest from 1; on a tie, the first given."""
+    if not comparisons:
+        raise InputError("no corner to compare")
+    return max(comparisons, key=lambda corner: abs(comparisons[corner].ratio - 1)
+               if math.isfinite(comparisons[corner].ratio) else math.inf)
 
 
 # SIGN-OFF REPORT
@@ -156,35 +240,47 @@ def report_figure(path):
 
 
 # COMMAND
-def main(sizing: Path, report: Path | None, workdir: Path, models=None, units=UNITS):
+def main(sizing: Path, report: Path | None, workdir: Path, models=None, units=UNITS_PER_DECK,
+         folder: Path | None = None):
     comparisons = []
     failures = []
+    workdir = Path(workdir)
     try:
         array = predict.read_sizing(sizing)
         models = models or Models.load()
-        sigma = mismatch.unit_sigma(models, predict.CORNER, array.width, array.length, array.lsb_current)
+        corners = list(spice.corners())
+        points = operating_points(sizing, workdir, corners)
+        sigmas = predictions(models, array, points)
     except (InputError, ToolError) as error:
         say(f"no prediction: {error}: FAIL")
         return False
-    say(f"predicted unit sigma {sigma * 100:.3f} % for M_cs {array.width:g}/{array.length:g} um at "
-        f"{array.lsb_current * 1e6:g} uA ({predict.CORNER})")
+    if predict.CORNER not in sigmas:
+        say(f"no prediction at {predict.CORNER}: FAIL")
+        return False
+    say(f"M_cs {array.width:g}/{array.length:g} um at {array.lsb_current * 1e6:g} uA, gm/I_D of one finger at the "
+        f"unit's own V_DS, no mismatch:")
+    for corner in corners:
+        gm_over_id, vds = points[corner]
+        table = models.gm_over_id("nfet", corner, array.length, array.lsb_current * array.length / array.width)
+        say(f"  {corner}: V_DS {vds:.3f} V, gm/I_D {gm_over_id:.3f} 1/V (tables at {models.drain:g} V: "
+            f"{table:.3f}), predicted unit sigma {sigmas[corner] * 100:.3f} %")
+    sigma = sigmas[predict.CORNER]
 
     start = time.monotonic()
     try:
-        currents, gm_over_id = own_monte_carlo(sizing, workdir, units)
-        mean = currents.mean()
-        if abs(mean / array.lsb_current - 1) > BIAS_ERROR_MAX:
-            raise InputError(f"mean unit current {mean * 1e6:.4f} uA is more than {BIAS_ERROR_MAX:.0%} from "
-                             f"lsb_current, so the bench is not biased as designed")
-        measured = currents.std(ddof=1) / mean
-        spread = 1.96 / math.sqrt(2 * (units - 1))
-        say(f"own Monte Carlo: {units} unit cells in {time.monotonic() - start:.0f} s, mean {mean * 1e6:.4f} uA, "
-            f"sigma {measured * 100:.3f} % (95% interval about +-{spread:.0%} of it)")
-        table = models.gm_over_id("nfet", predict.CORNER, array.length,
-                                  array.lsb_current * array.length / array.width)
-        say(f"M_cs of the first unit runs at gm/I_D {gm_over_id:.3f} 1/V, the prediction takes {table:.3f} 1/V "
-            f"from the table at V_DS = {models.drain:g} V")
-        comparisons.append(within(f"own Monte Carlo unit sigma ({units} units, seed {SEED})",
+        currents, gm_over_id = own_monte_carlo(sizing, workdir / "monte_carlo", units)
+        means = currents.mean(axis=1)
+        far = np.abs(means / array.lsb_current - 1) > BIAS_ERROR_MAX
+        if np.any(far):
+            raise InputError(f"mean unit current {means[far][0] * 1e6:.4f} uA of a deck is more than "
+                             f"{BIAS_ERROR_MAX:.0%} from lsb_current, so the bench is not biased as designed")
+        measured = pooled_deck_sigma(currents)
+        spread = 1.96 / math.sqrt(2 * (currents.size - len(currents)))
+        say(f"own Monte Carlo: {len(currents)} decks of {currents.shape[1]} unit cells in "
+            f"{time.monotonic() - start:.0f} s, mean {currents.mean() * 1e6:.4f} uA, sigma {measured * 100:.3f} % "
+            f"about each deck's mean (95% interval about +-{spread:.1%} of it)")
+        say(f"M_cs of the first unit runs at gm/I_D {gm_over_id:.3f} 1/V under mismatch")
+        comparisons.append(within(f"own Monte Carlo unit sigma ({currents.size} units, seed {SEED})",
                                   measured * 100, sigma * 100))
     except (InputError, ToolError) as error:
         failures.append(f"own Monte Carlo can't run: {error}")
@@ -196,6 +292,20 @@ def main(sizing: Path, report: Path | None, workdir: Path, models=None, units=UN
             comparisons.append(within_factor(f"sign-off {name}", figure, expected))
         except InputError as error:
             failures.append(f"sign-off {ROW} can't be compared: {error}")
+
+    if folder is not None:
+        try:
+            pooled = pooled_run(folder)
+            missing = [corner for corner in pooled if corner not in sigmas]
+            if missing:
+                raise InputError(f"no prediction at {', '.join(missing)}")
+            found = {corner: within(f"pooled code steps at {corner} ({steps} steps)", value * 100,
+                                    sigmas[corner] * 100, POOLED_TOLERANCE)
+                     for corner, (value, steps) in pooled.items()}
+            comparisons += found.values()
+            say(f"pooled unit sigma of {folder}: worst corner {worst(found)}")
+        except InputError as error:
+            failures.append(f"pooled unit sigma can't be compared: {error}")
 
     for comparison in comparisons:
         say(str(comparison))

@@ -39,31 +39,31 @@ def bound(samples):
 
 # SIGN-OFF RUN FOLDERS
 
-def row_settings(config=CONFIG):
-    """Samples and corners of the full_scale_spread row of a sign-off configuration."""
+def row_settings(config=CONFIG, row_name=ROW):
+    """Samples and corners of one row of a sign-off configuration, full_scale_spread by default."""
     config = Path(config)
     try:
         table = tomllib.loads(config.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise InputError(f"{config}: can't read the configuration: {error}") from None
     for row in table.get("spec", []):
-        if row.get("name") == ROW:
+        if row.get("name") == row_name:
             samples, corners = row.get("samples"), row.get("corners")
             if isinstance(samples, bool) or not isinstance(samples, int) or samples < 3:
-                raise InputError(f"{config}: {ROW} samples = {samples!r}")
+                raise InputError(f"{config}: {row_name} samples = {samples!r}")
             if not isinstance(corners, list) or not corners or not all(isinstance(c, str) for c in corners):
-                raise InputError(f"{config}: {ROW} corners = {corners!r}")
+                raise InputError(f"{config}: {row_name} corners = {corners!r}")
             return samples, corners
-    raise InputError(f"{config}: no [[spec]] row {ROW}")
+    raise InputError(f"{config}: no [[spec]] row {row_name}")
 
 
-def read_full_scale(folder):
-    """Current at code 63 from one linearity run, in A."""
+def read_sweep(folder):
+    """Output current at every code of one linearity run, in A."""
     path = Path(folder) / IOUT_FILE
     try:
         text = path.read_text()
-    except OSError as error:
-        raise InputError(f"{path}: can't read the sweep: {error.strerror or error}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: can't read the sweep: {getattr(error, 'strerror', None) or error}") from None
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
@@ -79,14 +79,19 @@ def read_full_scale(folder):
     codes = [round(code) for code, _ in rows]
     if codes != list(range(CODES)) or any(abs(code - round(code)) > 1e-6 for code, _ in rows):
         raise InputError(f"{path}: holds {len(rows)} rows, not codes 0 to {CODES - 1} in order")
-    current = rows[FULL_SCALE][1]
+    return np.array([current for _, current in rows])
+
+
+def read_full_scale(folder):
+    """Current at code 63 from one linearity run, in A."""
+    current = read_sweep(folder)[FULL_SCALE]
     if current <= 0:
-        raise InputError(f"{path}: the current at code {FULL_SCALE} is {current:g} A")
+        raise InputError(f"{Path(folder) / IOUT_FILE}: the current at code {FULL_SCALE} is {current:g} A")
     return current
 
 
-def collect(folder, corners, samples):
-    """Full scale of every sample of every corner, {corner: array in A}."""
+def collect(folder, corners, samples, read=read_full_scale):
+    """Full scale (or what read takes from a run folder) of every sample of every corner, {corner: array}."""
     folder = Path(folder)
     if not folder.is_dir():
         raise InputError(f"{folder}: no linearity run folders (run signoff first)")
@@ -103,7 +108,7 @@ def collect(folder, corners, samples):
         if missing:
             raise InputError(f"{folder}: {corner} lacks samples {', '.join(map(str, missing[:5]))}"
                              + (" and more" if len(missing) > 5 else ""))
-        found[corner] = np.array([read_full_scale(folder / f"{corner}_sample_{index}")
+        found[corner] = np.array([read(folder / f"{corner}_sample_{index}")
                                   for index in range(1, samples + 1)])
     return found
 

@@ -26,7 +26,8 @@ def predict_command(args):
 
 def check_sigma_command(args):
     from huesteer import check_sigma
-    if not check_sigma.main(Path(args.sizing), Path(args.report) if args.report else None, Path(args.workdir)):
+    if not check_sigma.main(Path(args.sizing), Path(args.report) if args.report else None, Path(args.workdir),
+                            folder=Path(args.folder) if args.folder else None):
         raise SystemExit(1)
 
 
@@ -91,6 +92,8 @@ def main(argv=None):
     check = commands.add_parser("check-sigma", help="predicted unit sigma against Monte Carlo")
     check.add_argument("--sizing", default=DEFAULT_SIZING)
     check.add_argument("--report", help="sign-off's report.json, for its unit_mismatch figure")
+    check.add_argument("--folder", help="sign-off's linearity run folders, for the unit sigma pooled over every "
+                       "code step at every corner")
     check.add_argument("--workdir", default=str(ROOT / "build" / "check_sigma"))
     check.set_defaults(handler=check_sigma_command)
 

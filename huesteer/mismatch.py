@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from huesteer import InputError, spice
+from huesteer.fullscale import device_sigma
 from huesteer.spice import ROOT, SpiceError
 
 MODELS = ROOT / "models" / "g5v0d10v5.toml"
@@ -332,14 +333,12 @@ def coefficients(path=MODELS):
 
 # SIZER
 def unit_sigma(models, corner, w, l, current, kind="nfet", table=None):
-    """Relative sigma of one device's drain current in saturation, from the pair coefficients."""
+    """Relative sigma of one device's drain current in saturation, with gm/I_D from the tables at V_DS = drain."""
     table = table or coefficients(models.source)
     if kind not in table:
         raise InputError(f"{models.source}: no [mismatch.{kind}] table (run huesteer fit --mismatch)")
     gm_over_id = models.gm_over_id(kind, corner, l, current * l / w)
-    pair = math.hypot(gm_over_id * table[kind].a_vt, table[kind].a_beta)
-    # A_VT and A_beta are per pair, and one device carries half of a pair's variance
-    return pair / math.sqrt(2) / math.sqrt(w * l)
+    return device_sigma(table, kind, gm_over_id, w, l)
 
 
 def grow(models, corner, w, l, current, target=None, grid=0.01, l_max=20.0):

@@ -1,4 +1,5 @@
 import math
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -6,11 +7,15 @@ import numpy as np
 import pytest
 import tomli_w
 
-from huesteer import InputError, check_sigma, cli, mismatch, order, predict
+from huesteer import InputError, check_sigma, check_spread, cli, mismatch, order, predict
+from huesteer.fullscale import device_sigma
 from huesteer.models import Models
 from huesteer.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+# gm/I_D of one finger and V_DS of M_cs, as the nominal decks give them for the proof block's unit
+POINTS = {"tt": (5.40, 0.46), "ss_cold": (6.05, 0.41), "ff_hot": (4.60, 0.55)}
 
 
 @pytest.fixture(scope="module")
@@ -32,9 +37,15 @@ def sizing(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def predicted(sizing, models):
+    """Predicted unit sigma at tt from POINTS, and the unit_mismatch figure it gives."""
     array = predict.read_sizing(sizing)
-    sigma = mismatch.unit_sigma(models, "tt", array.width, array.length, array.lsb_current)
+    sigma = check_sigma.predictions(models, array, POINTS)["tt"]
     return sigma, predict.simulate(array.order, array.rows, array.columns, sigma).unit_mismatch_pct
+
+
+@pytest.fixture
+def known_points(monkeypatch):
+    monkeypatch.setattr(check_sigma, "operating_points", lambda sizing, workdir, corners: dict(POINTS))
 
 
 # JUDGEMENT
@@ -86,17 +97,24 @@ def test_bad_report_fails(case, message):
 
 
 # COMMAND, OWN MONTE CARLO REPLACED BY KNOWN CURRENTS
-def fake_monte_carlo(sigma, gm_over_id=5.8, scale=1.0):
-    """Unit currents whose sigma is exactly the one asked for."""
+def exact_draws(shape, seed=3):
+    """Normal draws of zero mean along the last axis whose pooled sigma about those means is exactly 1."""
+    draws = np.random.default_rng(seed).standard_normal(shape)
+    draws -= draws.mean(axis=-1, keepdims=True)
+    return draws / np.sqrt(np.sum(draws ** 2) / (draws.size - draws.size // shape[-1]))
+
+
+def fake_monte_carlo(sigma, gm_over_id=5.4, scale=1.0):
+    """Unit currents of every deck whose pooled sigma is exactly the one asked for, each deck on its own bias."""
     def run(*args, **kwargs):
-        draws = np.random.default_rng(3).standard_normal(check_sigma.UNITS)
-        draws = (draws - draws.mean()) / draws.std(ddof=1)
-        return scale * 1e-6 * (1 + sigma * draws), gm_over_id
+        draws = exact_draws((check_sigma.DECKS, check_sigma.UNITS_PER_DECK))
+        bias = np.array([1.0, 1.02, 0.99, 1.01])[:, None]
+        return scale * 1e-6 * bias * (1 + sigma * draws), gm_over_id
     return run
 
 
 @pytest.mark.parametrize("scale, passed", [(1.14, True), (1.16, False), (0.86, True), (0.84, False)])
-def test_main_judges_the_own_monte_carlo(monkeypatch, sizing, models, predicted, tmp_path, scale, passed):
+def test_main_judges_the_own_monte_carlo(monkeypatch, known_points, sizing, models, predicted, tmp_path, scale, passed):
     monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(predicted[0] * scale))
     assert check_sigma.main(sizing, None, tmp_path, models=models) is passed
 
@@ -109,20 +127,20 @@ def report_with(tmp_path, value):
 
 
 @pytest.mark.parametrize("scale, passed", [(1.45, True), (1.55, False), (1 / 1.45, True), (1 / 1.55, False)])
-def test_main_judges_the_report(monkeypatch, sizing, models, predicted, tmp_path, scale, passed):
+def test_main_judges_the_report(monkeypatch, known_points, sizing, models, predicted, tmp_path, scale, passed):
     monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(predicted[0]))
     report = report_with(tmp_path, round(predicted[1] * scale, 6))
     assert check_sigma.main(sizing, report, tmp_path, models=models) is passed
 
 
 @pytest.mark.parametrize("case", ["check_sigma_report_open.json", "check_sigma_report_garbled.json", "absent.json"])
-def test_main_fails_on_a_report_without_the_figure(monkeypatch, sizing, models, tmp_path, case, capsys):
+def test_main_fails_on_a_report_without_the_figure(monkeypatch, known_points, sizing, models, tmp_path, case, capsys):
     monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(0.026))
     assert check_sigma.main(sizing, CASES / case, tmp_path, models=models) is False
     assert "can't be compared" in capsys.readouterr().out
 
 
-def test_main_fails_when_the_own_monte_carlo_cannot_run(monkeypatch, sizing, models, tmp_path, capsys):
+def test_main_fails_when_the_own_monte_carlo_cannot_run(monkeypatch, known_points, sizing, models, tmp_path, capsys):
     def broken(*args, **kwargs):
         raise SpiceError("ngspice is not on PATH")
     monkeypatch.setattr(check_sigma, "own_monte_carlo", broken)
@@ -130,7 +148,7 @@ def test_main_fails_when_the_own_monte_carlo_cannot_run(monkeypatch, sizing, mod
     assert "can't run: ngspice is not on PATH: FAIL" in capsys.readouterr().out
 
 
-def test_main_fails_on_a_bench_off_its_bias(monkeypatch, sizing, models, predicted, tmp_path):
+def test_main_fails_on_a_bench_off_its_bias(monkeypatch, known_points, sizing, models, predicted, tmp_path):
     monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(predicted[0], scale=0.85))
     assert check_sigma.main(sizing, None, tmp_path, models=models) is False
 
@@ -158,15 +176,17 @@ def test_unit_without_current_fails():
 def test_own_monte_carlo_against_the_prediction(sizing, tmp_path, capsys):
     assert cli.main(["check-sigma", "--sizing", str(sizing), "--workdir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "own Monte Carlo unit sigma (400 units" in out and out.rstrip().endswith("PASS")
+    assert f"own Monte Carlo unit sigma ({check_sigma.UNITS} units" in out and out.rstrip().endswith("PASS")
+    for corner in CORNERS:
+        assert f"  {corner}: V_DS" in out
 
 
 # REMOTE STACKS
 def test_eight_copies_bias_the_own_monte_carlo(tmp_path):
     sizing = CASES / "sizing_eight_copies.toml"
     assert check_sigma.bias_currents(sizing) == (8e-6, 2e-6)
-    currents, _ = check_sigma.own_monte_carlo(sizing, tmp_path, units=8)
-    assert len(currents) == 8
+    currents, _ = check_sigma.own_monte_carlo(sizing, tmp_path, units=8, decks=1)
+    assert currents.shape == (1, 8)
     assert currents.mean() == pytest.approx(1e-6, rel=0.05)
     netlist = (tmp_path / "netlist" / "remote_bias.spice").read_text()
     assert sum(1 for line in netlist.splitlines() if line.startswith("XMCS")) == 16
@@ -180,3 +200,175 @@ def test_bias_current_off_the_copies_fails(tmp_path, ibn):
     path.write_text(tomli_w.dumps(table))
     with pytest.raises(InputError, match="the remote bias holds 8 stacks"):
         check_sigma.bias_currents(path)
+
+
+# OWN MONTE CARLO SIZE
+def test_own_monte_carlo_has_a_standard_error_of_two_percent():
+    assert check_spread.standard_error(check_sigma.UNITS - check_sigma.DECKS + 1) <= 0.02
+    assert check_spread.standard_error(check_sigma.UNITS - check_sigma.DECKS) > 0.0199
+    assert check_sigma.UNITS == check_sigma.DECKS * check_sigma.UNITS_PER_DECK == 1256
+
+
+def test_deck_bias_cancels_in_the_own_monte_carlo():
+    draws = exact_draws((4, 300))
+    currents = np.array([1.0, 1.05, 0.97, 1.02])[:, None] * (1 + 0.024 * draws)
+    assert check_sigma.pooled_deck_sigma(currents) == pytest.approx(0.024, rel=1e-3)
+    assert np.std(currents, ddof=1) / currents.mean() > 0.03
+
+
+# PREDICTION
+def test_prediction_by_hand(models, sizing):
+    # 5.40 1/V times the per-pair A_VT over sqrt(2 W L) of both fingers; the nfet's negative intercept is left out
+    array = predict.read_sizing(sizing)
+    a_vt = mismatch.coefficients()["nfet"].a_vt
+    assert mismatch.coefficients()["nfet"].a_beta < 0
+    hand = 5.40 * a_vt / math.sqrt(2 * 0.84 * 4.27)
+    assert check_sigma.predictions(models, array, POINTS)["tt"] == pytest.approx(hand, rel=1e-9)
+    assert hand == pytest.approx(0.02379, rel=1e-3)
+
+
+def test_sizer_leaves_out_a_negative_intercept(models):
+    gm_over_id = models.gm_over_id("nfet", "tt", 4.27, 1e-6 * 4.27 / 0.84)
+    hand = gm_over_id * mismatch.coefficients()["nfet"].a_vt / math.sqrt(2 * 0.84 * 4.27)
+    assert mismatch.unit_sigma(models, "tt", 0.84, 4.27, 1e-6) == pytest.approx(hand, rel=1e-9)
+
+
+def test_positive_intercept_still_counts():
+    table = {"nfet": mismatch.Coefficients(a_vt=0.0118, a_beta=0.0125)}
+    assert device_sigma(table, "nfet", 5.4, 0.84, 4.27) == pytest.approx(
+        math.hypot(5.4 * 0.0118, 0.0125) / math.sqrt(2 * 0.84 * 4.27))
+
+
+def test_operating_points_at_every_corner(sizing, tmp_path):
+    points = check_sigma.operating_points(sizing, tmp_path, CORNERS)
+    gm_over_id = {corner: points[corner][0] for corner in CORNERS}
+    assert 5.0 < gm_over_id["tt"] < 5.8
+    # the slow cold corner runs nearer weak inversion, the fast hot corner further from it
+    assert gm_over_id["ss_cold"] > gm_over_id["tt"] > gm_over_id["ff_hot"]
+    assert all(0.3 < vds < 0.8 for _, vds in points.values())
+
+
+# POOLED CODE STEPS
+def write_unit_run(root, sigmas, samples=30, seed=5):
+    """Sample folders whose code steps have exactly the given pooled unit sigma (%) at each corner.
+
+    Every sample carries its own common factor, as its remote copies would give it, and a current at code 0.
+    """
+    rng = np.random.default_rng(seed)
+    for corner, sigma in sigmas.items():
+        steps = 1 + sigma / 100 * exact_draws((samples, 63), seed=seed)
+        for index, row in enumerate(steps, start=1):
+            gain = 1e-6 * (1 + 0.03 * rng.standard_normal())
+            currents = 2e-9 + gain * np.concatenate([[0.0], np.cumsum(row)])
+            folder = root / f"{corner}_sample_{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            text = "\n".join(f" {code:.10e}  {current:.10e} " for code, current in enumerate(currents))
+            (folder / check_spread.IOUT_FILE).write_text(text + "\n")
+    return root
+
+
+def test_pooled_sigma_by_hand():
+    # two samples of four codes; the LSB of each is its mean step
+    sweeps = [[0.0, 1.1, 2.0, 3.0], [5.0, 7.0, 9.2, 11.0]]
+    errors = [0.1 / 1.0, -0.1 / 1.0, 0.0, 0.0 / 2, 0.2 / 2, -0.2 / 2]
+    sigma, steps = check_sigma.pooled_sigma(sweeps)
+    assert steps == 6
+    assert sigma == pytest.approx(math.sqrt(sum(e ** 2 for e in errors) / 4))
+
+
+def test_endpoint_lsb_costs_one_degree_of_freedom_a_sample():
+    # 2,000 samples of independent units: the pooled sigma must not read 1/63 low in variance
+    rng = np.random.default_rng(11)
+    steps = 1 + 0.025 * rng.standard_normal((2000, 63))
+    sweeps = np.concatenate([np.zeros((2000, 1)), np.cumsum(steps, axis=1)], axis=1)
+    sigma, _ = check_sigma.pooled_sigma(sweeps)
+    assert sigma == pytest.approx(0.025, rel=0.006)
+
+
+def test_pooled_run_reads_every_corner(tmp_path):
+    root = write_unit_run(tmp_path / "linearity", {"tt": 2.37, "ss_cold": 2.80, "ff_hot": 1.96})
+    found = check_sigma.pooled_run(root)
+    assert list(found) == CORNERS
+    for corner, value in {"tt": 2.37, "ss_cold": 2.80, "ff_hot": 1.96}.items():
+        assert found[corner][0] * 100 == pytest.approx(value, rel=1e-6)
+        assert found[corner][1] == 1890
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.08, 0.95, "tt"), (0.95, 1.08, "ss_cold"),
+                                                   (0.93, 1.04, "tt"), (1.04, 0.93, "ss_cold")])
+def test_worst_corner_is_furthest_from_one(first, second, worst):
+    found = {"tt": check_sigma.within("tt", 2.0 * first, 2.0, 0.1),
+             "ss_cold": check_sigma.within("ss_cold", 2.0 * second, 2.0, 0.1),
+             "ff_hot": check_sigma.within("ff_hot", 2.0, 2.0, 0.1)}
+    assert check_sigma.worst(found) == worst
+
+
+def test_worst_of_no_corner_fails():
+    with pytest.raises(InputError):
+        check_sigma.worst({})
+
+
+def pooled_case(tmp_path, predicted, corner, ratio, models, sizing):
+    array = predict.read_sizing(sizing)
+    sigmas = check_sigma.predictions(models, array, POINTS)
+    measured = {name: 100 * value * (ratio if name == corner else 1.0) for name, value in sigmas.items()}
+    return write_unit_run(tmp_path / "linearity", measured)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("ratio, passed", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_main_judges_the_pooled_sigma(monkeypatch, known_points, sizing, models, predicted, tmp_path, corner, ratio,
+                                      passed, capsys):
+    monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(predicted[0]))
+    folder = pooled_case(tmp_path, predicted, corner, ratio, models, sizing)
+    assert check_sigma.main(sizing, None, tmp_path, models=models, folder=folder) is passed
+    out = capsys.readouterr().out
+    assert f"worst corner {corner}" in out
+    assert all(f"pooled code steps at {name} (1890 steps)" in out for name in CORNERS)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("absent", "no linearity run folders"),
+    ("sample", "ff_hot lacks samples 12"),
+    ("file", "can't read the sweep"),
+    ("truncated", "holds 40 rows"),
+    ("garbled", "line 33 is not two numbers"),
+    ("binary", "can't read the sweep"),
+])
+def test_main_fails_on_a_damaged_run(monkeypatch, known_points, sizing, models, predicted, tmp_path, damage, message,
+                                     capsys):
+    monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(predicted[0]))
+    folder = pooled_case(tmp_path, predicted, "tt", 1.0, models, sizing)
+    sweep = folder / "ff_hot_sample_12" / check_spread.IOUT_FILE
+    if damage == "absent":
+        folder = tmp_path / "nothing"
+    elif damage == "sample":
+        shutil.rmtree(sweep.parent)
+    elif damage == "file":
+        sweep.unlink()
+    elif damage == "truncated":
+        sweep.write_text("".join(sweep.read_text().splitlines(keepends=True)[:40]))
+    elif damage == "garbled":
+        lines = sweep.read_text().splitlines(keepends=True)
+        lines[32] = " 3.2000000000e+01  -nan(ind) \n"
+        sweep.write_text("".join(lines))
+    else:
+        sweep.write_bytes(b"\xff\xfe\x00garbage")
+    assert check_sigma.main(sizing, None, tmp_path, models=models, folder=folder) is False
+    out = capsys.readouterr().out
+    assert "pooled unit sigma can't be compared" in out and message in out
+
+
+def test_main_without_folder_leaves_the_pooled_sigma_out(monkeypatch, known_points, sizing, models, predicted,
+                                                         tmp_path, capsys):
+    monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(predicted[0]))
+    assert check_sigma.main(sizing, None, tmp_path, models=models) is True
+    assert "pooled" not in capsys.readouterr().out
+
+
+def test_main_fails_when_the_operating_points_cannot_run(monkeypatch, sizing, models, tmp_path, capsys):
+    def broken(*args, **kwargs):
+        raise SpiceError("ngspice is not on PATH")
+    monkeypatch.setattr(check_sigma, "operating_points", broken)
+    assert check_sigma.main(sizing, None, tmp_path, models=models) is False
+    assert "no prediction: ngspice is not on PATH: FAIL" in capsys.readouterr().out
