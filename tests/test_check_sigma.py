@@ -372,3 +372,42 @@ def test_main_fails_when_the_operating_points_cannot_run(monkeypatch, sizing, mo
     monkeypatch.setattr(check_sigma, "operating_points", broken)
     assert check_sigma.main(sizing, None, tmp_path, models=models) is False
     assert "no prediction: ngspice is not on PATH: FAIL" in capsys.readouterr().out
+
+
+# TRIMMED SIGN-OFF RUN
+RUN = CASES / "check_sigma_run"
+RUN_LIMITS = CASES / "check_sigma_run_limits.toml"
+
+
+def test_trimmed_run_by_hand():
+    # the bench's own endpoint LSB, (I63 - I0) / 63, sample by sample
+    found = check_sigma.pooled_run(RUN, RUN_LIMITS)
+    for corner in CORNERS:
+        total = 0.0
+        for index in (1, 2, 3):
+            rows = [line.split() for line in (RUN / f"{corner}_sample_{index}" / "linearity_iout.txt").read_text()
+                    .splitlines() if line.strip()]
+            current = [float(row[1]) for row in rows]
+            lsb = (current[63] - current[0]) / 63
+            total += sum(((current[code + 1] - current[code]) / lsb - 1) ** 2 for code in range(63))
+        assert found[corner] == (pytest.approx(math.sqrt(total / (3 * 62))), 189)
+    # the same draws at every corner scale with gm/I_D, highest at ss_cold
+    assert found["ss_cold"][0] > found["tt"][0] > found["ff_hot"][0]
+
+
+@pytest.mark.parametrize("case, message", [("check_sigma_truncated_iout.txt", "holds 40 rows"),
+                                           ("check_sigma_garbled_iout.txt", "line 33 is not two numbers")])
+def test_trimmed_run_with_a_bad_sweep_fails(tmp_path, case, message):
+    folder = tmp_path / "linearity"
+    shutil.copytree(RUN, folder)
+    shutil.copy(CASES / case, folder / "ss_cold_sample_2" / check_spread.IOUT_FILE)
+    with pytest.raises(InputError, match=message):
+        check_sigma.pooled_run(folder, RUN_LIMITS)
+
+
+def test_trimmed_run_without_a_sample_fails(tmp_path):
+    folder = tmp_path / "linearity"
+    shutil.copytree(RUN, folder)
+    shutil.rmtree(folder / "tt_sample_3")
+    with pytest.raises(InputError, match="tt lacks samples 3"):
+        check_sigma.pooled_run(folder, RUN_LIMITS)

@@ -19,7 +19,7 @@ make test     # the tests, the open items and the sign-off run
 | `huesteer schematic` | xschem/*.sch, *.sym (committed) and build/netlist/*.spice |
 | `huesteer layout` | build/gds/unit_cell.gds, remote_bias.gds, bias_tree.gds, dac6_unary.gds |
 | `huesteer predict` | unit sigma and the DNL and INL statistic through the switching order |
-| `huesteer check-sigma [--report R]` | predicted unit sigma against our own Monte Carlo, and against sign-off's unit_mismatch figure |
+| `huesteer check-sigma [--report R] [--folder F]` | predicted unit sigma against our own Monte Carlo at tt, sign-off's unit_mismatch figure, and the unit sigma pooled over every code step of sign-off's linearity samples at every corner |
 | `huesteer check-spread [--monte-carlo CORNER [--pick]]` | predicted full-scale sigma against code 63 of sign-off's linearity samples, or against our own Monte Carlo of the tree |
 | `huesteer check-layout build/gds/dac6_unary.gds` | common centroid, dummies, shields and guard rings, from the layout's connectivity |
 | `huesteer coupling NETLIST` | coupling capacitance from the T[k] and *_tb nets to IBN and IBC in an extracted netlist |
