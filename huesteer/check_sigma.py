@@ -69,7 +69,7 @@ def say(text):
 
 
 # OWN MONTE CARLO
-def deck(netlists, units, ibn, ibc, seed=SEED, corner=predict.CORNER, fingers=2, drawn=True):
+def deck(netlists, units, ibn, ibc, seed=SEED, corner=predict.CORNER, drawn=True):
     corner = spice.corners()[corner]
     lines = [f"* unit currents of {units} unit cells on one remote bias, {'mismatch' if drawn else 'nominal'} "
              f"at {corner.name}",
@@ -85,8 +85,7 @@ def deck(netlists, units, ibn, ibc, seed=SEED, corner=predict.CORNER, fingers=2,
     for index in range(units):
         lines += [f"Vout{index} out{index} 0 {OUTPUT_VOLTAGE}",
                   f"Xunit{index} vdd ibn ibc out{index} outb vdd 0 unit_cell"]
-    device = spice.finger_name("xmcs", 1) if fingers > 1 else "xmcs"
-    probe = f"@m.xunit0.{device}.m{spice.NFET}"
+    probe = f"@m.xunit0.{spice.finger_name('xmcs', 1)}.m{spice.NFET}"
     lines += [".control", "set numdgt=10", "op", "print all",
               f"let cs_gm_over_id = {probe}[gm] / {probe}[id]", "let cs_vds = v(xunit0.ncs)",
               "print cs_gm_over_id cs_vds", ".endc", ".end"]
@@ -122,11 +121,6 @@ def bias_currents(sizing):
     return ibn, ibc
 
 
-def cs_fingers(sizing):
-    cs = tomllib.loads(Path(sizing).read_text()).get("device", {}).get("cs", {})
-    return cs.get("fingers", 1) if isinstance(cs, dict) else 1
-
-
 def own_monte_carlo(sizing, workdir, units=UNITS_PER_DECK, decks=DECKS, seed=SEED):
     """Currents of units unit cells in each of decks mismatch decks, [deck, unit], and gm/I_D of the first.
 
@@ -134,10 +128,9 @@ def own_monte_carlo(sizing, workdir, units=UNITS_PER_DECK, decks=DECKS, seed=SEE
     """
     workdir = Path(workdir)
     ibn, ibc = bias_currents(sizing)
-    fingers = cs_fingers(sizing)
     schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=("unit_cell", "remote_bias"))
-    jobs = [(deck(workdir / "netlist", units, ibn, ibc, seed + index, fingers=fingers), workdir / f"spice_{index}",
-             "units") for index in range(decks)]
+    jobs = [(deck(workdir / "netlist", units, ibn, ibc, seed + index), workdir / f"spice_{index}", "units")
+            for index in range(decks)]
     found = [read_currents(values, units, folder / f"{name}.out")
              for (_, folder, name), values in zip(jobs, spice.run_many(jobs))]
     return np.array([currents for currents, _ in found]), found[0][1]
@@ -154,9 +147,8 @@ def operating_points(sizing, workdir, corners):
     """gm/I_D of one M_cs finger and V_DS of M_cs in a unit on its remote bias, without mismatch, per corner."""
     workdir = Path(workdir)
     ibn, ibc = bias_currents(sizing)
-    fingers = cs_fingers(sizing)
     schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=("unit_cell", "remote_bias"))
-    jobs = [(deck(workdir / "netlist", 1, ibn, ibc, corner=corner, fingers=fingers, drawn=False),
+    jobs = [(deck(workdir / "netlist", 1, ibn, ibc, corner=corner, drawn=False),
              workdir / f"op_{corner}", "unit") for corner in corners]
     found = {}
     for corner, (_, folder, name), values in zip(corners, jobs, spice.run_many(jobs)):
@@ -257,8 +249,9 @@ def main(sizing: Path, report: Path | None, workdir: Path, models=None, units=UN
     if predict.CORNER not in sigmas:
         say(f"no prediction at {predict.CORNER}: FAIL")
         return False
-    say(f"M_cs {array.width:g}/{array.length:g} um at {array.lsb_current * 1e6:g} uA, gm/I_D of one finger at the "
-        f"unit's own V_DS, no mismatch:")
+    fingers, _ = schematic.read_structure(sizing)
+    say(f"M_cs {fingers} x {array.width / fingers:g}/{array.length:g} um at {array.lsb_current * 1e6:g} uA, gm/I_D "
+        f"of one finger at the unit's own V_DS, no mismatch:")
     for corner in corners:
         gm_over_id, vds = points[corner]
         table = models.gm_over_id("nfet", corner, array.length, array.lsb_current * array.length / array.width)

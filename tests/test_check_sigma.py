@@ -411,3 +411,18 @@ def test_trimmed_run_without_a_sample_fails(tmp_path):
     shutil.rmtree(folder / "tt_sample_3")
     with pytest.raises(InputError, match="tt lacks samples 3"):
         check_sigma.pooled_run(folder, RUN_LIMITS)
+
+
+@pytest.mark.parametrize("fingers", ["two", 0, 1.5])
+def test_garbled_finger_count_fails(tmp_path, fingers):
+    table = tomllib.loads((CASES / "sizing_eight_copies.toml").read_text())
+    table["device"]["cs"]["fingers"] = fingers
+    path = tmp_path / "sizing.toml"
+    path.write_text(tomli_w.dumps(table))
+    with pytest.raises(InputError, match="fingers must be"):
+        check_sigma.operating_points(path, tmp_path, CORNERS)
+
+
+def test_sample_without_an_lsb_fails():
+    with pytest.raises(InputError, match="no positive LSB"):
+        check_sigma.pooled_sigma([np.linspace(0, 63e-6, 64), np.full(64, 1e-9)])
