@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - A lost sqrt(2) between per-pair and per-device A_VT makes the prediction 1.41 times off, inside the factor of 1.5.
      - medium
      - sigma_VT = A_VT,pair / sqrt(2 W L) is written out. The per-device A_VT must match the kit's declared value within 15% from 200 pairs, and the predicted unit sigma our own Monte Carlo of 200 units within 15%.
-     - tests/test_mismatch.py (per-device A_VT within 15% of the kit's declared value for both devices); huesteer check-sigma in CI (own Monte Carlo of 400 units within 15%, sign-off's unit_mismatch within a factor of 1.5)
+     - tests/test_mismatch.py (per-device A_VT within 15% of the kit's declared value for both devices); huesteer check-sigma in CI (own Monte Carlo of 1,256 units within 15%, sign-off's unit_mismatch within a factor of 1.5, the pooled code steps of sign-off's samples within 10% at every corner)
    * - 6
      - r_o of M_cs just above its edge is far below the mid-rail figure, and with L_cas = 0.5 um full scale moved 1.09% over the output range.
      - high
@@ -107,3 +107,21 @@ The signed-off first release (commit 5374d1a) was probed with a sign-off run at 
      - medium
      - Each half stacks its copies in as many rows as the grid's height allows (12 rows of one stack), with two met3 columns joining the rows' IBN and IBC rails. The block is 172.5 um by 97.7 um (16,853 um²).
      - tests/test_array.py (row splits, 2, 8 and 24 copies, a five-row build through the layout check); drc, lvs and pex in the sign-off run; huesteer check-layout (remote centroid at the array centre)
+
+Review of the first release: sigma at every corner
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - check-sigma compared the unit sigma at tt only, with one code step over 30 samples (unit_mismatch, known to about 13%) and with 400 units at one seed, whose sigma has a standard error of 3.5%. The prediction took gm/I_D at V_DS = 1.65 V from the tables and added the nfet's negative A_beta intercept as a positive term. It came to 2.60%, 3.10% and 2.13% at tt, ss_cold and ff_hot, 0.94, 0.88 and 1.00 of the pooled sigma of the sign-off run in verification.rst.
+     - medium
+     - The unit sigma is predicted at every corner from gm/I_D of one M_cs finger at the unit's own operating point, with a negative intercept taken as zero in the sizer too. It is held within 10% of the unit sigma pooled over all 1,890 code steps of each corner's linearity samples (1.02, 1.01 and 1.04). The own Monte Carlo has 1,256 units in four decks at fixed seeds, a standard error of 2.0%, and keeps its 15% bound (0.995).
+     - ``huesteer check-sigma --folder`` in ``make test``; tests/test_check_sigma.py (each bound just inside and just past, the worst corner in both orders, missing, truncated and garbled run folders from a trimmed sign-off run)

@@ -53,7 +53,7 @@ Results
 
 A negative A_beta is the signed root of a negative intercept. The fitted per-device A_VT lies within 2% of the kit's value for both devices, and the kit's value is inside both intervals.
 
-The kit models only a threshold shift for these devices. Its mismatch term enters the device through delvto alone, and no mobility or beta term is drawn. A_beta should therefore come out near zero, and it does. Both intervals contain zero, and even at the smallest gm/I_D of the fit (about 4 1/V) the intercept is only 7% (nfet) and 11% (pfet) of the threshold term in variance. We keep the fitted A_beta in the prediction because it costs nothing, but it carries no physics of the kit.
+The kit models only a threshold shift for these devices. Its mismatch term enters the device through delvto alone, and no mobility or beta term is drawn. A_beta should therefore come out near zero, and it does. Both intervals contain zero, and even at the smallest gm/I_D of the fit (about 4 1/V) the intercept is only 7% (nfet) and 11% (pfet) of the threshold term in variance. A negative intercept is therefore taken as zero in every prediction, and a positive one is kept.
 
 .. figure:: fit_mismatch.png
 
@@ -64,16 +64,16 @@ Unit sigma in the sizer
 
 The sizer reads A_VT and A_beta of the nfet and predicts the relative sigma of one unit current from M_cs alone:
 
-    sigma_u = sqrt((gm/I_D)^2 A_VT^2 + A_beta^2) / sqrt(2 W L)
+    sigma_u = sqrt((gm/I_D)^2 A_VT^2 + max(A_beta, 0)^2) / sqrt(2 W L)
 
-with gm/I_D from the DC tables at tt and the unit's current density. The cascode and the switch add little, because the cascode's own mismatch reaches the output only through g_ds of M_cs. When the design sets ``target_sigma``, the sizer grows W and L of M_cs together, which keeps the current density and so V_OV, to the narrowest width on the 0.01 um grid that meets it. Each candidate M_cs is grown before its headroom is judged, because a longer device at the same density has a slightly higher saturation voltage.
+with gm/I_D from the DC tables at tt and the unit's current density, and W the width of both fingers together. The nfet's intercept is negative (A_beta = -0.01245 um), so the prediction is the threshold term alone. The full-scale spread of the bias tree uses the same function (``device_sigma`` in huesteer/fullscale.py). The cascode and the switch add little, because the cascode's own mismatch reaches the output only through g_ds of M_cs. When the design sets ``target_sigma``, the sizer grows W and L of M_cs together, which keeps the current density and so V_OV, to the narrowest width on the 0.01 um grid that meets it. Each candidate M_cs is grown before its headroom is judged, because a longer device at the same density has a slightly higher saturation voltage.
 
 The target of the proof block follows from the linearity rows of the specification with 30% margin, 0.7 LSB for the largest |INL| and 0.35 LSB for the largest |DNL|, both at mean + 3 sigma. ``huesteer predict`` finds the largest unit sigma that meets both through the switching order of the 9 by 7 array. INL binds at 5.57%, where DNL sits at 0.21 LSB, and ``designs/dac6_unary.toml`` carries ``target_sigma = 0.0557``.
 
 Prediction for the proof block
 ------------------------------
 
-``huesteer size designs/dac6_unary.toml`` keeps M_cs at 0.84/4.27 um (V_OV = 0.35 V), because its predicted unit sigma of 2.60% is well inside the target. ``huesteer predict`` then draws 10,000 arrays (seed 2718) with independent unit errors and no gradient:
+``huesteer size designs/dac6_unary.toml`` keeps M_cs at 0.84/4.27 um in total (two fingers of 0.42/4.27 um, V_OV = 0.35 V), because its predicted unit sigma of 2.56% is well inside the target. ``huesteer predict`` then draws 10,000 arrays (seed 2718) with independent unit errors and no gradient:
 
 .. list-table::
    :header-rows: 1
@@ -85,33 +85,33 @@ Prediction for the proof block
      - Design target
      - Limit
    * - Largest |DNL| (LSB)
-     - 0.067
+     - 0.066
      - 0.011
-     - 0.100
+     - 0.098
      - 0.35
      - 0.5
    * - Largest |INL| (LSB)
-     - 0.164
-     - 0.054
-     - 0.327
+     - 0.162
+     - 0.053
+     - 0.322
      - 0.7
      - 1.0
 
-INL and DNL use the endpoint line and the endpoint LSB over all 64 codes. The error of code 32 minus code 31, the unit_mismatch statistic of the specification, has a sigma of 2.56% of the mean LSB. The prediction can add a linear or quadratic gradient over the grid for studies, and the default is none.
+INL and DNL use the endpoint line and the endpoint LSB over all 64 codes. The error of code 32 minus code 31, the unit_mismatch statistic of the specification, has a sigma of 2.52% of the mean LSB. The prediction can add a linear or quadratic gradient over the grid for studies, and the default is none.
 
 Checks
 ------
 
-``huesteer check-sigma`` writes the unit_cell and remote_bias netlists from the sizing with the schematic writer, and runs one tt_mm deck (seed 1301) with one remote bias, IBN = IBC = 2 uA from ideal sources, and 400 unit cells with T high and IOUT at 1.65 V. It passes when the sigma of the unit currents lies within 15% of the prediction. For the proof block it measured 2.24% against 2.60%, a ratio of 0.861, which passes close to the lower limit. The 95% interval of a sigma from 400 samples is about 7% wide either way. Part of the gap is the prediction's own. It takes gm/I_D at V_DS = 1.65 V from the tables (5.81 1/V), while M_cs in the unit sits about 0.46 V above ground, and the check prints 5.64 1/V for the first unit's M_cs. The prediction is therefore a few percent high, which is on the safe side for sizing.
+The table prediction takes gm/I_D at V_DS = 1.65 V and at the density of a wide device. In the unit, M_cs sits under its cascode about half a volt above ground, and each 0.42 um finger runs at a lower gm/I_D than the tables give (5.45 against 5.81 1/V at tt). ``huesteer check-sigma`` therefore predicts the unit sigma at every corner from the same formula with gm/I_D of one finger read from a nominal operating point of one unit cell on its remote bias, written from the sizing by the schematic writer, with IBN and IBC from ideal sources and IOUT at 1.65 V. Its checks are described in verification.rst.
 
-With ``--report``, the check also compares the unit_mismatch figure of a sign-off report with the prediction and passes within a factor of 1.5 either way. A missing report, spec check or figure fails. This part has not been run on a real report, because sign-off has no linearity bench yet, and ``huesteer check-sigma --report build/signoff/dac6_unary/report.json`` fails for that reason.
-
-``python3 -m pytest tests/test_mismatch.py tests/test_predict.py tests/test_check_sigma.py`` takes about 20 s and covers the following:
+``python3 -m pytest tests/test_mismatch.py tests/test_predict.py tests/test_check_sigma.py`` takes about 50 s on two cores and covers the following:
 
 * The committed per-device A_VT against the kit's sw_mm_vth0 within 15%, and both A_beta intervals containing zero.
 * A reduced live fit (nfet, 30 pairs, two geometries and two overdrives), which must land within 40% of the kit and leave the DC tables alone. A DC re-fit keeps the mismatch tables.
 * The fit on synthetic pairs of known A_VT and A_beta, and the unit sigma against gm/I_D times the kit's 8.2 mV um over sqrt(W L) within 5%.
 * The mean largest |INL| against the Brownian bridge, E[max |B|] = sqrt(pi/2) ln 2 sigma_u sqrt(N), within 12%. The 63 discrete steps read 8% low.
 * The mean largest |DNL| against the expected largest of 63 normal magnitudes, integrated numerically, within 3%. Linear and quadratic gradients are checked against closed forms on a line of units.
-* The judgement of check-sigma just inside and just past 15% and a factor of 1.5, with the prediction above and below the measurement, and failures on a missing, garbled or incomplete report or sizing.
-* One live run of check-sigma on the provisional sizing with the proof block's M_cs.
+* The unit sigma by hand from 5.40 1/V and the per-pair A_VT, without the negative intercept, and a positive intercept still counted.
+* The judgement of check-sigma just inside and just past 15%, a factor of 1.5 and 10% (at each corner), with the prediction above and below the measurement, the worst corner picked with unequal corners in both orders, and failures on a missing, garbled or incomplete report, sizing or run folder.
+* The pooled sigma by hand on two short samples and on a trimmed copy of three samples a corner of a sign-off run (tests/cases/check_sigma_run), and with 2,000 synthetic samples, where dividing by 63 instead of 62 steps a sample would read 0.8% low.
+* One live run of check-sigma on the provisional sizing with the proof block's M_cs, and the nominal operating points at every corner, where gm/I_D must fall from ss_cold through tt to ff_hot.

@@ -105,7 +105,54 @@ The supply current at full scale is the 4 uA of IREF plus the tree's branches by
 
 ``python3 doc/dac6_unary_benches.py`` draws these plots from the run folders of the same run.
 
-The sizer predicted a unit sigma of 2.60% and mean + 3 sigma of 0.10 LSB (DNL) and 0.33 LSB (INL) at tt (``huesteer predict``). ``huesteer check-sigma --report build/signoff/dac6_unary/report.json`` on the same build compares the prediction with sign-off's unit_mismatch figure (2.13% against 2.56% for code 32 minus 31, ratio 0.83) and with our own Monte Carlo of 400 units of the schematic (2.38% against 2.60%, ratio 0.91). Both pass. The prediction takes gm/I_D of M_cs at V_DS = 1.65 V from the fitted tables (5.81 1/V), while each 0.42 um finger in the unit runs at 5.40 1/V (the single 0.84 um device ran at 5.64 1/V). Before M_cs was split into fingers the same comparison gave 2.57% against 2.56% and 2.24% against 2.60%.
+Unit sigma
+----------
+
+The sizer predicts the unit sigma at tt from the fitted A_VT with gm/I_D of M_cs from the DC tables at V_DS = 1.65 V (2.56%, ``huesteer predict``). In the unit, M_cs sits under its cascode at about 0.46 V, and each 0.42 um finger runs below the table's gm/I_D. ``huesteer check-sigma`` therefore predicts the unit sigma at every corner with gm/I_D of one finger read from a nominal operating point of one unit cell on its remote bias at that corner. A negative A_beta intercept counts as zero, because the kit draws no beta mismatch for these devices. The prediction is held against three measurements:
+
+* Our own Monte Carlo of the schematic at tt: four tt_mm decks (seeds 1301 to 1304), each with its own remote bias and 314 unit cells, 1,256 units in all. The sigma is pooled about each deck's own mean, because each deck's remote copies move all of its units together, and its standard error is 2.0%. It must lie within 15% of the prediction.
+* Sign-off's unit_mismatch figure (code 32 minus 31, sigma over 30 samples at tt) against the same step through the switching order in the sizer's numpy Monte Carlo, within a factor of 1.5.
+* The unit sigma pooled over all 63 code steps of every linearity sample of the sign-off run, at every corner of the dnl row (30 samples, 1,890 steps a corner, a standard error of 1.6%). It must lie within 10% of that corner's prediction.
+
+Each step of a sample is divided by the sample's endpoint LSB, (I(63) - I(0)) / 63, which is the mean of its 63 steps. The errors of a sample then sum to zero, so each sample gives up one degree of freedom and the pooled variance is divided by 30 x 62. This makes it the sigma of one unit's current relative to the mean unit of the same array. The remote copies, the tree and any current at code 0 move every unit of a sample together, so they cancel in the steps. A missing, truncated or unreadable run folder fails the check, and so does a missing report or figure.
+
+``huesteer check-sigma --sizing build/dac6_unary/sizing.toml --report build/signoff/dac6_unary/report.json --folder build/signoff/dac6_unary/spec/linearity`` at commit f066f48, on the build of commit 5e71560 and its ``signoff run signoff/dac6_unary.toml --only spec -v`` on the extracted netlists, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - V_DS of M_cs (V)
+     - 0.457
+     - 0.410
+     - 0.533
+   * - gm/I_D of one finger (1/V)
+     - 5.445
+     - 6.085
+     - 4.685
+   * - gm/I_D from the tables at 1.65 V (1/V)
+     - 5.814
+     - 6.948
+     - 4.722
+   * - predicted unit sigma (%)
+     - 2.399
+     - 2.681
+     - 2.064
+   * - pooled unit sigma of sign-off's samples (%)
+     - 2.447
+     - 2.715
+     - 2.141
+   * - ratio (limits 0.90 to 1.10)
+     - 1.020
+     - 1.013
+     - 1.037
+
+The own Monte Carlo measured 2.387% against 2.399% (ratio 0.995), and sign-off's unit_mismatch was 2.356% against 2.358% (ratio 0.999). All pass, and ff_hot is the worst corner. The table prediction of the first release (gm/I_D at 1.65 V, the nfet's intercept added as a positive term) gives 2.60%, 3.10% and 2.13% at the three corners, 0.94, 0.88 and 1.00 of the pooled sigma of the same run, so ss_cold would have failed the 10% bound.
+
+The linearity samples of that run use seeds 1 to 30 at every corner, so the three corners see the same draws and their pooled sigmas move together. The own Monte Carlo takes 22 s of the 33 s of the whole check on two cores (the single deck of 400 units took 14 s for the whole check). A single deck of 1,251 units took 131 s, which is why the units are split into four decks.
 
 Settling
 --------
