@@ -322,7 +322,7 @@ Signoff's faults check plants each fault in a copy of the project, rebuilds it a
 Corner crossings
 ----------------
 
-The supply, ground, compliance, tree and linearity benches also ran once, outside CI, at the crossings the specification's ranges allow, with ``signoff run signoff/crossings.toml --only spec -v``. Every row holds with the same room as at the locked corners.
+The supply, ground, compliance, tree, unit and linearity benches also ran once, outside CI, at the crossings the specification's ranges allow, with ``signoff run signoff/crossings.toml --only spec -v`` on the build of commit 5e71560 (two cores). Every row holds, with about the same room as at the locked corners. The worst crossing for dnl, inl and the low end of full scale is ff at 3.6 V and -40 C, which is not one of the locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -334,65 +334,74 @@ The supply, ground, compliance, tree and linearity benches also ran once, outsid
      - full scale (uA)
      - IBN over VDD (%)
    * - ss, 3.0 V, -40 C, passives high
-     - 0.062
-     - 0.0011
-     - 0.079
-     - 63.06
-     - 0.061
+     - 0.034
+     - 0.0009
+     - 0.086
+     - 63.04
+     - 0.032
    * - ff, 3.0 V, 125 C, passives low
-     - 0.052
-     - 0.0012
-     - 0.124
-     - 63.14
-     - 0.052
+     - 0.024
+     - 0.0008
+     - 0.114
+     - 63.09
+     - 0.023
    * - ff, 3.6 V, 125 C, passives high
-     - 0.052
-     - 0.0010
-     - 0.142
-     - 63.17
-     - 0.052
-   * - ss, 3.0 V, -40 C, passives low
-     - 0.062
-     - 0.0011
-     - 0.079
-     - 63.06
-     - 0.061
-   * - ss, 3.0 V, 125 C, passives high
-     - 0.053
-     - 0.0011
-     - 0.116
+     - 0.024
+     - 0.0007
+     - 0.130
      - 63.10
-     - 0.052
+     - 0.023
+   * - ss, 3.0 V, -40 C, passives low
+     - 0.034
+     - 0.0009
+     - 0.086
+     - 63.04
+     - 0.032
+   * - ss, 3.0 V, 125 C, passives high
+     - 0.021
+     - 0.0007
+     - 0.130
+     - 63.05
+     - 0.020
    * - ff, 3.6 V, -40 C, passives low
-     - 0.063
-     - 0.0012
-     - 0.140
-     - 63.14
-     - 0.062
+     - 0.039
+     - 0.0010
+     - 0.132
+     - 63.10
+     - 0.039
 
-The linearity bench ran at the same crossings with 30 fixed-seed mismatch samples each, mean + 3 sigma:
+The linearity bench ran at the same crossings with 30 fixed-seed mismatch samples each:
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - dnl (LSB)
-     - inl (LSB)
+     - dnl, mean + 3 sigma (LSB)
+     - inl, mean + 3 sigma (LSB)
+     - full scale, mean - 3 sigma to mean + 3 sigma (uA)
    * - ss, 3.0 V, -40 C, passives high
-     - 0.114
-     - 0.393
+     - 0.113
+     - 0.348
+     - 61.48 to 64.70
    * - ff, 3.0 V, 125 C, passives low
-     - 0.079
+     - 0.089
      - 0.274
+     - 61.93 to 64.31
    * - ff, 3.6 V, 125 C, passives high
-     - 0.079
+     - 0.089
      - 0.274
+     - 61.94 to 64.32
    * - ss, 3.0 V, -40 C, passives low
-     - 0.114
-     - 0.393
+     - 0.113
+     - 0.348
+     - 61.48 to 64.70
    * - ss, 3.0 V, 125 C, passives high
-     - 0.077
-     - 0.268
+     - 0.078
+     - 0.242
+     - 61.96 to 64.21
    * - ff, 3.6 V, -40 C, passives low
-     - 0.116
-     - 0.400
+     - 0.128
+     - 0.396
+     - 61.43 to 64.85
+
+The same crossings on the first release (commit 5374d1a) gave dnl up to 0.116 LSB and inl up to 0.400 LSB, at the same ff, 3.6 V, -40 C crossing.
