@@ -3,10 +3,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from huesteer import InputError
+from huesteer import InputError, order
 
 # g5v0d10v5 devices are rated for 5 V across the gate oxide
 DEVICE_RATING_V = 5.0
+
+# The array is drawn only as the switching order's grid, so bits is held to the grid until other sizes are built
+BUILT_BITS = (round(math.log2(order.ROWS * order.COLUMNS + 1)),)
+INPUT_UNITS_MAX = 16    # NMOS units of the tree's input diode
 
 KEYS = {"name", "bits", "lsb_current", "iref", "sites", "target_sigma", "remote_copies", "supply", "compliance"}
 
@@ -31,7 +35,7 @@ class Design:
         return 2 ** self.bits - 1
 
 
-def _number(table, key, where, low=None, high=None, integer=False):
+def _number(table, key, where, low=None, high=None, integer=False, low_name=None, high_name=None):
     if key not in table:
         raise InputError(f"{where}: {key} is missing")
     value = table[key]
@@ -40,10 +44,25 @@ def _number(table, key, where, low=None, high=None, integer=False):
     if not math.isfinite(value):
         raise InputError(f"{where}: {key} = {value!r} is not finite")
     if low is not None and value < low:
-        raise InputError(f"{where}: {key} = {value} is below {low}")
+        raise InputError(f"{where}: {key} = {value} is below {_bound(low, low_name)}")
     if high is not None and value > high:
-        raise InputError(f"{where}: {key} = {value} is above {high}")
+        raise InputError(f"{where}: {key} = {value} is above {_bound(high, high_name)}")
     return value
+
+
+def _bound(value, name):
+    return f"{name} = {value}" if name else f"{value}"
+
+
+def iref_units(iref, lsb_current):
+    """NMOS units of the tree's input diode, or InputError when iref is not a whole number of them."""
+    units = iref / lsb_current
+    if abs(units - round(units)) > 1e-6 or round(units) < 1:
+        raise InputError(f"iref = {iref:g} A is not a whole number of lsb_current = {lsb_current:g} A "
+                         f"units, so the input diode can't be drawn from unit devices")
+    if round(units) > INPUT_UNITS_MAX:
+        raise InputError(f"iref = {iref:g} A needs {round(units)} input units, more than {INPUT_UNITS_MAX}")
+    return round(units)
 
 
 def _range(table, key, where):
@@ -78,8 +97,13 @@ def parse(table, where="design"):
         raise InputError(f"{where}: name must be a plain identifier, such as dac6_unary")
 
     bits = _number(table, "bits", where, 1, 8, integer=True)
+    if bits not in BUILT_BITS:
+        raise InputError(f"{where}: bits = {bits}, but the array is drawn only as a {order.COLUMNS} by {order.ROWS} "
+                         f"grid of {order.ROWS * order.COLUMNS} units (bits = "
+                         f"{', '.join(str(value) for value in BUILT_BITS)})")
     lsb = _number(table, "lsb_current", where, 0.1e-6, 10e-6)
     iref = _number(table, "iref", where, 0.1e-6, 100e-6)
+    iref_units(iref, lsb)
     sites = _number(table, "sites", where, 1, 64, integer=True)
     sigma = table.get("target_sigma")
     if sigma is not None:
@@ -92,14 +116,15 @@ def parse(table, where="design"):
 
     supply = _range(table, "supply", where)
     supply_min = _number(supply, "min", f"{where} [supply]", 0.0)
-    supply_max = _number(supply, "max", f"{where} [supply]", 0.0, DEVICE_RATING_V)
+    supply_max = _number(supply, "max", f"{where} [supply]", 0.0, DEVICE_RATING_V, high_name="the device rating")
     if supply_min >= supply_max:
         raise InputError(f"{where} [supply]: min = {supply_min} V must be below max = {supply_max} V")
-    supply_nominal = _number(supply, "nominal", f"{where} [supply]", supply_min, supply_max)
+    supply_nominal = _number(supply, "nominal", f"{where} [supply]", supply_min, supply_max, low_name="supply.min",
+                             high_name="supply.max")
 
     compliance = _range(table, "compliance", where)
     compliance_min = _number(compliance, "min", f"{where} [compliance]", 0.0)
-    compliance_max = _number(compliance, "max", f"{where} [compliance]", 0.0, supply_min)
+    compliance_max = _number(compliance, "max", f"{where} [compliance]", 0.0, supply_min, high_name="supply.min")
     if compliance_min >= compliance_max:
         raise InputError(f"{where} [compliance]: min = {compliance_min} V must be below max = {compliance_max} V")
 

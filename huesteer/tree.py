@@ -280,12 +280,7 @@ def diode_guess(models, kind, unit, cascode, current, feed):
 
 
 def check_inputs(design):
-    units = design.iref / design.lsb_current
-    if abs(units - round(units)) > 1e-6 or round(units) < 1:
-        raise InputError(f"iref = {design.iref:g} A is not a whole number of lsb_current = {design.lsb_current:g} A "
-                         f"units, so the input diode can't be drawn from unit devices")
-    if round(units) > 16:
-        raise InputError(f"iref = {design.iref:g} A needs {round(units)} input units, more than 16")
+    design_input.iref_units(design.iref, design.lsb_current)
 
 
 def headroom(tree, models):

@@ -37,7 +37,7 @@ def test_unknown_key_fails():
 
 
 def test_supply_over_rating_fails():
-    with pytest.raises(InputError, match=r"max = 5.5 is above 5.0"):
+    with pytest.raises(InputError, match=r"max = 5.5 is above the device rating = 5.0"):
         design.load(CASES / "design_over_rating.toml")
 
 
@@ -48,11 +48,17 @@ def test_supply_at_rating_passes():
 
 
 @pytest.mark.parametrize("section, key, value, message", [
-    ("compliance", "max", 3.01, "above 3.0"),
+    ("compliance", "max", 3.01, r"max = 3.01 is above supply.min = 3.0"),
+    ("supply", "nominal", 3.61, r"nominal = 3.61 is above supply.max = 3.6"),
+    ("supply", "nominal", 2.99, r"nominal = 2.99 is below supply.min = 3.0"),
     ("compliance", "min", 2.6, "must be below max"),
     ("supply", "min", 3.7, "must be below max"),
     (None, "bits", 6.5, "not a whole number"),
     (None, "bits", 9, "above 8"),
+    (None, "bits", 5, r"bits = 5, but the array is drawn only as a 9 by 7 grid of 63 units \(bits = 6\)"),
+    (None, "bits", 7, r"bits = 7, but the array is drawn only as a 9 by 7 grid"),
+    (None, "iref", 4.5e-6, "iref = 4.5e-06 A is not a whole number of lsb_current"),
+    (None, "iref", 17e-6, "needs 17 input units, more than 16"),
     (None, "lsb_current", -1e-6, "below"),
     (None, "lsb_current", "1u", "not a number"),
     (None, "sites", 0, "below 1"),
@@ -100,3 +106,18 @@ def test_remote_copies_left_to_the_sizer():
     table = proof_table()
     table.pop("remote_copies", None)
     assert design.parse(table).remote_copies is None
+
+
+def test_iref_of_sixteen_units_passes():
+    table = proof_table()
+    table["iref"] = 16e-6
+    assert design.parse(table).iref == pytest.approx(16e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("design_bits_five.toml", "bits = 5, but the array is drawn only as a 9 by 7 grid"),
+    ("design_over_supply.toml", r"max = 3.8 is above supply.min = 3.0"),
+])
+def test_refused_cases_fail(name, message):
+    with pytest.raises(InputError, match=message):
+        design.load(CASES / name)
