@@ -10,7 +10,8 @@ from huesteer import InputError, design as design_input, order as switching
 from huesteer import mismatch, predict
 from huesteer import tree as tree_sizing
 from huesteer.models import Models
-from huesteer.spice import NFET, PFET, ROOT, Device, corners as spec_corners, finger_name, header, require, run_many
+from huesteer.spice import (NFET, PFET, ROOT, Device, corners as spec_corners, finger_name, header, require, run_many,
+                            spec_max)
 
 # DESIGN RULES
 W_MIN = 0.42                 # kit minimum W, um
@@ -26,6 +27,7 @@ SWITCH_DROP_MAX = 0.010      # I R_on at the lowest output
 SWITCH_DROP_TARGET = 0.005
 W_SWITCH_MAX = 5.0
 FS_TARGET_PCT = 0.25         # full scale over the compliance range
+FS_ROW = "fs_compliance"     # the specification's row for the same change
 UNIT_ERROR_MAX_PCT = 2.0     # unit current against lsb_current
 GRID = 0.01                  # drawn sizes snap to this, um
 
@@ -176,9 +178,6 @@ def compliance_floor(models, design, vov_cs=VOV_CS_RANGE[0], l_cas=L_CAS_MIN):
 
 def size_equations(design, models):
     current = design.lsb_current
-    if design.units != switching.ROWS * switching.COLUMNS:
-        raise InputError(f"bits = {design.bits}: the array is drawn only as a {switching.COLUMNS} by {switching.ROWS} "
-                         f"grid of {switching.ROWS * switching.COLUMNS} units (bits = 6)")
 
     # SWITCH
     widths = {}
@@ -213,10 +212,15 @@ def size_equations(design, models):
             except InputError:
                 continue
             cas = Device("nfet", W_CS_MIN, l_cas)
-            need = max(stack_need(models, corner, cs, cas, current) for corner in CHECK_CORNERS)
-            if need > design.compliance_min:
+
+            # A long cascode at a large unit current runs past the fitted current density, so it is no option
+            try:
+                need = max(stack_need(models, corner, cs, cas, current) for corner in CHECK_CORNERS)
+                if need > design.compliance_min:
+                    continue
+                change = {corner: fs_change_estimate(models, corner, cs, cas, design) for corner in CHECK_CORNERS}
+            except InputError:
                 continue
-            change = {corner: fs_change_estimate(models, corner, cs, cas, design) for corner in CHECK_CORNERS}
             if max(change.values()) <= FS_TARGET_PCT:
                 best = (vov, cs, cas, need, change)
                 break
@@ -231,6 +235,15 @@ def size_equations(design, models):
     # MATCHING
     cs, unit_sigma = matched(models, design, cs)
 
+    # CASCODE BIAS DIODE REACH
+    densest = max(models.table("nfet", "tt")["density"]) * W_MIN / (design.lsb_current * IBC_UNITS / 2)
+    longest = min(L_MAX, max(models.lengths("nfet")), densest)
+    reach = diode_margin(models, "tt", design, cs, cas, longest)
+    if reach < CS_MARGIN[0]:
+        raise InputError(f"lsb_current = {design.lsb_current:g} A is below what the VBC diode can bias: at W = "
+                         f"{W_MIN} um and L up to {longest:g} um, the end of the fitted tables, it holds M_cs "
+                         f"{reach * 1e3:.0f} mV above its edge at tt, under the {CS_MARGIN[0] * 1e3:g} mV of its window")
+
     # INVERTER AND CASCODE BIAS DIODE
     devices = {
         "cs": split_fingers(cs),
@@ -240,6 +253,13 @@ def size_equations(design, models):
         "invp": Device("pfet", 2 * W_MIN, L_MIN),
         "bc": Device("nfet", W_MIN, bias_diode_guess(models, design, cs, cas)),
     }
+    limit = spec_max(FS_ROW)
+    worst = max(change, key=change.get)
+    if change[worst] > limit:
+        raise InputError(f"equations give {change[worst]:.3f}% full-scale change over compliance "
+                         f"{design.compliance_min} V to {design.compliance_max} V at {worst}, over the {limit:g}% of "
+                         f"the {FS_ROW} row, with the longest cascode tried")
+
     plan = Plan(design, devices, vov)
     plan.estimate = {"stack_need_v": need, "fs_change_pct": change}
     plan.prediction = predict.summary(switching.switching_order(), switching.ROWS, switching.COLUMNS, unit_sigma)
@@ -249,6 +269,20 @@ def size_equations(design, models):
         plan.notes.append(f"equations give {max(change.values()):.3f}% full-scale change, above the "
                           f"{FS_TARGET_PCT}% target, with the longest cascode tried")
     return plan
+
+
+def diode_margin(models, corner, design, cs, cas, length):
+    """V_DS,cs - V_DS,sat,cs that a VBC diode half of length L at W_MIN sets, from the fitted tables."""
+    current = design.lsb_current * IBC_UNITS / 2
+    vbc = models.vth("nfet", corner, length) + models.vov("nfet", corner, length, current * length / W_MIN)
+    vov_cas = models.vov("nfet", corner, cas.l, design.lsb_current * cas.l / cas.w)
+    edge_cs = models.vdsat("nfet", corner, cs.l, design.lsb_current * cs.l / cs.w)
+
+    # V_DS,cs sets the cascode's body effect, so the source voltage is found by fixed-point steps
+    vds = vbc - models.vth("nfet", corner, cas.l) - vov_cas
+    for _ in range(30):
+        vds = vbc - vth_body(models, "nfet", corner, cas.l, max(vds, 0.0)) - vov_cas
+    return vds - edge_cs
 
 
 def bias_diode_guess(models, design, cs, cas):
@@ -406,7 +440,11 @@ def confirm(plan, workdir):
 def judge(plan):
     """Failures of the confirmed margins; what only misses an aim becomes a note."""
     failures = []
+    limit = spec_max(FS_ROW)
     for name, margin in plan.margins.items():
+        if margin["fs_change_pct"] > limit:
+            failures.append(f"{name}: one unit moves {margin['fs_change_pct']:.3f}% over the compliance range, over "
+                            f"the {limit:g}% of the {FS_ROW} row")
         if margin["cs_margin"] < CS_MARGIN[0]:
             failures.append(f"{name}: M_cs is {margin['cs_margin'] * 1e3:.0f} mV above its edge, under {CS_MARGIN[0] * 1e3:g} mV")
         if margin["cas_margin"] < 0:
@@ -422,7 +460,7 @@ def judge(plan):
         if margin["cs_margin"] > CS_MARGIN[1]:
             plan.notes.append(f"{name}: M_cs is {margin['cs_margin'] * 1e3:.0f} mV above its edge, over the "
                               f"{CS_MARGIN[1] * 1e3:g} mV aim")
-        if margin["fs_change_pct"] > FS_TARGET_PCT:
+        if FS_TARGET_PCT < margin["fs_change_pct"] <= limit:
             plan.notes.append(f"{name}: one unit moves {margin['fs_change_pct']:.3f}% over the compliance range, "
                               f"over the {FS_TARGET_PCT}% target")
     return failures
@@ -484,8 +522,8 @@ def report(plan):
     return "\n".join(lines) + "\n"
 
 
-def size(design_path, models=None, workdir=None):
-    design = design_input.load(design_path)
+def size(design_path, models=None, workdir=None, design=None):
+    design = design or design_input.load(design_path)
     models = models or Models.load()
     workdir = Path(workdir or ROOT / "build" / design.name / "spice")
     say(f"{design.name}: {design.units} units of {design.lsb_current * 1e6:g} uA, outputs {design.compliance_min} V to "
@@ -520,13 +558,30 @@ def size(design_path, models=None, workdir=None):
     return plan
 
 
+OUTPUTS = ("sizing.toml", "sizing_report.md")
+
+
 def main(design_path, output=None):
-    plan = size(design_path)
-    folder = Path(output) if output else ROOT / "build" / plan.design.name
+    folder = Path(output) if output else None
+
+    # A refused run removes the sizing of an earlier run, so that nothing downstream reads it as this one's
+    try:
+        design = design_input.load(design_path)
+        folder = folder or ROOT / "build" / design.name
+        plan = size(design_path, workdir=folder / "spice", design=design)
+        texts = {"sizing.toml": f"# Generated by huesteer size {design_path}; do not edit.\n"
+                                + tomli_w.dumps(sizing_table(plan, design_path)),
+                 "sizing_report.md": report(plan)}
+    except BaseException:
+        for name in OUTPUTS if folder else ():
+            (folder / name).unlink(missing_ok=True)
+        raise
+
     folder.mkdir(parents=True, exist_ok=True)
-    text = tomli_w.dumps(sizing_table(plan, design_path))
-    (folder / "sizing.toml").write_text(f"# Generated by huesteer size {design_path}; do not edit.\n" + text)
-    (folder / "sizing_report.md").write_text(report(plan))
+    for name in OUTPUTS:
+        (folder / f".{name}.partial").write_text(texts[name])
+    for name in OUTPUTS:
+        (folder / f".{name}.partial").replace(folder / name)
     say(f"wrote {folder / 'sizing.toml'} and {folder / 'sizing_report.md'}")
     for note in plan.notes:
         say(f"note: {note}")

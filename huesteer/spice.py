@@ -73,6 +73,21 @@ def corners(path=LIMITS):
     return {corner.name: corner for corner in found}
 
 
+def spec_max(name, path=LIMITS):
+    """max of one row of the locked limits."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{path}: can't read the row {name}: {error}") from None
+    rows = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") == name]
+    if len(rows) != 1:
+        raise SpiceError(f"{path}: {len(rows)} rows named {name}, expected one")
+    value = rows[0].get("max")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SpiceError(f"{path}: row {name} has max = {value!r}, not a positive number")
+    return float(value)
+
+
 def model_library():
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"

@@ -286,3 +286,108 @@ def test_instances_repeat_each_finger():
         ("ncs", "vbn", "0", "0", spice.NFET, "W=0.42", "L=4.27", "nf=1", "m=1")}
     assert spice.Device("nfet", 0.84, 1.0).instances("XMCAS", "d", "g", "s", "b") == [
         spice.Device("nfet", 0.84, 1.0).instance("XMCAS", "d", "g", "s", "b")]
+
+
+# FS_COMPLIANCE ROW
+
+def test_judge_refuses_past_the_fs_compliance_row():
+    failures, _ = judged(fs_change_pct=1.001)
+    assert len(failures) == 1
+    assert re.search(r"ss_cold: one unit moves 1.001% over the compliance range, over the 1% of the fs_compliance row",
+                     failures[0])
+
+
+def test_judge_notes_just_inside_the_fs_compliance_row():
+    failures, plan = judged(fs_change_pct=0.999)
+    assert failures == []
+    assert any("0.999% over the compliance range, over the 0.25% target" in note for note in plan.notes)
+
+
+@pytest.mark.parametrize("worst, refused", [(1.001, True), (0.999, False)])
+def test_estimate_past_the_fs_compliance_row_is_refused(models, monkeypatch, worst, refused):
+    changes = {"tt": 0.5, "ss_cold": worst, "ff_hot": 0.6}
+    monkeypatch.setattr(size, "fs_change_estimate", lambda models, corner, cs, cas, design: changes[corner])
+    if refused:
+        with pytest.raises(InputError, match=r"1.001% full-scale change .* at ss_cold, over the 1% of the "
+                                             r"fs_compliance row"):
+            size.size_equations(design.load(PROOF), models)
+    else:
+        plan = size.size_equations(design.load(PROOF), models)
+        assert any("0.999% full-scale change" in note for note in plan.notes)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "fs_supply"\nmax = 1.0\n', "0 rows named fs_compliance"),
+    ('[[spec]]\nname = "fs_compliance"\nmax = "1%"\n', "not a positive number"),
+    ('[[spec]]\nname = "fs_compliance"\n', "max = None"),
+    ('[[spec]\nname = "fs_compliance"\n', "can't read the row fs_compliance"),
+])
+def test_unusable_fs_compliance_row_fails(tmp_path, text, message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.spec_max("fs_compliance", limits)
+
+
+def test_fs_compliance_row_read_from_the_locked_limits():
+    assert spice.spec_max("fs_compliance") == 1.0
+
+
+# VBC DIODE REACH
+
+def with_current(current):
+    table = copy.deepcopy(proof_table())
+    table.update(lsb_current=current, iref=4 * current)
+    return design.parse(table)
+
+
+def test_current_just_past_the_diode_reach_fails(models):
+    with pytest.raises(InputError, match=r"lsb_current = 3.45e-07 A is below what the VBC diode can bias: at W = 0.42 "
+                                         r"um and L up to 16 um, .* 137 mV above its edge at tt, under the 150 mV"):
+        size.size_equations(with_current(0.345e-6), models)
+
+
+def test_current_just_inside_the_diode_reach_passes(models):
+    plan = size.size_equations(with_current(0.35e-6), models)
+    cs, cas = plan.devices["cs"], plan.devices["cas"]
+    whole = spice.Device("nfet", cs.w * cs.fingers, cs.l)
+    assert size.diode_margin(models, "tt", plan.design, whole, cas, 16.0) >= size.CS_MARGIN[0]
+
+
+def test_diode_reach_against_the_scan(models):
+    # The proof block's diode, from its confirmed sizing, held against the equation at tt
+    proof = tomllib.loads((ROOT / "tests" / "cases" / "proof_sizing.toml").read_text())
+    plan = size.size_equations(design.load(PROOF), models)
+    cs, cas = plan.devices["cs"], plan.devices["cas"]
+    whole = spice.Device("nfet", cs.w * cs.fingers, cs.l)
+    found = size.diode_margin(models, "tt", plan.design, whole, cas, proof["device"]["bc"]["l"])
+    assert found == pytest.approx(proof["margin"]["tt"]["cs_margin"], abs=0.02)
+
+
+# OUTPUT FOLDER
+
+def test_refused_run_writes_only_under_its_output(tmp_path, monkeypatch):
+    folders = []
+
+    def scan(plan, workdir):
+        folders.append(Path(workdir))
+
+    monkeypatch.setattr(size, "scan_bias_diode", scan)
+    monkeypatch.setattr(size, "confirm", lambda plan, workdir: ["ss_cold: M_cs is 90 mV above its edge, under 150 mV"])
+    out = tmp_path / "out"
+    out.mkdir()
+    for name in size.OUTPUTS:
+        (out / name).write_text("from an earlier run\n")
+    with pytest.raises(InputError, match="nothing written"):
+        size.main(PROOF, out)
+    assert folders == [out / "spice"]
+    assert sorted(path.name for path in out.iterdir()) == []
+
+
+def test_refused_input_removes_an_earlier_sizing(tmp_path, capsys):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "sizing.toml").write_text("from an earlier run\n")
+    assert cli.main(["size", str(ROOT / "tests" / "cases" / "design_bits_five.toml"), "--output", str(out)]) == 1
+    assert "bits = 5" in capsys.readouterr().err
+    assert not (out / "sizing.toml").exists()
