@@ -107,3 +107,58 @@ The signed-off first release (commit 5374d1a) was probed with a sign-off run at 
      - medium
      - Each half stacks its copies in as many rows as the grid's height allows (12 rows of one stack), with two met3 columns joining the rows' IBN and IBC rails. The block is 172.5 um by 97.7 um (16,853 um²).
      - tests/test_array.py (row splits, 2, 8 and 24 copies, a five-row build through the layout check); drc, lvs and pex in the sign-off run; huesteer check-layout (remote centroid at the array centre)
+
+Review of the first release: sizer inputs
+-----------------------------------------
+
+We held the input check and the sizer against each other over the whole range that the check accepts. The LSB currents of tests/cases/lsb_*.toml (iref four unit currents, the remote bias at two copies) were sized with ``python3 -m pytest tests/test_lsb_sweep.py``, and 35 currents from 0.1 uA to 10 uA were taken through the equations and the matching pick alone with ``PYTHONPATH=. python3 doc/lsb_sweep.py``, both at commit 3612a88. Every refusal below now comes before the first ngspice run, and no limit was eased. ``python3 -m huesteer size designs/dac6_unary.toml --output`` into a scratch folder at commit e564306 wrote a sizing.toml identical to tests/cases/proof_sizing.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The input check took bits from 1 to 8, but the array is drawn only as the 9 by 7 grid of 63 units, so every other value was refused by the sizer after the input had loaded.
+     - low
+     - The input check takes only the bits of the grid that is drawn (bits = 6) and names the grid when it refuses. The variants bring their own sizes.
+     - tests/test_design.py (bits 5, 7 and 9 fail, tests/cases/design_bits_five.toml fails, the proof block passes)
+   * - 2
+     - At the low end of the LSB range the VBC diode, held at W = 0.42 um, can't lift M_cs into its 150 mV to 200 mV window, and the sizer said so only after its scans, naming the M_cs margin (0.1 uA and 0.2 uA put M_cs 4 mV and 61 mV above its edge at tt with L = 16 um).
+     - medium
+     - The sizer's equations find the M_cs margin that the diode sets at tt at the longest fitted L (16 um), with the cascode's threshold at its own source, and refuse below 150 mV, naming the diode's W and L. The floor lies near 0.35 uA (0.345 uA is refused at 137 mV, 0.35 uA passes at 180 mV). It steps rather than slides, because the picked V_OV of M_cs and L of the cascode step with the current. For the proof block's diode (9.68 um) the equation gives a margin within 20 mV of the confirmed one at tt.
+     - tests/test_size.py (0.345 uA fails, 0.35 uA passes, the equation against the proof block's confirmed margin); tests/test_lsb_sweep.py (0.1 uA refused before any ngspice run)
+   * - 3
+     - Much of the accepted LSB range can't be built. Of the points tried with the equations and the matching pick, 0.5 uA to 0.65 uA and 0.75 uA to 1.9 uA pass, and ngspice confirmed the unit and tree margins at 0.5 uA, 1 uA and 1.8 uA. From 0.35 uA to 0.45 uA, at 0.7 uA and from 2 uA to 2.75 uA no tree and N keep the full-scale spread within its 3.5% aim. From 2.8 uA M_cs at W = 0.84 um needs L below 0.5 um for V_OV = 0.2 V, and from 6 uA the switch needs W over 5 um.
+     - medium
+     - Each of these refusals comes from the equations or the matching pick, before any ngspice run, and names its bound. The holes at 0.7 uA and from 2 uA stay open, because closing them needs larger tree mirrors than the fitted lengths allow, or a pick that trades V_OV of M_cs for matching.
+     - tests/test_lsb_sweep.py (0.1, 0.5, 0.7, 1.8, 2.7, 3 and 10 uA; the two sized points take about 70 s each on two cores, the refusals under a second)
+   * - 4
+     - A full-scale change over the compliance range above the 1% of the fs_compliance row only added a note.
+     - medium
+     - The sizer refuses an equation estimate over the row's max, and a confirmed one from ngspice at any corner, naming the row. The max is read from the locked limits. A change between the 0.25% aim and the row stays a note.
+     - tests/test_size.py (1.001% refused and 0.999% noted, from the equations and from the confirmed margins; a missing, text or garbled row fails)
+   * - 5
+     - A compliance maximum above the supply minimum was refused as "max = 3.8 is above 3.0", which does not say what 3.0 is.
+     - low
+     - The message names the bound (supply.min), and so do the messages for supply.nominal outside the supply range and supply.max over the device rating.
+     - tests/test_design.py (tests/cases/design_over_supply.toml and the cases just past each bound)
+   * - 6
+     - iref that is not a whole number of LSB currents was refused by the tree only after the unit stack's scans.
+     - low
+     - The input check refuses it, and also more than 16 input units.
+     - tests/test_design.py (4.5 uA and 17 uA fail, 16 uA passes)
+   * - 7
+     - A run wrote its ngspice decks and logs under build/NAME/spice even when --output named another folder, and a refused run left the sizing of an earlier run in place.
+     - medium
+     - The decks go under OUTPUT/spice. A refused run removes sizing.toml and sizing_report.md from its output folder, and a run that succeeds writes both through partial files, so a run never leaves one without the other. The decks of a refused run stay for diagnosis.
+     - tests/test_size.py (refused run with an earlier sizing in place, refused input via the command line)
+   * - 8
+     - From 2.65 uA the cascodes that the sizer tries after L = 1 um run past the fitted current density, and the sizer stopped with a table lookup error that named no input.
+     - low
+     - A cascode outside the fitted tables is skipped as an option, so the refusal comes from the bound that the input breaks (the matching pick at 2.7 uA).
+     - tests/test_lsb_sweep.py (2.7 uA)
