@@ -303,12 +303,13 @@ def test_judge_notes_just_inside_the_fs_compliance_row():
     assert any("0.999% over the compliance range, over the 0.25% target" in note for note in plan.notes)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 @pytest.mark.parametrize("worst, refused", [(1.001, True), (0.999, False)])
-def test_estimate_past_the_fs_compliance_row_is_refused(models, monkeypatch, worst, refused):
-    changes = {"tt": 0.5, "ss_cold": worst, "ff_hot": 0.6}
+def test_estimate_past_the_fs_compliance_row_is_refused(models, monkeypatch, corner, worst, refused):
+    changes = {"tt": 0.6, "ss_cold": 0.5, "ff_hot": 0.7, corner: worst}
     monkeypatch.setattr(size, "fs_change_estimate", lambda models, corner, cs, cas, design: changes[corner])
     if refused:
-        with pytest.raises(InputError, match=r"1.001% full-scale change .* at ss_cold, over the 1% of the "
+        with pytest.raises(InputError, match=rf"1.001% full-scale change .* at {corner}, over the 1% of the "
                                              r"fs_compliance row"):
             size.size_equations(design.load(PROOF), models)
     else:
