@@ -111,7 +111,7 @@ The signed-off first release (commit 5374d1a) was probed with a sign-off run at 
 Review of the first release: sizer inputs
 -----------------------------------------
 
-We held the input check and the sizer against each other over the whole range that the check accepts. The LSB currents of tests/cases/lsb_*.toml (iref four unit currents, the remote bias at two copies) were sized with ``python3 -m pytest tests/test_lsb_sweep.py``, and 35 currents from 0.1 uA to 10 uA were taken through the equations and the matching pick alone with ``PYTHONPATH=. python3 doc/lsb_sweep.py``, both at commit 3612a88. Every refusal below now comes before the first ngspice run, and no limit was eased. ``python3 -m huesteer size designs/dac6_unary.toml --output`` into a scratch folder at commit e564306 wrote a sizing.toml identical to tests/cases/proof_sizing.toml.
+We held the input check and the sizer against each other over the whole range that the check accepts. The LSB currents of tests/cases/lsb_*.toml (iref four unit currents, the remote bias at two copies) were sized with ``python3 -m pytest tests/test_lsb_sweep.py``, and 35 currents from 0.1 uA to 10 uA were taken through the equations and the matching pick alone with ``PYTHONPATH=. python3 doc/lsb_sweep.py``, both on the sizer of commit e564306. Every refusal below now comes before the first ngspice run, and no limit was eased. On the same sizer, ``python3 -m huesteer size designs/dac6_unary.toml --output`` into a scratch folder wrote a sizing.toml identical to tests/cases/proof_sizing.toml.
 
 .. list-table::
    :header-rows: 1
@@ -128,9 +128,9 @@ We held the input check and the sizer against each other over the whole range th
      - The input check takes only the bits of the grid that is drawn (bits = 6) and names the grid when it refuses. The variants bring their own sizes.
      - tests/test_design.py (bits 5, 7 and 9 fail, tests/cases/design_bits_five.toml fails, the proof block passes)
    * - 2
-     - At the low end of the LSB range the VBC diode, held at W = 0.42 um, can't lift M_cs into its 150 mV to 200 mV window, and the sizer said so only after its scans, naming the M_cs margin (0.1 uA and 0.2 uA put M_cs 4 mV and 61 mV above its edge at tt with L = 16 um).
+     - At the low end of the LSB range the VBC diode, held at W = 0.42 um and L of at most 20 um, can't lift M_cs into its 150 mV to 200 mV window, and only the confirmed M_cs margin after the scans said so. The equations put M_cs 4 mV (0.1 uA) and 61 mV (0.2 uA) above its edge at tt with L = 16 um. The matching pick, which now runs ahead of the scans, refused these currents for the tree's sake instead.
      - medium
-     - The sizer's equations find the M_cs margin that the diode sets at tt at the longest fitted L (16 um), with the cascode's threshold at its own source, and refuse below 150 mV, naming the diode's W and L. The floor lies near 0.35 uA (0.345 uA is refused at 137 mV, 0.35 uA passes at 180 mV). It steps rather than slides, because the picked V_OV of M_cs and L of the cascode step with the current. For the proof block's diode (9.68 um) the equation gives a margin within 20 mV of the confirmed one at tt.
+     - The sizer's equations find the M_cs margin that the diode sets at tt at the longest fitted L (16 um), with the cascode's threshold at its own source, and refuse below 150 mV, naming the diode's W and L. The floor lies near 0.35 uA (0.345 uA is refused at 137 mV, 0.35 uA passes at 180 mV). It steps rather than slides, because the picked V_OV of M_cs and L of the cascode step with the current. For the proof block's diode (9.68 um) the equation gives 183 mV at tt against the confirmed 173 mV.
      - tests/test_size.py (0.345 uA fails, 0.35 uA passes, the equation against the proof block's confirmed margin); tests/test_lsb_sweep.py (0.1 uA refused before any ngspice run)
    * - 3
      - Much of the accepted LSB range can't be built. Of the points tried with the equations and the matching pick, 0.5 uA to 0.65 uA and 0.75 uA to 1.9 uA pass, and ngspice confirmed the unit and tree margins at 0.5 uA, 1 uA and 1.8 uA. From 0.35 uA to 0.45 uA, at 0.7 uA and from 2 uA to 2.75 uA no tree and N keep the full-scale spread within its 3.5% aim. From 2.8 uA M_cs at W = 0.84 um needs L below 0.5 um for V_OV = 0.2 V, and from 6 uA the switch needs W over 5 um.

@@ -15,7 +15,7 @@ make test     # the tests, the open items and the sign-off run
 | --- | --- |
 | `huesteer fit --dc` | models/g5v0d10v5.toml and doc/fit_dc.rst (committed) |
 | `huesteer fit --mismatch` | the mismatch tables of models/g5v0d10v5.toml and doc/fit_mismatch.rst (committed) |
-| `huesteer size designs/dac6_unary.toml` | build/dac6_unary/sizing.toml and sizing_report.md (unit cell, remote bias, bias tree, switching order) |
+| `huesteer size designs/dac6_unary.toml` | build/dac6_unary/sizing.toml and sizing_report.md (unit cell, remote bias, bias tree, switching order), and the ngspice decks in build/dac6_unary/spice, or all of them under the folder of `--output` |
 | `huesteer schematic` | xschem/*.sch, *.sym (committed) and build/netlist/*.spice |
 | `huesteer layout` | build/gds/unit_cell.gds, remote_bias.gds, bias_tree.gds, dac6_unary.gds |
 | `huesteer predict` | unit sigma and the DNL and INL statistic through the switching order |
