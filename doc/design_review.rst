@@ -105,7 +105,7 @@ The signed-off first release (commit 5374d1a) was probed with a sign-off run at 
    * - 16
      - With 24 remote copies drawn in one row, each remote half grew to 12 stacks side by side and dac6_unary to 369 um by 98 um (36,067 um²), twice the area of the array itself.
      - medium
-     - Each half stacks its copies in as many rows as the grid's height allows (12 rows of one stack), with two met3 columns joining the rows' IBN and IBC rails. The block is 172.5 um by 97.7 um (16,853 um²).
+     - Each half stacks its copies in as many rows as the grid's height allows (13 rows of one stack for 26 copies), with two met3 columns joining the rows' IBN and IBC rails. The block is 172.5 um by 97.7 um (16,853 um²).
      - tests/test_array.py (row splits, 2, 8 and 24 copies, a five-row build through the layout check); drc, lvs and pex in the sign-off run; huesteer check-layout (remote centroid at the array centre)
 
 Review of the first release: sigma at every corner

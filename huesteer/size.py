@@ -418,7 +418,9 @@ def scan_bias_diode(plan, workdir):
     lengths = sorted({snap(l) for l in numpy.geomspace(max(L_MIN, guess / 2.5), min(L_MAX, guess * 2.5), 24)})
     diodes = [Device("nfet", W_MIN, l) for l in lengths]
     say(f"scanning {len(diodes)} VBC diode lengths from {lengths[0]} to {lengths[-1]} um at {', '.join(CHECK_CORNERS)}")
-    results = simulate(plan, diodes, False, workdir, "scan")
+    # Scan with the fewest remote copies, because every copy is the same stack on one unit current, so the
+    # margins don't depend on their number, while a deck of 24 diodes with 26 copies each ran near ngspice's limit.
+    results = simulate(replace(plan, copies=COPIES), diodes, False, workdir, "scan")
     scored = []
     for index, diode in enumerate(diodes):
         per_corner = [results[name][index] for name in CHECK_CORNERS]
