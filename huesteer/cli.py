@@ -68,9 +68,10 @@ def layout_command(args):
     tree_layout.build(Path(args.sizing), Path(args.output))
 
 
-def sample_times_command(args):
-    from huesteer import sample_times
-    sample_times.main(Path(args.folder), args.budget, Path(args.alone) if args.alone else None)
+def budget_command(args):
+    from huesteer import budget
+    if not budget.main(Path(args.folder)):
+        raise SystemExit(1)
 
 
 def main(argv=None):
@@ -131,11 +132,9 @@ def main(argv=None):
     layout.add_argument("--output", default=str(ROOT / "build"))
     layout.set_defaults(handler=layout_command)
 
-    times = commands.add_parser("sample-times", help="wall time of each sign-off run of one bench")
-    times.add_argument("folder", help="a bench's run folders, such as build/signoff/dac6_unary/spec/linearity")
-    times.add_argument("--budget", type=float, default=8.0, help="seconds a sample may take")
-    times.add_argument("--alone", metavar="WORK", help="run the longest run's deck again by itself in WORK and time it")
-    times.set_defaults(handler=sample_times_command)
+    budget = commands.add_parser("budget", help="ngspice runs of one sign-off run and the Newton iterations of each linearity code")
+    budget.add_argument("folder", help="sign-off run folder, such as build/signoff/dac6_unary")
+    budget.set_defaults(handler=budget_command)
 
     args = parser.parse_args(argv)
     try:

@@ -23,9 +23,9 @@ make test     # the tests, the open items and the sign-off run
 | `huesteer check-spread [--monte-carlo CORNER [--pick]]` | predicted full-scale sigma against code 63 of sign-off's linearity samples, or against our own Monte Carlo of the tree |
 | `huesteer check-layout build/gds/dac6_unary.gds` | common centroid, dummies, shields and guard rings, from the layout's connectivity |
 | `huesteer coupling NETLIST` | coupling capacitance from the T[k] and *_tb nets to IBN and IBC in an extracted netlist |
-| `huesteer sample-times FOLDER [--alone WORK]` | wall time of each sign-off run of one bench, and of the longest run again by itself |
+| `huesteer budget build/signoff/dac6_unary` | ngspice runs of one sign-off run, and the worst Newton iteration count of a linearity code (limit 25, no gmin stepping) |
 
-In a checkout, `python3 -m huesteer` runs the checkout's own package; the Makefile calls it that way.
+`make` first puts the packages of pyproject.toml into a virtual environment, build/venv, made with `python3 -m venv` and filled by pip from PyPI. Every target runs `build/venv/bin/python -m huesteer` from the checkout, so the package itself is never installed and a copy of the project (with its build folder) runs its own code. Outside make, call the commands as `build/venv/bin/python -m huesteer ...`.
 
 ## Tools
 
