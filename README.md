@@ -9,7 +9,7 @@ make          # size designs/dac6_unary.toml, write schematics, netlists and lay
 make test     # the tests, the open items and the sign-off run
 ```
 
-`make` and `make test` do all the set-up on a machine that has the tools below. The steps can be run one at a time:
+`make` and `make test` do all the set-up on a machine that has the tools below, with any HOME and without the project's Python packages. The steps can be run one at a time:
 
 | command | output |
 | --- | --- |
@@ -29,7 +29,7 @@ make test     # the tests, the open items and the sign-off run
 
 ## Tools
 
-The project needs ngspice, Magic, xschem, KLayout, Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in pyproject.toml, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/dac6_unary.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the specification's corners and holds each figure against the locked limits in signoff/dac6_unary.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which `make test` prints.
+The project needs ngspice, Magic, xschem, KLayout, Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later with its venv module, access to PyPI for the packages in pyproject.toml, GNU time (/usr/bin/time) and `signoff`, the sign-off command installed on the machine. `signoff run signoff/dac6_unary.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the specification's corners and holds each figure against the locked limits in signoff/dac6_unary.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which `make test` prints.
 
 ## Layout of the repository
 
