@@ -46,6 +46,48 @@ def test_stand_in_deck_prints_a_count_for_every_code(tmp_path):
     assert fallbacks == []
 
 
+# TRIMMED SIGN-OFF RUN
+def real_run(root, extra=0, code=None):
+    """The case run folder under root, with extra iterations added to one code when given."""
+    folder = root / "spec" / "linearity" / "ss_cold_sample_1"
+    shutil.copytree(CASES / "budget_run", folder)
+    text = (folder / "run_log.txt").read_text()
+    if code is not None:
+        seen, lines = -1, []
+        for line in text.splitlines():
+            if line.startswith("Total iterations = "):
+                seen += 1
+                if seen > code:
+                    line = f"Total iterations = {int(line.split()[-1]) + extra}"
+            lines.append(line)
+        text = "\n".join(lines) + "\n"
+    # The case keeps its log under another name, since the project's .gitignore hides *.log
+    (folder / "run_log.txt").unlink()
+    (folder / "run.log").write_text(text)
+    return folder
+
+
+def test_sign_off_run_holds_the_limit(tmp_path, capsys):
+    real_run(tmp_path)
+    assert budget.main(tmp_path) is True
+    assert "worst code 16 Newton iterations (ss_cold_sample_1, code 2)" in capsys.readouterr().out
+
+
+def test_sign_off_run_with_a_code_just_past_the_limit_fails(tmp_path, capsys):
+    counts, _ = budget.code_iterations(CASES / "budget_run" / "run_log.txt")
+    real_run(tmp_path, extra=26 - counts[40], code=40)
+    assert budget.main(tmp_path) is False
+    assert "ss_cold_sample_1 code 40 took 26 Newton iterations" in capsys.readouterr().out
+
+
+def test_sign_off_run_cut_short_fails(tmp_path):
+    folder = real_run(tmp_path)
+    text = (folder / "run.log").read_text()
+    (folder / "run.log").write_text(text[:text.index("Total iterations = 503")])
+    with pytest.raises(InputError, match="iteration counts, not 65"):
+        budget.main(tmp_path)
+
+
 # LIMIT
 @pytest.mark.parametrize("worst, passes", [(25, True), (26, False)])
 def test_just_inside_and_just_past_the_limit(tmp_path, capsys, worst, passes):
