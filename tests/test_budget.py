@@ -83,7 +83,7 @@ def test_sign_off_run_with_a_code_just_past_the_limit_fails(tmp_path, capsys):
 def test_sign_off_run_cut_short_fails(tmp_path):
     folder = real_run(tmp_path)
     text = (folder / "run.log").read_text()
-    (folder / "run.log").write_text(text[:text.index("Total iterations = 503")])
+    (folder / "run.log").write_text(text[:text.index("Total iterations = 459")])
     with pytest.raises(InputError, match="iteration counts, not 65"):
         budget.main(tmp_path)
 
