@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - 180 linearity samples at 20 s each take an hour on one core, past the CI budget.
      - medium
      - A sample must stay under 8 s, and the fault copies get their own 10 minutes.
-     - CI wall time printed by .ci/run; huesteer sample-times prints each linearity run's time after sign-off (in the clean-clone CI run of commit a2a128d: mean 5.1 s, longest 9.9 s with eight runs in parallel; two runs of the first batch took over 8 s, so the budget is not held by every run under that load, see doc/verification.rst). The time is printed, not gated, and the longest run is run again alone and timed (5.2 s for the longest of the run of commit 7153c5e)
+     - CI wall time printed by .ci/run with each block's run count and CPU seconds; ``huesteer budget`` in ``make test`` (every linearity code in at most 25 Newton iterations without gmin stepping), see row 18
    * - 8
      - The tree's NMOS cascode bias diode is fed from a PMOS branch, whose diode is fed by a cascoded NMOS leg that needs that same cascode bias. At power-up with the line at 0 V nothing conducts, and only leakage can start the tree. Every row starts from a DC solution, so sign-off would not see it.
      - high
@@ -107,3 +107,28 @@ The signed-off first release (commit 5374d1a) was probed with a sign-off run at 
      - medium
      - Each half stacks its copies in as many rows as the grid's height allows (12 rows of one stack), with two met3 columns joining the rows' IBN and IBC rails. The block is 172.5 um by 97.7 um (16,853 um²).
      - tests/test_array.py (row splits, 2, 8 and 24 copies, a five-row build through the layout check); drc, lvs and pex in the sign-off run; huesteer check-layout (remote centroid at the array centre)
+
+Review of the first release: set-up and budget
+----------------------------------------------
+
+A clean clone on a machine with the tools but without the project's Python packages, and the cost of a sign-off run on machines whose speed and core count change, were probed after the first release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - ``make`` on a clean clone stopped at its first command with ``ModuleNotFoundError: No module named 'tomli_w'``, because only .ci/run installed the packages, and it installed them into the machine's own Python.
+     - high
+     - ``make`` makes a virtual environment under build/venv and installs the packages of pyproject.toml into it with pip. Every target, and the command of each layout fault in signoff/dac6_unary.toml, runs ``build/venv/bin/python -m huesteer`` from the checkout. The package itself is not installed, so a fault copy at another path runs its own patched code. .ci/run installs no Python package of its own.
+     - the clean-clone run with an empty HOME in doc/verification.rst (Clean-clone run), which includes the faults check in copies of the project; .ci/run
+   * - 18
+     - The sample budget was held in seconds (huesteer:sample_time, 8 s a linearity sample), which moved by a factor of two from run to run and would move again on a machine with 2 cores instead of 8. The figure could only be printed, so nothing gated the cost.
+     - medium
+     - The budget is held by counts. The linearity deck pauses after each code and prints ngspice's running iteration total, and ``huesteer budget`` fails when a code takes more than 25 Newton iterations or falls back to gmin or source stepping. The seconds row is removed from signoff/pending. .ci/run prints each block's ngspice run count, CPU seconds and wall time.
+     - tests/test_budget.py (25 and 26 iterations, the worst code and the worst run in both orders, a gmin fallback, a trimmed sign-off log with a code raised just past the limit, and missing, truncated, garbled and non-growing logs, which fail); ``make signoff-study``

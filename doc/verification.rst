@@ -22,12 +22,14 @@ Every bench instantiates the extracted bias_tree and the extracted dac6_unary to
      - every T steps from 0 to VDD in 0.2 ns and back 1 us later
      - rise_ns (IOUT), fall_ns (IOUTB), settle_ns (the larger), kick_vbn_mv, kick_vbc_mv, bias_kick_mv (the larger)
    * - linearity
-     - one DC sweep of a code source drives T[k] through smooth sources, 64 codes
+     - one DC sweep of a code source drives T[k] through smooth sources, 64 codes, paused after each code to print the Newton iterations
      - dnl_lsb, inl_lsb (endpoint line), unit_error_pct (code 32 minus 31), fs_ua (code 63)
 
 The linearity deck solves one operating point before its sweep and sets nodesets on every net of the tree from it (alterparam, then reset). Sign-off runs ngspice in HSPICE mode, which solves each point of a DC sweep from a cold start rather than from the previous point. From that start Newton does not converge on the tree: a leg's cascode cut off in one iteration leaves the node under it held only by its unit's output conductance, the next step is tens of volts, and the device limiting folds it back into a cycle. Without the seeds every code fell back to gmin stepping and a sample took 25 s to 40 s; with them each code converges in 13 to 16 iterations, a sample takes about 5 s at each corner, and the 64 currents agree with the unseeded sweep to 3e-9.
 
-Each sample's run time is printed by ``huesteer sample-times`` after sign-off, as the wall time from a run's deck to the last line of its log. In the clean-clone CI run of commit a2a128d on 2026-12-25 (``.ci/run``, eight cores) it printed 90 runs, mean 5.1 s, longest 9.9 s. Two runs, tt_sample_4 (9.9 s) and tt_sample_8 (8.8 s), took longer than the 8 s of finding 7: both were in the first batch of eight, which started at the same moment; every later run took 4.1 s to 6.3 s. The figure is the wall time of runs that share the cores, so it is printed and does not gate CI, and the 8 s budget is not held by every run under that load. The deck of ff_hot_sample_1 from that run, run alone with ngspice in HSPICE mode (``set ngbehavior=hsa`` in a .spiceinit beside it, then ``ngspice -b run.sp``), took 3.4 s to 4.7 s over three runs. The next clean-clone CI runs printed mean 5.0 s, longest 7.7 s (commit 4a120bf) and mean 7.0 s, longest 11.8 s with 16 runs over 8 s (commit 7153c5e): the wall time of the same decks moves from run to run on this machine. ``huesteer sample-times --alone build/sample_times`` therefore also runs the longest run's deck again by itself, with one ngspice thread, checks that it prints the same figures as its sign-off run, and prints its time; ``make test`` calls it that way. On the build of commit 7153c5e the longest run, ff_hot_sample_30 (11.8 s in parallel), took 5.2 s alone.
+The cost of a sign-off run is held by counts, since its wall time moved by a factor of two between runs of the same decks on this machine. ``huesteer budget build/signoff/dac6_unary``, called by ``make signoff-study``, prints the number of ngspice runs in the sign-off run folder and reads the Newton iterations of every code of every linearity run from ngspice's own count. The deck sets a breakpoint after each code but the last (``stop after``), prints the running total of iterations (``rusage totiter``) before the sweep and at every pause, and resumes. Every code must converge in at most 25 iterations, and no gmin or source stepping may be noted after the first count. A log with other than 65 counts, a count that does not grow, or an unreadable line fails the check. Stepping of the seed operating point, which comes before the first count, is allowed. .ci/run prints the run count, CPU seconds and wall time of each block's ``signoff run`` (from /usr/bin/time).
+
+The pauses leave the sweep itself unchanged. On the deck of ss_cold_sample_1 from the run of commit d72e5cc, run alone in HSPICE mode, the sweep with pauses gave the same 64 currents as the plain sweep (difference 0) and took 14.6 s of CPU against 16.4 s, both while the sign-off run shared the two cores. The codes took 13 to 16 iterations. A first version ran one DC analysis a code, which gives the same counts but took 35.1 s of CPU on the same deck, because every analysis repeats the temperature set-up of each device with its own mismatch. The first pause prints "Too many iterations without convergence", a message left over from the seed operating point, which fell back to gmin stepping; the count of code 0 (13) is the same as in a separate analysis, so that code did not fall back.
 
 The measurements in the decks (DNL and INL from the sweep, the change percentages, the settling time of each edge, the bias kick, the supply current against the hand sum) are checked in tests/test_benches.py on ideal stand-ins whose figures are known by hand, including unequal values in both orders where a bench picks the larger side. The settling deck must fail on a stand-in whose edge settles late in its phase, whose IOUTB carries nothing, or which has no bias nets.
 
