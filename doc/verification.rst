@@ -29,7 +29,7 @@ The linearity deck solves one operating point before its sweep and sets nodesets
 
 The cost of a sign-off run is held by counts, since its wall time moved by a factor of two between runs of the same decks on this machine. ``huesteer budget build/signoff/dac6_unary``, called by ``make signoff-study``, prints the number of ngspice runs in the sign-off run folder and reads the Newton iterations of every code of every linearity run from ngspice's own count. The deck sets a breakpoint after each code but the last (``stop after``), prints the running total of iterations (``rusage totiter``) before the sweep and at every pause, and resumes. Every code must converge in at most 25 iterations, and no gmin or source stepping may be noted after the first count. A log with other than 65 counts, a count that does not grow, or an unreadable line fails the check. Stepping of the seed operating point, which comes before the first count, is allowed. .ci/run prints the run count, CPU seconds and wall time of each block's ``signoff run`` (from /usr/bin/time).
 
-The pauses leave the sweep itself unchanged. On the deck of ss_cold_sample_1 from the run of commit d72e5cc, run alone in HSPICE mode, the sweep with pauses gave the same 64 currents as the plain sweep (difference 0) and took 14.6 s of CPU against 16.4 s, both while the sign-off run shared the two cores. The codes took 13 to 16 iterations. A first version ran one DC analysis a code, which gives the same counts but took 35.1 s of CPU on the same deck, because every analysis repeats the temperature set-up of each device with its own mismatch. The first pause prints "Too many iterations without convergence", a message left over from the seed operating point, which fell back to gmin stepping; the count of code 0 (13) is the same as in a separate analysis, so that code did not fall back.
+The pauses leave the sweep itself unchanged. On the deck of ss_cold_sample_1 from the run of commit d72e5cc, run alone in HSPICE mode, the sweep with pauses gave the same 64 currents as the plain sweep (difference 0) and took 14.6 s of CPU against 16.4 s, both while the sign-off run shared the two cores. The codes took 13 to 16 iterations. A first version ran one DC analysis a code, which gives the same counts but took 35.1 s of CPU on the same deck. We take the extra time to be the temperature set-up that ngspice repeats at every analysis, for each device with its own mismatch. The first pause prints "doAnalyses: Too many iterations without convergence" in place of "pause requested". We take it to be the message left from the seed operating point, which falls back to gmin stepping, because code 0 took 13 iterations there as in a separate analysis of that code, and a code that had failed its Newton loop would show at least 50 (ngspice's itl2). The log of that run with pauses, and the title line of its deck, are kept as the case tests/cases/budget_run of tests/test_budget.py.
 
 The measurements in the decks (DNL and INL from the sweep, the change percentages, the settling time of each edge, the bias kick, the supply current against the hand sum) are checked in tests/test_benches.py on ideal stand-ins whose figures are known by hand, including unequal values in both orders where a bench picks the larger side. The settling deck must fail on a stand-in whose edge settles late in its phase, whose IOUTB carries nothing, or which has no bias nets.
 
@@ -286,3 +286,42 @@ The linearity bench ran at the same crossings with 30 fixed-seed mismatch sample
    * - ff, 3.6 V, -40 C, passives low
      - 0.116
      - 0.400
+
+Clean-clone run
+---------------
+
+``make`` and ``make test`` were run once from a clean clone of commit d72e5cc with an empty HOME, on two cores:
+
+.. code-block:: sh
+
+   git clone -q /work/wt/setup /tmp/fresh && cd /tmp/fresh
+   HOME=$(mktemp -d) HUESTEER_JOBS=2 taskset -c 0-1 make
+   HOME=... HUESTEER_JOBS=2 taskset -c 0-1 make test
+
+The machine's python3 (3.11.7) has an editable install of the project and its packages from earlier CI runs, so it proves nothing by itself. ``make`` made build/venv from it without the system site-packages and installed the packages there. Afterwards the venv's sys.path held only /tmp/fresh/build/venv/lib/python3.11/site-packages. The clone had ../shared beside it as a link to the shared folder, for the lock check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Result
+     - Wall time
+   * - ``make`` (venv, sizing, schematics, layouts)
+     - exit 0
+     - 9 min
+   * - pytest
+     - 565 passed, 1 expected failure
+     - 14 min
+   * - ``signoff run signoff/dac6_unary.toml -v``
+     - SIGNOFF PASS, faults 5 of 5 in 149 s
+     - 27.6 min (2737 s of CPU)
+   * - ``huesteer budget``
+     - 120 ngspice runs, 93 linearity runs, worst code 16 Newton iterations (ss_cold, code 1)
+     -
+   * - ``make test`` in all
+     - exit 0
+     - 42 min
+
+The faults check planted each fault in a copy of the project under /var/tmp, where the three layout faults ran ``build/venv/bin/python -m huesteer check-layout`` from the copied venv and were caught. The linearity deck of that commit ran one DC analysis a code, which took the spec check to 1508 s. The deck with pauses came in later (commit 034f5d2), and was run in its own sign-off run given below, not in a whole clean-clone ``make test``.
+
+The deck with pauses was signed off by ``signoff run signoff/dac6_unary.toml --only spec -v`` in a second clean clone, of commit 7e89d9d, with the build of the first copied in (SIGNOFF PARTIAL, spec 21 of 21 items passed in 866 s, the first 8 min of it sharing the cores with the first run). Every figure of report.json agreed with the clean-clone run, dnl 0.113 LSB and inl 0.348 LSB at the worst corner, and dnl_nominal moved from 1.8e-10 to 1.7e-10 LSB. Each linearity sample took 6 s to 8 s from its deck to the end of its log, two at a time, against 20 s to 50 s in the first run, whose deck ran one analysis a code and which shared the cores with other runs for part of its time. ``huesteer budget`` on that run gave 114 ngspice runs and a worst code of 16 Newton iterations (ss_cold, code 1).
