@@ -325,3 +325,5 @@ The machine's python3 (3.11.7) has an editable install of the project and its pa
 The faults check planted each fault in a copy of the project under /var/tmp, where the three layout faults ran ``build/venv/bin/python -m huesteer check-layout`` from the copied venv and were caught. The linearity deck of that commit ran one DC analysis a code, which took the spec check to 1508 s. The deck with pauses came in later (commit 034f5d2), and was run in its own sign-off run given below, not in a whole clean-clone ``make test``.
 
 The deck with pauses was signed off by ``signoff run signoff/dac6_unary.toml --only spec -v`` in a second clean clone, of commit 7e89d9d, with the build of the first copied in (SIGNOFF PARTIAL, spec 21 of 21 items passed in 866 s, the first 8 min of it sharing the cores with the first run). Every figure of report.json agreed with the clean-clone run, dnl 0.113 LSB and inl 0.348 LSB at the worst corner, and dnl_nominal moved from 1.8e-10 to 1.7e-10 LSB. Each linearity sample took 6 s to 8 s from its deck to the end of its log, two at a time, against 20 s to 50 s in the first run, whose deck ran one analysis a code and which shared the cores with other runs for part of its time. ``huesteer budget`` on that run gave 114 ngspice runs and a worst code of 16 Newton iterations (ss_cold, code 1).
+
+``signoff run signoff/dac6_unary.toml --only faults -v`` in the same clone of commit 7e89d9d caught all five faults (faults 5 of 5 in 1165 s, most of it the clean spec run that comes first), the three layout faults from the venv copied with the build.
