@@ -28,12 +28,28 @@ Voutb outb 0 1.65
 op
 {seed}
 reset
+* A breakpoint after every code but the last pauses the sweep, so the Newton iterations so far can be
+* printed before it resumes. Separate analyses would give the same counts, but each redoes the
+* temperature set-up of every device with its own mismatch, and the run took twice as long.
+let point = 1
+while point < 64
+stop after $&point
+let point = point + 1
+end
+rusage totiter
 dc Vcode 0 63 1
+rusage totiter
+let point = 1
+while point < 64
+resume
+rusage totiter
+let point = point + 1
+end
 let iout = -i(vout)
+let codes = vector(64)
 let lsb = (iout[63] - iout[0]) / 63
 let step = iout[1,63] - iout[0,62]
 let dnl = abs(step / lsb - 1)
-let codes = vector(64)
 let inl = abs((iout - iout[0]) / lsb - codes)
 let dnl_lsb = vecmax(dnl)
 let inl_lsb = vecmax(inl)

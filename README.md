@@ -9,7 +9,7 @@ make          # size designs/dac6_unary.toml, write schematics, netlists and lay
 make test     # the tests, the open items and the sign-off run
 ```
 
-`make` and `make test` do all the set-up on a machine that has the tools below. The steps can be run one at a time:
+`make` and `make test` do all the set-up on a machine that has the tools below, with any HOME and without the project's Python packages. The steps can be run one at a time:
 
 | command | output |
 | --- | --- |
@@ -24,13 +24,13 @@ make test     # the tests, the open items and the sign-off run
 | `huesteer check-layout build/gds/dac6_unary.gds` | common centroid, dummies, shields and guard rings, from the layout's connectivity |
 | `huesteer coupling NETLIST` | coupling capacitance from the T[k] and *_tb nets to IBN and IBC in an extracted netlist |
 | `huesteer step-check FOLDER` | one sign-off settling run again at half its time step, every figure within 5% |
-| `huesteer sample-times FOLDER [--alone WORK]` | wall time of each sign-off run of one bench, and of the longest run again by itself |
+| `huesteer budget build/signoff/dac6_unary` | ngspice runs of one sign-off run, and the worst Newton iteration count of a linearity code (limit 25, no gmin stepping) |
 
-In a checkout, `python3 -m huesteer` runs the checkout's own package; the Makefile calls it that way.
+`make` first puts the packages of pyproject.toml into a virtual environment, build/venv, made with `python3 -m venv` and filled by pip from PyPI. Every target runs `build/venv/bin/python -m huesteer` from the checkout, so the package itself is never installed and a copy of the project (with its build folder) runs its own code. Outside make, call the commands as `build/venv/bin/python -m huesteer ...`.
 
 ## Tools
 
-The project needs ngspice, Magic, xschem, KLayout, Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in pyproject.toml, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/dac6_unary.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the specification's corners and holds each figure against the locked limits in signoff/dac6_unary.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which `make test` prints.
+The project needs ngspice, Magic, xschem, KLayout, Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later with its venv module, access to PyPI for the packages in pyproject.toml, GNU time (/usr/bin/time) and `signoff`, the sign-off command installed on the machine. `signoff run signoff/dac6_unary.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the specification's corners and holds each figure against the locked limits in signoff/dac6_unary.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which `make test` prints.
 
 ## Layout of the repository
 
