@@ -26,7 +26,8 @@ $(PACKAGES): pyproject.toml
 # BUILD
 size: $(SIZING)
 
-$(SIZING): $(DESIGN) models/g5v0d10v5.toml huesteer/size.py huesteer/tree.py huesteer/fullscale.py huesteer/design.py | $(PACKAGES)
+$(SIZING): $(DESIGN) models/g5v0d10v5.toml huesteer/size.py huesteer/tree.py huesteer/fullscale.py huesteer/design.py \
+           huesteer/mismatch.py huesteer/predict.py huesteer/models.py | $(PACKAGES)
 	$(HUESTEER) size $(DESIGN)
 
 schematic: $(SIZING) | $(PACKAGES)
