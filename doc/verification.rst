@@ -419,7 +419,7 @@ Clean-clone run
    HOME=$(mktemp -d) HUESTEER_JOBS=2 taskset -c 0-1 make
    HOME=... HUESTEER_JOBS=2 taskset -c 0-1 make test
 
-The machine's python3 (3.11.7) has an editable install of the project and its packages from earlier CI runs, so it proves nothing by itself. ``make`` made build/venv from it without the system site-packages and installed the packages there. Afterwards the venv's sys.path held only /tmp/fresh/build/venv/lib/python3.11/site-packages. The clone had ../shared beside it as a link to the shared folder, for the lock check.
+The machine's python3 (3.11.7) has an editable install of the project and its packages from earlier CI runs, so it proves nothing by itself. ``make`` made build/venv from it without the system site-packages and installed the packages there. Afterwards the venv's sys.path held only /tmp/fresh/build/venv/lib/python3.11/site-packages. The clone had a link to the shared folder beside it, for the lock check.
 
 .. list-table::
    :header-rows: 1
