@@ -411,7 +411,9 @@ The same crossings on the first release (commit 5374d1a) gave dnl up to 0.116 LS
 Clean-clone run
 ---------------
 
-``make`` and ``make test`` were run once from a clean clone of commit d72e5cc with an empty HOME, on two cores:
+The release was run by .ci/run (``make``, then ``make test``) from two clean clones of commit d2298f4 with CI=true and an empty HOME, started together, one pinned to six cores and one to two. In both, pytest gave 689 passed and 1 expected failure, and sign-off ended SIGNOFF PASS with 120 ngspice runs in the sign-off run and a worst linearity code of 16 Newton iterations (ss_cold, code 1). The six-core run took 983 s in all, its sign-off run 282 s of wall time and 1,318 s of CPU. The two-core run took 1,575 s in all, its sign-off run 650 s of wall time and 1,242 s of CPU. Both fit the 60 minutes of the CI budget.
+
+The first clean-clone run, of commit d72e5cc on two cores, ran ``make`` and ``make test`` by hand:
 
 .. code-block:: sh
 
