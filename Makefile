@@ -4,15 +4,18 @@ VENV := build/venv
 # this checkout, and signoff's fault copies must import their patched package from their own folder.
 PYTHON := $(VENV)/bin/python
 PACKAGES := $(VENV)/packages.txt
-DESIGN ?= designs/dac6_unary.toml
-NAME := $(basename $(notdir $(DESIGN)))
 HUESTEER := $(PYTHON) -m huesteer
-SIZING := build/$(NAME)/sizing.toml
-CELLS := unit_cell remote_bias bias_tree dac6_unary
+BLOCKS ?= $(sort $(basename $(notdir $(wildcard designs/*.toml))))
+SIZINGS := $(BLOCKS:%=build/%/sizing.toml)
+SIGNED := $(foreach block,$(BLOCKS),$(if $(wildcard signoff/$(block).toml),$(block)))
+# The beta-multiplier reference is no DAC block, so it has its own targets; its benches use the dac6_unary build
+REFERENCE := beta_reference
+REFERENCE_SIZING := build/$(REFERENCE)/sizing.toml
+SIGNOFF_RUNS := $(SIGNED) $(if $(wildcard signoff/$(REFERENCE).toml),$(REFERENCE))
 
-.PHONY: all venv size schematic layout fit test pytest check-sigma signoff-study check-layout signoff pending clean
+.PHONY: all venv size $(SIGNED:%=study/%) schematic layout reference lef datasheet fit test pytest check-sigma signoff-study check-layout signoff pending clean
 
-all: schematic layout
+all: schematic layout reference lef
 
 # PYTHON ENVIRONMENT
 venv: $(PACKAGES)
@@ -24,17 +27,37 @@ $(PACKAGES): pyproject.toml
 	$(PYTHON) -m pip freeze > $@
 
 # BUILD
-size: $(SIZING)
+size: $(SIZINGS)
 
-$(SIZING): $(DESIGN) models/g5v0d10v5.toml huesteer/size.py huesteer/tree.py huesteer/fullscale.py huesteer/design.py \
-           huesteer/mismatch.py huesteer/predict.py huesteer/models.py | $(PACKAGES)
-	$(HUESTEER) size $(DESIGN)
+build/%/sizing.toml: designs/%.toml models/g5v0d10v5.toml huesteer/size.py huesteer/tree.py huesteer/fullscale.py \
+                     huesteer/design.py huesteer/grouping.py huesteer/mismatch.py huesteer/predict.py huesteer/models.py \
+                     | $(PACKAGES)
+	$(HUESTEER) size $<
 
-schematic: $(SIZING) | $(PACKAGES)
-	$(HUESTEER) schematic --sizing $(SIZING)
+schematic: $(SIZINGS) | $(PACKAGES)
+	for block in $(BLOCKS); do $(HUESTEER) schematic --sizing build/$$block/sizing.toml || exit 1; done
 
-layout: $(SIZING) | $(PACKAGES)
-	$(HUESTEER) layout --sizing $(SIZING)
+layout: $(SIZINGS) | $(PACKAGES)
+	for block in $(BLOCKS); do $(HUESTEER) layout --sizing build/$$block/sizing.toml || exit 1; done
+
+# REFERENCE
+$(REFERENCE_SIZING): designs/reference/$(REFERENCE).toml models/g5v0d10v5.toml huesteer/reference.py \
+                     signoff/$(REFERENCE).limits.toml | $(PACKAGES)
+	$(HUESTEER) reference size --design $<
+
+# The DAC's schematic netlists come first, for its compliance at the reference's smallest and largest IREF
+reference: $(REFERENCE_SIZING) schematic | $(PACKAGES)
+	$(HUESTEER) reference check-dac --sizing $(REFERENCE_SIZING)
+	$(HUESTEER) reference schematic --sizing $(REFERENCE_SIZING)
+	$(HUESTEER) reference layout --sizing $(REFERENCE_SIZING)
+
+# LEF abstracts of every cell that a block's sign-off lists, compared by sign-off with the copies in lef/
+lef: layout reference | $(PACKAGES)
+	for block in $(SIGNOFF_RUNS); do $(HUESTEER) lef signoff/$$block.toml || exit 1; done
+
+# Regenerates the committed datasheets and their plots from the run copies in doc/datasheet/runs; not part of the build
+datasheet: | $(PACKAGES)
+	$(PYTHON) doc/datasheet/write.py $(SIGNED)
 
 # Regenerates the committed device tables; not part of the build
 fit: | $(PACKAGES)
@@ -43,29 +66,58 @@ fit: | $(PACKAGES)
 test: all pytest check-layout pending signoff signoff-study
 
 # TESTS
+# One worker a core, each test file on one worker so that its module fixtures are built once
 pytest: | $(PACKAGES)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto --dist loadfile --durations=15
 
-check-sigma: $(SIZING) | $(PACKAGES)
-	$(HUESTEER) check-sigma --sizing $(SIZING)
+check-sigma: $(SIZINGS) | $(PACKAGES)
+	for block in $(BLOCKS); do $(HUESTEER) check-sigma --sizing build/$$block/sizing.toml || exit 1; done
 
 # Own study of the sign-off run: its ngspice runs and the Newton iterations of every linearity code,
 # the predicted unit sigma against its unit_mismatch figure, the extraction's coupling from the switching
 # nets to IBN and IBC, and the predicted full-scale sigma against code 63 of its linearity samples
-signoff-study: $(SIZING) | $(PACKAGES)
-	$(HUESTEER) budget build/signoff/$(NAME)
-	$(HUESTEER) check-sigma --sizing $(SIZING) --report build/signoff/$(NAME)/report.json --folder build/signoff/$(NAME)/spec/linearity
-	$(HUESTEER) coupling build/signoff/$(NAME)/netlists/$(NAME).spice
-	$(HUESTEER) check-spread --sizing $(SIZING) --folder build/signoff/$(NAME)/spec/linearity
-	$(HUESTEER) step-check build/signoff/$(NAME)/spec/settling/tt
+# The blocks' studies run side by side, each in its own work folders, and their output is kept together by block.
+signoff-study: $(SIZINGS) | $(PACKAGES)
+	$(MAKE) -j$(words $(SIGNED)) --output-sync=target $(SIGNED:%=study/%)
 
-check-layout: $(SIZING) | $(PACKAGES)
-	$(HUESTEER) check-layout build/gds/$(NAME).gds --sizing $(SIZING)
+$(SIGNED:%=study/%): study/%: $(SIZINGS) | $(PACKAGES)
+	$(call study,$*)
 
-# CPU and wall seconds of the whole run, with its children, for .ci/run to print
+# Settling figures held at half the time step, and the carry glitch of a grouped block
+STEP_FIGURES := rise_ns,fall_ns,settle_ns,kick_vbn_mv,kick_vbc_mv
+STEP_FIGURES_dac6_binary := $(STEP_FIGURES),glitch_up_lsb,glitch_down_lsb,glitch_up_lsb_ns,glitch_down_lsb_ns
+STEP_FIGURES_dac6_segmented := $(STEP_FIGURES),glitch_up_lsb,glitch_down_lsb,glitch_up_lsb_ns,glitch_down_lsb_ns
+
+define study
+	@echo "SIGN-OFF STUDY OF $(1)"
+	$(HUESTEER) budget build/signoff/$(1)
+	$(HUESTEER) check-sigma --sizing build/$(1)/sizing.toml --report build/signoff/$(1)/report.json --folder build/signoff/$(1)/spec/linearity \
+	  --workdir build/$(1)/check_sigma
+	$(HUESTEER) coupling build/signoff/$(1)/netlists/$(1).spice
+	$(HUESTEER) check-spread --sizing build/$(1)/sizing.toml --folder build/signoff/$(1)/spec/linearity \
+	  --workdir build/$(1)/check_spread
+	$(HUESTEER) step-check build/signoff/$(1)/spec/settling/tt --figures $(or $(STEP_FIGURES_$(1)),$(STEP_FIGURES)) \
+	  --work build/$(1)/step_check
+
+endef
+
+check-layout: $(SIZINGS) | $(PACKAGES)
+	for block in $(BLOCKS); do $(HUESTEER) check-layout build/gds/$$block.gds --sizing build/$$block/sizing.toml || exit 1; done
+
+# The blocks' runs start together, so that one block's single-threaded fault runs overlap another's benches.
+# Each run's output goes to its own log, printed when all have ended, with the CPU and wall seconds of the
+# run and its children for .ci/run to print.
 signoff:
-	mkdir -p build/$(NAME)
-	/usr/bin/time -f '%e %U %S' -o build/$(NAME)/signoff_time.txt signoff run signoff/$(NAME).toml -v
+	@for block in $(SIGNOFF_RUNS); do \
+	  mkdir -p build/$$block; \
+	  echo "signoff run signoff/$$block.toml started, log build/$$block/signoff.txt"; \
+	  ( /usr/bin/time -f '%e %U %S' -o build/$$block/signoff_time.txt signoff run signoff/$$block.toml -v \
+	      > build/$$block/signoff.txt 2>&1; echo $$? > build/$$block/signoff_status ) & \
+	done; wait
+	@status=0; for block in $(SIGNOFF_RUNS); do \
+	  echo "SIGN-OFF OF $$block"; cat build/$$block/signoff.txt; \
+	  [ "$$(cat build/$$block/signoff_status)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"

@@ -1,7 +1,7 @@
 * compliance: full scale against the output voltage from 0.8 V to 2.5 V
 Vdd vdd 0 {vdd}
 Iref vdd iref 4u
-Xtree iref ibn ibc vdd 0 bias_tree
+Xtree iref ibn ibc vdd 0 dac6_unary_tree
 Vgnd vss 0 0
 Xdac vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

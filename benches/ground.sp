@@ -1,7 +1,7 @@
 * ground: full scale with the array's ground 10 mV above and below the bias reference's
 Vdd vdd 0 {vdd}
 Iref vdd iref 4u
-Xtree iref ibn ibc vdd 0 bias_tree
+Xtree iref ibn ibc vdd 0 dac6_unary_tree
 Vgnd vss 0 0
 Xdac vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

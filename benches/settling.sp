@@ -1,10 +1,11 @@
 * settling: every T steps together from code 0 to 63 and back
 * IOUT and IOUTB are held at 1.65 V by ideal sources. Each edge is read on the output that carries the current after it.
 * Gear integration, because trapezoidal integration leaves I(Vout) alternating between time points.
-.options method=gear
+* trtol is 0.01 against the default of 7, so that the truncation error sets the step at the sub-nanosecond edges.
+.options method=gear trtol=0.01
 Vdd vdd 0 {vdd}
 Iref vdd iref 4u
-Xtree iref ibn ibc vdd 0 bias_tree
+Xtree iref ibn ibc vdd 0 dac6_unary_tree
 Vgnd vss 0 0
 Vstep step 0 PWL(0 0 100n 0 100.2n {vdd} 1100n {vdd} 1100.2n 0)
 Xdac step step step step step step step step step step step step step step step step step step step step step
@@ -15,7 +16,8 @@ Vout out 0 1.65
 Voutb outb 0 1.65
 
 .control
-tran 0.1n 2100n
+* The step may grow to 1 ns away from the edges, which are breakpoints; the figures moved under 0.4%.
+tran 0.1n 2100n 0 1n
 let iout = -i(vout)
 let ioutb = -i(voutb)
 let now = time

@@ -1,7 +1,7 @@
 * supply: full scale against VDD from 3.0 V to 3.6 V, and the static supply current
 Vdd vdd 0 {vdd}
 Iref vdd iref 4u
-Xtree iref ibn ibc vdd 0 bias_tree
+Xtree iref ibn ibc vdd 0 dac6_unary_tree
 Vgnd vss 0 0
 Xdac vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

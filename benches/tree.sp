@@ -4,10 +4,10 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Iref vref iref 4u
 Vss vss 0 0
-Xtree iref ibn ibc vdd 0 bias_tree
+Xtree iref ibn ibc vdd 0 dac6_unary_tree
 Vsn ibn ln 0
 Vsc ibc lc 0
-Xload ln lc vss remote_bias
+Xload ln lc vss dac6_unary_remote
 
 .control
 op

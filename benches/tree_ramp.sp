@@ -5,10 +5,10 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Biref vdd iref I = 4u * min(1, max(0, (v(vdd) - v(iref)) / 0.2))
 Vss vss 0 0
-Xtree iref ibn ibc vdd 0 bias_tree
+Xtree iref ibn ibc vdd 0 dac6_unary_tree
 Vsn ibn ln 0
 Vsc ibc lc 0
-Xload ln lc vss remote_bias
+Xload ln lc vss dac6_unary_remote
 
 .control
 tran 20n 20u uic

@@ -3,8 +3,8 @@
 Vdd vdd 0 {vdd}
 Ibn vdd ibn 26u
 Ibc vdd ibc 2u
-Xbias ibn ibc 0 remote_bias
-Xunit t ibn ibc out outb vdd 0 unit_cell
+Xbias ibn ibc 0 dac6_unary_remote
+Xunit t ibn ibc out outb vdd 0 dac6_unary_unit
 Vt t 0 {vdd}
 Vout out 0 1.65
 Voutb outb 0 1.65

@@ -14,7 +14,7 @@ HEAD = """* linearity: all 64 codes in one DC sweep of the code source
 {nodeset}
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 4u
-Xtree iref ibn ibc vdd 0 bias_tree
+Xtree iref ibn ibc vdd 0 dac6_unary_tree
 Vgnd vss 0 0
 Vcode code 0 0
 """
@@ -55,7 +55,13 @@ let dnl_lsb = vecmax(dnl)
 let inl_lsb = vecmax(inl)
 let unit_error_pct = 100 * ((iout[32] - iout[31]) / lsb - 1)
 let fs_ua = 1e6 * iout[63]
-print dnl_lsb inl_lsb unit_error_pct fs_ua
+* A sweep cut short would read its last code in place of code 63, so the figures are printed only for all 64
+let held = length(iout)
+if held = 64
+  print dnl_lsb inl_lsb unit_error_pct fs_ua
+else
+  echo linearity: the sweep holds $&held codes of 64
+end
 wrdata linearity_iout.txt iout
 .endc
 .end

@@ -3,7 +3,9 @@ Bias tree
 
 The bias tree turns the reference current IREF into the two currents that each remote bias site needs: IBN into the N copies of M_cs in the remote bias, N unit currents, and IBC into its two VBC diode halves, two unit currents. The proof block is built with N = 26, so IBN is 26 uA and IBC 2 uA. IREF enters an NMOS diode, NMOS legs copy it into a PMOS diode, and PMOS branches source IBN and IBC to every site. Every mirror is cascoded in the wide-swing form, and each cascode gate has its own reduced-W/L diode on its own feed.
 
-.. list-table:: bias_tree ports (one site)
+Every cell is named by its block. The cells of dac6_unary were named unit_cell, dummy_unit, remote_bias, remote_half and bias_tree until commit 42ef7a5, so the runs before it name them that way, and this note uses the new names throughout.
+
+.. list-table:: dac6_unary_tree ports (one site)
    :header-rows: 1
 
    * - Port
@@ -63,7 +65,7 @@ All NMOS bodies are on VSSB and all PMOS bodies on VDD.
 
 VDD therefore carries 8 uA (main leg) + 2 x 1 uA (VCN feed) + 1 uA (VCP feed) + (N + 2) uA for each site, which is 39 uA for one site with N = 26.
 
-.. list-table:: bias_tree devices
+.. list-table:: dac6_unary_tree devices
    :header-rows: 1
 
    * - Role
@@ -309,7 +311,7 @@ tests/test_tree.py runs the bench at ss_cold on a hand-written tree whose VCN di
 Extracted benches
 -----------------
 
-The tree and tree_ramp benches run on the extracted bias_tree and remote_bias (capacitance only) at the three corners, with IREF ideal (fed from the ramping VDD in the ramp bench). benches/tree.sp holds VSSB at 0 and drives the remote bias's VSS from a separate source. It prints IBN and IBC at the corner supply, their change over VDD from 3.0 V to 3.6 V, their change with VSS at -10 mV, 0 and +10 mV, and I(VDD) next to the hand sum of the branch currents. The figures below are from the CI run of commit 5e71560.
+The tree and tree_ramp benches run on the extracted dac6_unary_tree and dac6_unary_remote (capacitance only) at the three corners, with IREF ideal (fed from the ramping VDD in the ramp bench). benches/tree.sp holds VSSB at 0 and drives the remote bias's VSS from a separate source. It prints IBN and IBC at the corner supply, their change over VDD from 3.0 V to 3.6 V, their change with VSS at -10 mV, 0 and +10 mV, and I(VDD) next to the hand sum of the branch currents. The figures below are from the CI run of commit 5e71560.
 
 .. list-table::
    :header-rows: 1
@@ -382,7 +384,7 @@ The supply current is under 0.4% over the hand sum. The two feed units and the P
 Layout
 ------
 
-``huesteer layout`` draws bias_tree after the unit cell and the array from the [tree] section of sizing.toml, with Magic's device generator for the devices and klayout.db for the rest. The cell is 155.25 um by 122.10 um (18,956 um², bias_tree.area_um2 in the CI run of commit 5e71560, against 2,248 um² for the first tree). The NMOS units and the NMOS cascodes form four rows inside a p+ tap ring tied to VSSB. The PMOS units and PMOS cascodes form three rows in one n-well, inside an n+ tap ring tied to VDD. A row holds at most eight devices and wraps beyond that.
+``huesteer layout`` draws dac6_unary_tree after the unit cell and the array from the [tree] section of sizing.toml, with Magic's device generator for the devices and klayout.db for the rest. The cell is 155.25 um by 122.10 um (18,956 um², bias_tree.area_um2, as the cell was then named, in the CI run of commit 5e71560, against 2,248 um² for the first tree). The NMOS units and the NMOS cascodes form four rows inside a p+ tap ring tied to VSSB. The PMOS units and PMOS cascodes form three rows in one n-well, inside an n+ tap ring tied to VDD. A row holds at most eight devices and wraps beyond that.
 
 A tap strip crosses each ring between every pair of rows. Without it, the four-site tree (four PMOS rows) breaks Magic's latch-up rule, which wants every p-diffusion within 15 um of an n-tap (LU.3).
 

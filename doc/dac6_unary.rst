@@ -34,9 +34,9 @@ The block is 172.50 um by 97.70 um (16,853 um²) with the proof block's sizing. 
 
 Each remote bias half holds half of the N remote copies of the unit's stack, drawn exactly as in the unit (two M_cs fingers under M_cas), in rows with one half of the VBC diode above the top row. Every row has its own p+ tap strip and its own IBN and IBC rails in met2. Two met3 columns at the right end of the half join the rails of all rows, so each net leaves the half on one met2 stub to its spine, on the row rail that stays clearest of the grid's rails. The layout takes the row count that gives the narrowest half no taller than the grid (9 cells), and the fewest rows on a tie, because a half's width adds to the block's width while its height costs nothing. For the proof block (N = 26) that is 13 rows of one stack. Four rows of three or four stacks would be about 30 um wide. The other half is the same cell turned by 180 degrees about the array centre (86.25, 47.25) um, so it sits right of the grid and the pair's centroid is the array centre. A VSS rail of the grid that would cross a half stops at a met1 bar in the gap beside the half, and the bar runs down to the p+ ring.
 
-The CI run of commit 5e71560 passed drc, lvs and pex, with dac6_unary.area_um2 = 16,853 um² (against 36,067 um² for 24 copies with all 12 stacks of a half in one row, at commit 2a1b1ed) and the remote_bias cell at 27.86 um by 64.60 um.
+The CI run of commit 5e71560 passed drc, lvs and pex, with dac6_unary.area_um2 = 16,853 um² (against 36,067 um² for 24 copies with all 12 stacks of a half in one row, at commit 2a1b1ed) and the dac6_unary_remote cell at 27.86 um by 64.60 um.
 
-The dummies are drawn with the unit's devices in the unit's places. One met1 plate over each device row shorts every gate, source and drain to that row's supply spine, so the NMOS devices are tied to VSS and the PMOS to VDD and none conducts. Sign-off's LVS drops shorted dummies, so the schematic holds the 63 units and one remote_bias only.
+The dummies are drawn with the unit's devices in the unit's places. One met1 plate over each device row shorts every gate, source and drain to that row's supply spine, so the NMOS devices are tied to VSS and the PMOS to VDD and none conducts. Sign-off's LVS drops shorted dummies, so the schematic holds the 63 units and one dac6_unary_remote only.
 
 A p+ tap ring tied to VSS (0.9 um band, 2.6 um in from the edge) encloses the grid and both halves. An n-well ring tied to VDD (2.0 um band on the outer edge) encloses that. The whole block lies under the thick-oxide marker.
 
@@ -56,7 +56,7 @@ Every pin is labelled on its metal in the top cell. T[0] to T[62] sit along the 
 Verification
 ------------
 
-``python3 -m huesteer layout`` draws dac6_unary after unit_cell and remote_bias (0.5 s, Magic's device generator included), and ``python3 -m huesteer schematic`` writes its schematic and netlist (0.6 s). The netlist is hierarchical, with 63 unit_cell instances (XU0 to XU62, T[k] on XUk) and one remote_bias instance (XBIAS).
+``python3 -m huesteer layout`` draws dac6_unary after dac6_unary_unit and dac6_unary_remote (0.5 s, Magic's device generator included), and ``python3 -m huesteer schematic`` writes its schematic and netlist (0.6 s). The netlist is hierarchical, with 63 dac6_unary_unit instances (XU0 to XU62, T[k] on XUk) and one dac6_unary_remote instance (XBIAS).
 
 We ran ``make all`` and then ``signoff run signoff/dac6_unary.toml --only drc,lvs,pex -v`` at commit c74fcd2:
 
@@ -125,7 +125,7 @@ The worst settling time falls from 389 ns to 157 ns. At ss_cold and ff_hot the f
 
 The wiring capacitance grows by 399 fF, mostly from the tracks and the bias rails to the shields, which is VSS capacitance and slows no bias line.
 
-What remains is almost all inside the unit. The extraction of unit_cell alone in the same run gives 0.215 fF from T and 0.072 fF from the complement to VBC, and 0.043 fF and 0.021 fF to VBN. Over 63 units that is 18.1 fF of the 20.03 fF on IBC and 4.0 fF of the 5.48 fF on IBN. The VBC rail runs in the 0.7 um channel just below the steering pair and the inverter NMOS, whose lower gate contact bars (poly, li and met1 from the kit's generator) face it. A one-off Magic extraction of unit_cell.gds with the T line cut between the inverter and the steering switch (not part of the build) put 53 aF of the T coupling on the inverter side and 152 aF on the switch side. Moving that coupling needs the unit cell's rows or the generator's gate contacts changed, which this layout leaves as drawn. The array adds 10 aF to 30 aF per unit on top of the lone cell, and the complements of the bottom unit row see 125 aF to IBC against 72 aF elsewhere. We have not traced either.
+What remains is almost all inside the unit. The extraction of dac6_unary_unit alone in the same run gives 0.215 fF from T and 0.072 fF from the complement to VBC, and 0.043 fF and 0.021 fF to VBN. Over 63 units that is 18.1 fF of the 20.03 fF on IBC and 4.0 fF of the 5.48 fF on IBN. The VBC rail runs in the 0.7 um channel just below the steering pair and the inverter NMOS, whose lower gate contact bars (poly, li and met1 from the kit's generator) face it. A one-off Magic extraction of the unit cell (then unit_cell.gds) with the T line cut between the inverter and the steering switch (not part of the build) put 53 aF of the T coupling on the inverter side and 152 aF on the switch side. Moving that coupling needs the unit cell's rows or the generator's gate contacts changed, which this layout leaves as drawn. The array adds 10 aF to 30 aF per unit on top of the lone cell, and the complements of the bottom unit row see 125 aF to IBC against 72 aF elsewhere. We have not traced either.
 
 The IOUT and IOUTB columns still cross VBN and VBC in met3 over met2 in every unit (8.79 fF and 7.40 fF to IBC, 5.30 fF and 5.27 fF to IBN at c74fcd2). The benches hold both outputs at 1.65 V. With a resistive load they move with the code, more slowly than T, and they are not shielded.
 

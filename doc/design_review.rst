@@ -143,8 +143,8 @@ We held the input check and the sizer against each other over the whole range th
    * - 18
      - The input check took bits from 1 to 8, but the array is drawn only as the 9 by 7 grid of 63 units, so every other value was refused by the sizer after the input had loaded.
      - low
-     - The input check takes only the bits of the grid that is drawn (bits = 6) and names the grid when it refuses. The variants bring their own sizes.
-     - tests/test_design.py (bits 5, 7 and 9 fail, tests/cases/design_bits_five.toml fails, the proof block passes)
+     - The input check took only the bits of the grid that was drawn (bits = 6) until every grid from 3 to 8 bits was built. It now takes bits from 3 to 8 for every architecture, and unary_bits from 1 to bits - 1 for a segmented block, and names the bound when it refuses.
+     - tests/test_design.py (bits 2 and 9 fail, bits 3 and 8 pass for every architecture, unary_bits 0 and bits fail, tests/cases/design_bits_nine.toml fails); tests/test_sizes.py (every size from 5 to 8 bits sized from the equations, drawn and checked; 3 and 4 bits refused by the matching pick and listed)
    * - 19
      - At the low end of the LSB range the VBC diode, held at W = 0.42 um and L of at most 20 um, can't lift M_cs into its 150 mV to 200 mV window, and only the confirmed M_cs margin after the scans said so. The equations put M_cs 4 mV (0.1 uA) and 61 mV (0.2 uA) above its edge at tt with L = 16 um. The matching pick, which now runs ahead of the scans, refused these currents for the tree's sake instead.
      - medium
@@ -205,3 +205,208 @@ A clean clone on a machine with the tools but without the project's Python packa
      - medium
      - The budget is held by counts. The linearity deck pauses after each code and prints ngspice's running iteration total, and ``huesteer budget`` fails when a code takes more than 25 Newton iterations or falls back to gmin or source stepping. The seconds row is removed from signoff/pending. .ci/run prints each block's ngspice run count, CPU seconds and wall time.
      - tests/test_budget.py (25 and 26 iterations, the worst code and the worst run in both orders, a gmin fallback, a trimmed sign-off log with a code raised just past the limit, and missing, truncated, garbled and non-growing logs, which fail); ``make signoff-study``
+
+Review of the binary-weighted variant
+-------------------------------------
+
+The plan's findings on the variants (its cases 15 and 16 and the notes on the group check and the lost_centroid patch) were built into dac6_binary, and the work on it turned up the other cases below. Each was mended in the design or the checks, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - A binary array's worst DNL step (code 31 to 32) has a sigma of sqrt(63) unit sigmas, and sign-off's statistic comes to 20.2 sigma_u through the binary grouping (12.5 for INL). With the unary block's unit (3.06% at ss_cold from the fitted tables) the DNL would be 0.62 LSB.
+     - medium
+     - The sizer works out the unit target from the block's own grouping (the largest unit sigma whose mean + 3 sigma meets 0.7 LSB of INL and 0.35 LSB of DNL, 10,000 numpy draws) and grows M_cs, W and L together, until the worst corner's unit sigma meets it. target_sigma is no longer typed into the unary design input. dac6_binary gets M_cs of two 0.75/7.57 um fingers (3.2 times the unary area), 1.71% at ss_cold against a target of 1.72%, DNL binding. The unary M_cs is unchanged, because its target (5.57%, INL binding) does not bind.
+     - tests/test_predict.py (targets of the three groupings against the plan's statistic); rows dnl and inl of dac6_binary; the DNL and INL comparison of ``huesteer check-sigma --folder``
+   * - 29
+     - Two blocks built into one build/ would share the cells unit_cell, remote_bias and bias_tree at different sizes, and their Magic device cells and scratch files too, so one block's LVS would read the other's cells.
+     - high
+     - Every cell is named by its block (NAME_unit, NAME_dummy, NAME_remote, NAME_remote_half, NAME_tree), device cells carry the block's name, and Magic draws each block's devices into build/devices/NAME. The geometry of dac6_unary is unchanged (an XOR of the old and new flattened GDS, layer by layer, is empty).
+     - tests/test_array.py (two blocks share no cell); drc and lvs of both blocks from one build in CI
+   * - 30
+     - Pairs dealt to the binary groups farthest first, each to the group that it brings nearest its share of the squared distance, left B[1] holding an outer pair. The worst code then carried a quadratic-gradient error of 124 pitch^2, against 33.3 for runs of the unary order dealt out by weight and 30.0 for the unary block.
+     - medium
+     - The groups start as runs of the unary order (B[0] the centre unit), and pairs are swapped between groups while a swap lowers the worst code's error. The binary grouping ends at 12.0 pitch^2 and the segmented one at 10.7. Every group stays a set of point-symmetric pairs, so a linear gradient still cancels.
+     - tests/test_grouping.py (12.0 against 33.3 by hand, every group centred, every size from 3 to 8 bits passes its own check)
+   * - 31
+     - The pooled unit sigma of check-sigma read 63 code steps a sample as independent, which holds for the unary block only. A binary sample has 6 independent group currents.
+     - medium
+     - A grouped block pools each input's error over the square root of its unit count, and the bound is three standard errors of a sigma from that count (17.3% for 30 samples of 6 groups), worked out in the code.
+     - tests/test_check_sigma.py (bounds on both sides, hand-made binary and segmented sets, damaged files); ``make signoff-study``
+   * - 32
+     - The odd-code centroid check of the layout says nothing about an input that drives the wrong number of units, and a swap inside one group changes nothing.
+     - medium
+     - check-layout finds each input's group from the switches its net gates, holds its unit count to the input's weight and its centroid at the centre within 5 nm. The lost_centroid_binary patch swaps units of B[1] and B[2].
+     - tests/test_check_layout.py (a unit moved 5 and 6 nm, a group one unit short, units of two groups swapped, a swap inside a group, missing and garbled GDS); the lost_centroid_binary fault
+   * - 33
+     - The sizer printed its predicted DNL and INL, but nothing held them against sign-off's samples, so a wrong grouping in the prediction would go unseen.
+     - low
+     - ``huesteer check-sigma --folder`` works out sign-off's statistic at each corner from the code currents of its linearity samples and holds it within a factor of 1.5 of the prediction through the grouping at that corner's unit sigma.
+     - tests/test_check_sigma.py (a factor of 2 either way fails, the statistic equals predict's on the same draws); ``make signoff-study``
+   * - 34
+     - The modules array and layout, fit and mismatch, and schematic, size and tree imported each other, some inside functions, so a change in one could break another at run time only.
+     - low
+     - The remote bias and the build entry point moved into array, the shared model-file helpers into models_file, vth_body into models, IBC_UNITS into design and the tree's schematic cell into schematic.
+     - tests/test_imports.py (no circle among the package's modules, imports inside functions included)
+   * - 35
+     - The tree's matching pick gave dac6_binary 10 remote copies, since its larger M_cs matches better, but its bias nodes then recovered from a full-scale step slowly. The step settled in 199 ns at tt and ss_cold on the extracted netlists (commit 7660651), against 20 ns for dac6_unary.
+     - medium
+     - designs/dac6_binary.toml sets remote_copies = 26, as dac6_unary has. Settling fell to 36 ns at tt for 16 uA more in the tree. The settling row is a stretch row, so nothing gated the slow design, and the sizer's pick still weighs matching and current only.
+     - settling and bias_kick rows of dac6_binary (36.1, 32.3 and 40.6 ns at commit 7976106)
+   * - 36
+     - The coupling report found only the complements named after their unit (xu0_tb), and the binary extraction names the others by place, so it reported 0.07 fF for dac6_binary without failing.
+     - medium
+     - ``huesteer coupling`` takes the complements as the gates of the switches into IOUTB, and the inputs as T[k] or B[k]. It reports 26.4 fF from the switching nets to IBC for dac6_binary (10.8 fF from B[5] alone) against 19.2 fF for dac6_unary.
+     - tests/test_coupling.py (complements named by place); ``make signoff-study``
+   * - 37
+     - With two blocks, ``make test`` on two cores ran the tests beside both sign-off runs. The tests took 2,502 s there and two schematic settling runs of the tests passed ngspice's 600 s time-out, so the clean-clone run of commit bc19df1 failed after about 53 minutes with both blocks at SIGNOFF PASS.
+     - high
+     - The tests run first, on one pytest-xdist worker a core with each file on one worker (726 s on two cores), and the sign-off runs of the blocks start together after them. The extracted settling deck of dac6_unary lets ngspice's step grow to 1 ns away from the edges, where the default had held it at the 0.1 ns print step: one tt run took 20.6 s of CPU against 116.4 s, with the settling and kick figures within 0.4% (single runs of the sign-off deck of commit 7976106, one core, beside other runs). dac6_binary keeps the default step. At 0.25 ns its run took 89 s against 152 s, but in the four-core clean-clone run of commit 5e690bd step-check moved its downward carry area by 5.61% at half the step, over the 5% it allows, so that change was taken back. The schematic and stand-in decks of the tests run at the default step, because their edges are sub-nanosecond. ``huesteer step-check`` halves the largest step with the first.
+     - the clean-clone runs on two and four cores in doc/verification.rst; tests/test_step_check.py; ``make signoff-study``
+   * - 38
+     - ``huesteer step-check`` moved the carry areas of dac6_segmented by 13.8% and 9.6% when it halved the 0.1 ns step of the tt settling deck (sign-off run of commit c0c36b6), over the 5% it allows. At ngspice's default trtol of 7 the step grew to 0.075 ns inside the 0.2 ns input ramps, so the lobes of the 100 LSB carry spike, which make up most of each area, were drawn from a few time points. The carry_glitch row was off by up to 57% at ss_cold.
+     - medium
+     - The segmented settling deck sets trtol=0.01 and lets the step grow to 1 ns away from the edges, written by benches/write_benches.py for that block only. At half the step every figure moves by at most 0.66% at tt, 0.38% at ss_cold and 0.27% at ff_hot (commit c02bd87), and a corner's run takes 28 s to 35 s against 172 s to 193 s. trtol=0.1 settled the extracted deck too, but left the schematic run of the tests moving by 7%. The pending row huesteer:carry_glitch_step is removed.
+     - ``huesteer step-check`` in ``make signoff-study``; the settling runs of commit c02bd87 in the dac6_segmented notes (Time step of the settling deck); tests/test_benches_segmented.py (deck against its writer, carry on the schematic netlists)
+
+Review of the sizes
+-------------------
+
+Every size from 3 to 8 bits was held against the sizer, the array writer and ``huesteer check-layout`` in tests/test_sizes.py, and each size was also taken through ``huesteer size`` with ngspice (Sizes, Full sizings). The 3-bit and 4-bit blocks were refused there, and the fix moved some bounds of the LSB sweep of row 20. The figures below are from commit 73764ba (``python3 -m pytest tests/test_sizes.py``, ``huesteer size`` on each size, and ``PYTHONPATH=. python3 doc/lsb_sweep.py``). No limit was eased, and dac6_unary and dac6_binary size to exactly the same devices and counts as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 39
+     - The tree's matching pick refused every 3-bit and 4-bit block, before any ngspice run, because M_cs was grown for linearity only. At that M_cs (3.06% at ss_cold) the 7 or 15 units and 32 remote copies alone gave 4.33% and 3.37% of abs(mean) + 3 sigma of full scale, against the pick's 3.5% aim.
+     - medium
+     - At each corner the unit target is the smaller of the linearity target and the largest unit sigma for which the pick still finds N and a tree. That limit comes from the pick's own terms at N = 32, four PMOS diode units and the largest mirror units. M_cs is grown until it meets both, and the sizer prints and notes which row binds. The 3-bit blocks take M_cs of 2 x 0.64/6.51 um (2.00% at ss_cold) and the 4-bit blocks 2 x 0.49/4.93 um (2.65%), and all six confirm with ngspice. The pick then needs N = 32 and nearly its largest tree, 7,662 um² and 6,939 um² of mirror and remote gate area against 3,104 um² for dac6_unary, because the target asks for the least M_cs that the pick can serve. dac6_unary now names the full-scale spread as its binding row (3.85% at ss_cold, under its INL target of 5.57%), but its M_cs is already under both.
+     - tests/test_sizes.py (every size from 3 to 8 bits sized, drawn and checked, the binding row named, M_cs one grid step under the 3-bit and 4-bit targets refused by the pick with its bound); tests/test_fullscale.py (the pick just inside and just past the limit, the tree alone just inside and just past the aim); tests/test_size.py (the smaller of two targets in both orders, M_cs refused one grid step past the length the full-scale target needs); tests/test_mismatch.py (M_cs grown to exactly the longest length)
+   * - 40
+     - The larger M_cs moves bounds of the LSB sweep (row 20). 0.7 uA and 2 uA to 2.75 uA now pass the equations and the pick. The VBC diode's floor (row 19) moves from 0.35 uA to 0.5 uA, because a longer M_cs needs more of the diode, so 0.35 uA to 0.45 uA are now refused by the diode reach instead of the pick, and 0.3 uA is refused by a full-scale target that needs M_cs longer than the fitted 16 um. At 2.7 uA ngspice then holds M_cs 139 mV to 145 mV above its edge with the scanned diode, under its 150 mV window, so that run is refused only after the scans.
+     - medium
+     - 0.7 uA sizes and confirms with ngspice. The late refusal at 2.7 uA stays open: the equations' diode reach at tt is more hopeful than the scan. 2 uA to 2.6 uA and 2.75 uA were not taken through ngspice.
+     - tests/test_size.py (0.495 uA refused at 134 mV, 0.5 uA passes); tests/test_lsb_sweep.py (0.7 uA sized, 2.7 uA a listed miss)
+
+Review of the three-block budget
+--------------------------------
+
+With dac6_segmented, CI signs off three blocks, and the clean-clone runs on two cores were the measure. The figures below name their runs, which are described in doc/verification.rst (Three blocks on two cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 41
+     - With KLU as ngspice's solver in the sign-off runs (``options = "klu"`` in [spice] of both blocks, commit 3ebf44c), 537 linearity codes of dac6_binary and one of dac6_unary fell back to gmin stepping in the two-core clean-clone run, and ``huesteer budget`` failed the study. Run again alone with the same deck and seed, code 16 of tt_sample_15 of dac6_binary took 400 Newton iterations with KLU and 14 with the default solver, with the same figures to ten digits. KLU had taken one linearity deck of the run of eb6bba4 from 6.9 s to 3.8 s and one settling deck from 150 s to 113 s.
+     - medium
+     - Taken back at commit 8b9d3c2. The linearity codes must converge from the seeded nodesets in at most 25 iterations, and with KLU they don't.
+     - ``huesteer budget`` in ``make signoff-study``; the two-core run of 3ebf44c
+   * - 42
+     - The linearity decks of dac6_unary and dac6_binary printed their figures also for a sweep cut short, because ngspice reads an index past the end of a vector as its last element, with only a warning. Sign-off would have judged code 62 as full scale. Only the count of ``huesteer budget`` (65 counts a run) would have failed. The segmented deck already held its figures back.
+     - medium
+     - Every linearity deck prints its figures only when the sweep holds all 64 codes, and otherwise echoes how many it holds (commit e478d2a).
+     - tests/test_benches.py, tests/test_benches_binary.py and tests/test_benches_segmented.py (a sweep cut short prints no figures)
+   * - 43
+     - The settling deck of dac6_binary held its step at the 0.1 ns print step over all 3,000 ns, because a larger step had moved the carry area by 5.61% at half the step (row 37). One tt run took 150 s alone on one core (sign-off deck of eb6bba4). The schematic settling run of the unary tests moved rise_ns by 13% at half the step, a listed miss.
+     - low
+     - As for dac6_segmented (row 38), the binary and unary settling decks set trtol=0.01 and let the step grow to 1 ns (commits e478d2a and 9d8a775). The binary tt run took 23 s alone (sign-off deck of e478d2a), and step-check moved no figure by more than 0.73%. The binary carry areas at tt came to 19.43 and 22.87 LSB ns against 19.84 and 23.08 LSB ns at the fixed step, within 2% of the earlier run at half the step. The unary schematic run now moves rise_ns by 1.6% at half the step (0.515 ns to 0.507 ns), so that case passes, and the schematic settling tests of both blocks take seconds instead of minutes.
+     - ``huesteer step-check`` in ``make signoff-study``; tests/test_benches.py (time step on the schematic netlists); tests/test_benches_binary.py (carry on the schematic netlists)
+   * - 44
+     - When the studies of the blocks ran side by side, they shared the work folders build/step_check, build/check_sigma and build/check_spread. In the two-core run of e478d2a, the binary step-check lost its cells.spice to another block's and failed, while the three sign-off runs had passed. The check-sigma runs of that study may have mixed their decks too, though all three passed.
+     - high
+     - Each block's study works in build/NAME/step_check, build/NAME/check_sigma and build/NAME/check_spread (commit 9d8a775). The study of that run, repeated with the new Makefile on its folder, passed for all three blocks in 140 s on two cores.
+     - the two-core clean-clone run of 9d8a775
+
+Review of the beta-multiplier reference
+---------------------------------------
+
+beta_reference replaces the benches' ideal IREF and is signed off as its own block (design note Beta-multiplier reference).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 45
+     - A plain beta multiplier's current goes as 1 / (mu R^2), and the locked corners pair the high passives with the slow, cold corner. The fitted nfet mu C_ox falls from 116.0 to 58.3 uA/V² between ss_cold and ff_hot, and no poly resistor's temperature coefficient (under 0.1%/K) makes up that factor of two. res_xhigh_po, which the plan named, shows no temperature change in ngspice, though its model card declares -0.247%/K.
+     - high
+     - beta_reference lifts the reference side of the loop by one diode, MNA, so the resistor carries V_GS of MNA plus the pair's step. That V_GS is largest at ss_cold and smallest at ff_hot, where the resistor is too. The resistor is res_high_po (239 um at 0.35 um), whose +0.051%/K is applied in ngspice and works against its passives corner, so it spreads by only 1.14 between the locked extremes. A first build with res_xhigh_po was signed off at commit 861eee6 and replaced at a261472.
+     - row iref at every corner (3.840 to 4.027 uA, sign-off run of commit a261472); the crossings run and ``huesteer reference check-dac`` in doc/beta_reference.rst; tests/test_reference.py (the equations, bounds just past each limit)
+   * - 46
+     - The loop's zero-current state is stable, and its cascode bias VCP is fed by a copy of the loop's own current, so an injector on VGP alone leaves the cascodes off. A start-up that stays on once the loop runs adds its current to IREF.
+     - high
+     - MS2 pulls the sense node S up from VGP while VGN is low, and S turns on MS1 (VGP into VGN) and MS4 (VCP down). MS3, gated by VGA, holds S at VSSB once the loop runs, and MS2 is then off because VGN sits above VGP less a threshold.
+     - rows start_up_fast, start_up_slow, start_up_held and start_up_dip (10 us and 1 ms ramps from every node at 0, the held zero-current state, and a 10 us dip to 1 V, at every corner) and start_up_current (MS2 at 31.2 pA at ff_hot); the start_up_removed fault, caught by start_up_held at every corner; the same rows at the crossings
+   * - 47
+     - Two simulator traps hide in the reference's benches. With the trapezoidal rule the transient benches read IREF 1% to 6% off its operating point for hundreds of microseconds with every node settled. A cold operating point in HSPICE mode, as every point of a DC sweep is, settled once with the resistor node at 22 kV, where the model's voltage coefficient leaves the resistor almost open, and full scale read zero.
+     - medium
+     - The transient benches use Gear integration. The DC benches step the supply and the output with one operating point a step, and shunt every node by 1 Tohm, which adds picoamperes. The sizer's decks do the same.
+     - every start-up run ends within 0.0002% of its operating point, and the full-scale rows of beta_reference agree with their step neighbours (sign-off run of commit a261472)
+   * - 48
+     - At the crossings the resistor's corner and V_GS of MNA push the same way, and IREF reaches 5.541 uA (+38.5%) with the passives low at ss, -40 C, and 2.729 uA (-31.8%) with them high at ff, 125 C, a spread of 2.03 against the 1.86 that +-30% allows. MPAC keeps only 12 mV above its edge at the first.
+     - medium
+     - None in the design. The crossings are not locked corners, and the DAC fed either current holds full scale within 0.119% over IOUT. signoff/pending lists the miss.
+     - signoff/crossings_reference.toml, run once outside CI (doc/beta_reference.rst); ``huesteer reference check-dac`` in ``make reference``
+
+Review of the views
+-------------------
+
+The cases below came up while the LEF generator was written and held against sign-off's lef check (design note Views).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 49
+     - A port whose label is missing from the top cell, or sits off its metal, would leave its PIN out of the LEF or give it no shape, and a LEF with fewer pins still reads.
+     - medium
+     - ``huesteer lef`` takes the port list from the cell's [[cell]] entry in the sign-off configuration and stops on a port with no label and on a label with no metal of its own layer under it.
+     - tests/test_lef.py (label removed, label moved off its track)
+   * - 50
+     - A cell whose layout does not start at its origin would give pins shifted against SIZE, or a SIZE that leaves metal outside it.
+     - low
+     - The generator refuses such a cell rather than write an ORIGIN, because every cell that ``huesteer layout`` draws starts at (0, 0).
+     - tests/test_lef.py (cell shifted by 0.1 um)
+   * - 51
+     - IBN and IBC flow out of the tree and into the block, so one direction table for every cell would call one side wrong.
+     - low
+     - IBN and IBC are OUTPUT on a cell named *_tree and INPUT elsewhere, and a port with no known direction stops the generator.
+     - tests/test_lef.py (the same cell named with and without _tree, an unknown port)
+   * - 52
+     - A pin carries only the metal of its labelled layer, and OBS follows the drawn metal, so a router may reach a pin on that layer only and may pass over the array in the gaps and on met5.
+     - low
+     - None yet. The blocks are placed by hand, and no router has used the abstracts.
+     - design note Views (Limits of the abstracts)
+   * - 53
+     - A datasheet written from a run that lacks a figure (a bench that failed to print, a corner left out) could show a blank or a zero in place of it, and a datasheet rebuilt in CI from a fresh run could never equal the committed one, because it names its run.
+     - medium
+     - doc/datasheet/write.py reads only committed copies of one run, checks every row of that run's configuration for figures at tt and the two ends of every 3 sigma spread, and stops on anything missing or not a finite number.
+     - tests/test_datasheet.py (every datasheet regenerated unchanged, a missing row, tt figure, spread end, file and curve point, a garbled figure, a table.md that disagrees with values.csv)

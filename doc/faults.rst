@@ -27,15 +27,15 @@ The figures below are from the clean-clone CI run of commit 5e71560, which ended
 gate_voltage_tree
 -----------------
 
-In the design the tree sends currents, and the remote bias turns them into VBN and VBC on the array's own ground. The patch moves the remote bias into bias_tree instead, with its sources and bodies on VSSB, so the tree sends the diode voltages and the units on VSS see every ground offset as a change of V_GS. A 10 mV offset then moves full scale by about 2 x 10 mV / V_OV, which is 5.7% for the 0.35 V overdrive of M_cs.
+In the design the tree sends currents, and the remote bias turns them into VBN and VBC on the array's own ground. The patch moves the remote bias into dac6_unary_tree instead, with its sources and bodies on VSSB, so the tree sends the diode voltages and the units on VSS see every ground offset as a change of V_GS. A 10 mV offset then moves full scale by about 2 x 10 mV / V_OV, which is 5.7% for the 0.35 V overdrive of M_cs.
 
 The ports of both cells stay as they are, so the benches instantiate the faulty cells unchanged. The patch touches three writers:
 
-- huesteer/schematic.py drops XBIAS from dac6_unary and adds it to bias_tree on IBN, IBC and VSSB.
+- huesteer/schematic.py drops XBIAS from dac6_unary and adds it to dac6_unary_tree on IBN, IBC and VSSB.
 - huesteer/array.py leaves the two remote halves out of dac6_unary. The met2 stubs that joined them to the VBN and VBC spines stay and end open.
-- huesteer/tree_layout.py reads remote_bias.gds and places it 1 um below the implant of the tree's p+ ring. A met1 strap ties its VSS spine to the ring (VSSB), and its IBN and IBC rails run in met2 to the port trunks.
+- huesteer/tree_layout.py reads the remote bias cell's GDS (dac6_unary_remote.gds) and places it 1 um below the implant of the tree's p+ ring. A met1 strap ties its VSS spine to the ring (VSSB), and its IBN and IBC rails run in met2 to the port trunks.
 
-In the fault copy, ``signoff run --only drc,lvs`` passes. bias_tree matches with 32 devices (the tree's 24 and the remote bias's 8) and 5 ports, dac6_unary with 441 devices and 69 ports. The ground bench of the faults check on the extracted copy printed:
+In the fault copy, ``signoff run --only drc,lvs`` passes. dac6_unary_tree matches with 32 devices (the tree's 24 and the remote bias's 8) and 5 ports, dac6_unary with 441 devices and 69 ports. The ground bench of the faults check on the extracted copy printed:
 
 .. list-table::
    :header-rows: 1
@@ -99,4 +99,4 @@ The fault fails the project's own row dnl_nominal, the largest |DNL| at every co
 Tests
 -----
 
-tests/test_faults.py checks that every patch in tests/faults applies to the current tree, then builds a patched copy of the package from tests/cases/tree_sizing.toml (5 s). For gate_voltage_tree it checks that XBIAS is on VSSB inside bias_tree, in the netlist and the GDS, and that dac6_unary holds no remote bias. For halved_unit it checks that XU31 alone is unit_half, that unit_half holds XMCSF1 alone where unit_cell holds XMCSF1 and XMCSF2 at the same finger width, that the other devices of both cells are the same, and that in the GDS the one unit_half lies over the track labelled T[31] and draws one finger where unit_cell and the dummies draw two.
+tests/test_faults.py checks that every patch in tests/faults applies to the current tree, then builds a patched copy of the package from tests/cases/tree_sizing.toml (5 s). For gate_voltage_tree it checks that XBIAS is on VSSB inside dac6_unary_tree, in the netlist and the GDS, and that dac6_unary holds no remote bias. For halved_unit it checks that XU31 alone is unit_half, that unit_half holds XMCSF1 alone where dac6_unary_unit holds XMCSF1 and XMCSF2 at the same finger width, that the other devices of both cells are the same, and that in the GDS the one unit_half lies over the track labelled T[31] and draws one finger where dac6_unary_unit and the dummies draw two.

@@ -3,7 +3,9 @@ Unit cell and remote bias
 
 Each unit sinks one LSB. M_cs (gate VBN) sets the current and carries the matching area, M_cas (gate VBC) holds its drain still, and the steering pair sends the current to IOUT when T is high and to IOUTB when it is low. A local inverter makes the complement of T. The remote bias sits beside the array and turns two currents from the tree into VBN and VBC.
 
-.. list-table:: unit_cell ports
+Every cell is named by its block. The cells of dac6_unary were named unit_cell, dummy_unit, remote_bias, remote_half and bias_tree until commit 42ef7a5, so the runs before it name them that way, and this note uses the new names throughout.
+
+.. list-table:: dac6_unary_unit ports
    :header-rows: 1
 
    * - Port
@@ -14,7 +16,7 @@ Each unit sinks one LSB. M_cs (gate VBN) sets the current and carries the matchi
      - steers the unit to IOUT when high
    * - VBN, VBC
      - in
-     - current-source and cascode gates, from remote_bias
+     - current-source and cascode gates, from dac6_unary_remote
    * - IOUT, IOUTB
      - out
      - outputs, 0.8 V to 2.5 V
@@ -22,7 +24,7 @@ Each unit sinks one LSB. M_cs (gate VBN) sets the current and carries the matchi
      - supply
      - 3.0 V to 3.6 V, DAC ground
 
-.. list-table:: remote_bias ports
+.. list-table:: dac6_unary_remote ports
    :header-rows: 1
 
    * - Port
@@ -56,7 +58,7 @@ M_cs is drawn as an even number of equal fingers, each a kit device of its own a
      - 26e-6 A
      - copies times lsb_current
 
-The sizer takes the number of stacks from the full-scale spread of the bias tree (26 for the proof block, see Bias tree). A remote bias of 8 stacks was drawn first from the sizing of commit 41f487c edited by hand (copies = 8). It is clean in DRC and matches in LVS in ``signoff run signoff/dac6_unary.toml --only drc,lvs -v`` (remote_bias at 26 devices, dac6_unary at 467), and ``huesteer check-layout`` finds its 16 M_cs fingers centred on the array. tests/cases/sizing_eight_copies.toml holds that sizing for the tests.
+The sizer takes the number of stacks from the full-scale spread of the bias tree (26 for the proof block, see Bias tree). A remote bias of 8 stacks was drawn first from the sizing of commit 41f487c edited by hand (copies = 8). It is clean in DRC and matches in LVS in ``signoff run signoff/dac6_unary.toml --only drc,lvs -v`` (dac6_unary_remote at 26 devices, dac6_unary at 467), and ``huesteer check-layout`` finds its 16 M_cs fingers centred on the array. tests/cases/sizing_eight_copies.toml holds that sizing for the tests.
 
 The currents between the blocks are part of the interface. A remote bias fed with half of IBN would give a 0.5 uA LSB while every relative row still passed, so the sizer holds one unit's current to lsb_current within 2%, and sign-off holds the extracted unit to 1 uA within 2% (rows unit_current and unit_steering).
 
@@ -136,7 +138,7 @@ The edge is BSIM's vdsat. ff_hot leaves the cascode the least room.
 Extracted unit
 --------------
 
-``signoff sim signoff/dac6_unary.toml unit`` runs benches/unit.sp on the extracted unit_cell and remote_bias (capacitance only) at the three corners, with IBN and IBC ideal and VDD at the corner's supply. ``python3 doc/unit_cell_iv.py`` then draws the output curves below from that run, on the build of commit 41f487c. The same figures came from the unit bench of ``signoff run signoff/dac6_unary.toml -v`` on that commit.
+``signoff sim signoff/dac6_unary.toml unit`` runs benches/unit.sp on the extracted dac6_unary_unit and dac6_unary_remote (capacitance only) at the three corners, with IBN and IBC ideal and VDD at the corner's supply. ``python3 doc/unit_cell_iv.py`` then draws the output curves below from that run, on the build of commit 41f487c. The same figures came from the unit bench of ``signoff run signoff/dac6_unary.toml -v`` on that commit.
 
 .. image:: unit_cell_iv.png
 
@@ -165,7 +167,7 @@ The curves flatten near the top at tt and ss_cold, where the on switch saturates
 Layout
 ------
 
-``huesteer layout`` draws every device with Magic's generator and places and wires them with klayout.db. unit_cell is 11.44 um by 9.50 um (108.68 um² in sign-off's figure). VSS and VDD run along the bottom and top edges in metal 1, VBN and VBC cross in metal 2, and IOUT and IOUTB run up and down in metal 3, so the unit tiles into rows and columns. The p+ tap under the VSS rail and the n-well strip under the VDD rail tie the wells inside the cell. Units stacked in rows must be mirrored in alternate rows, because the n-well of one row would sit too close to the p-tap of the next (Magic's rule for MV diffusion in n-well to p-tap spacing). The two fingers of M_cs are stacked in y, and each finger's lower gate bar lies on the upper bar of the finger below, so the gates join without a strap. A met1 riser on each side joins the sources and the drains, 0.14 um clear of the gate bars. The remote bias is drawn as a cell remote_half, which holds its share of the stacks side by side with one half of the VBC diode above them. dac6_unary places two of them turned by 180 degrees about the array centre, and the signed-off cell remote_bias places the two side by side (24.26 um by 6.76 um for two stacks).
+``huesteer layout`` draws every device with Magic's generator and places and wires them with klayout.db. dac6_unary_unit is 11.44 um by 9.50 um (108.68 um² in sign-off's figure). VSS and VDD run along the bottom and top edges in metal 1, VBN and VBC cross in metal 2, and IOUT and IOUTB run up and down in metal 3, so the unit tiles into rows and columns. The p+ tap under the VSS rail and the n-well strip under the VDD rail tie the wells inside the cell. Units stacked in rows must be mirrored in alternate rows, because the n-well of one row would sit too close to the p-tap of the next (Magic's rule for MV diffusion in n-well to p-tap spacing). The two fingers of M_cs are stacked in y, and each finger's lower gate bar lies on the upper bar of the finger below, so the gates join without a strap. A met1 riser on each side joins the sources and the drains, 0.14 um clear of the gate bars. The remote bias is drawn as a cell dac6_unary_remote_half, which holds its share of the stacks side by side with one half of the VBC diode above them. dac6_unary places two of them turned by 180 degrees about the array centre, and the signed-off cell dac6_unary_remote places the two side by side (24.26 um by 6.76 um for two stacks).
 
 Both cells are clean in the kit's KLayout DRC deck and in Magic's full rules, match their xschem netlists in LVS, and go through extraction in ``signoff run signoff/dac6_unary.toml``.
 

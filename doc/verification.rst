@@ -1,7 +1,7 @@
 Verification of dac6_unary
 ==========================
 
-Every bench instantiates the extracted bias_tree and the extracted dac6_unary together. The tree's ground VSSB is the bench's ground, the array's ground VSS is a separate source, and IREF (4 uA) is an ideal current from VDD in the benches only. The outputs are held at 1.65 V by ideal sources unless a bench sweeps them.
+Every bench instantiates the extracted dac6_unary_tree and the extracted dac6_unary together. The tree's ground VSSB is the bench's ground, the array's ground VSS is a separate source, and IREF (4 uA) is an ideal current from VDD in the benches only. The outputs are held at 1.65 V by ideal sources unless a bench sweeps them.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -172,13 +172,13 @@ The before spread of full scale was computed from code 63 of linearity_iout.txt 
    * - dac6_unary
      - 15,346
      - 16,853
-   * - bias_tree
+   * - dac6_unary_tree
      - 2,248
      - 18,956
-   * - remote_bias
+   * - dac6_unary_remote
      - 150
      - 1,800
-   * - unit_cell
+   * - dac6_unary_unit
      - 100
      - 109
 
@@ -198,10 +198,14 @@ Unit sigma
 The sizer predicts the unit sigma at tt from the fitted A_VT with gm/I_D of M_cs from the DC tables at V_DS = 1.65 V (2.56%, ``huesteer predict``). In the unit, M_cs sits under its cascode at about 0.46 V, and each 0.42 um finger runs below the table's gm/I_D. ``huesteer check-sigma`` therefore predicts the unit sigma at every corner with gm/I_D of one finger read from a nominal operating point of one unit cell on its remote bias at that corner. A negative A_beta intercept counts as zero, because the kit draws no beta mismatch for these devices. The prediction is held against three measurements:
 
 * Our own Monte Carlo of the schematic at tt: four tt_mm decks (seeds 1301 to 1304), each with its own remote bias and 314 unit cells, 1,256 units in all. The sigma is pooled about each deck's own mean, because each deck's remote copies move all of its units together, and its standard error is 2.0%. It must lie within 15% of the prediction.
-* Sign-off's unit_mismatch figure (code 32 minus 31, sigma over 30 samples at tt) against the same step through the switching order in the sizer's numpy Monte Carlo, within a factor of 1.5.
+* Sign-off's unit_mismatch figure (sigma over 30 samples at tt) against the same step through the block's grouping in the sizer's numpy Monte Carlo, within a factor of 1.5. The step is code 32 minus 31 for the unary block and code 1 minus code 0, the single unit of B[0], for a binary or segmented one.
 * The unit sigma pooled over all 63 code steps of every linearity sample of the sign-off run, at every corner of the dnl row (30 samples, 1,890 steps a corner, a standard error of 1.6%). It must lie within 10% of that corner's prediction.
 
 Each step of a sample is divided by the sample's endpoint LSB, (I(63) - I(0)) / 63, which is the mean of its 63 steps. The errors of a sample then sum to zero, so each sample gives up one degree of freedom and the pooled variance is divided by 30 x 62. This makes it the sigma of one unit's current relative to the mean unit of the same array. The remote copies, the tree and any current at code 0 move every unit of a sample together, so they cancel in the steps. A missing, truncated or unreadable run folder fails the check, and so does a missing report or figure.
+
+In a binary or segmented block most code steps switch several groups at once, so for such a block the check estimates the unit sigma from the current of each input group instead. The group currents of a sample follow from its 64 code currents. The current of B[k] is code 2^k minus code 0, and that of a thermometer segment T[j] is the code that first turns it on minus the code with the same other inputs on (code 8(j + 1) minus code 8j in the 3 + 3 block). The sample's mean unit is the sum of its group currents over 63. A group of w units should carry w mean units, and its error in mean units, divided by sqrt(w), has the unit sigma for every w. These errors are pooled over the samples of each corner of the block's own dnl row. Each sample again gives up one degree of freedom, so 30 samples give 180 group currents and 150 degrees of freedom for binary, and 300 and 270 for 3 + 3 segmented. The pooled sigma must lie within three standard errors of the prediction, 3 / sqrt(2 x 150) = 17.3% for binary and 12.9% for 3 + 3 segmented, and the check derives the bound from its own count. The unary block keeps its 63 steps a sample and the 10% bound. On the sign-off run of dac6_binary with 10 remote copies (commit 7660651), ``huesteer check-sigma --folder`` gave pooled group sigmas of 1.427%, 1.701% and 1.177% at tt, ss_cold and ff_hot against 1.418%, 1.702% and 1.148% predicted (ratios 1.007, 0.999 and 1.025, bound 17.3%).
+
+With ``--folder`` the check also works out sign-off's own statistic of the largest |DNL| and |INL| at each corner from the code currents of the samples and holds it within a factor of 1.5 of the prediction through the block's grouping at that corner's unit sigma. On the same run of dac6_binary the ratios were 0.85 to 0.87 for DNL and 0.91 to 0.94 for INL.
 
 ``huesteer check-sigma --sizing build/dac6_unary/sizing.toml --report build/signoff/dac6_unary/report.json --folder build/signoff/dac6_unary/spec/linearity`` at commit f066f48, on the build of commit 5e71560 and its ``signoff run signoff/dac6_unary.toml --only spec -v`` on the extracted netlists, gave:
 
@@ -292,7 +296,7 @@ The first bench, in the sign-off run of commit 5374d1a, read both edges on IOUT 
 
 The slow settling came from the bias lines, not from the units' tail nodes. The T tracks in met3 crossed the met2 VBN and VBC rails of every row below their own, so a full-scale step coupled charge onto both lines. The tt deck of the before run, run again with its waveforms written out, shows VBN rising from 1.134 V to 1.264 V at the end of the rising edge and VBC from 1.541 V to 1.820 V, and the falling edge pulling them down to 0.989 V and 1.227 V. Every M_cs gate moves with VBN, so IOUTB was at 28 uA 2 ns after the falling edge, 35 LSB low, while the tail nodes were within 6.5 mV of their final value. Two changes mend it. The T tracks now run on met4 over grounded met3 plates, which cut the extracted coupling from the switching nets to IBN from 29.0 fF to 5.5 fF and to IBC from 32.4 fF to 19.2 fF (``huesteer coupling`` on the pex netlists of 87a1988 and of the run of 5e71560). The 26 remote copies of M_cs that the full-scale spread needs give VBN thirteen times the conductance of the two copies before, so the line recovers that much faster. The settling aim of 50 ns is met at every corner. VBC still kicks by about 110 mV, mostly through the coupling left inside the unit cell, which stands in signoff/pending as huesteer:bias_coupling.
 
-``huesteer step-check build/signoff/dac6_unary/spec/settling/tt`` (in ``make signoff-study``) runs the tt deck of the sign-off run again with its time step halved to 0.05 ns and holds rise_ns, fall_ns, settle_ns and both kicks within 5% of the sign-off figures. It fails on a deck without exactly one tran line, a missing figure or a missing run file. On the run folder of the CI run of 5e71560 it gave rise_ns 18.91 ns against 18.91 ns, fall_ns 19.63 ns against 19.63 ns, kick_vbn_mv 22.9 against 23.3 (1.8%) and kick_vbc_mv 108.8 against 111.2 (2.2%), in 4.3 minutes. On the before design the same halving moved rise_ns at tt from 273.864 ns to 273.867 ns and left fall_ns at 297.23 ns (run once, outside CI). tests/test_benches.py also runs the pair on the schematic netlists of the build at tt, in about 90 s on two cores. There fall_ns and settle_ns move by 2.6% (0.77 ns to 0.75 ns), but rise_ns, which settles in 0.6 ns without wiring capacitance, moves by 13% (0.636 ns to 0.556 ns), six time steps after the edge, so that case is listed as an expected failure.
+``huesteer step-check build/signoff/dac6_unary/spec/settling/tt`` (in ``make signoff-study``) runs the tt deck of the sign-off run again with its time step halved to 0.05 ns (and, since commit 5e690bd, its largest step halved from 1 ns to 0.5 ns) and holds rise_ns, fall_ns, settle_ns and both kicks within 5% of the sign-off figures. It fails on a deck without exactly one tran line, a missing figure or a missing run file. On the run folder of the CI run of 5e71560 it gave rise_ns 18.91 ns against 18.91 ns, fall_ns 19.63 ns against 19.63 ns, kick_vbn_mv 22.9 against 23.3 (1.8%) and kick_vbc_mv 108.8 against 111.2 (2.2%), in 4.3 minutes. On the before design the same halving moved rise_ns at tt from 273.864 ns to 273.867 ns and left fall_ns at 297.23 ns (run once, outside CI). tests/test_benches.py also runs the pair on the schematic netlists of the build at tt, in about 90 s on two cores. There fall_ns and settle_ns move by 2.6% (0.77 ns to 0.75 ns), but rise_ns, which settles in 0.6 ns without wiring capacitance, moves by 13% (0.636 ns to 0.556 ns), six time steps after the edge, so that case is listed as an expected failure.
 
 Planted faults
 --------------
@@ -450,3 +454,65 @@ The faults check planted each fault in a copy of the project under /var/tmp, whe
 The deck with pauses was signed off by ``signoff run signoff/dac6_unary.toml --only spec -v`` in a second clean clone, of commit 7e89d9d, with the build of the first copied in (SIGNOFF PARTIAL, spec 21 of 21 items passed in 866 s, the first 8 min of it sharing the cores with the first run). Every figure of report.json agreed with the clean-clone run, dnl 0.113 LSB and inl 0.348 LSB at the worst corner, and dnl_nominal moved from 1.8e-10 to 1.7e-10 LSB. Each linearity sample took 6 s to 8 s from its deck to the end of its log, two at a time, against 20 s to 50 s in the first run, whose deck ran one analysis a code and which shared the cores with other runs for part of its time. ``huesteer budget`` on that run gave 114 ngspice runs and a worst code of 16 Newton iterations (ss_cold, code 1).
 
 ``signoff run signoff/dac6_unary.toml --only faults -v`` in the same clone of commit 7e89d9d caught all five faults (faults 5 of 5 in 1165 s, most of it the clean spec run that comes first), the three layout faults from the venv copied with the build.
+
+Three blocks on two cores
+-------------------------
+
+With dac6_binary and dac6_segmented, ``make test`` signs off three DAC blocks, and CI must still end within 60 minutes on two cores. Each run below is .ci/run on a clean clone of main with CI=true and an empty HOME, pinned with taskset, while other work ran on the remaining cores of the machine. .ci/run prints each block's ngspice run count and the CPU and wall seconds of its sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit, cores
+     - Blocks
+     - pytest
+     - Sign-off runs, CPU seconds each
+     - Result, CI wall time
+   * - eb6bba4, 2
+     - unary, binary
+     - 907 passed, 7 expected failures
+     - 1,219 and 1,669 s, wall 1,236 and 1,505 s
+     - green, 2,610 s
+   * - eb6bba4, 6
+     - unary, binary
+     - 907 passed, 7 expected failures
+     - 1,232 and 1,687 s
+     - green, 1,753 s
+   * - 3ebf44c, 2 (KLU)
+     - unary, binary
+     - 907 passed, 7 expected failures, 549 s
+     - 854 and 1,437 s, both SIGNOFF PASS
+     - failed in the study: 537 linearity codes fell back to gmin stepping (design review, row 41)
+   * - e478d2a, 2
+     - all three
+     - 958 passed, 7 expected failures, 546 s
+     - 1,266, 1,287 and 1,314 s (unary, binary, segmented), all SIGNOFF PASS, wall 1,919 to 1,947 s
+     - failed in the study: the blocks' step-checks shared a work folder (design review, row 44)
+   * - 9d8a775, 2
+     - all three
+     - 987 passed, 1 expected failure, 487 s
+     - 1,232, 1,227 and 1,269 s, all SIGNOFF PASS, wall 1,856 to 1,873 s
+     - green, 2,783 s
+   * - 81e61d4, 2
+     - all three and beta_reference, with LEF views
+     - 1077 passed, 1 expected failure, 480 s
+     - 1,301, 1,292, 1,335 and 401 s (unary, binary, segmented, reference), all SIGNOFF PASS, wall 827 to 2,175 s
+     - green, 3,059 s
+   * - 6b2bef2, 6
+     - all three and beta_reference, with LEF views
+     - 1077 passed, 1 expected failure
+     - 1,334, 1,339, 1,380 and 407 s, all SIGNOFF PASS
+     - green, 1,244 s
+   * - 6035587, 2
+     - all three and beta_reference, with LEF views
+     - 1077 passed, 1 expected failure
+     - 1,211, 1,206, 1,248 and 372 s, all SIGNOFF PASS, wall 768 to 2,023 s
+     - green, 2,939 s
+
+In the green run of 9d8a775, ``make`` took about 4 minutes (the three sizings one after the other, each running its ngspice decks on both cores), pytest 8 minutes, the three sign-off runs 31 minutes side by side, and the studies of the three blocks 2.5 minutes side by side. Sizing the three blocks side by side with ``make -j`` did not help (about 3.5 minutes for two blocks at commit 3ebf44c against 3 minutes one after the other), so .ci/run sizes them in turn. Every sign-off run held 120 ngspice runs, and the worst linearity code took 16 Newton iterations (dac6_unary at ss_cold, code 1, and dac6_segmented at ff_hot, sample 16, code 8) and 19 for dac6_binary (ff_hot, sample 16, code 32).
+
+The settling decks were the largest saving. With trtol=0.01 and a 1 ns largest step the tt deck of dac6_binary took 23 s alone against 150 s (design review, row 43), and the binary sign-off run fell from 1,669 s to 1,287 s of CPU. The schematic settling tests of dac6_unary and dac6_binary, which ran at a fixed 0.1 ns step, took 174 s and 144 s of setup in the run of e478d2a and seconds in that of 9d8a775.
+
+With beta_reference and the LEF views the two-core run of 81e61d4 took 3,059 s, 9 minutes inside the budget. Each fault of a DAC block now rebuilds the reference and its LEF in its copy as well (``make all BLOCKS=NAME``), about 30 s of a fault build on six cores, which a build of fewer blocks could leave out. The two-core run of 81e61d4 shared the machine with a two-core and a six-core run for most of its time.
+
+The unary deck's trtol moved its kick figures: at tt kick_vbc_mv came to 113.7 mV against 108.9 mV at the default trtol (bias_kick row), and settle_ns to 19.56 ns against 19.57 ns. In the run of 9d8a775 step-check moved no unary figure by more than 0.26% at half the step.

@@ -1,17 +1,16 @@
 import math
+import time
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from huesteer import InputError, order as switching, read_sizing_file
+from huesteer import InputError, block as block_input
 from huesteer.layout import (CHANNEL, DIFF_GAP, GRID_NM, JOG, LABELS, LAYERS, LICON, LICON_PITCH, MCON, MCON_PITCH,
-                             MET1_SPACE, RISER, SPINE, STRIP, VIA1_PAD, VIA2_PAD, VIA3_UPPER, Sheet, _middle, _snap,
-                             extent, finger_stack, gate_strap, jog, rail, riser_x, row_implants, stack_top, tap_strip,
-                             unit_cell)
-
-NAME = "dac6_unary"
+                             MET1_SPACE, RISER, SPINE, STRIP, VIA1_PAD, VIA2_PAD, VIA3_LOWER, VIA3_UPPER, Device, Sheet,
+                             _middle, _snap, draw_devices, extent, finger_stack, gate_strap, jog, rail, read_sizing,
+                             riser_x, row_implants, stack_top, tap_strip, unit_cell)
 
 # FLOORPLAN, nm
 N_RING = 2000        # n-well band of the outer ring
@@ -33,36 +32,12 @@ BUS = 1000           # IOUT and IOUTB buses above the grid, met2
 BUS_GAP = 600
 RAIL_COLUMN = 400    # met3 joining the IBN or IBC rails of a remote half's rows
 RAIL_COLUMN_SPACE = 400
+INPUT_BUS = 400      # met3 joining the tracks of one input below the grid
+INPUT_BUS_PITCH = 800
 
 
 class ArrayError(InputError):
     pass
-
-
-# SWITCHING ORDER
-
-def read_order(path):
-    """The [array] grid and switching order of a sizing file, refused unless check_order passes."""
-    path = Path(path)
-    table = read_sizing_file(path)
-
-    array = table.get("array")
-    if not isinstance(array, dict):
-        raise ArrayError(f"{path}: no [array] table, so the switching order is unknown")
-    rows, columns, order = array.get("rows"), array.get("columns"), array.get("order")
-    if (rows, columns) != (switching.ROWS, switching.COLUMNS):
-        raise ArrayError(f"{path}: [array] is {columns!r} columns by {rows!r} rows, the layout draws "
-                         f"{switching.COLUMNS} by {switching.ROWS}")
-    if not isinstance(order, list) or not all(
-            isinstance(place, list) and len(place) == 2 and all(type(value) is int for value in place)
-            for place in order):
-        raise ArrayError(f"{path}: [array] order must be a list of [row, column] pairs")
-    places = [tuple(place) for place in order]
-    failures = switching.check_order(places, rows, columns)
-    if failures:
-        raise ArrayError(f"{path}: [array] order is refused, nothing drawn: " + "; ".join(failures[:3])
-                         + (f"; and {len(failures) - 3} more" if len(failures) > 3 else ""))
-    return places
 
 
 # REMOTE BIAS HALF
@@ -74,13 +49,13 @@ def row_counts(stacks, rows):
     return [stacks // rows + (1 if row < stacks % rows else 0) for row in range(rows)]
 
 
-def half_rows(devices, fingers, stacks):
-    """The row count that gives the narrowest half no taller than the grid, fewest rows on a tie."""
-    _, (_, unit_height) = unit_cell(devices, fingers)
-    limit = (switching.ROWS + 2) * unit_height
+def half_rows(devices, fingers, stacks, grid_rows):
+    """The row count that gives the narrowest half no taller than the grid and its dummy rows, fewest rows on a tie."""
+    _, (_, unit_height) = unit_cell(devices, fingers, "unit")
+    limit = (grid_rows + 2) * unit_height
     best = None
     for rows in range(1, stacks + 1):
-        _, (width, height), _ = remote_half(devices, fingers, stacks, rows)
+        _, (width, height), _ = remote_half(devices, fingers, stacks, rows, "half")
         if height <= limit and (best is None or width < best[1]):
             best = rows, width
     if best is None:
@@ -88,15 +63,13 @@ def half_rows(devices, fingers, stacks):
     return best[0]
 
 
-def remote_half(devices, fingers, stacks, rows=None):
+def remote_half(devices, fingers, stacks, rows, name):
     """stacks full unit stacks in rows, M_cs fingers under each cascode's drain, and one half of the VBC diode above.
 
     Each row has its own p+ tap strip and IBN and IBC rails, and two met3 columns at the right join the rails."""
     cs, cas, bc = devices["cs"], devices["cas"], devices["bc"]
-    if rows is None:
-        rows = half_rows(devices, fingers, stacks)
     counts = row_counts(stacks, rows)
-    sheet = Sheet("remote_half")
+    sheet = Sheet(name)
 
     # ROWS, bottom to top, each from its tap strip to the IBC channel above its stacks
     below = max(extent(cs, -1), extent(cas, -1))
@@ -189,6 +162,22 @@ def remote_half(devices, fingers, stacks, rows=None):
     sheet.via1(ibc_x + VIA1_PAD // 2, y_ibc)
     jog(sheet, m_bc.right, ibc_x + RISER)
     return sheet, (width, height), dict(rails, VSS=STRIP // 2)
+
+
+def remote_bias(devices, block):
+    """Both remote halves side by side, each row's rails and tap strip abutting, drawn in the rows of the block."""
+    stacks = block.copies // 2
+    rows = half_rows(devices, block.fingers, stacks, block.grouping.rows)
+    half, (width, height), rails = remote_half(devices, block.fingers, stacks, rows, block.cells["half"])
+    sheet = Sheet(block.cells["remote"])
+    cell = adopt(sheet, half)
+    for index in range(2):
+        sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(index * width, 0)))
+    sheet.box("boundary", 0, 0, 2 * width, height)
+    sheet.label("met1", "VSS", width, rails["VSS"])
+    sheet.label("met2", "IBN", width, rails["IBN"][0])
+    sheet.label("met2", "IBC", width, rails["IBC"][0])
+    return sheet, (2 * width, height)
 
 
 # ANCHORS READ BACK FROM A CELL
@@ -287,21 +276,26 @@ def track_band(unit, width):
     return unit.ioutb_column.right - width + SHIELD_SPACE, unit.iout_column.left - SHIELD_SPACE
 
 
-def track_offsets(unit, width):
+def track_gap(rows):
+    """Room between a unit's IOUTB column and the next unit's IOUT column for the T tracks of a column of rows."""
+    return (rows - 1) * TRACK_PITCH + TRACK + 2 * SHIELD_SPACE + 2 * GRID_NM
+
+
+def track_offsets(unit, width, rows):
     """x of the T track of each row within a unit, counted from its left edge and centred on the shield."""
     left, right = track_band(unit, width)
-    first = (left + right) // 2 - (switching.ROWS - 1) * TRACK_PITCH // 2
+    first = (left + right) // 2 - (rows - 1) * TRACK_PITCH // 2
     first -= first % GRID_NM
 
     # Give the two outer places to the shortest tracks, because an outer track's fringe reaches past the shield's
     # edge to the rails of every row it crosses.
-    places, inner = [], [0, switching.ROWS - 1]
-    for row in range(switching.ROWS):
+    places, inner = [], [0, rows - 1]
+    for row in range(rows):
         places.append(inner[row % 2])
         inner[row % 2] += 1 if row % 2 == 0 else -1
     offsets = [first + place * TRACK_PITCH for place in places]
     if min(offsets) - TRACK // 2 < left or max(offsets) + TRACK // 2 > right:
-        raise ArrayError(f"the {switching.ROWS} T tracks need {(switching.ROWS - 1) * TRACK_PITCH + TRACK} nm, "
+        raise ArrayError(f"the {rows} T tracks need {(rows - 1) * TRACK_PITCH + TRACK} nm, "
                          f"the shield between the IOUTB and IOUT columns is {right - left} nm wide")
     return offsets
 
@@ -315,17 +309,23 @@ def stub_clearance(y, turned, rails, same_net):
     return min(gaps, default=math.inf)
 
 
-def draw(devices, order, fingers, copies):
-    """The whole dac6_unary block: units, dummies, remote halves, rings, routing and pins."""
-    top = Sheet(NAME)
+def draw(devices, block):
+    """The whole block: units, dummies, remote halves, rings, input routing and pins."""
+    grouping, cells_named = block.grouping, block.cells
+    top = Sheet(cells_named["array"])
 
-    unit_sheet, unit_size = unit_cell(devices, fingers)
-    dummy_sheet, _ = unit_cell(devices, fingers, dummy=True)
-    half_sheet, (half_width, half_height), half_rails = remote_half(devices, fingers, copies // 2)
+    gap = track_gap(grouping.rows)
+    unit_sheet, unit_size = unit_cell(devices, block.fingers, cells_named["unit"], gap=gap)
+    dummy_sheet, _ = unit_cell(devices, block.fingers, cells_named["dummy"], dummy=True, gap=gap)
+    stacks = block.copies // 2
+    half_sheet, (half_width, half_height), half_rails = remote_half(
+        devices, block.fingers, stacks, half_rows(devices, block.fingers, stacks, grouping.rows), cells_named["half"])
     unit = anchors(unit_sheet)
-    cells = {sheet.name: adopt(top, sheet) for sheet in (unit_sheet, dummy_sheet, half_sheet)}
+    cells = {role: adopt(top, sheet) for role, sheet in (("unit", unit_sheet), ("dummy", dummy_sheet),
+                                                        ("half", half_sheet))}
     width, height = unit_size
-    rows, columns = switching.ROWS + 2, switching.COLUMNS + 2
+    rows, columns = grouping.rows + 2, grouping.columns + 2
+    buses = [index for index, group in enumerate(grouping.groups) if len(group) > 1]
 
     # FLOORPLAN
     ring_inside = N_RING + RING_GAP + P_RING
@@ -334,7 +334,7 @@ def draw(devices, order, fingers, copies):
     spines["VBC"] = spines["VBN"] + SPINE_PITCH
     spines["VDD"] = spines["VBC"] + SPINE_PITCH
     grid_x = spines["VDD"] + SPINE_WIDTH // 2 + GRID_GAP
-    grid_y = ring_inside + CLEAR
+    grid_y = ring_inside + CLEAR + len(buses) * INPUT_BUS_PITCH
     grid_top = grid_y + rows * height
     bus_y = {"IOUT": grid_top + BUS_GAP + BUS // 2}
     bus_y["IOUTB"] = bus_y["IOUT"] + BUS + BUS_GAP
@@ -348,10 +348,11 @@ def draw(devices, order, fingers, copies):
         return grid_y + row * height + (height - y if row % 2 else y)
 
     # UNITS AND DUMMIES
+    spare = set(grouping.spare)
     for row in range(rows):
         for column in range(columns):
-            inner = 0 < row < rows - 1 and 0 < column < columns - 1
-            name = "unit_cell" if inner else "dummy_unit"
+            inner = 0 < row < rows - 1 and 0 < column < columns - 1 and (row - 1, column - 1) not in spare
+            name = "unit" if inner else "dummy"
             x, y = grid_x + column * width, grid_y + row * height
             trans = db.Trans(db.Trans.M0, x, y + height) if row % 2 else db.Trans(x, y)
             top.cell.insert(db.CellInstArray(cells[name].cell_index(), trans))
@@ -361,7 +362,7 @@ def draw(devices, order, fingers, copies):
     y_half -= y_half % GRID_NM
     here = db.Trans(x_half, y_half)
     for trans in (here, turn * here):
-        top.cell.insert(db.CellInstArray(cells["remote_half"].cell_index(), trans))
+        top.cell.insert(db.CellInstArray(cells["half"].cell_index(), trans))
 
     def both(layer, box):
         for shape in (box, box.transformed(turn)):
@@ -454,27 +455,40 @@ def draw(devices, order, fingers, copies):
             start = (bar[0] if side > 0 else bar[1]) if boundary in blocked else ring_edge
             top.box("met1", start, low, grid_edge, high)
 
-    # T TRACKS TO THE BOTTOM EDGE
-    # Each track drops by via3 and via2 through an opening in its column's shield onto the unit's T line.
-    offsets = track_offsets(unit, width)
+    # T TRACKS
+    # Each track drops by via3 and via2 through an opening in its column's shield onto the unit's T line. A lone
+    # unit's track runs on to its pin at the bottom edge. The tracks of a larger group end on their input's met3 bus
+    # below the grid, where no bias line runs, and the track of the group's first unit carries the pin.
+    offsets = track_offsets(unit, width, grouping.rows)
     t_y = unit.labels["T"][1]
     line = unit.t_line
     drops = defaultdict(list)
-    for code, (unit_row, unit_column) in enumerate(order):
-        column = unit_column + 1
-        x = grid_x + column * width + offsets[unit_row]
-        y = row_y(unit_row + 1, t_y)
-        drops[column].append((x, y))
-        top.via2(x, y)
-        top.square("met3", x, y, LANDING)
-        top.via3(x, y)
-        line_left = grid_x + column * width + line.left + STUB_OVERLAP
-        line_right = grid_x + column * width + line.right - STUB_OVERLAP
-        if not line_left <= x <= line_right:
-            end = line_left if x < line_left else line_right
-            top.box("met2", x, y - line.height() // 2, end, y + line.height() // 2)
-        top.box("met4", x - TRACK // 2, 0, x + TRACK // 2, y + VIA3_UPPER // 2)
-        top.label("met4", f"T[{code}]", x, N_RING // 2)
+    bus_of = {index: ring_inside + CLEAR // 2 + INPUT_BUS // 2 + level * INPUT_BUS_PITCH
+              for level, index in enumerate(buses)}
+    for index, (pin, group) in enumerate(zip(grouping.inputs, grouping.groups)):
+        xs = []
+        for place, (unit_row, unit_column) in enumerate(group):
+            column = unit_column + 1
+            x = grid_x + column * width + offsets[unit_row]
+            y = row_y(unit_row + 1, t_y)
+            drops[column].append((x, y))
+            xs.append(x)
+            top.via2(x, y)
+            top.square("met3", x, y, LANDING)
+            top.via3(x, y)
+            line_left = grid_x + column * width + line.left + STUB_OVERLAP
+            line_right = grid_x + column * width + line.right - STUB_OVERLAP
+            if not line_left <= x <= line_right:
+                end = line_left if x < line_left else line_right
+                top.box("met2", x, y - line.height() // 2, end, y + line.height() // 2)
+            foot = 0 if place == 0 else bus_of[index] - VIA3_UPPER // 2
+            top.box("met4", x - TRACK // 2, foot, x + TRACK // 2, y + VIA3_UPPER // 2)
+            if index in bus_of:
+                top.via3(x, bus_of[index])
+        if index in bus_of:
+            top.box("met3", min(xs) - VIA3_LOWER // 2, bus_of[index] - INPUT_BUS // 2,
+                    max(xs) + VIA3_LOWER // 2, bus_of[index] + INPUT_BUS // 2)
+        top.label("met4", pin, xs[0], N_RING // 2)
 
     # SHIELDS UNDER THE TRACKS
     # A met3 plate on VSS fills each column's track band over every row that its tracks cross, so no track sees
@@ -497,14 +511,19 @@ def draw(devices, order, fingers, copies):
                 top.via2(x, y)
 
     # OUTPUT COLUMNS AND BUSES
+    # A column's output lines start at the top of its highest unit, which is below the dummy row where the top
+    # place of the column is spare.
     outputs = {net: unit.labels[net][0] for net in ("IOUT", "IOUTB")}
     half_column = unit.iout_column.width() // 2
+    highest = defaultdict(int)
+    for unit_row, unit_column in grouping.places():
+        highest[unit_column + 1] = max(highest[unit_column + 1], unit_row + 1)
     for net, x_cell in outputs.items():
         xs = [grid_x + column * width + x_cell for column in range(1, columns - 1)]
         y = bus_y[net]
         top.box("met2", xs[0] - VIA2_PAD, y - BUS // 2, xs[-1] + VIA2_PAD, y + BUS // 2)
-        for x in xs:
-            top.box("met3", x - half_column, grid_top - height, x + half_column, y + BUS // 2)
+        for column, x in enumerate(xs, start=1):
+            top.box("met3", x - half_column, grid_y + (highest[column] + 1) * height, x + half_column, y + BUS // 2)
             for step in (-BUS // 4, BUS // 4):
                 top.via2(x, y + step)
         pin = xs[len(xs) // 2]
@@ -526,8 +545,40 @@ def draw(devices, order, fingers, copies):
     return top, (block_width, block_height)
 
 
-def write(devices, order, fingers, copies, folder):
-    top, size = draw(devices, order, fingers, copies)
-    path = Path(folder) / f"{NAME}.gds"
+def write(devices, block, folder):
+    top, size = draw(devices, block)
+    path = Path(folder) / f"{block.cells['array']}.gds"
     top.write(path)
     return path, size
+
+
+# ENTRY POINT
+
+def build(sizing: Path, output: Path):
+    """Draw the block's unit cell, remote bias and array into output/gds, its devices into output/devices/NAME."""
+    start = time.monotonic()
+    sizing, output = Path(sizing), Path(output)
+    sizes = read_sizing(sizing)
+    block = block_input.read(sizing)
+    distinct = sorted(set(sizes.values()), key=lambda size: size.name)
+    print(f"huesteer layout: {sizing}, block {block.name}, {len(distinct)} distinct devices")
+
+    folder = output / "devices" / block.name
+    print(f"huesteer layout: drawing devices with Magic into {folder}")
+    files = draw_devices(sizes, folder)
+    read = {size: Device(size, path, f"{block.name}_{size.name}") for size, path in files.items()}
+    devices = {role: read[size] for role, size in sizes.items()}
+
+    written = []
+    for sheet, (width, height) in (unit_cell(devices, block.fingers, block.cells["unit"],
+                                             gap=track_gap(block.grouping.rows)),
+                                   remote_bias(devices, block)):
+        path = output / "gds" / f"{sheet.name}.gds"
+        sheet.write(path)
+        written.append(path)
+        print(f"huesteer layout: wrote {path} ({width / 1000:.2f} x {height / 1000:.2f} um)")
+    path, (width, height) = write(devices, block, output / "gds")
+    written.append(path)
+    print(f"huesteer layout: wrote {path} ({width / 1000:.2f} x {height / 1000:.2f} um)")
+    print(f"huesteer layout: done in {time.monotonic() - start:.1f} s")
+    return written

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from huesteer import grouping as grouping_input
+
 SNAP_NM = 5            # the layout grid, and the centroid tolerance
 CLUSTER_NM = 1000      # unit centres closer than this in x (y) share a column (row)
 BRIDGE_NM = 2500       # ring gaps up to twice this are located and printed
@@ -35,7 +37,7 @@ KIT_LAYERS = {  # our name: the kit's layer name in its KLayout layer table
     "met3_label": "met3.label",
     "met4_label": "met4.label",
 }
-T_METAL = "met4"       # the T[k] pins
+T_METAL = "met4"       # the input pins, T[k] or B[k]
 PORTS = {"IOUT": "met3", "IOUTB": "met3", "IBN": "met3", "IBC": "met3", "VDD": "met1", "VSS": "met1"}
 CROSSING_LAYERS = ["poly", "li", "met1", "met2", "met3", "met4"]   # bottom to top
 NEIGHBOURS = {(-1, 1): "upper left", (0, 1): "above", (1, 1): "upper right", (-1, 0): "left",
@@ -76,7 +78,8 @@ def kit_layers(pdk_root=None):
     return {name: table[kit_name] for name, kit_name in KIT_LAYERS.items()}
 
 
-def read_grid(path):
+def read_grouping(path):
+    """The grouping of the sizing's [array]: grid, input pins and each input's weight."""
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
@@ -84,11 +87,10 @@ def read_grid(path):
         raise CheckError(f"{path}: sizing file not found") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CheckError(f"{path}: can't read the sizing file: {error}") from None
-    array = table.get("array")
-    rows, columns = (array.get("rows"), array.get("columns")) if isinstance(array, dict) else (None, None)
-    if not all(type(value) is int and value >= 2 for value in (rows, columns)):
-        raise CheckError(f"{path}: [array] needs whole rows and columns of at least 2, found {rows!r} by {columns!r}")
-    return rows, columns
+    try:
+        return grouping_input.read(table.get("array"), str(path))
+    except grouping_input.GroupingError as error:
+        raise CheckError(str(error)) from None
 
 
 def read_gds(path, layers):
@@ -222,20 +224,21 @@ class Netlist:
         return list(self.layers[layer].transformed(to_nm).merged().each())
 
 
-# UNITS FROM THEIR T WIRING
+# UNITS FROM THEIR INPUT WIRING
 
 @dataclass
 class Unit:
-    code: int
+    index: int             # of its input in the grouping
+    pin: str               # the input's name
     switch: Device
     devices: list
     centre: tuple
-    net: int               # T[code]
+    net: int               # the input
     complement: int        # the inverter's output, gating the switch into IOUTB
 
     @property
     def name(self):
-        return f"T[{self.code}]"
+        return self.pin
 
 
 def stripe_beside(stripes, device):
@@ -246,90 +249,143 @@ def stripe_beside(stripes, device):
     return min(over, key=lambda box: max(box.bottom - device.y, device.y - box.top, 0))
 
 
-def find_units(netlist, labels, ports, count):
-    """One unit per T[k] label, from the label's net to the steering switch it gates; failures as text."""
+def pin_forms(grouping):
+    """The label forms of the grouping's inputs, such as T[k] and B[k]."""
+    return sorted({pin.split("[")[0] for pin in grouping.inputs})
+
+
+def pin_order(pin):
+    form, number = pin.rstrip("]").split("[")
+    return form, int(number)
+
+
+def find_units(netlist, labels, ports, grouping):
+    """The units of each input label, from the label's net to the steering switches it gates; failures as text."""
+    unary = grouping.architecture == "unary"
+    count = len(grouping.inputs)
+    whole = "codes" if unary else "inputs"
+    forms = pin_forms(grouping)
     failures = []
-    codes = defaultdict(list)
+    pins = defaultdict(list)
     for text, point in labels:
-        match = re.fullmatch(r"T\[(\d+)\]", text)
-        if match:
-            codes[int(match[1])].append(point)
-    if not codes:
-        raise CheckError(f"no T[k] labels on {T_METAL} in the top cell, so there is no array to check")
-    for code, points in sorted(codes.items()):
+        match = re.fullmatch(r"([A-Z]+)\[(\d+)\]", text)
+        if match and match[1] in forms:
+            pins[text].append(point)
+    if not pins:
+        raise CheckError(f"no {' or '.join(form + '[k]' for form in forms)} labels on {T_METAL} in the top cell, "
+                         "so there is no array to check")
+    for pin, points in sorted(pins.items(), key=lambda item: pin_order(item[0])):
         if len(points) > 1:
-            failures.append(f"T[{code}] is labelled {len(points)} times, at {', '.join(where(p) for p in points)}")
-    missing = sorted(set(range(count)) - set(codes))
+            failures.append(f"{pin} is labelled {len(points)} times, at {', '.join(where(p) for p in points)}")
+    missing = [pin for pin in grouping.inputs if pin not in pins]
     if missing:
-        failures.append(f"no label for T[{'], T['.join(map(str, missing[:SHOWN]))}] of the {count} codes")
-    extra = sorted(code for code in codes if code >= count)
+        failures.append(f"no label for {', '.join(missing[:SHOWN])} of the {count} {whole}")
+    extra = sorted((pin for pin in pins if pin not in grouping.inputs), key=pin_order)
     if extra:
-        failures.append(f"T[{extra[0]}] is past the {count} codes of the sizing's grid")
+        failures.append(f"{extra[0]} is past the {count} codes of the sizing's grid" if unary else
+                        f"{extra[0]} is not an input of the sizing's grouping")
 
     taps = {kind: [polygon.bbox() for polygon in netlist.polygons(kind) if polygon.is_box()]
             for kind in ("ptap", "ntap")}
     units, owner = [], {}
-    for code, points in sorted(codes.items()):
-        net = netlist.net_at(T_METAL, points[0])
+    for index, pin in enumerate(grouping.inputs):
+        if pin not in pins:
+            continue
+        point, weight = pins[pin][0], grouping.weight(index)
+        net = netlist.net_at(T_METAL, point)
         if net is None:
-            failures.append(f"T[{code}] at {where(points[0])} is not on {T_METAL}")
+            failures.append(f"{pin} at {where(point)} is not on {T_METAL}")
             continue
         switches = [device for device in netlist.gated[net]
                     if device.kind == "NMOS" and ports["IOUT"] in (device.source, device.drain)]
-        if len(switches) != 1:
-            found = ", ".join(where((device.x, device.y)) for device in switches)
-            failures.append(f"T[{code}]: its net gates {len(switches)} steering switches into IOUT"
-                            + (f" ({found})" if found else ", so it reaches no unit"))
-            continue
-        switch = switches[0]
-        if switch.index in owner:
-            failures.append(f"T[{code}] reaches the unit of T[{owner[switch.index]}] again, "
-                            f"switch at {where((switch.x, switch.y))}")
-            continue
-        owner[switch.index] = code
+        if len(switches) != weight:
+            found = ", ".join(where((device.x, device.y)) for device in switches[:SHOWN])
+            failures.append(f"{pin}: its net gates {len(switches)} steering switches into IOUT"
+                            + (", so it reaches no unit" if not switches else
+                               f" ({found})" if weight == 1 else f", its weight is {weight} units"))
+            # A group off its weight keeps the units it reaches, so the other parts still see them.
+            if weight == 1 or not switches:
+                continue
+        for switch in switches:
+            if switch.index in owner:
+                other = owner[switch.index]
+                failures.append(f"{pin} reaches {'the unit' if grouping.weight(other) == 1 else 'a unit'} of "
+                                f"{grouping.inputs[other]} again, switch at {where((switch.x, switch.y))}")
+                continue
+            owner[switch.index] = index
 
-        # DEVICES OF THE UNIT
-        tail = switch.other(ports["IOUT"])
-        steered = [device for device in netlist.on_net[tail] if device is not switch]
-        paired = [device for device in steered if ports["IOUTB"] in (device.source, device.drain)]
-        cascodes = [device for device in steered if device not in paired]
-        sources = [device for cascode in cascodes for device in netlist.on_net[cascode.other(tail)]
-                   if device is not cascode and device.gate == ports["IBN"]]
-        inverter = [device for device in netlist.gated[net] if device is not switch]
-        pmos = [device for device in inverter if device.kind == "PMOS"]
-        # M_cs is drawn in fingers, so a unit has one current source device or more
-        if len(cascodes) != 1 or not sources or len(pmos) != 1:
-            failures.append(f"T[{code}]: the switch at {where((switch.x, switch.y))} leads to {len(cascodes)} "
-                            f"cascodes, {len(sources)} current sources on IBN and {len(pmos)} inverter PMOS, "
-                            "expected one cascode, one inverter PMOS and at least one current source")
-            continue
-        devices = [switch] + paired + cascodes + sources + inverter
+            # DEVICES OF THE UNIT
+            # The input gates every inverter of its group, so the unit's own inverter is the one that drives the
+            # gate of its complementary switch.
+            tail = switch.other(ports["IOUT"])
+            steered = [device for device in netlist.on_net[tail] if device is not switch]
+            paired = [device for device in steered if ports["IOUTB"] in (device.source, device.drain)]
+            cascodes = [device for device in steered if device not in paired]
+            sources = [device for cascode in cascodes for device in netlist.on_net[cascode.other(tail)]
+                       if device is not cascode and device.gate == ports["IBN"]]
+            complement = paired[0].gate if paired else None
+            inverter = [device for device in netlist.on_net.get(complement, []) if device.gate == net]
+            pmos = [device for device in inverter if device.kind == "PMOS"]
+            # M_cs is drawn in fingers, so a unit has one current source device or more
+            if len(cascodes) != 1 or not sources or len(pmos) != 1:
+                failures.append(f"{pin}: the switch at {where((switch.x, switch.y))} leads to {len(cascodes)} "
+                                f"cascodes, {len(sources)} current sources on IBN and {len(pmos)} inverter PMOS, "
+                                "expected one cascode, one inverter PMOS and at least one current source")
+                continue
+            devices = [switch] + paired + cascodes + sources + inverter
 
-        # CENTRE FROM THE UNIT'S OWN BODY TIES
-        ptap, ntap = stripe_beside(taps["ptap"], sources[0]), stripe_beside(taps["ntap"], pmos[0])
-        if ptap is None or ntap is None:
-            failures.append(f"T[{code}]: no {'p+' if ptap is None else 'n+'} tap stripe beside the unit at "
-                            f"{where((switch.x, switch.y))}")
-            continue
-        centre = ((ptap.center().x + ntap.center().x) / 2, (ptap.center().y + ntap.center().y) / 2)
-        units.append(Unit(code, switch, devices, centre, net, paired[0].gate if paired else None))
+            # CENTRE FROM THE UNIT'S OWN BODY TIES
+            ptap, ntap = stripe_beside(taps["ptap"], sources[0]), stripe_beside(taps["ntap"], pmos[0])
+            if ptap is None or ntap is None:
+                failures.append(f"{pin}: no {'p+' if ptap is None else 'n+'} tap stripe beside the unit at "
+                                f"{where((switch.x, switch.y))}")
+                continue
+            centre = ((ptap.center().x + ntap.center().x) / 2, (ptap.center().y + ntap.center().y) / 2)
+            units.append(Unit(index, pin, switch, devices, centre, net, complement))
     return units, failures
 
 
 # CHECKS
 
-def check_centroid(units, count, rows, columns):
+def check_centroid(units, grouping):
+    """Failures, notes and the array centre: every odd code's on-set centroid of a unary block, or the centroid of
+    every group of a grouped one, against the centroid of all units."""
+    count, rows, columns = grouping.units, grouping.rows, grouping.columns
+    if grouping.architecture == "unary":
+        return odd_codes(units, count, rows, columns)
+    sizes = [sum(1 for unit in units if unit.index == index) for index in range(len(grouping.inputs))]
+    if sizes != [grouping.weight(index) for index in range(len(grouping.inputs))]:
+        return [f"{len(units)} units found in groups of {', '.join(map(str, sizes))} for the "
+                f"{', '.join(str(grouping.weight(index)) for index in range(len(sizes)))} of the grouping, "
+                "so no centroid can be judged"], [], None
+    centre = (sum(unit.centre[0] for unit in units) / count, sum(unit.centre[1] for unit in units) / count)
+    failures, worst = [], (-1.0, "")
+    for index, pin in enumerate(grouping.inputs):
+        group = [unit for unit in units if unit.index == index]
+        dx = sum(unit.centre[0] for unit in group) / len(group) - centre[0]
+        dy = sum(unit.centre[1] for unit in group) / len(group) - centre[1]
+        offset = math.hypot(dx, dy)
+        if offset > worst[0]:
+            worst = (offset, pin)
+        if offset > SNAP_NM + 1e-6:
+            failures.append(f"{pin}: group centroid of {len(group)} units is {offset:.2f} nm from the array centre "
+                            f"({dx:+.2f} nm in x, {dy:+.2f} nm in y)")
+    notes = [f"largest group offset {worst[0]:.2f} nm ({worst[1]}), array centre {where(centre)}"]
+    return failures, notes, centre
+
+
+def odd_codes(units, count, rows, columns):
     """Failures and notes: every odd code's on-set centroid against the centroid of all units."""
-    if sorted(unit.code for unit in units) != list(range(count)):
+    if sorted(unit.index for unit in units) != list(range(count)):
         return [f"{len(units)} units found for the {count} codes of a {columns} by {rows} grid, "
                 "so no centroid can be judged"], [], None
     centre = (sum(unit.centre[0] for unit in units) / count, sum(unit.centre[1] for unit in units) / count)
     failures, worst = [], (-1.0, 0)
     x_sum = y_sum = 0.0
-    for unit in sorted(units, key=lambda unit: unit.code):
+    for unit in sorted(units, key=lambda unit: unit.index):
         x_sum += unit.centre[0]
         y_sum += unit.centre[1]
-        code = unit.code + 1
+        code = unit.index + 1
         if code % 2 == 0:
             continue
         dx, dy = x_sum / code - centre[0], y_sum / code - centre[1]
@@ -396,7 +452,7 @@ def check_dummies(netlist, units, ports, rows, columns):
 
     empty = defaultdict(list)       # place: units beside it
     failures, dummies = [], set()
-    for (column, row), unit in sorted(placed.items(), key=lambda item: item[1].code):
+    for (column, row), unit in sorted(placed.items(), key=lambda item: (item[1].index, item[0])):
         for (across, up), side in NEIGHBOURS.items():
             place = (column + across, row + up)
             if place in placed:
@@ -511,7 +567,8 @@ def check_ring(netlist, layer, title, net, devices):
 def judge(gds, sizing):
     """Prints every check and returns the names of those that failed."""
     start = time.monotonic()
-    rows, columns = read_grid(sizing)
+    grouping = read_grouping(sizing)
+    rows, columns = grouping.rows, grouping.columns
     layers = kit_layers()
     layout, top = read_gds(gds, layers)
     labels = {metal: top_labels(layout, top, layers[f"{metal}_label"]) for metal in ("met1", "met3", T_METAL)}
@@ -526,14 +583,15 @@ def judge(gds, sizing):
         if net is None:
             raise CheckError(f"no {name} label on {metal} in the top cell, or none over {metal}")
         ports[name] = net
-    count = rows * columns
-    units, failures = find_units(netlist, labels[T_METAL], ports, count)
+    units, failures = find_units(netlist, labels[T_METAL], ports, grouping)
     if not units:
-        raise CheckError(f"no unit found from the {len([1 for text, _ in labels[T_METAL] if text.startswith('T[')])} "
-                         "T labels: " + "; ".join(failures[:3]))
+        forms = pin_forms(grouping)
+        found = len([1 for text, _ in labels[T_METAL] if text.split("[")[0] in forms])
+        raise CheckError(f"no unit found from the {found} {' or '.join(forms)} labels: " + "; ".join(failures[:3]))
 
-    results = {"units": (failures, [f"{len(units)} units from their T wiring, {len(netlist.devices)} transistors"])}
-    centroid_failures, notes, centre = check_centroid(units, count, rows, columns)
+    wiring = "T wiring" if grouping.architecture == "unary" else f"wiring of {len(grouping.inputs)} inputs"
+    results = {"units": (failures, [f"{len(units)} units from their {wiring}, {len(netlist.devices)} transistors"])}
+    centroid_failures, notes, centre = check_centroid(units, grouping)
     results["centroid"] = (centroid_failures, notes)
     results["remote bias"] = check_bias(netlist, units, ports, centre)
     results["dummies"] = check_dummies(netlist, units, ports, rows, columns)
@@ -541,7 +599,7 @@ def judge(gds, sizing):
     results["p+ tap ring"] = check_ring(netlist, "ptap", "p+ tap ring", ports["VSS"], netlist.devices)
     results["n-well ring"] = check_ring(netlist, "nwell", "n-well ring", ports["VDD"], netlist.devices)
 
-    print(f"huesteer check-layout: {gds}, {columns} by {rows} grid from {sizing}")
+    print(f"huesteer check-layout: {gds}, {grouping.architecture} block on a {columns} by {rows} grid from {sizing}")
     failed = []
     for name, (failures, notes) in results.items():
         if failures:

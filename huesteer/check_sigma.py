@@ -2,12 +2,13 @@ import json
 import math
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from huesteer import InputError, ToolError, check_spread, mismatch, predict, schematic, spice
+from huesteer import InputError, ToolError, block, check_spread, mismatch, predict, schematic, spice
+from huesteer.design import cell_names
 from huesteer.fullscale import device_sigma
 from huesteer.models import Models
 
@@ -22,6 +23,7 @@ OUTPUT_VOLTAGE = 1.65
 OWN_TOLERANCE = 0.15  # own Monte Carlo against the prediction
 REPORT_FACTOR = 1.5  # sign-off's figure against the prediction, either way
 POOLED_TOLERANCE = 0.10  # pooled code steps of sign-off's samples against the prediction
+GROUP_STANDARD_ERRORS = 3.0  # pooled group currents of a binary or segmented block against the prediction
 BIAS_ERROR_MAX = 0.10  # mean unit current against lsb_current
 ROW = "unit_mismatch"
 SAMPLES_ROW = "dnl"  # the locked row whose linearity samples are pooled
@@ -69,22 +71,23 @@ def say(text):
 
 
 # OWN MONTE CARLO
-def deck(netlists, units, ibn, ibc, seed=SEED, corner=predict.CORNER, drawn=True):
+def deck(netlists, units, ibn, ibc, seed=SEED, corner=predict.CORNER, drawn=True, cells=None):
+    cells = cells or cell_names("dac6_unary")
     corner = spice.corners()[corner]
     lines = [f"* unit currents of {units} unit cells on one remote bias, {'mismatch' if drawn else 'nominal'} "
              f"at {corner.name}",
              spice.header(corner, mismatch=drawn).rstrip(),
              f".option seed={seed}",
-             f".include {Path(netlists).resolve() / 'remote_bias.spice'}",
-             f".include {Path(netlists).resolve() / 'unit_cell.spice'}",
+             f".include {Path(netlists).resolve() / (cells['remote'] + '.spice')}",
+             f".include {Path(netlists).resolve() / (cells['unit'] + '.spice')}",
              "Vdd vdd 0 {vdd}",
              f"Ibn vdd ibn {ibn:g}",
              f"Ibc vdd ibc {ibc:g}",
-             "Xbias ibn ibc 0 remote_bias",
+             f"Xbias ibn ibc 0 {cells['remote']}",
              f"Voutb outb 0 {OUTPUT_VOLTAGE}"]
     for index in range(units):
         lines += [f"Vout{index} out{index} 0 {OUTPUT_VOLTAGE}",
-                  f"Xunit{index} vdd ibn ibc out{index} outb vdd 0 unit_cell"]
+                  f"Xunit{index} vdd ibn ibc out{index} outb vdd 0 {cells['unit']}"]
     probe = f"@m.xunit0.{spice.finger_name('xmcs', 1)}.m{spice.NFET}"
     lines += [".control", "set numdgt=10", "op", "print all",
               f"let cs_gm_over_id = {probe}[gm] / {probe}[id]", "let cs_vds = v(xunit0.ncs)",
@@ -128,8 +131,10 @@ def own_monte_carlo(sizing, workdir, units=UNITS_PER_DECK, decks=DECKS, seed=SEE
     """
     workdir = Path(workdir)
     ibn, ibc = bias_currents(sizing)
-    schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=("unit_cell", "remote_bias"))
-    jobs = [(deck(workdir / "netlist", units, ibn, ibc, seed + index), workdir / f"spice_{index}", "units")
+    cells = block.read(sizing).cells
+    schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=(cells["unit"], cells["remote"]))
+    jobs = [(deck(workdir / "netlist", units, ibn, ibc, seed + index, cells=cells), workdir / f"spice_{index}",
+             "units")
             for index in range(decks)]
     found = [read_currents(values, units, folder / f"{name}.out")
              for (_, folder, name), values in zip(jobs, spice.run_many(jobs))]
@@ -147,8 +152,9 @@ def operating_points(sizing, workdir, corners):
     """gm/I_D of one M_cs finger and V_DS of M_cs in a unit on its remote bias, without mismatch, per corner."""
     workdir = Path(workdir)
     ibn, ibc = bias_currents(sizing)
-    schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=("unit_cell", "remote_bias"))
-    jobs = [(deck(workdir / "netlist", 1, ibn, ibc, corner=corner, drawn=False),
+    cells = block.read(sizing).cells
+    schematic.write(sizing, workdir / "xschem", workdir / "netlist", cells=(cells["unit"], cells["remote"]))
+    jobs = [(deck(workdir / "netlist", 1, ibn, ibc, corner=corner, drawn=False, cells=cells),
              workdir / f"op_{corner}", "unit") for corner in corners]
     found = {}
     for corner, (_, folder, name), values in zip(corners, jobs, spice.run_many(jobs)):
@@ -182,11 +188,102 @@ def pooled_sigma(sweeps):
     return math.sqrt(float(np.sum(errors ** 2)) / (errors.size - len(sweeps))), errors.size
 
 
-def pooled_run(folder, limits=spice.LIMITS):
-    """Pooled unit sigma of the sign-off run's linearity samples at each corner, {corner: (sigma, steps)}."""
+def group_steps(grouping):
+    """For each input, the first code that turns it on and the code with the same inputs on except that one."""
+    codes = grouping.codes()
+    found = {tuple(row): code for code, row in enumerate(codes)}
+    steps = []
+    for index, pin in enumerate(grouping.inputs):
+        on = int(np.flatnonzero(codes[:, index])[0])
+        below = codes[on].copy()
+        below[index] = 0
+        if tuple(below) not in found:
+            raise InputError(f"no code turns {pin} on alone")
+        steps.append((on, found[tuple(below)]))
+    return steps
+
+
+def group_currents(sweeps, grouping):
+    """Current of every input group of every sample, [sample, input], from its code currents."""
+    sweeps = np.atleast_2d(np.asarray(sweeps, float))
+    if sweeps.shape[1] != 2 ** grouping.bits:
+        raise InputError(f"a linearity sample holds {sweeps.shape[1]} codes, not the {2 ** grouping.bits} of "
+                         f"{grouping.bits} bits")
+    on, off = np.array(group_steps(grouping)).T
+    return sweeps[:, on] - sweeps[:, off]
+
+
+def pooled_group_sigma(sweeps, grouping):
+    """Unit sigma relative to the mean unit, pooled over the input groups of every sample, and the group count.
+
+    A group of w units carries w times the sample's mean unit current, with an error of sqrt(w) unit sigmas.
+    The mean unit is the sum of the group currents over the units, so each sample gives up one degree of
+    freedom whatever the weights.
+    """
+    currents = group_currents(sweeps, grouping)
+    weights = np.array([grouping.weight(index) for index in range(len(grouping.inputs))], float)
+    unit = currents.sum(axis=1, keepdims=True) / weights.sum()
+    if len(weights) < 2 or not np.all(unit > 0):
+        raise InputError("a linearity sample has no positive unit current")
+    errors = (currents - weights * unit) / (unit * np.sqrt(weights))
+    return math.sqrt(float(np.sum(errors ** 2)) / (errors.size - len(currents))), errors.size
+
+
+def group_bound(freedom):
+    """Largest |measured / predicted - 1| of a pooled sigma with this many degrees of freedom."""
+    if freedom < 2:
+        raise InputError(f"{freedom} degrees of freedom can't give a sigma")
+    return GROUP_STANDARD_ERRORS / math.sqrt(2 * freedom)
+
+
+def pooled_run(folder, limits=spice.LIMITS, grouping=None):
+    """Pooled unit sigma of the sign-off run's linearity samples at each corner, {corner: (sigma, count)}.
+
+    A unary block pools its code steps, a binary or segmented one its input groups.
+    """
     samples, corners = check_spread.row_settings(limits, SAMPLES_ROW)
     sweeps = check_spread.collect(folder, corners, samples, read=check_spread.read_sweep)
-    return {corner: pooled_sigma(values) for corner, values in sweeps.items()}
+    if grouping is None or grouping.architecture == "unary":
+        return {corner: pooled_sigma(values) for corner, values in sweeps.items()}
+    return {corner: pooled_group_sigma(values, grouping) for corner, values in sweeps.items()}
+
+
+def sample_linearity(sweeps):
+    """Largest |DNL| and |INL| of each sample, endpoint LSB, as sign-off reads them from its code currents."""
+    sweeps = np.atleast_2d(np.asarray(sweeps, float))
+    codes = sweeps.shape[1] - 1
+    lsb = (sweeps[:, -1] - sweeps[:, 0]) / codes
+    if codes < 2 or not np.all(lsb > 0):
+        raise InputError("a linearity sample has no positive LSB")
+    dnl = np.abs(np.diff(sweeps, axis=1) / lsb[:, None] - 1).max(axis=1)
+    inl = np.abs((sweeps - sweeps[:, :1]) / lsb[:, None] - np.arange(codes + 1)).max(axis=1)
+    return dnl, inl
+
+
+def linearity_run(folder, limits, grouping, sigmas):
+    """Sign-off's statistic of the largest |DNL| and |INL| at each corner against the prediction through the
+    grouping at that corner's unit sigma, as comparisons."""
+    samples, corners = check_spread.row_settings(limits, SAMPLES_ROW)
+    sweeps = check_spread.collect(folder, corners, samples, read=check_spread.read_sweep)
+    found = []
+    for corner, values in sweeps.items():
+        if corner not in sigmas:
+            raise InputError(f"no prediction at {corner}")
+        expected = predict.simulate(grouping, sigmas[corner])
+        dnl, inl = sample_linearity(values)
+        for name, measured, predicted in (("DNL", dnl, expected.dnl_3sigma), ("INL", inl, expected.inl_3sigma)):
+            comparison = within_factor(f"largest |{name}| at {corner}, mean + 3 sigma of {len(measured)} samples",
+                                       predict.three_sigma(measured), predicted)
+            found.append(replace(comparison, unit="LSB"))
+    return found
+
+
+def limits_of(name):
+    """The locked limits of a block."""
+    path = spice.ROOT / "signoff" / f"{name}.limits.toml"
+    if not path.is_file():
+        raise InputError(f"{path}: no limits for block {name}")
+    return path
 
 
 def worst(comparisons):
@@ -281,24 +378,37 @@ def main(sizing: Path, report: Path | None, workdir: Path, models=None, units=UN
     if report is not None:
         try:
             name, figure = report_figure(report)
-            expected = predict.simulate(array.order, array.rows, array.columns, sigma).unit_mismatch_pct
-            comparisons.append(within_factor(f"sign-off {name}", figure, expected))
+            expected = predict.simulate(array.grouping, sigma).unit_mismatch_pct
+            code = array.grouping.unit_code
+            comparisons.append(within_factor(f"sign-off {name} (code {code} minus code {code - 1})", figure,
+                                             expected))
         except InputError as error:
             failures.append(f"sign-off {ROW} can't be compared: {error}")
 
     if folder is not None:
         try:
-            pooled = pooled_run(folder)
+            grouping = array.grouping
+            pooled = pooled_run(folder, limits_of(array.name), grouping)
             missing = [corner for corner in pooled if corner not in sigmas]
             if missing:
                 raise InputError(f"no prediction at {', '.join(missing)}")
-            found = {corner: within(f"pooled code steps at {corner} ({steps} steps)", value * 100,
-                                    sigmas[corner] * 100, POOLED_TOLERANCE)
-                     for corner, (value, steps) in pooled.items()}
+            found = {}
+            for corner, (value, count) in pooled.items():
+                if grouping.architecture == "unary":
+                    name, tolerance = f"pooled code steps at {corner} ({count} steps)", POOLED_TOLERANCE
+                else:
+                    freedom = count - count // len(grouping.inputs)
+                    name = f"pooled group currents at {corner} ({count} groups, {freedom} degrees of freedom)"
+                    tolerance = group_bound(freedom)
+                found[corner] = within(name, value * 100, sigmas[corner] * 100, tolerance)
             comparisons += found.values()
             say(f"pooled unit sigma of {folder}: worst corner {worst(found)}")
         except InputError as error:
             failures.append(f"pooled unit sigma can't be compared: {error}")
+        try:
+            comparisons += linearity_run(folder, limits_of(array.name), array.grouping, sigmas)
+        except InputError as error:
+            failures.append(f"DNL and INL can't be compared with the prediction: {error}")
 
     for comparison in comparisons:
         say(str(comparison))

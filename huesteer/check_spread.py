@@ -157,7 +157,12 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row[4] - 1))[0]
 
 
-def check_run(sizing, folder, config=CONFIG):
+def check_run(sizing, folder, config=None):
+    if config is None:
+        name = read_sizing_file(Path(sizing)).get("design", {}).get("name")
+        config = ROOT / "signoff" / f"{name}.toml"
+        if not isinstance(name, str) or not config.is_file():
+            raise InputError(f"{sizing}: no sign-off configuration signoff/{name}.toml for its block")
     samples, corners = row_settings(config)
     measured = collect(folder, corners, samples)
     predicted, _ = predicted_sigma(sizing)
@@ -190,8 +195,8 @@ def monte_carlo_deck(tree, corner, trees, seed):
     for index in range(trees):
         # The units' drains follow V_DS of the first remote copy, as the cascodes of the array hold it there
         lines += [f"Iref{index} vdd iref{index} {design.iref:g}",
-                  f"Xtree{index} iref{index} ibn{index} ibc{index} vdd 0 bias_tree",
-                  f"Xload{index} ibn{index} ibc{index} 0 remote_bias",
+                  f"Xtree{index} iref{index} ibn{index} ibc{index} vdd 0 {design.cells['tree']}",
+                  f"Xload{index} ibn{index} ibc{index} 0 {design.cells['remote']}",
                   f"Efs{index} d{index} 0 xload{index}.n1 0 1"]
         for unit in range(design.units):
             lines += cs.instances(f"XU{index}_{unit}", f"d{index}", f"ibn{index}", "0", "0")

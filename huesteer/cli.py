@@ -55,7 +55,8 @@ def coupling_command(args):
 
 def step_check_command(args):
     from huesteer import step_check
-    if step_check.check(Path(args.folder), Path(args.work)):
+    names = step_check.FIGURES if args.figures is None else step_check.figure_names(args.figures)
+    if step_check.check(Path(args.folder), Path(args.work), names):
         raise SystemExit(1)
 
 
@@ -70,9 +71,27 @@ def schematic_command(args):
 
 
 def layout_command(args):
-    from huesteer import layout, tree_layout
-    layout.build(Path(args.sizing), Path(args.output))
+    from huesteer import array, tree_layout
+    array.build(Path(args.sizing), Path(args.output))
     tree_layout.build(Path(args.sizing), Path(args.output))
+
+
+def reference_command(args):
+    from huesteer import reference, reference_layout, reference_schematic
+    if args.action == "size":
+        reference.main(Path(args.design), Path(args.output) if args.output else None)
+    elif args.action == "check-dac":
+        reference.check_dac_main(Path(args.sizing), Path(args.netlist), Path(args.build) / reference.NAME / "work")
+    elif args.action == "schematic":
+        reference_schematic.write(Path(args.sizing), Path(args.xschem), Path(args.netlist), start_up=not args.no_start_up)
+    else:
+        reference_layout.build(Path(args.sizing), Path(args.build), start_up=not args.no_start_up)
+
+
+def lef_command(args):
+    from huesteer import lef
+    for path in lef.write_config(Path(args.config), ROOT, Path(args.output)):
+        print(f"huesteer lef: wrote {path}")
 
 
 def budget_command(args):
@@ -115,9 +134,9 @@ def main(argv=None):
     spread.add_argument("--workdir", default=str(ROOT / "build" / "check_spread"))
     spread.set_defaults(handler=check_spread_command)
 
-    check_gds = commands.add_parser("check-layout", help="common centroid, dummies and guard rings of dac6_unary's GDS")
+    check_gds = commands.add_parser("check-layout", help="common centroid, dummies, shields and guard rings of a block's GDS")
     check_gds.add_argument("gds", help="the block's GDS, such as build/gds/dac6_unary.gds")
-    check_gds.add_argument("--sizing", default=DEFAULT_SIZING, help="sizing.toml, for the array's rows and columns")
+    check_gds.add_argument("--sizing", default=DEFAULT_SIZING, help="sizing.toml, for the array's grouping")
     check_gds.set_defaults(handler=check_layout_command)
 
     coupling = commands.add_parser("coupling", help="coupling capacitance from the switching nets to IBN and IBC")
@@ -128,6 +147,8 @@ def main(argv=None):
     step = commands.add_parser("step-check", help="a sign-off settling run again at half its time step")
     step.add_argument("folder", help="one settling run, such as build/signoff/dac6_unary/spec/settling/tt")
     step.add_argument("--work", default=str(ROOT / "build" / "step_check"))
+    step.add_argument("--figures", help="figures to hold, with commas between them "
+                                        "(default rise_ns,fall_ns,settle_ns,kick_vbn_mv,kick_vbc_mv)")
     step.set_defaults(handler=step_check_command)
 
     size = commands.add_parser("size", help="size the unit cell and the remote bias")
@@ -146,9 +167,26 @@ def main(argv=None):
     layout.add_argument("--output", default=str(ROOT / "build"))
     layout.set_defaults(handler=layout_command)
 
+    lef = commands.add_parser("lef", help="LEF abstracts of every cell of a sign-off configuration, from their GDS")
+    lef.add_argument("config", help="sign-off configuration, such as signoff/dac6_unary.toml")
+    lef.add_argument("--output", default=str(ROOT / "build" / "lef"))
+    lef.set_defaults(handler=lef_command)
+
     budget = commands.add_parser("budget", help="ngspice runs of one sign-off run and the Newton iterations of each linearity code")
     budget.add_argument("folder", help="sign-off run folder, such as build/signoff/dac6_unary")
     budget.set_defaults(handler=budget_command)
+
+    reference = commands.add_parser("reference", help="size, draw or lay out the beta-multiplier reference, or "
+                                       "check the DAC's compliance at its smallest and largest IREF")
+    reference.add_argument("action", choices=("size", "check-dac", "schematic", "layout"))
+    reference.add_argument("--design", default=str(ROOT / "designs" / "reference" / "beta_reference.toml"))
+    reference.add_argument("--output", help="folder for sizing.toml (default build/beta_reference)")
+    reference.add_argument("--sizing", default=str(ROOT / "build" / "beta_reference" / "sizing.toml"))
+    reference.add_argument("--xschem", default=str(ROOT / "xschem"))
+    reference.add_argument("--netlist", default=str(ROOT / "build" / "netlist"))
+    reference.add_argument("--build", default=str(ROOT / "build"))
+    reference.add_argument("--no-start-up", action="store_true", help="leave the start-up circuit out")
+    reference.set_defaults(handler=reference_command)
 
     args = parser.parse_args(argv)
     try:

@@ -3,16 +3,16 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from huesteer import InputError, order
+from huesteer import InputError, grouping as grouping_input
 
 # g5v0d10v5 devices are rated for 5 V across the gate oxide
 DEVICE_RATING_V = 5.0
 
-# The array is drawn only as the switching order's grid, so bits is held to the grid until other sizes are built
-BUILT_BITS = (round(math.log2(order.ROWS * order.COLUMNS + 1)),)
 INPUT_UNITS_MAX = 16    # NMOS units of the tree's input diode
+IBC_UNITS = 2           # unit currents of IBC, one into each half of the cascode bias diode
 
-KEYS = {"name", "bits", "lsb_current", "iref", "sites", "target_sigma", "remote_copies", "supply", "compliance"}
+KEYS = {"name", "architecture", "bits", "unary_bits", "lsb_current", "iref", "sites", "target_sigma", "remote_copies",
+        "supply", "compliance"}
 
 
 @dataclass(frozen=True)
@@ -29,10 +29,26 @@ class Design:
     compliance_max: float
     target_sigma: float | None = None
     remote_copies: int | None = None   # remote M_cs copies on IBN, else the sizer's pick
+    architecture: str = "unary"
+    unary_bits: int | None = None      # thermometer bits of a segmented block
 
     @property
     def units(self):
         return 2 ** self.bits - 1
+
+    @property
+    def grouping(self):
+        return grouping_input.build(self.architecture, self.bits, self.unary_bits)
+
+    @property
+    def cells(self):
+        return cell_names(self.name)
+
+
+def cell_names(block):
+    """Names of a block's own cells, so that two blocks in one build never share a cell."""
+    return {"array": block, "unit": f"{block}_unit", "dummy": f"{block}_dummy", "remote": f"{block}_remote",
+            "half": f"{block}_remote_half", "tree": f"{block}_tree"}
 
 
 def _number(table, key, where, low=None, high=None, integer=False, low_name=None, high_name=None):
@@ -96,11 +112,18 @@ def parse(table, where="design"):
     if not isinstance(name, str) or not name.isidentifier():
         raise InputError(f"{where}: name must be a plain identifier, such as dac6_unary")
 
-    bits = _number(table, "bits", where, 1, 8, integer=True)
-    if bits not in BUILT_BITS:
-        raise InputError(f"{where}: bits = {bits}, but the array is drawn only as a {order.COLUMNS} by {order.ROWS} "
-                         f"grid of {order.ROWS * order.COLUMNS} units (bits = "
-                         f"{', '.join(str(value) for value in BUILT_BITS)})")
+    architecture = table.get("architecture", "unary")
+    if architecture not in grouping_input.ARCHITECTURES:
+        raise InputError(f"{where}: architecture = {architecture!r} is none of "
+                         f"{', '.join(grouping_input.ARCHITECTURES)}")
+    low, high = grouping_input.BITS
+    bits = _number(table, "bits", where, low, high, integer=True, low_name="the smallest built size",
+                   high_name="the largest built size")
+    unary_bits = table.get("unary_bits")
+    if architecture == "segmented":
+        unary_bits = _number(table, "unary_bits", where, 1, bits - 1, integer=True, high_name="bits - 1")
+    elif unary_bits is not None:
+        raise InputError(f"{where}: unary_bits is for a segmented block, this one is {architecture}")
     lsb = _number(table, "lsb_current", where, 0.1e-6, 10e-6)
     iref = _number(table, "iref", where, 0.1e-6, 100e-6)
     iref_units(iref, lsb)
@@ -130,4 +153,4 @@ def parse(table, where="design"):
 
     return Design(name, bits, float(lsb), float(iref), sites, float(supply_nominal), float(supply_min),
                   float(supply_max), float(compliance_min), float(compliance_max),
-                  None if sigma is None else float(sigma), copies)
+                  None if sigma is None else float(sigma), copies, architecture, unary_bits)

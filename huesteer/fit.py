@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from huesteer import InputError, spice
+from huesteer.models_file import kept_section, save_png, toml_value
 from huesteer.spice import ROOT, SpiceError
 
 MODELS = ROOT / "models" / "g5v0d10v5.toml"
@@ -292,25 +293,6 @@ def characterise(sweeps):
 
 
 # MODELS FILE
-def number(value, digits):
-    value = float(value)
-    if not math.isfinite(value):
-        raise SpiceError(f"models file: non-finite value {value}")
-    text = f"{value:.{digits}g}"
-    return text if any(mark in text for mark in ".en") else text + ".0"
-
-
-def toml_value(value, digits=4):
-    if isinstance(value, str):
-        return '"' + value + '"'
-    array = np.asarray(value, dtype=float)
-    if array.ndim == 0:
-        return number(array, digits)
-    if array.ndim == 1:
-        return "[" + ", ".join(number(item, digits) for item in array) + "]"
-    return "[\n" + "".join(f"  {toml_value(row, digits)},\n" for row in array) + "]"
-
-
 def write_models(tables, output):
     """Write the fitted tables, keyed by device and corner, as a compact TOML file."""
     parts = [HEADER,
@@ -329,7 +311,6 @@ def write_models(tables, output):
     output = Path(output)
 
     # The mismatch tables come from their own fit, so a DC re-fit carries them over unchanged
-    from huesteer.mismatch import kept_section
     kept = kept_section(output)
     text = "\n".join(parts) + ("\n" + kept if kept else "")
     tomllib.loads(text)
@@ -465,17 +446,3 @@ def plot_dc(models_path=MODELS, out_dir=DOC, corners=None):
     save(figure, "fit_dc_gmid.png")
     return written
 
-
-def save_png(figure, path, text):
-    """Save a figure as a palette PNG, which keeps the committed plots to a few tens of kB."""
-    import io
-
-    from PIL import Image, PngImagePlugin
-
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=80)
-    buffer.seek(0)
-    info = PngImagePlugin.PngInfo()
-    for key, value in text.items():
-        info.add_text(key, value)
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True, pnginfo=info)

@@ -137,13 +137,7 @@ def pick(models, table, base, currents, cascodes, lsb, units, lengths, mean_pct=
     least current wins.
     """
     mean_pct = mean_pct or {corner: MEAN_ALLOWANCE_PCT for corner in CORNERS}
-    rungs = {role: ladder(base[role].kind, base[role].w, WIDTH_STEP, lengths[role]) for role in ("n", "p")}
-    sigma = {}
-    for role in ("n", "p"):
-        for corner in CORNERS:
-            sigma[(role, corner)] = [device_sigma(table, device.kind, models.gm_over_id(
-                device.kind, corner, device.l, currents[role] * device.l / device.w), device.w, device.l)
-                for device in rungs[role]]
+    rungs, sigma = tree_rungs(models, table, base, currents, lengths)
     unit = {}
     cs = base["cs"]
     for corner in CORNERS:
@@ -186,11 +180,65 @@ def pick(models, table, base, currents, cascodes, lsb, units, lengths, mean_pct=
             if best is not None:
                 options.append(best)
     if not options:
+        # The remote copies and the array's own units give a floor that no tree lowers
+        floor = {corner: abs(mean_pct[corner]) + 300 * unit[corner] * math.sqrt(1 / copies_max + 1 / units)
+                 for corner in CORNERS}
+        worst = max(floor, key=floor.get)
         raise InputError(f"no N up to {copies_max} and no tree inside the fitted lengths keeps |mean| + 3 sigma of "
-                         f"full scale within {aim}% at every corner")
+                         f"full scale within {aim}% at every corner (the {units} units and {copies_max} remote copies "
+                         f"alone give {floor[worst]:.2f}% at {worst}, unit sigma {100 * unit[worst]:.2f}%)")
     best = cheapest(options)
     best.spreads = spreads(models, table, best, currents, mean_pct)
     return best
+
+
+def tree_rungs(models, table, base, currents, lengths):
+    """The ladders of NMOS and PMOS mirror units, and the sigma of every rung at every corner."""
+    rungs = {role: ladder(base[role].kind, base[role].w, WIDTH_STEP, lengths[role]) for role in ("n", "p")}
+    sigma = {}
+    for role in ("n", "p"):
+        for corner in CORNERS:
+            sigma[(role, corner)] = [device_sigma(table, device.kind, models.gm_over_id(
+                device.kind, corner, device.l, currents[role] * device.l / device.w), device.w, device.l)
+                for device in rungs[role]]
+    return rungs, sigma
+
+
+def unit_budget(tree_sigma, copies, units, mean_pct=MEAN_ALLOWANCE_PCT, aim=AIM_PCT):
+    """Largest unit sigma whose remote copies term, on top of the tree's, keeps |mean| + 3 sigma within aim.
+
+    Zero when the tree and the mean alone take the whole aim."""
+    sigma = (aim - abs(mean_pct)) / 300
+    room = sigma ** 2 - tree_sigma ** 2
+    if sigma <= 0 or room <= 0:
+        return 0.0
+    return math.sqrt(room / (1 / copies + 1 / units))
+
+
+def unit_limit(models, table, base, currents, lsb, units, lengths, mean_pct=None, aim=AIM_PCT,
+               copies_max=COPIES_MAX, diodes=DIODE_UNITS):
+    """Largest unit sigma at each corner for which pick still finds N and a tree, with the same arguments.
+
+    Every term of the spread falls as N, the diode units and the mirror units grow, so the limit is set by
+    the most copies, the most diode units and the rung of least sigma.
+    """
+    mean_pct = mean_pct or {corner: MEAN_ALLOWANCE_PCT for corner in CORNERS}
+    _, sigma = tree_rungs(models, table, base, currents, lengths)
+    per_unit = round(currents["p"] / lsb)
+    copies = copies_max // per_unit * per_unit
+    if copies < per_unit:
+        raise InputError(f"no N up to {copies_max}: IBN is drawn in PMOS units of {per_unit} unit currents")
+    diode = max(diodes)
+    counts = Counts(input=base["input"], main=diode * round(currents["p"] / currents["n"]), diode=diode,
+                    ibn=copies // per_unit, ibc=base["ibc"], copies=copies, units=units, feeds=base.get("feeds", 0))
+    tree = {corner: rss(terms(min(sigma[("n", corner)]), min(sigma[("p", corner)]), 0.0, counts)) for corner in CORNERS}
+    limits = {corner: unit_budget(tree[corner], copies, units, mean_pct[corner], aim) for corner in CORNERS}
+    if min(limits.values()) <= 0:
+        floor = {corner: abs(mean_pct[corner]) + 300 * tree[corner] for corner in CORNERS}
+        worst = max(floor, key=floor.get)
+        raise InputError(f"the bias tree alone, at its largest inside the fitted lengths, gives {floor[worst]:.2f}% "
+                         f"of |mean| + 3 sigma of full scale at {worst}, past the {aim}% aim, so no M_cs meets it")
+    return limits
 
 
 def cheapest(options):

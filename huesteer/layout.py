@@ -2,14 +2,12 @@ import math
 import os
 import shutil
 import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from huesteer import InputError, ToolError, read_sizing_file
-from huesteer.schematic import read_structure
 
 W_MIN_UM = 0.42
 L_MIN_UM = 0.5
@@ -214,8 +212,9 @@ def draw_devices(sizes, folder):
 class Device:
     """A generated device read back, with its terminals in nm about its centre."""
 
-    def __init__(self, size, gds):
+    def __init__(self, size, gds, name=None):
         self.size = size
+        self.name = name or size.name   # the cell's name where it is placed
         self.source = db.Layout()
         self.source.read(str(gds))
         tops = self.source.top_cells()
@@ -249,10 +248,10 @@ class Device:
         self.implants = {layer: boxes(layer) for layer in ("nsdm", "hvntm")}
 
     def copy_into(self, layout):
-        found = layout.cell(self.size.name)
+        found = layout.cell(self.name)
         if found is not None:
             return found
-        target = layout.create_cell(self.size.name)
+        target = layout.create_cell(self.name)
         target.copy_tree(self.cell)
         return target
 
@@ -419,9 +418,11 @@ def finger_stack(sheet, device, fingers, x, y):
 
 # UNIT CELL
 
-def unit_cell(devices, fingers, dummy=False):
+def unit_cell(devices, fingers, name, dummy=False, gap=0):
+    """The unit, or its tied-off dummy; gap is the least room in nm between the IOUTB column of the unit to the left
+    and the unit's own IOUT column, where the column's T tracks run."""
     cs, cas, sw, invn, invp = (devices[role] for role in ("cs", "cas", "sw", "invn", "invp"))
-    sheet = Sheet("dummy_unit" if dummy else "unit_cell")
+    sheet = Sheet(name)
     spine_left, spine_right = SPINE
 
     # ROWS, bottom to top
@@ -462,7 +463,8 @@ def unit_cell(devices, fingers, dummy=False):
     x_iout = _snap(m_sw.left.left - 500)
     x_ioutb = _snap(m_swb.right.right + 500)
 
-    width = _snap(max(x_ioutb + COLUMN // 2 + 400, m_cas.body.right + 600, m_swb.body.right + EDGE))
+    width = _snap(max(x_ioutb + COLUMN // 2 + 400, m_cas.body.right + 600, m_swb.body.right + EDGE,
+                      x_ioutb - x_iout + COLUMN + gap))
     height = _snap(max(y_c + invp.top.top + MET1_SPACE + STRIP, y_c + invp.diff.top + P_DIFF_TO_N_TAP + TAP_HEIGHT + TAP_EDGE))
     height += (2 * GRID_NM - height % (2 * GRID_NM)) % (2 * GRID_NM)
     width += (2 * GRID_NM - width % (2 * GRID_NM)) % (2 * GRID_NM)
@@ -531,50 +533,3 @@ def unit_cell(devices, fingers, dummy=False):
     sheet.box("met2", tb_via, y_tb - VIA1_PAD // 2, m_swb.top.center().x, y_tb + VIA1_PAD // 2)
     sheet.label("met2", "T", strap_x, y_t)
     return sheet, (width, height)
-
-
-# REMOTE BIAS
-
-def remote_bias(devices, fingers, copies):
-    """Both remote halves side by side, each row's rails and tap strip abutting, drawn in the rows of dac6_unary."""
-    from huesteer import array
-    half, (width, height), rails = array.remote_half(devices, fingers, copies // 2)
-    sheet = Sheet("remote_bias")
-    cell = array.adopt(sheet, half)
-    for index in range(2):
-        sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(index * width, 0)))
-    sheet.box("boundary", 0, 0, 2 * width, height)
-    sheet.label("met1", "VSS", width, rails["VSS"])
-    sheet.label("met2", "IBN", width, rails["IBN"][0])
-    sheet.label("met2", "IBC", width, rails["IBC"][0])
-    return sheet, (2 * width, height)
-
-
-# ENTRY POINT
-
-def build(sizing: Path, output: Path):
-    start = time.monotonic()
-    sizing, output = Path(sizing), Path(output)
-    sizes = read_sizing(sizing)
-    fingers, copies = read_structure(sizing)
-    from huesteer import array
-    order = array.read_order(sizing)
-    distinct = sorted(set(sizes.values()), key=lambda size: size.name)
-    print(f"huesteer layout: {sizing}, {len(distinct)} distinct devices")
-
-    print(f"huesteer layout: drawing devices with Magic into {output / 'devices'}")
-    files = draw_devices(sizes, output / "devices")
-    read = {size: Device(size, path) for size, path in files.items()}
-    devices = {role: read[size] for role, size in sizes.items()}
-
-    written = []
-    for sheet, (width, height) in (unit_cell(devices, fingers), remote_bias(devices, fingers, copies)):
-        path = output / "gds" / f"{sheet.name}.gds"
-        sheet.write(path)
-        written.append(path)
-        print(f"huesteer layout: wrote {path} ({width / 1000:.2f} x {height / 1000:.2f} um)")
-    path, (width, height) = array.write(devices, order, fingers, copies, output / "gds")
-    written.append(path)
-    print(f"huesteer layout: wrote {path} ({width / 1000:.2f} x {height / 1000:.2f} um)")
-    print(f"huesteer layout: done in {time.monotonic() - start:.1f} s")
-    return written

@@ -195,3 +195,14 @@ def as_array(value, where, dimensions):
     if array.ndim != dimensions or not np.all(np.isfinite(array)):
         raise InputError(f"{where}: expected a {dimensions}-dimensional table of finite numbers")
     return array
+
+
+def vth_body(models, kind, corner, l, vsb):
+    """Threshold with body effect, extended past the fitted V_SB range along its last slope."""
+    try:
+        return models.vth(kind, corner, l, vsb)
+    except InputError:
+        top = max(models.table(kind, corner)["vsb"])
+        below = top - 0.2
+        slope = (models.vth(kind, corner, l, top) - models.vth(kind, corner, l, below)) / (top - below)
+        return models.vth(kind, corner, l, top) + slope * (vsb - top)

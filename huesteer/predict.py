@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from huesteer import InputError, mismatch, read_sizing_file
+from huesteer import InputError, grouping as grouping_input, mismatch, read_sizing_file
 from huesteer.spice import LIMITS
 
 DRAWS = 10_000
@@ -21,16 +21,14 @@ class Array:
     lsb_current: float
     width: float  # M_cs, um
     length: float
-    rows: int
-    columns: int
-    order: tuple  # (row, column) of the unit that code k + 1 turns on
+    grouping: grouping_input.Grouping
 
 
 @dataclass
 class Statistics:
     dnl: np.ndarray  # largest |DNL| of each draw, LSB
     inl: np.ndarray  # largest |INL| of each draw, LSB
-    unit_error: np.ndarray  # code 32 minus code 31 of each draw, % of the mean LSB
+    unit_error: np.ndarray  # one unit's step of each draw, % of the mean LSB
 
     @property
     def dnl_3sigma(self):
@@ -77,28 +75,16 @@ def read_sizing(path):
         raise InputError(f"{path}: no [device.cs] table")
     if cs.get("kind", "nfet") != "nfet":
         raise InputError(f"{path}: [device.cs] must be an nfet, found {cs.get('kind')!r}")
-    array = section("array")
-    rows = positive(array, "rows", "[array]", integer=True)
-    columns = positive(array, "columns", "[array]", integer=True)
-
-    order = array.get("order")
-    if not isinstance(order, list) or not all(
-            isinstance(place, list) and len(place) == 2 and all(type(v) is int for v in place) for place in order):
-        raise InputError(f"{path}: [array] order must be a list of [row, column] pairs of whole numbers")
-    places = [tuple(place) for place in order]
-    grid = {(row, column) for row in range(rows) for column in range(columns)}
-    if len(places) != len(grid) or set(places) != grid:
-        outside = sorted(set(places) - grid)
-        raise InputError(f"{path}: [array] order holds {len(places)} places for the {rows} by {columns} grid"
-                         + (f", {outside[0]} is outside it" if outside else ", some repeated or missing"))
-    if len(places) < 3:
-        raise InputError(f"{path}: [array] needs 3 units at least")
+    try:
+        found = grouping_input.read(table.get("array"), str(path))
+    except InputError as error:
+        raise InputError(str(error)) from None
 
     # matching follows the area of all fingers together
     fingers = positive(cs, "fingers", "[device.cs]", integer=True) if "fingers" in cs else 1
     return Array(str(design.get("name", path.stem)), float(positive(design, "lsb_current", "[design]")),
                  fingers * float(positive(cs, "w", "[device.cs]")), float(positive(cs, "l", "[device.cs]")),
-                 rows, columns, tuple(places))
+                 found)
 
 
 def spec_limits(path=LIMITS):
@@ -119,41 +105,42 @@ def spec_limits(path=LIMITS):
 
 
 # MONTE CARLO
-def simulate(order, rows, columns, sigma, draws=DRAWS, seed=SEED, linear=(0.0, 0.0), quadratic=0.0):
-    """Largest |DNL| and |INL| of each draw through the switching order, with endpoint LSB.
+def simulate(grouping, sigma, draws=DRAWS, seed=SEED, linear=(0.0, 0.0), quadratic=0.0):
+    """Largest |DNL| and |INL| of each draw through the grouping's codes, with endpoint LSB.
 
     Units carry independent errors of relative sigma, plus an optional gradient over the grid:
     linear is the change per row and per column and quadratic the change per pitch^2 of distance
     from the centre, both as fractions of one unit.
     """
-    places = np.asarray(order, int)
-    units = len(places)
+    rows, columns = grouping.rows, grouping.columns
+    units = grouping.units
     rng = np.random.default_rng(seed)
     middle_row, middle_column = (rows - 1) / 2, (columns - 1) / 2
     row, column = np.mgrid[0:rows, 0:columns]
     gradient = (linear[0] * (row - middle_row) + linear[1] * (column - middle_column)
                 + quadratic * ((row - middle_row) ** 2 + (column - middle_column) ** 2))
     cells = 1 + gradient + sigma * rng.standard_normal((draws, rows, columns))
-    steps = cells[:, places[:, 0], places[:, 1]]
+    currents = np.stack([cells[:, [place[0] for place in group], [place[1] for place in group]].sum(axis=1)
+                         for group in grouping.groups], axis=1)
 
-    codes = np.concatenate([np.zeros((draws, 1)), np.cumsum(steps, axis=1)], axis=1)
+    codes = currents @ grouping.codes().T
     lsb = codes[:, -1] / units
     inl = codes / lsb[:, None] - np.arange(units + 1)
-    dnl = steps / lsb[:, None] - 1
-    middle = (units + 1) // 2
-    return Statistics(dnl=np.abs(dnl).max(axis=1), inl=np.abs(inl).max(axis=1), unit_error=100 * dnl[:, middle - 1])
+    dnl = np.diff(codes, axis=1) / lsb[:, None] - 1
+    return Statistics(dnl=np.abs(dnl).max(axis=1), inl=np.abs(inl).max(axis=1),
+                      unit_error=100 * dnl[:, grouping.unit_code - 1])
 
 
-def target_sigma(order, rows, columns, inl_target, dnl_target, draws=DRAWS, seed=SEED):
+def target_sigma(grouping, inl_target, dnl_target, draws=DRAWS, seed=SEED):
     """Largest unit sigma whose mean + 3 sigma meets both targets, and the row that binds."""
     sigma = 0.01
     for _ in range(4):
-        found = simulate(order, rows, columns, sigma, draws, seed)
+        found = simulate(grouping, sigma, draws, seed)
         scale = min(inl_target / found.inl_3sigma, dnl_target / found.dnl_3sigma)
         sigma *= scale
         if abs(scale - 1) < 1e-4:
             break
-    found = simulate(order, rows, columns, sigma, draws, seed)
+    found = simulate(grouping, sigma, draws, seed)
     binding = "inl" if inl_target / found.inl_3sigma < dnl_target / found.dnl_3sigma else "dnl"
     return sigma, binding
 
@@ -163,10 +150,10 @@ def design_targets(limits=None):
     return {name: (1 - MARGIN) * value for name, value in limits.items()}
 
 
-def summary(order, rows, columns, sigma):
+def summary(grouping, sigma, corner=CORNER):
     """The [prediction] figures of a sizing at one unit sigma."""
-    found = simulate(order, rows, columns, sigma)
-    return {"corner": CORNER, "unit_sigma": sigma, "draws": DRAWS, "seed": SEED,
+    found = simulate(grouping, sigma)
+    return {"corner": corner, "unit_sigma": sigma, "draws": DRAWS, "seed": SEED,
             "dnl_lsb": found.dnl_3sigma, "inl_lsb": found.inl_3sigma, "unit_mismatch_pct": found.unit_mismatch_pct}
 
 
@@ -183,22 +170,23 @@ def main(sizing: Path, models=None, linear=(0.0, 0.0), quadratic=0.0):
     table = mismatch.coefficients(models.source)
     sigma = mismatch.unit_sigma(models, CORNER, array.width, array.length, array.lsb_current, table=table)
     gm_over_id = models.gm_over_id("nfet", CORNER, array.length, array.lsb_current * array.length / array.width)
-    found = simulate(array.order, array.rows, array.columns, sigma, linear=linear, quadratic=quadratic)
+    found = simulate(array.grouping, sigma, linear=linear, quadratic=quadratic)
     limits = spec_limits()
     targets = design_targets(limits)
-    target, binding = target_sigma(array.order, array.rows, array.columns, targets["inl"], targets["dnl"])
+    target, binding = target_sigma(array.grouping, targets["inl"], targets["dnl"])
 
     gradient = "no gradient" if not (any(linear) or quadratic) else \
         f"gradient {linear[0]:g} per row, {linear[1]:g} per column, {quadratic:g} per pitch^2"
     say(f"{array.name}: M_cs {array.width:g}/{array.length:g} um at {array.lsb_current * 1e6:g} uA, "
         f"gm/I_D {gm_over_id:.2f} 1/V at {CORNER}, A_VT {table['nfet'].a_vt * 1e3:.2f} mV um per pair")
     say(f"unit sigma {sigma * 100:.3f} % of the unit current")
-    say(f"{DRAWS} draws, seed {SEED}, {gradient}, {array.columns} by {array.rows} grid in the sizing's order")
+    say(f"{DRAWS} draws, seed {SEED}, {gradient}, {array.grouping.columns} by {array.grouping.rows} grid in the "
+        f"sizing's {array.grouping.architecture} grouping")
     for name, values in (("DNL", found.dnl), ("INL", found.inl)):
         key = name.lower()
         say(f"largest |{name}| mean {values.mean():.4f}, sigma {values.std(ddof=1):.4f}, "
             f"mean + 3 sigma {three_sigma(values):.4f} LSB (limit {limits[key]:g}, design target {targets[key]:.2f})")
-    say(f"unit_mismatch, code 32 minus code 31: sigma {found.unit_mismatch_pct:.3f} % of the mean LSB")
+    say(f"unit_mismatch, code {array.grouping.unit_code} minus code {array.grouping.unit_code - 1}: sigma {found.unit_mismatch_pct:.3f} % of the mean LSB")
     say(f"target_sigma for the design targets: {target:.4f} ({binding.upper()} binds)")
     return {"unit_sigma": sigma, "gm_over_id": gm_over_id, "statistics": found, "target_sigma": target,
             "binding": binding}

@@ -5,7 +5,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from huesteer import InputError, read_sizing_file
+from huesteer import InputError, block as block_input, read_sizing_file, tree
 from huesteer.spice import NFET, PFET, SpiceError
 
 MIN_W = 0.42  # um, per finger
@@ -122,7 +122,8 @@ class Cell:
 UNIT_PINS = (("T", "in"), ("VBN", "in"), ("VBC", "in"), ("IOUT", "out"), ("IOUTB", "out"), ("VDD", "inout"),
              ("VSS", "inout"))
 FINGER_PITCH = 200
-UNITS = 63
+TREE_ROW_Y = {"p_bottom": -700, "p_cascode": -400, "n_cascode": 0, "n_bottom": 300}
+TREE_COLUMN_X = 320
 
 
 def current_source(name, drain, gate, fingers, x, y):
@@ -131,7 +132,7 @@ def current_source(name, drain, gate, fingers, x, y):
                  for k in range(1, fingers + 1))
 
 
-def unit_cell(fingers, name="unit_cell"):
+def unit_cell(fingers, name="dac6_unary_unit"):
     return Cell(name, UNIT_PINS, current_source("MCS", "ncs", "VBN", fingers, 220, 320) + (
         Mos("MCAS", "cas", "nfet", "tail", "VBC", "ncs", "VSS", 220, 160),
         Mos("MSW", "sw", "nfet", "IOUT", "T", "tail", "VSS", 0, 0),
@@ -141,7 +142,7 @@ def unit_cell(fingers, name="unit_cell"):
     ))
 
 
-def remote_bias(fingers, copies):
+def remote_bias(fingers, copies, name="dac6_unary_remote"):
     """copies full unit stacks on IBN, each M_cs gated by the drain of its cascode, and the VBC diode in two halves."""
     pitch = FINGER_PITCH * fingers + 100
     parts = ()
@@ -152,24 +153,52 @@ def remote_bias(fingers, copies):
     x = pitch * copies
     parts += (Mos("MBC1", "bc", "nfet", "IBC", "IBC", "VSS", "VSS", x, 80),
               Mos("MBC2", "bc", "nfet", "IBC", "IBC", "VSS", "VSS", x + 300, 80))
-    return Cell("remote_bias", (("IBN", "inout"), ("IBC", "inout"), ("VSS", "inout")), parts)
+    return Cell(name, (("IBN", "inout"), ("IBC", "inout"), ("VSS", "inout")), parts)
 
 
-def dac6_unary(unit, bias):
+def array(name, grouping, unit, bias):
+    """The block: one unit instance for each unit of each input's group, and the remote bias."""
+    instances, index = (), 0
+    for pin, group in zip(grouping.inputs, grouping.groups):
+        for _ in group:
+            instances += (Instance(f"XU{index}", unit, (pin, "IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS"),
+                                   400 * (index % 9), 300 * (index // 9)),)
+            index += 1
     return Cell(
-        "dac6_unary",
-        tuple((f"T[{code}]", "in") for code in range(UNITS))
+        name,
+        tuple((pin, "in") for pin in grouping.inputs)
         + (("IBN", "inout"), ("IBC", "inout"), ("IOUT", "out"), ("IOUTB", "out"), ("VDD", "inout"), ("VSS", "inout")),
-        tuple(Instance(f"XU{code}", unit, (f"T[{code}]", "IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS"),
-                       400 * (code % 9), 300 * (code // 9)) for code in range(UNITS))
-        + (Instance("XBIAS", bias, ("IBN", "IBC", "VSS"), -400, 0),),
+        instances + (Instance("XBIAS", bias, ("IBN", "IBC", "VSS"), -400, 0),),
     )
 
 
-def sized_cells(fingers, copies):
-    unit = unit_cell(fingers)
-    bias = remote_bias(fingers, copies)
-    return unit, bias, dac6_unary(unit, bias)
+def sized_cells(block):
+    unit = unit_cell(block.fingers, block.cells["unit"])
+    bias = remote_bias(block.fingers, block.copies, block.cells["remote"])
+    return unit, bias, array(block.name, block.grouping, unit, bias)
+
+
+def tree_cell(sites, counts, name):
+    columns = {}
+    placed = []
+    for part in tree.parts(sites, counts):
+        column = columns.get(part.row, 0)
+        columns[part.row] = column + 1
+        placed.append(Mos(part.name, part.role, tree.ROLES[part.role], part.drain, part.gate, part.source, part.body,
+                          column * TREE_COLUMN_X, TREE_ROW_Y[part.row]))
+    directions = {"IREF": "in", "VDD": "inout", "VSSB": "inout"}
+    pins = tuple((pin, directions.get(pin, "out")) for pin in tree.ports(sites))
+    return Cell(name, pins, tuple(placed))
+
+
+def tree_schematic(path, name):
+    """The tree cell and its sizes from a sizing file, or None when the sizing has no tree."""
+    found = tree.read_tree(path)
+    if found is None:
+        return None
+    sites, counts, devices = found
+    sizes = {role: Size(device.w, device.l, device.nf, device.kind) for role, device in devices.items()}
+    return tree_cell(sites, counts, name), sizes
 
 
 def number(value):
@@ -188,30 +217,10 @@ def read_sizing(path):
     return {role: device_size(path, role, entry) for role, entry in devices.items()}
 
 
-def even_count(value, where, what):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 2 or value % 2:
-        raise InputError(f"{where}: {what} must be an even whole number of at least 2, found {value!r}")
-    return value
-
-
 def read_structure(path):
     """Fingers of M_cs and the number of full remote stacks, from [device.cs] and [remote]."""
-    path = Path(path)
-    table = read_sizing_file(path)
-    cs = table.get("device", {}).get("cs") if isinstance(table.get("device"), dict) else None
-    if not isinstance(cs, dict):
-        raise InputError(f"{path}: [device.cs] is missing")
-    if cs.get("nf", 1) != 1:
-        raise InputError(f"{path}: [device.cs] nf = {cs.get('nf')!r}, but M_cs is drawn as separate fingers (fingers)")
-    fingers = even_count(cs.get("fingers"), f"{path}: [device.cs]", "fingers")
-    for role, entry in table["device"].items():
-        if role != "cs" and isinstance(entry, dict) and entry.get("fingers", 1) != 1:
-            raise InputError(f"{path}: [device.{role}] fingers = {entry['fingers']!r}, but only M_cs is drawn in fingers")
-    remote = table.get("remote")
-    if not isinstance(remote, dict):
-        raise InputError(f"{path}: no [remote] table, so the number of remote stacks is unknown")
-    copies = even_count(remote.get("copies"), f"{path}: [remote]", "copies")
-    return fingers, copies
+    found = block_input.read(path)
+    return found.fingers, found.copies
 
 
 def device_size(path, role, entry):
@@ -444,13 +453,13 @@ def write(sizing: Path, xschem_dir: Path, netlist_dir: Path, cells=None):
     """Schematics, symbols and netlists of the sized cells; cells picks some of them by name, or gives others."""
     sizing, xschem_dir, netlist_dir = Path(sizing), Path(xschem_dir).resolve(), Path(netlist_dir)
     sizes = read_sizing(sizing)
-    sized = {cell.name: cell for cell in sized_cells(*read_structure(sizing))}
+    block = block_input.read(sizing)
+    sized = {cell.name: cell for cell in sized_cells(block)}
     if cells is None:
         cells = tuple(sized.values())
     else:
         cells = tuple(sized[cell] if isinstance(cell, str) else cell for cell in cells)
-    from huesteer import tree
-    found = tree.schematic_cell(sizing)
+    found = tree_schematic(sizing, block.cells["tree"])
     if found is not None:
         cells = tuple(cells) + (found[0],)
         sizes.update(found[1])

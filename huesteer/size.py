@@ -1,3 +1,4 @@
+import functools
 import math
 import sys
 from dataclasses import dataclass, field, replace
@@ -6,10 +7,10 @@ from pathlib import Path
 import numpy
 import tomli_w
 
-from huesteer import InputError, design as design_input, order as switching
+from huesteer import InputError, design as design_input, grouping as grouping_input
 from huesteer import mismatch, predict
 from huesteer import tree as tree_sizing
-from huesteer.models import Models
+from huesteer.models import Models, vth_body
 from huesteer.spice import (NFET, PFET, ROOT, Device, corners as spec_corners, finger_name, header, require, run_many,
                             spec_max)
 
@@ -29,6 +30,7 @@ W_SWITCH_MAX = 5.0
 FS_TARGET_PCT = 0.25         # full scale over the compliance range
 FS_ROW = "fs_compliance"     # the specification's row for the same change
 UNIT_ERROR_MAX_PCT = 2.0     # unit current against lsb_current
+FULL_SCALE_ROW = "full_scale_spread"
 GRID = 0.01                  # drawn sizes snap to this, um
 
 # BIAS CURRENTS
@@ -37,7 +39,7 @@ GRID = 0.01                  # drawn sizes snap to this, um
 # has two halves of one unit current each.
 COPIES = 2
 IBN_UNITS = COPIES
-IBC_UNITS = 2
+IBC_UNITS = design_input.IBC_UNITS
 
 CHECK_CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -81,17 +83,6 @@ def say(text):
 
 
 # EQUATIONS
-
-def vth_body(models, kind, corner, l, vsb):
-    """Threshold with body effect, extended past the fitted V_SB range along its last slope."""
-    try:
-        return models.vth(kind, corner, l, vsb)
-    except InputError:
-        top = max(models.table(kind, corner)["vsb"])
-        below = top - 0.2
-        slope = (models.vth(kind, corner, l, top) - models.vth(kind, corner, l, below)) / (top - below)
-        return models.vth(kind, corner, l, top) + slope * (vsb - top)
-
 
 def length_for_vov(models, corner, width, current, vov):
     """L of an nfet of width W that carries the current at overdrive vov."""
@@ -149,11 +140,82 @@ def supply_floor(models, design):
     return floor
 
 
-def matched(models, design, cs):
-    """M_cs grown for target_sigma, W and L scaled together to keep its V_OV, and its predicted unit sigma."""
-    width, length, sigma = mismatch.grow(models, predict.CORNER, cs.w, cs.l, design.lsb_current,
-                                         design.target_sigma, GRID, L_MAX)
-    return Device("nfet", width, length), sigma
+@functools.cache
+def grouping_target(architecture, bits, unary_bits):
+    """Largest unit sigma whose mean + 3 sigma of the largest |DNL| and |INL| meets the design targets through
+    the grouping, and the row that binds."""
+    targets = predict.design_targets()
+    found = grouping_input.build(architecture, bits, unary_bits)
+    return predict.target_sigma(found, targets["inl"], targets["dnl"])
+
+
+def unit_target(design):
+    """The grouping's target, or the design input's target_sigma where that is tighter."""
+    sigma, binding = grouping_target(design.architecture, design.bits, design.unary_bits)
+    if design.target_sigma is not None and design.target_sigma < sigma:
+        return design.target_sigma, "target_sigma"
+    return sigma, binding
+
+
+def tighter(*targets):
+    """The least of several (sigma, binding) targets; on a tie, the first given."""
+    return min(targets, key=lambda target: target[0])
+
+
+def unit_targets(design, limits):
+    """Unit target at each corner as (sigma, binding), from the full-scale limits of the tree's matching pick.
+
+    It is the linearity target, unless the pick needs a smaller unit sigma there to hold the full-scale
+    spread within its aim. With few units the units' own mismatch sets most of that spread.
+    """
+    linearity = unit_target(design)
+    return {corner: tighter(linearity, (limits[corner], FULL_SCALE_ROW)) if corner in limits else linearity
+            for corner in CHECK_CORNERS}
+
+
+def full_scale_limits(models, design):
+    """The full-scale limits of the unit sigma, or none where the tree can't be set up at all.
+
+    The matching pick refuses such a design with the same bound, but only after the unit stack's own
+    bounds, so that a unit stack that can't be built is named first.
+    """
+    try:
+        return tree_sizing.full_scale_limits(design, models)
+    except InputError:
+        return {}
+
+
+def unit_sigmas(models, design, cs):
+    return {corner: mismatch.unit_sigma(models, corner, cs.w, cs.l, design.lsb_current) for corner in CHECK_CORNERS}
+
+
+def binding_corner(sigmas, targets):
+    """The corner whose unit sigma is furthest over, or least under, its target; on a tie, the first."""
+    return max(sigmas, key=lambda corner: sigmas[corner] / targets[corner][0])
+
+
+def matched(models, design, cs, targets):
+    """M_cs grown until its unit sigma meets the target of every corner, W and L scaled together to keep
+    its V_OV, and its unit sigma at the worst corner."""
+    for _ in range(len(CHECK_CORNERS)):
+        sigmas = unit_sigmas(models, design, cs)
+        corner = binding_corner(sigmas, targets)
+        target, binding = targets[corner]
+        if sigmas[corner] <= target:
+            break
+        try:
+            width, length, _ = mismatch.grow(models, corner, cs.w, cs.l, design.lsb_current, target, GRID, L_MAX)
+        except InputError as error:
+            raise InputError(f"the {binding} target of {100 * target:.2f}% unit sigma at {corner} can't be met: "
+                             f"{error}") from None
+        cs = Device("nfet", width, length)
+    sigmas = unit_sigmas(models, design, cs)
+    corner = binding_corner(sigmas, targets)
+    target, binding = targets[corner]
+    if sigmas[corner] > target * (1 + 1e-9):
+        raise InputError(f"M_cs {cs.w}/{cs.l} um gives a unit sigma of {sigmas[corner]:.4f} at {corner}, over the "
+                         f"{binding} target of {target:.4f}")
+    return cs, max(sigmas.values())
 
 
 def split_fingers(cs):
@@ -165,13 +227,14 @@ def split_fingers(cs):
     return Device("nfet", width, cs.l, fingers=count)
 
 
-def compliance_floor(models, design, vov_cs=VOV_CS_RANGE[0], l_cas=L_CAS_MIN):
+def compliance_floor(models, design, vov_cs=VOV_CS_RANGE[0], l_cas=L_CAS_MIN, targets=None):
     """Lowest compliance.min the stack can serve with the smallest allowed overdrive and cascode."""
     current = design.lsb_current
     length = length_for_vov(models, "tt", W_CS_MIN, current, vov_cs)
     if length is None:
         raise InputError(f"lsb_current = {design.lsb_current:g} A: no fitted L gives V_OV = {vov_cs} V at W = {W_CS_MIN} um")
-    cs, _ = matched(models, design, Device("nfet", W_CS_MIN, snap_up(length)))
+    targets = targets or unit_targets(design, full_scale_limits(models, design))
+    cs, _ = matched(models, design, Device("nfet", W_CS_MIN, snap_up(length)), targets)
     cas = Device("nfet", W_CS_MIN, l_cas)
     return max(stack_need(models, corner, cs, cas, current) for corner in CHECK_CORNERS)
 
@@ -192,7 +255,9 @@ def size_equations(design, models):
     switch = Device("nfet", max(W_MIN, snap_up(max(widths.values()))), L_MIN)
 
     # CURRENT SOURCE AND CASCODE
-    floor = compliance_floor(models, design)
+    limits = full_scale_limits(models, design)
+    targets = unit_targets(design, limits)
+    floor = compliance_floor(models, design, targets=targets)
     if design.compliance_min < floor:
         raise InputError(f"compliance.min = {design.compliance_min} V is below what the stack needs ({floor:.3f} V: "
                          f"M_cs edge + {CS_MARGIN[1] * 1e3:g} mV, cascode edge + {CAS_MARGIN_MIN * 1e3:g} mV, "
@@ -208,7 +273,7 @@ def size_equations(design, models):
                 continue
             # A unit grown for matching needs a little more headroom, so it is grown before the stack is judged
             try:
-                cs, _ = matched(models, design, Device("nfet", W_CS_MIN, snap_up(length)))
+                cs, _ = matched(models, design, Device("nfet", W_CS_MIN, snap_up(length)), targets)
             except InputError:
                 continue
             cas = Device("nfet", W_CS_MIN, l_cas)
@@ -233,7 +298,7 @@ def size_equations(design, models):
     vov, cs, cas, need, change = best
 
     # MATCHING
-    cs, unit_sigma = matched(models, design, cs)
+    cs, unit_sigma = matched(models, design, cs, targets)
 
     # CASCODE BIAS DIODE REACH
     densest = max(models.table("nfet", "tt")["density"]) * W_MIN / (design.lsb_current * IBC_UNITS / 2)
@@ -262,13 +327,51 @@ def size_equations(design, models):
 
     plan = Plan(design, devices, vov)
     plan.estimate = {"stack_need_v": need, "fs_change_pct": change}
-    plan.prediction = predict.summary(switching.switching_order(), switching.ROWS, switching.COLUMNS, unit_sigma)
-    if design.target_sigma is not None:
-        plan.prediction["target_sigma"] = design.target_sigma
+    plan.prediction = prediction(models, design, devices["cs"], limits)
+    if plan.prediction["binding"] == FULL_SCALE_ROW:
+        linearity, binding = unit_target(design)
+        plan.notes.append(f"the full-scale spread sets the unit target, {100 * plan.prediction['target_sigma']:.2f}% "
+                          f"at {plan.prediction['target_corner']} under the {binding.upper()} target of "
+                          f"{100 * linearity:.2f}%, so that the tree's matching pick can hold |mean| + 3 sigma of "
+                          "full scale within its aim")
     if max(change.values()) > FS_TARGET_PCT:
         plan.notes.append(f"equations give {max(change.values()):.3f}% full-scale change, above the "
                           f"{FS_TARGET_PCT}% target, with the longest cascode tried")
     return plan
+
+
+def prediction(models, design, cs, limits):
+    """The [prediction] table: DNL and INL through the grouping at the worst corner's unit sigma, and at each
+    corner, with the unit target of the corner nearest its own and the full-scale limit there."""
+    grouping = design.grouping
+    area = Device("nfet", cs.w * cs.fingers, cs.l)
+    sigmas = unit_sigmas(models, design, area)
+    worst = max(sigmas, key=sigmas.get)
+    targets = unit_targets(design, limits)
+    corner = binding_corner(sigmas, targets)
+    target, binding = targets[corner]
+    table = predict.summary(grouping, sigmas[worst], worst)
+    table.update(target_sigma=target, binding=binding, target_corner=corner, architecture=grouping.architecture)
+    if corner in limits:
+        table["full_scale_sigma"] = limits[corner]
+    table["corners"] = {}
+    for corner, sigma in sigmas.items():
+        found = predict.simulate(grouping, sigma)
+        table["corners"][corner] = {"unit_sigma": sigma, "dnl_lsb": found.dnl_3sigma, "inl_lsb": found.inl_3sigma}
+    return table
+
+
+def target_text(design, match):
+    """The unit target, the row that binds and the target it is under."""
+    corner = match["target_corner"]
+    if match["binding"] == FULL_SCALE_ROW:
+        linearity, binding = unit_target(design)
+        return (f"{100 * match['target_sigma']:.2f}% at {corner}, {FULL_SCALE_ROW.upper()} binds, under the "
+                f"{binding.upper()} target of {100 * linearity:.2f}%")
+    if "full_scale_sigma" not in match:
+        return f"{100 * match['target_sigma']:.2f}%, {match['binding'].upper()} binds"
+    return (f"{100 * match['target_sigma']:.2f}%, {match['binding'].upper()} binds, under the "
+            f"{100 * match['full_scale_sigma']:.2f}% at {corner} that the full-scale spread allows")
 
 
 def diode_margin(models, corner, design, cs, cas, length):
@@ -480,7 +583,8 @@ def device_entry(device):
 def sizing_table(plan, design_path):
     d = plan.design
     table = {
-        "design": {"name": d.name, "source": str(design_path), "bits": d.bits, "units": d.units,
+        "design": {"name": d.name, "source": str(design_path), "architecture": d.architecture, "bits": d.bits,
+                   "units": d.units,
                    "lsb_current": d.lsb_current, "ibn": plan.ibn, "ibc": plan.ibc, "remote_copies": plan.copies,
                    "iref": d.iref, "sites": d.sites,
                    "supply_min": d.supply_min, "supply_nominal": d.supply_nominal, "supply_max": d.supply_max,
@@ -490,8 +594,7 @@ def sizing_table(plan, design_path):
         "choice": {"vov_cs": plan.vov_cs, "stack_need_v": round(plan.estimate["stack_need_v"], 4),
                    "fs_change_estimate_pct": {k: round(v, 4) for k, v in plan.estimate["fs_change_pct"].items()}},
         "margin": {name: {key: round(value, 6) for key, value in margin.items()} for name, margin in plan.margins.items()},
-        "array": {"rows": switching.ROWS, "columns": switching.COLUMNS,
-                  "order": [list(place) for place in switching.switching_order()]},
+        "array": grouping_input.table(d.grouping),
     }
     if plan.tree is not None:
         table["tree"] = tree_sizing.sizing_table(plan.tree)
@@ -517,6 +620,14 @@ def report(plan):
     for name, m in plan.margins.items():
         lines.append(f"| {name} | {m['cs_margin'] * 1e3:.1f} | {m['cas_margin'] * 1e3:.1f} | {m['switch_drop'] * 1e3:.2f} | "
                      f"{m['unit_current'] * 1e6:.4f} | {m['unit_error_pct']:+.3f} | {m['fs_change_pct']:.3f} |")
+    match = plan.prediction
+    if match:
+        lines += ["", f"Matching through the {match['architecture']} grouping ({match['draws']} numpy draws, seed "
+                  f"{match['seed']}): the unit target is {target_text(plan.design, match)}, and mean + 3 sigma of "
+                  "the largest |DNL| and |INL| at each corner's unit sigma is:", "",
+                  "| corner | unit sigma (%) | DNL (LSB) | INL (LSB) |", "| --- | --- | --- | --- |"]
+        for corner, value in match["corners"].items():
+            lines.append(f"| {corner} | {value['unit_sigma'] * 100:.3f} | {value['dnl_lsb']:.3f} | {value['inl_lsb']:.3f} |")
     if plan.notes:
         lines += ["", "Notes:", ""] + [f"- {note}" for note in plan.notes]
     if plan.tree is not None:
@@ -536,9 +647,10 @@ def size(design_path, models=None, workdir=None, design=None):
         f"M_cas {plan.devices['cas'].w}/{plan.devices['cas'].l}, switch {plan.devices['sw'].w}/{plan.devices['sw'].l}, "
         f"diode guess {plan.devices['bc'].w}/{plan.devices['bc'].l}")
     match = plan.prediction
-    say(f"matching: unit sigma {match['unit_sigma'] * 100:.2f}%"
-        + (f" (target {match['target_sigma'] * 100:.2f}%)" if "target_sigma" in match else "")
-        + f", mean + 3 sigma of the largest |DNL| {match['dnl_lsb']:.3f} LSB and |INL| {match['inl_lsb']:.3f} LSB")
+    say(f"matching: {match['architecture']} grouping, unit sigma {match['unit_sigma'] * 100:.2f}% at {match['corner']} "
+        f"(target {target_text(design, match)}), predicted mean + 3 sigma of the largest |DNL| and |INL|: "
+        + ", ".join(f"{corner} {value['dnl_lsb']:.3f} and {value['inl_lsb']:.3f} LSB"
+                    for corner, value in match["corners"].items()))
     plan.matching = tree_sizing.choose_matching(design, plan.devices, models, design.remote_copies)
     built, free = plan.matching
     plan.copies = built.counts.copies

@@ -14,6 +14,14 @@ def say(text):
     print(f"step-check: {text}", flush=True)
 
 
+def figure_names(text):
+    """Figures named on the command line, with commas between them."""
+    names = tuple(name.strip() for name in text.split(","))
+    if not all(re.fullmatch(r"[a-z_][a-z0-9_]*", name) for name in names):
+        raise InputError(f"--figures {text!r} is not a list of figure names with commas between them")
+    return names
+
+
 def seconds(text):
     """A SPICE time such as 0.1n, in seconds."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -24,12 +32,19 @@ def seconds(text):
 
 
 def halved(deck, source):
-    """The deck with the step of its one tran line halved."""
+    """The deck with the step of its one tran line halved, and the largest step too where the line gives one."""
     found = TRAN.findall(deck)
     if len(found) != 1:
         raise InputError(f"{source}: {len(found)} tran lines, the check needs exactly one")
     step = seconds(found[0][1])
-    return TRAN.sub(lambda match: f"{match[1]}{step / 2:g}{match[3]}", deck), step
+    times = found[0][2].split()
+    flags = [field for field in times if field.lower() == "uic"]
+    times = [field for field in times if field.lower() != "uic"]
+    if not 1 <= len(times) <= 3:
+        raise InputError(f"{source}: the tran line holds {len(times) + 1} times, not step, stop, start and largest step")
+    if len(times) == 3:
+        times[2] = f"{seconds(times[2]) / 2:g}"
+    return TRAN.sub(lambda match: f"{match[1]}{step / 2:g} " + " ".join(times + flags), deck), step
 
 
 def compare(signed, finer, names=FIGURES, limit=LIMIT):

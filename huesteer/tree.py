@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy
 
 from huesteer import InputError, design as design_input, read_sizing_file
+from huesteer.design import IBC_UNITS
+from huesteer.models import vth_body
 from huesteer.spice import NFET, PFET, Device, finger_name, corners as spec_corners, header, require, run_many
 
 # DESIGN RULES
@@ -125,13 +127,11 @@ class Tree:
 
 def branch_current(design):
     """Current of one PMOS unit, which is IBC."""
-    from huesteer.size import IBC_UNITS
     return IBC_UNITS * design.lsb_current
 
 
 def pmos_units(design, copies):
     """PMOS units of one IBN branch of copies unit currents."""
-    from huesteer.size import IBC_UNITS
     if isinstance(copies, bool) or not isinstance(copies, int) or copies < IBC_UNITS or copies % IBC_UNITS:
         raise InputError(f"IBN of {copies!r} unit currents: the tree draws IBN from whole PMOS units of "
                          f"{IBC_UNITS} unit currents, so it must be an even number from {IBC_UNITS}")
@@ -226,11 +226,6 @@ def interleave(order):
 
 
 # EQUATIONS
-
-def vth_body(models, kind, corner, l, vsb):
-    from huesteer.size import vth_body as extended
-    return extended(models, kind, corner, l, vsb)
-
 
 def length_for_vov(models, kind, corner, width, current, vov):
     densities = models.table(kind, corner)["density"]
@@ -335,26 +330,41 @@ def parallel(device):
     return Device(device.kind, round(device.w * device.fingers, 2), device.l)
 
 
+def matching_inputs(design, models):
+    """Pair coefficients, smallest mirror units with the unit counts, currents and lengths of the matching pick."""
+    from huesteer import mismatch
+    table = mismatch.coefficients(models.source)
+    base = dict(base_devices(design, models), input=round(design.iref / design.lsb_current), ibc=1,
+                feeds=2 * FEED_UNITS)
+    currents = {"n": design.lsb_current, "p": branch_current(design), "cs": design.lsb_current}
+    lengths = {"n": mirror_length(models, "nfet", currents["n"], VOV_N),
+               "p": mirror_length(models, "pfet", currents["p"], VOV_P)}
+    return table, base, currents, lengths
+
+
 def choose_matching(design, unit_devices, models, copies=None):
     """Remote copies and mirror sizes for the full-scale spread, as (the choice built, the free pick).
 
     With copies given, the tree keeps the sizes of the free pick and only N changes, so that the
     tree can be built before the remote bias draws the picked N.
     """
-    from huesteer import fullscale, mismatch
-    table = mismatch.coefficients(models.source)
-    base = dict(base_devices(design, models), cs=parallel(unit_devices["cs"]),
-                input=round(design.iref / design.lsb_current), ibc=1, feeds=2 * FEED_UNITS)
-    currents = {"n": design.lsb_current, "p": branch_current(design), "cs": design.lsb_current}
+    from huesteer import fullscale
+    table, base, currents, lengths = matching_inputs(design, models)
+    base["cs"] = parallel(unit_devices["cs"])
     cascodes = {"nc": Device("nfet", W_N, L_CASCODE), "pc": Device("pfet", W_P, L_CASCODE),
                 "cas": unit_devices["cas"]}
-    lengths = {"n": mirror_length(models, "nfet", currents["n"], VOV_N),
-               "p": mirror_length(models, "pfet", currents["p"], VOV_P)}
     free = fullscale.pick(models, table, base, currents, cascodes, design.lsb_current, design.units, lengths)
     if copies is None or copies == free.counts.copies:
         return free, free
     built = fullscale.with_copies(models, table, free, copies, pmos_units(design, copies), currents, cascodes)
     return built, free
+
+
+def full_scale_limits(design, models):
+    """Largest unit sigma at each corner for which choose_matching still finds N and a tree."""
+    from huesteer import fullscale
+    table, base, currents, lengths = matching_inputs(design, models)
+    return fullscale.unit_limit(models, table, base, currents, design.lsb_current, design.units, lengths)
 
 
 def size_equations(design, unit_devices, load, models, matching=None):
@@ -401,7 +411,8 @@ def worst_need(needs):
 
 # NGSPICE
 
-def subckt(tree, name="bias_tree", overrides=None):
+def subckt(tree, name=None, overrides=None):
+    name = name or tree.design.cells["tree"]
     devices = dict(tree.devices, **(overrides or {}))
     lines = [f".subckt {name} {' '.join(tree.ports())}"]
     lines += [devices[part.role].instance("X" + part.name, part.drain, part.gate, part.source, part.body)
@@ -411,9 +422,8 @@ def subckt(tree, name="bias_tree", overrides=None):
 
 def load_subckt(tree):
     """The remote bias that takes the tree's IBN, one full unit stack for each unit current of it."""
-    from huesteer.size import IBC_UNITS
     d = tree.load_devices
-    lines = [".subckt remote_bias IBN IBC VSS"]
+    lines = [f".subckt {tree.design.cells['remote']} IBN IBC VSS"]
     for copy in range(1, tree.copies + 1):
         lines += d["cs"].instances(f"XMCS{copy}", f"n{copy}", "IBN", "VSS", "VSS")
         lines.append(d["cas"].instance(f"XMCAS{copy}", "IBN", "IBC", f"n{copy}", "VSS"))
@@ -448,8 +458,9 @@ def margin_lines(tree, instance, outer, suffix=""):
     return lets + prints, names
 
 
-def bench_lines(tree, instance="xtree", subckt_name="bias_tree", suffix=""):
+def bench_lines(tree, instance="xtree", subckt_name=None, suffix=""):
     """Supply, IREF, the tree and one remote bias per site, with sense sources on IBN and IBC."""
+    subckt_name = subckt_name or tree.design.cells["tree"]
     outer = {"IREF": f"iref{suffix}", "VDD": "vdd", "VSSB": "0"}
     nets = [f"iref{suffix}"]
     lines = [f"Iref{suffix} vref iref{suffix} {tree.design.iref:g}"]
@@ -458,7 +469,7 @@ def bench_lines(tree, instance="xtree", subckt_name="bias_tree", suffix=""):
         nets += [outer[ibn], outer[ibc]]
         lines += [f"Vsn{site}{suffix} ibn{site}{suffix} ln{site}{suffix} 0",
                   f"Vsc{site}{suffix} ibc{site}{suffix} lc{site}{suffix} 0",
-                  f"Xload{site}{suffix} ln{site}{suffix} lc{site}{suffix} vss remote_bias"]
+                  f"Xload{site}{suffix} ln{site}{suffix} lc{site}{suffix} vss {tree.design.cells['remote']}"]
     lines.insert(0, f"{instance} {' '.join(nets)} vdd 0 {subckt_name}")
     return lines, outer
 
@@ -563,7 +574,7 @@ def scan_deck(tree, corner, candidates):
     lines += load_subckt(tree) + ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd}", "Vss vss 0 0"]
     control = ["op"]
     for index, (nd, pd) in enumerate(candidates):
-        name = f"bias_tree_{index}"
+        name = f"{design.cells['tree']}_{index}"
         lines += subckt(tree, name, {"nd": nd, "pd": pd})
         body, outer = bench_lines(tree, f"xtree{index}", name, f"_{index}")
         lines += body
@@ -879,6 +890,8 @@ def load_from_sizing(path):
         source = table["design"]
         design = design_input.parse({
             "name": source["name"], "bits": source["bits"], "lsb_current": source["lsb_current"],
+            "architecture": source.get("architecture", "unary"),
+            **({"unary_bits": table["array"]["unary_bits"]} if source.get("architecture") == "segmented" else {}),
             "iref": source["iref"], "sites": source["sites"], "remote_copies": source.get("remote_copies"),
             "supply": {"nominal": source["supply_nominal"], "min": source["supply_min"], "max": source["supply_max"]},
             "compliance": {"min": source["compliance_min"], "max": source["compliance_max"]}}, str(path))
@@ -910,34 +923,3 @@ def tree_from_sizing(path):
     if counts != tree.counts:
         raise InputError(f"{path}: [tree.split] {counts} does not follow from its design and copies")
     return tree
-
-
-# SCHEMATIC
-
-ROW_Y = {"p_bottom": -700, "p_cascode": -400, "n_cascode": 0, "n_bottom": 300}
-COLUMN_X = 320
-
-
-def cell(sites, counts):
-    from huesteer.schematic import Cell, Mos
-    columns = {}
-    placed = []
-    for part in parts(sites, counts):
-        column = columns.get(part.row, 0)
-        columns[part.row] = column + 1
-        placed.append(Mos(part.name, part.role, ROLES[part.role], part.drain, part.gate, part.source, part.body,
-                          column * COLUMN_X, ROW_Y[part.row]))
-    directions = {"IREF": "in", "VDD": "inout", "VSSB": "inout"}
-    pins = tuple((name, directions.get(name, "out")) for name in ports(sites))
-    return Cell("bias_tree", pins, tuple(placed))
-
-
-def schematic_cell(path):
-    """The bias_tree cell and its sizes from a sizing file, or None when the sizing has no tree."""
-    from huesteer.schematic import Size
-    found = read_tree(path)
-    if found is None:
-        return None
-    sites, counts, devices = found
-    sizes = {role: Size(device.w, device.l, device.nf, device.kind) for role, device in devices.items()}
-    return cell(sites, counts), sizes

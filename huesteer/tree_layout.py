@@ -2,7 +2,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from huesteer import layout, tree as tree_sizing
+from huesteer import InputError, layout, read_sizing_file, tree as tree_sizing
+from huesteer.design import cell_names
 from huesteer.layout import (GRID_NM, LICON, LICON_PITCH, MCON, MCON_PITCH, RISER, RISER_SHIFT, VIA1_PAD, VIA2_PAD,
                              Device, Sheet, _contacts, _snap, draw_devices, gate_strap, row_implants)
 
@@ -162,8 +163,8 @@ def track(sheet, y, x0, x1):
 
 # CELL
 
-def bias_tree(parts, devices, port_names):
-    sheet = Sheet("bias_tree")
+def bias_tree(parts, devices, port_names, name):
+    sheet = Sheet(name)
     rows = rows_of(parts)
     n_rows = [row for row in rows if row.kind == "nfet"]
     p_rows = [row for row in rows if row.kind == "pfet"]
@@ -241,22 +242,27 @@ def bias_tree(parts, devices, port_names):
 # ENTRY POINT
 
 def build(sizing, output):
-    """Draw bias_tree into output/gds from the sizing's [tree] section; None when the sizing has no tree."""
+    """Draw the block's bias tree into output/gds from the sizing's [tree] section; None when it has no tree."""
     start = time.monotonic()
     sizing, output = Path(sizing), Path(output)
     found = tree_sizing.read_tree(sizing)
     if found is None:
-        print(f"huesteer layout: {sizing} has no [tree] section, so bias_tree is not drawn")
+        print(f"huesteer layout: {sizing} has no [tree] section, so no bias tree is drawn")
         return None
+    design = read_sizing_file(sizing).get("design")
+    block = design.get("name") if isinstance(design, dict) else None
+    if not isinstance(block, str) or not block.isidentifier():
+        raise InputError(f"{sizing}: [design] name must be a plain identifier, found {block!r}")
+    name = cell_names(block)["tree"]
     sites, counts, sizes = found
     drawn = {role: layout.Size(size.kind, size.w, size.l, size.nf) for role, size in sizes.items()}
-    files = draw_devices(drawn, output / "devices" / "tree")
-    read = {size: Device(size, path) for size, path in files.items()}
+    files = draw_devices(drawn, output / "devices" / name)
+    read = {size: Device(size, path, f"{block}_{size.name}") for size, path in files.items()}
     devices = {role: read[size] for role, size in drawn.items()}
     parts = tree_sizing.parts(sites, counts)
-    ports = [name for name in tree_sizing.ports(sites) if name not in ("VDD", "VSSB")]
-    sheet, (width, height) = bias_tree(parts, devices, ports)
-    path = output / "gds" / "bias_tree.gds"
+    ports = [port for port in tree_sizing.ports(sites) if port not in ("VDD", "VSSB")]
+    sheet, (width, height) = bias_tree(parts, devices, ports, name)
+    path = output / "gds" / f"{name}.gds"
     sheet.write(path)
     print(f"huesteer layout: wrote {path} ({width / 1000:.2f} x {height / 1000:.2f} um) in "
           f"{time.monotonic() - start:.1f} s")

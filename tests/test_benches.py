@@ -12,9 +12,14 @@ ROOT = Path(__file__).parent.parent
 UNITS = 63
 
 
+def default_step(text):
+    """The deck with its tran line's largest step dropped, for the stand-ins' ideal edges."""
+    return re.sub(r"(?m)^(tran \S+ \S+) 0 \S+$", r"\1", text)
+
+
 def ideal_deck(bench, stand_in):
     """A bench with the tree and the array replaced by ideal elements whose figures are known by hand."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    text = default_step((ROOT / "benches" / f"{bench}.sp").read_text())
     lines = text.splitlines()
     kept = []
     for line in lines:
@@ -84,6 +89,14 @@ def test_one_large_unit_by_hand(tmp_path):
     assert values["dnl_lsb"] == pytest.approx(1.5 * 63 / 63.5 - 1, rel=1e-3)
     assert values["unit_error_pct"] == pytest.approx(100 * (1.5 * 63 / 63.5 - 1), rel=1e-3)
     assert values["fs_ua"] == pytest.approx(63.5, rel=1e-5)
+
+
+def test_linearity_fails_on_a_sweep_cut_short(tmp_path):
+    deck = ideal_linearity_deck([1.0] * UNITS).replace("dc Vcode 0 63 1", "dc Vcode 0 62 1")
+    values = spice.run(deck, tmp_path, "linearity")
+    assert "the sweep holds 63 codes of 64" in (tmp_path / "linearity.out").read_text()
+    with pytest.raises(spice.SpiceError, match="dnl_lsb"):
+        spice.require(values, ["dnl_lsb", "inl_lsb", "unit_error_pct", "fs_ua"], "linearity")
 
 
 # FULL-SCALE BENCHES
@@ -205,7 +218,7 @@ def ramp_stand_in(ibn_ua, ibc_ua):
     # The tree's branches follow VDD up the ramp and hold their values from 3.0 V
     return [f"Bibn vdd ibn I = {ibn_ua}u * min(1, v(vdd) / 3.0)",
             f"Bibc vdd ibc I = {ibc_ua}u * min(1, v(vdd) / 3.0)",
-            ".subckt remote_bias IBN IBC VSS", "Rn IBN VSS 20k", "Rc IBC VSS 200k", ".ends"]
+            ".subckt dac6_unary_remote IBN IBC VSS", "Rn IBN VSS 20k", "Rc IBC VSS 200k", ".ends"]
 
 
 @pytest.mark.parametrize("ibn_ua, ibc_ua, error", [(26.26, 1.94, 3.0), (25.22, 2.02, 3.0), (26.78, 1.98, 3.0)])
@@ -230,13 +243,13 @@ def test_ramp_feeds_iref_from_the_ramping_supply():
 # TIME STEP, the settling bench on the schematic netlists of the build at tt
 
 NETLISTS = ROOT / "build" / "netlist"
-STEP = "tran 0.1n 2100n"
-HALF_STEP = "tran 0.05n 2100n"
+STEP = "tran 0.1n 2100n 0 1n"
+HALF_STEP = "tran 0.05n 2100n 0 0.5n"
 
 
 @pytest.fixture(scope="module")
 def step_pair(tmp_path_factory):
-    paths = [NETLISTS / f"{cell}.spice" for cell in ("unit_cell", "remote_bias", "dac6_unary", "bias_tree")]
+    paths = [NETLISTS / f"{cell}.spice" for cell in ("dac6_unary_unit", "dac6_unary_remote", "dac6_unary", "dac6_unary_tree")]
     missing = [str(path) for path in paths if not path.is_file()]
     assert not missing, f"run `make all` first: {', '.join(missing)}"
     bench = (ROOT / "benches" / "settling.sp").read_text()
@@ -248,13 +261,7 @@ def step_pair(tmp_path_factory):
     return spice.run_many(jobs)
 
 
-@pytest.mark.parametrize("name", [
-    "settle_ns",
-    "fall_ns",
-    pytest.param("rise_ns", marks=pytest.mark.xfail(strict=False, reason=(
-        "the schematic has no wiring capacitance, so its rising edge settles in about 0.6 ns, six time steps, "
-        "and moved from 0.636 ns to 0.556 ns with half the step"))),
-])
+@pytest.mark.parametrize("name", ["settle_ns", "fall_ns", "rise_ns"])
 def test_settling_moves_less_than_5_percent_with_half_the_time_step(step_pair, name):
     full, half = [spice.require(values, [name], f"settling, {step}")[0]
                   for values, step in zip(step_pair, (STEP, HALF_STEP))]

@@ -1,3 +1,4 @@
+import dataclasses
 import subprocess
 import sys
 import tomllib
@@ -6,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from huesteer import check_layout, cli
+from huesteer import array, block as block_input, check_layout, cli, layout as layout_input
 from huesteer.array import N_RING, P_RING, RING_GAP
 
 CASES = Path(__file__).parent / "cases"
@@ -15,6 +16,7 @@ PROVISIONAL = CASES / "sizing_provisional.toml"
 ORDER = [tuple(place) for place in tomllib.loads(PROVISIONAL.read_text())["array"]["order"]]
 METAL3, LABEL3 = (70, 20), (70, 5)
 METAL4, LABEL4 = (71, 20), (71, 5)     # T tracks and their pins
+UNIT, DUMMY, HALF = "dac6_unary_unit", "dac6_unary_dummy", "dac6_unary_remote_half"
 
 
 @pytest.fixture(scope="session")
@@ -43,7 +45,7 @@ def mutated(block, tmp_path, change):
 
 def grid(top):
     """{(row, column): instance} of the units and dummies, row 0 at the bottom, the dummy ring included."""
-    placed = [instance for instance in top.each_inst() if instance.cell.name in ("unit_cell", "dummy_unit")]
+    placed = [instance for instance in top.each_inst() if instance.cell.name in (UNIT, DUMMY)]
     xs = sorted({instance.bbox().left for instance in placed})
     ys = sorted({instance.bbox().bottom for instance in placed})
     return {(ys.index(instance.bbox().bottom), xs.index(instance.bbox().left)): instance for instance in placed}
@@ -145,7 +147,7 @@ def test_swap_across_pairs_fails(block, tmp_path, capsys):
 @pytest.mark.parametrize("dx, passes", [(10, True), (11, False)])
 def test_remote_half_moved(block, tmp_path, capsys, dx, passes):
     def change(layout, top):
-        half = min((instance for instance in top.each_inst() if instance.cell.name == "remote_half"),
+        half = min((instance for instance in top.each_inst() if instance.cell.name == HALF),
                    key=lambda instance: instance.bbox().left)
         move(half, dx, 0)
 
@@ -279,7 +281,7 @@ def test_met3_of_a_track_over_a_rail(block, tmp_path, capsys):
 def remove_dummy(row, column):
     def change(layout, top):
         instance = grid(top)[(row, column)]
-        assert instance.cell.name == "dummy_unit"
+        assert instance.cell.name == DUMMY
         instance.delete()
     return change
 
@@ -300,8 +302,8 @@ def test_edge_dummy_removed(block, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("cell, reason", [
-    ("unit_cell", "is not tied off (gate on"),
-    ("remote_half", "devices that are not a copy of the unit's 7"),
+    (UNIT, "is not tied off (gate on"),
+    (HALF, "devices that are not a copy of the unit's 7"),
 ])
 def test_other_cell_in_a_dummy_place(block, tmp_path, capsys, cell, reason):
     def change(layout, top):
@@ -363,7 +365,7 @@ def test_p_ring_not_tied(block, tmp_path, capsys):
 
 def test_device_outside_the_rings(block, tmp_path, capsys):
     def change(layout, top):
-        dummy = layout.cell("dummy_unit")
+        dummy = layout.cell(DUMMY)
         top.insert(db.CellInstArray(dummy.cell_index(), db.Trans(-2 * dummy.bbox().width(), 0)))
 
     passed, out = judge(mutated(block, tmp_path, change), capsys)
@@ -438,8 +440,174 @@ def test_unreadable_kit_layer_table(block, tmp_path, capsys, monkeypatch):
 @pytest.mark.parametrize("case, reason", [
     ("absent.toml", "sizing file not found"),
     ("check_layout_truncated.toml", "can't read the sizing file"),
-    ("check_layout_no_columns.toml", "[array] needs whole rows and columns"),
+    ("check_layout_no_columns.toml", "[array] needs odd whole rows and columns"),
 ])
 def test_unusable_sizing(block, capsys, case, reason):
     passed, out = judge(block, capsys, CASES / case)
     assert not passed and reason in out
+
+
+# GROUPED BLOCK
+
+BINARY = CASES / "sizing_binary.toml"
+BINARY_CELLS = ("dac6_binary_unit", "dac6_binary_dummy")
+GROUPS = block_input.read(BINARY).grouping.groups
+
+
+@pytest.fixture(scope="session")
+def binary(tmp_path_factory):
+    output = tmp_path_factory.mktemp("check_layout_binary")
+    subprocess.run([sys.executable, "-m", "huesteer", "layout", "--sizing", str(BINARY), "--output", str(output)],
+                   cwd=ROOT, check=True, capture_output=True)
+    return output
+
+
+def binary_unit(top, bit, index=0):
+    placed = [instance for instance in top.each_inst() if instance.cell.name in BINARY_CELLS]
+    xs = sorted({instance.bbox().left for instance in placed})
+    ys = sorted({instance.bbox().bottom for instance in placed})
+    row, column = GROUPS[bit][index]
+    return next(instance for instance in placed
+                if (ys.index(instance.bbox().bottom), xs.index(instance.bbox().left)) == (row + 1, column + 1))
+
+
+def test_clean_binary_block_passes(binary, capsys):
+    passed, out = judge(binary / "gds" / "dac6_binary.gds", capsys, BINARY)
+    assert passed, out
+    assert "63 units from their wiring of 6 inputs" in out and "36 dummies" in out
+    assert "largest group offset 0.00 nm" in out
+    assert "shield: pass, 69 switching nets" in out
+
+
+# Moving one unit of B[k] by m nm in x moves its group's centroid by m (1/2^k - 1/63) from the array centre, so
+# 5 nm passes for B[0] (4.92 nm) and 6 nm fails (5.90 nm), 10 nm passes for B[1] (4.84 nm) and 11 nm fails (5.33 nm).
+@pytest.mark.parametrize("bit, dx, offset", [
+    (0, 5, None),
+    (0, 6, "5.90"),
+    (0, -6, "5.90"),
+    (1, 10, None),
+    (1, 11, "5.33"),
+    (1, -11, "5.33"),
+])
+def test_binary_unit_moved_to_the_centroid_limit(binary, tmp_path, capsys, bit, dx, offset):
+    path = mutated(binary / "gds" / "dac6_binary.gds", tmp_path, lambda layout, top: move(binary_unit(top, bit), dx, 0))
+    passed, out = judge(path, capsys, BINARY)
+    assert passed == (offset is None), out
+    if offset is not None:
+        units = 2 ** bit
+        assert f"B[{bit}]: group centroid of {units} units is {offset} nm from the array centre" in out
+        assert sum("group centroid" in line for line in out.splitlines()) == 1
+
+
+@pytest.mark.parametrize("first, second, named", [(4, 6, "B[0]"), (1, 9, "B[1]")])
+def test_largest_group_offset_is_named_either_way(binary, tmp_path, capsys, first, second, named):
+    def change(layout, top):
+        units = binary_unit(top, 0), binary_unit(top, 1)
+        move(units[0], first, 0)
+        move(units[1], second, 0)
+
+    passed, out = judge(mutated(binary / "gds" / "dac6_binary.gds", tmp_path, change), capsys, BINARY)
+    assert passed, out
+    assert f"({named}), array centre" in out
+
+
+def track_into(layout, top, instance):
+    """The met4 track that ends inside the unit instance."""
+    tracks = db.Region(top.shapes(layout.layer(*METAL4))).merged()
+    box = instance.bbox()
+    found = [polygon.bbox() for polygon in tracks.each()
+             if box.contains(db.Point(polygon.bbox().center().x, polygon.bbox().top - 1))]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_group_one_unit_short(binary, tmp_path, capsys):
+    def change(layout, top):
+        track = track_into(layout, top, binary_unit(top, 3, 1))
+        cut(layout, top, METAL4, db.Box(track.left - 100, track.bottom + 600, track.right + 100, track.bottom + 605))
+
+    passed, out = judge(mutated(binary / "gds" / "dac6_binary.gds", tmp_path, change), capsys, BINARY)
+    assert not passed
+    assert "B[3]: its net gates 7 steering switches into IOUT, its weight is 8 units" in out
+    assert "62 units found in groups of 1, 2, 4, 7, 16, 32" in out
+
+
+def test_units_of_two_groups_swapped(binary, tmp_path, capsys):
+    """B[1] and B[2] trade one unit each: both groups keep their size and lose their centroid."""
+    block = block_input.read(BINARY)
+    groups = [list(group) for group in block.grouping.groups]
+    groups[1][0], groups[2][0] = groups[2][0], groups[1][0]
+    swapped = dataclasses.replace(block, grouping=dataclasses.replace(
+        block.grouping, groups=tuple(tuple(group) for group in groups)))
+    sizes = layout_input.read_sizing(BINARY)
+    folder = binary / "devices" / "dac6_binary"
+    devices = {role: layout_input.Device(size, folder / f"{size.name}.gds", f"dac6_binary_{size.name}")
+               for role, size in sizes.items()}
+    path, _ = array.write(devices, swapped, tmp_path)
+
+    passed, out = judge(path, capsys, BINARY)
+    assert not passed
+    assert "units: pass" in out and "centroid: FAIL" in out
+    assert "B[1]: group centroid of 2 units is" in out and "B[2]: group centroid of 4 units is" in out
+    assert "B[0]:" not in out and "B[3]:" not in out
+
+
+def test_swap_inside_a_group_passes(binary, tmp_path, capsys):
+    block = block_input.read(BINARY)
+    groups = [list(group) for group in block.grouping.groups]
+    groups[3][0], groups[3][5] = groups[3][5], groups[3][0]
+    swapped = dataclasses.replace(block, grouping=dataclasses.replace(
+        block.grouping, groups=tuple(tuple(group) for group in groups)))
+    sizes = layout_input.read_sizing(BINARY)
+    folder = binary / "devices" / "dac6_binary"
+    devices = {role: layout_input.Device(size, folder / f"{size.name}.gds", f"dac6_binary_{size.name}")
+               for role, size in sizes.items()}
+    path, _ = array.write(devices, swapped, tmp_path)
+    passed, out = judge(path, capsys, BINARY)
+    assert passed, out
+
+
+def test_binary_label_missing(binary, tmp_path, capsys):
+    def change(layout, top):
+        top.shapes(layout.layer(*LABEL4)).erase(labels(layout, top)["B[4]"])
+
+    passed, out = judge(mutated(binary / "gds" / "dac6_binary.gds", tmp_path, change), capsys, BINARY)
+    assert not passed and "no label for B[4] of the 6 inputs" in out
+
+
+def test_binary_label_past_the_inputs(binary, tmp_path, capsys):
+    def change(layout, top):
+        top.shapes(layout.layer(*LABEL4)).insert(db.Text("B[6]", labels(layout, top)["B[5]"].text_trans))
+
+    passed, out = judge(mutated(binary / "gds" / "dac6_binary.gds", tmp_path, change), capsys, BINARY)
+    assert not passed and "B[6] is not an input of the sizing's grouping" in out
+
+
+def test_binary_group_reached_twice(binary, tmp_path, capsys):
+    def change(layout, top):
+        found = labels(layout, top)
+        found["B[2]"].text_trans = found["B[1]"].text_trans
+
+    passed, out = judge(mutated(binary / "gds" / "dac6_binary.gds", tmp_path, change), capsys, BINARY)
+    assert not passed
+    assert "B[2]: its net gates 2 steering switches into IOUT, its weight is 4 units" in out
+    assert "B[2] reaches a unit of B[1] again" in out
+
+
+def test_binary_block_judged_as_unary(binary, capsys):
+    passed, out = judge(binary / "gds" / "dac6_binary.gds", capsys, PROVISIONAL)
+    assert not passed and "no T[k] labels on met4 in the top cell" in out
+
+
+def test_binary_missing_gds(binary, tmp_path, capsys):
+    passed, out = judge(tmp_path / "dac6_binary.gds", capsys, BINARY)
+    assert not passed and "GDS not found" in out
+
+
+def test_binary_garbled_gds(binary, tmp_path, capsys):
+    path = tmp_path / "dac6_binary.gds"
+    data = bytearray((binary / "gds" / "dac6_binary.gds").read_bytes())
+    data[2:4] = b"\xff\xff"
+    path.write_bytes(bytes(data[:len(data) // 2]))
+    passed, out = judge(path, capsys, BINARY)
+    assert not passed and "can't read the GDS" in out

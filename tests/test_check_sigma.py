@@ -7,12 +7,14 @@ import numpy as np
 import pytest
 import tomli_w
 
-from huesteer import InputError, check_sigma, check_spread, cli, mismatch, order, predict
+from huesteer import InputError, check_sigma, check_spread, cli, grouping, mismatch, order, predict
 from huesteer.fullscale import device_sigma
 from huesteer.models import Models
 from huesteer.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
+ROOT_LIMITS = {name: Path(__file__).parent.parent / "signoff" / f"{name}.limits.toml"
+               for name in ("dac6_unary", "dac6_binary")}
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 # gm/I_D of one finger and V_DS of M_cs, as the nominal decks give them for the proof block's unit
 POINTS = {"tt": (5.40, 0.46), "ss_cold": (6.05, 0.41), "ff_hot": (4.60, 0.55)}
@@ -40,7 +42,7 @@ def predicted(sizing, models):
     """Predicted unit sigma at tt from POINTS, and the unit_mismatch figure it gives."""
     array = predict.read_sizing(sizing)
     sigma = check_sigma.predictions(models, array, POINTS)["tt"]
-    return sigma, predict.simulate(array.order, array.rows, array.columns, sigma).unit_mismatch_pct
+    return sigma, predict.simulate(array.grouping, sigma).unit_mismatch_pct
 
 
 @pytest.fixture
@@ -188,7 +190,7 @@ def test_eight_copies_bias_the_own_monte_carlo(tmp_path):
     currents, _ = check_sigma.own_monte_carlo(sizing, tmp_path, units=8, decks=1)
     assert currents.shape == (1, 8)
     assert currents.mean() == pytest.approx(1e-6, rel=0.05)
-    netlist = (tmp_path / "netlist" / "remote_bias.spice").read_text()
+    netlist = (tmp_path / "netlist" / "dac6_unary_remote.spice").read_text()
     assert sum(1 for line in netlist.splitlines() if line.startswith("XMCS")) == 16
 
 
@@ -426,3 +428,279 @@ def test_garbled_finger_count_fails(tmp_path, fingers):
 def test_sample_without_an_lsb_fails():
     with pytest.raises(InputError, match="no positive LSB"):
         check_sigma.pooled_sigma([np.linspace(0, 63e-6, 64), np.full(64, 1e-9)])
+
+
+# GROUPED BLOCKS
+def grouped_sizing(path, architecture, unary_bits=None):
+    """The proof block's M_cs in a binary or segmented grouping, named after the block whose limits it takes."""
+    table = tomllib.loads((CASES / "sizing_provisional.toml").read_text())
+    table["device"]["cs"].update(w=0.42, fingers=2, l=4.27)
+    table["design"]["name"] = "dac6_binary" if architecture == "binary" else "dac6_segmented"
+    table["array"] = grouping.table(grouping.build(architecture, 6, unary_bits))
+    path.write_text(tomli_w.dumps(table))
+    return path
+
+
+@pytest.fixture(scope="module")
+def binary_sizing(tmp_path_factory):
+    return grouped_sizing(tmp_path_factory.mktemp("binary") / "sizing.toml", "binary")
+
+
+def write_group_run(root, block, sigmas, samples=30, seed=7):
+    """Sample folders whose group currents have exactly the given pooled unit sigma (%) at each corner."""
+    weights = np.array([block.weight(index) for index in range(len(block.inputs))], float)
+    across = np.sqrt(weights) / np.linalg.norm(np.sqrt(weights))
+    rng = np.random.default_rng(seed)
+    for corner, sigma in sigmas.items():
+        # errors of each sample are made orthogonal to sqrt(weights), so the sample's mean unit is exactly its gain
+        draws = rng.standard_normal((samples, len(weights)))
+        draws -= (draws @ across)[:, None] * across
+        draws /= math.sqrt(np.sum(draws ** 2) / (draws.size - samples))
+        for index, row in enumerate(draws, start=1):
+            gain = 1e-6 * (1 + 0.03 * rng.standard_normal())
+            currents = gain * (weights + sigma / 100 * np.sqrt(weights) * row)
+            codes = 2e-9 + block.codes() @ currents
+            folder = root / f"{corner}_sample_{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            text = "\n".join(f" {code:.10e}  {current:.10e} " for code, current in enumerate(codes))
+            (folder / check_spread.IOUT_FILE).write_text(text + "\n")
+    return root
+
+
+def test_group_steps_of_binary_and_segmented():
+    assert check_sigma.group_steps(grouping.build("binary", 6)) == [(1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (32, 0)]
+    segmented = grouping.build("segmented", 6, 3)
+    assert check_sigma.group_steps(segmented) == [(8, 0), (16, 8), (24, 16), (32, 24), (40, 32), (48, 40), (56, 48),
+                                                  (1, 0), (2, 0), (4, 0)]
+
+
+def test_pooled_group_sigma_by_hand():
+    # 3-bit binary, two samples; group currents 1.1, 1.9, 4.0 on a unit of 1, and 2.0, 4.2, 7.8 on a unit of 2
+    block = grouping.build("binary", 3)
+    sweeps = [block.codes() @ np.array(currents) + offset
+              for currents, offset in (([1.1, 1.9, 4.0], 0.0), ([2.0, 4.2, 7.8], 0.5))]
+    errors = [0.1, -0.1 / math.sqrt(2), 0.0, 0.0, 0.2 / (2 * math.sqrt(2)), -0.2 / (2 * 2)]
+    sigma, count = check_sigma.pooled_group_sigma(sweeps, block)
+    assert count == 6
+    assert sigma == pytest.approx(math.sqrt(sum(error ** 2 for error in errors) / 4))
+    assert sigma == pytest.approx(0.075)
+
+
+def test_segmented_group_currents_by_hand():
+    # 4 bits as 2 + 2: T[0] to T[2] of 4 units each, then B[0] and B[1]
+    block = grouping.build("segmented", 4, 2)
+    currents = np.array([4.4, 3.6, 4.0, 1.0, 2.0])
+    sweep = 0.3 + block.codes() @ currents
+    assert check_sigma.group_currents(sweep, block)[0] == pytest.approx(currents)
+    errors = [0.4 / 2, -0.4 / 2, 0.0, 0.0, 0.0]
+    sigma, count = check_sigma.pooled_group_sigma(sweep, block)
+    assert count == 5 and sigma == pytest.approx(math.sqrt(sum(error ** 2 for error in errors) / 4))
+
+
+@pytest.mark.parametrize("architecture, unary_bits, groups", [("binary", None, 6), ("segmented", 3, 10)])
+def test_grouped_sigma_of_independent_units(architecture, unary_bits, groups):
+    # 2,000 samples of independent units summed into their groups: no bias from the weights
+    block = grouping.build(architecture, 6, unary_bits)
+    rng = np.random.default_rng(13)
+    units = 1 + 0.025 * rng.standard_normal((2000, 63))
+    edges = np.cumsum([0] + [len(group) for group in block.groups])
+    currents = np.stack([units[:, start:end].sum(axis=1) for start, end in zip(edges, edges[1:])], axis=1)
+    sigma, count = check_sigma.pooled_group_sigma(currents @ block.codes().T, block)
+    assert count == 2000 * groups
+    assert sigma == pytest.approx(0.025, rel=0.02)
+
+
+def test_group_bound_follows_the_count():
+    # 30 samples of 6 groups, one degree of freedom lost a sample; 3 + 3 segmented has 10 groups
+    assert check_sigma.group_bound(30 * 5) == pytest.approx(3 / math.sqrt(300))
+    assert check_sigma.group_bound(30 * 5) == pytest.approx(0.173, abs=1e-3)
+    assert check_sigma.group_bound(30 * 9) == pytest.approx(0.129, abs=1e-3)
+    with pytest.raises(InputError):
+        check_sigma.group_bound(1)
+
+
+def test_sample_of_another_width_fails():
+    with pytest.raises(InputError, match="holds 64 codes, not the 8"):
+        check_sigma.group_currents(np.linspace(0, 63e-6, 64), grouping.build("binary", 3))
+
+
+def test_grouped_sample_without_current_fails():
+    with pytest.raises(InputError, match="no positive unit current"):
+        check_sigma.pooled_group_sigma(np.full(64, 1e-9), grouping.build("binary", 6))
+
+
+def grouped_case(tmp_path, models, sizing, ratios, seed=7):
+    array = predict.read_sizing(sizing)
+    sigmas = check_sigma.predictions(models, array, POINTS)
+    measured = {name: 100 * value * ratios.get(name, 1.0) for name, value in sigmas.items()}
+    return write_group_run(tmp_path / "linearity", array.grouping, measured, seed=seed)
+
+
+def test_grouped_run_reads_every_corner(tmp_path):
+    block = grouping.build("binary", 6)
+    root = write_group_run(tmp_path / "linearity", block, {"tt": 2.37, "ss_cold": 2.80, "ff_hot": 1.96})
+    found = check_sigma.pooled_run(root, ROOT_LIMITS["dac6_binary"], block)
+    assert list(found) == CORNERS
+    for corner, value in {"tt": 2.37, "ss_cold": 2.80, "ff_hot": 1.96}.items():
+        assert found[corner] == (pytest.approx(value / 100, rel=1e-6), 180)
+
+
+BOUND = 3 / math.sqrt(2 * 30 * 5)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("ratio, passed", [(1 + BOUND - 0.001, True), (1 + BOUND + 0.001, False),
+                                           (1 - BOUND + 0.001, True), (1 - BOUND - 0.001, False)])
+def test_main_judges_the_grouped_sigma(monkeypatch, known_points, binary_sizing, models, tmp_path, corner, ratio,
+                                       passed, capsys):
+    sigma = check_sigma.predictions(models, predict.read_sizing(binary_sizing), POINTS)["tt"]
+    monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(sigma))
+    folder = grouped_case(tmp_path, models, binary_sizing, {corner: ratio})
+    assert check_sigma.main(binary_sizing, None, tmp_path, models=models, folder=folder) is passed
+    out = capsys.readouterr().out
+    assert f"worst corner {corner}" in out
+    assert all(f"pooled group currents at {name} (180 groups, 150 degrees of freedom)" in out for name in CORNERS)
+    assert f"limits {1 - BOUND:.3f} to {1 + BOUND:.3f}" in out and "code steps" not in out
+
+
+def test_main_judges_a_segmented_block(monkeypatch, known_points, models, tmp_path, capsys):
+    # 3 + 3 segmented: 10 groups a sample, 270 degrees of freedom, a bound of 3 / sqrt(540)
+    sizing = grouped_sizing(tmp_path / "sizing.toml", "segmented", 3)
+    sigma = check_sigma.predictions(models, predict.read_sizing(sizing), POINTS)["tt"]
+    monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(sigma))
+    bound = 3 / math.sqrt(540)
+    for ratio, passed in ((1 + bound - 0.001, True), (1 + bound + 0.001, False)):
+        folder = grouped_case(tmp_path / f"{ratio:.4f}", models, sizing, {"ss_cold": ratio})
+        assert check_sigma.main(sizing, None, tmp_path, models=models, folder=folder) is passed
+        out = capsys.readouterr().out
+        assert "pooled group currents at ss_cold (300 groups, 270 degrees of freedom)" in out
+        assert f"limits {1 - bound:.3f} to {1 + bound:.3f}" in out
+
+
+@pytest.mark.parametrize("ratios, worst", [
+    ({"tt": 1.12, "ss_cold": 0.91}, "tt"), ({"tt": 0.91, "ss_cold": 1.12}, "ss_cold"),
+    ({"tt": 0.88, "ff_hot": 1.10}, "tt"), ({"tt": 1.10, "ff_hot": 0.88}, "ff_hot"),
+])
+def test_grouped_worst_corner_in_both_orders(monkeypatch, known_points, binary_sizing, models, tmp_path, ratios, worst,
+                                             capsys):
+    sigma = check_sigma.predictions(models, predict.read_sizing(binary_sizing), POINTS)["tt"]
+    monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(sigma))
+    folder = grouped_case(tmp_path, models, binary_sizing, ratios)
+    assert check_sigma.main(binary_sizing, None, tmp_path, models=models, folder=folder) is True
+    assert f"worst corner {worst}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("file", "can't read the sweep"),
+    ("truncated", "holds 40 rows"),
+    ("garbled", "line 33 is not two numbers"),
+    ("binary", "can't read the sweep"),
+])
+def test_main_fails_on_a_damaged_grouped_run(monkeypatch, known_points, binary_sizing, models, tmp_path, damage,
+                                             message, capsys):
+    sigma = check_sigma.predictions(models, predict.read_sizing(binary_sizing), POINTS)["tt"]
+    monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(sigma))
+    folder = grouped_case(tmp_path, models, binary_sizing, {})
+    sweep = folder / "ss_cold_sample_4" / check_spread.IOUT_FILE
+    if damage == "file":
+        sweep.unlink()
+    elif damage == "truncated":
+        sweep.write_text("".join(sweep.read_text().splitlines(keepends=True)[:40]))
+    elif damage == "garbled":
+        lines = sweep.read_text().splitlines(keepends=True)
+        lines[32] = " 3.2000000000e+01  -nan(ind) \n"
+        sweep.write_text("".join(lines))
+    else:
+        sweep.write_bytes(b"\xff\xfe\x00garbage")
+    assert check_sigma.main(binary_sizing, None, tmp_path, models=models, folder=folder) is False
+    out = capsys.readouterr().out
+    assert "pooled unit sigma can't be compared" in out and message in out
+
+
+def test_grouped_block_without_limits_fails(monkeypatch, known_points, models, tmp_path, capsys):
+    sizing = grouped_sizing(tmp_path / "sizing.toml", "binary")
+    table = tomllib.loads(sizing.read_text())
+    table["design"]["name"] = "nokit_block"
+    sizing.write_text(tomli_w.dumps(table))
+    monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(0.024))
+    folder = write_group_run(tmp_path / "linearity", grouping.build("binary", 6), {"tt": 2.4})
+    assert check_sigma.main(sizing, None, tmp_path, models=models, folder=folder) is False
+    assert "no limits for block nokit_block" in capsys.readouterr().out
+
+
+# REPORT OF A GROUPED BLOCK
+def test_binary_report_figure_is_the_unit_of_bit_zero(models, binary_sizing):
+    # code 1 minus code 0 turns on the one unit of B[0]; code 32 minus 31 would swing sqrt(63) units
+    array = predict.read_sizing(binary_sizing)
+    sigma = check_sigma.predictions(models, array, POINTS)["tt"]
+    assert array.grouping.unit_code == 1
+    assert predict.simulate(array.grouping, sigma).unit_mismatch_pct == pytest.approx(100 * sigma, rel=0.03)
+
+
+@pytest.mark.parametrize("scale, passed", [(1.45, True), (1.55, False), (1 / 1.45, True), (1 / 1.55, False),
+                                           (math.sqrt(63), False)])
+def test_main_judges_a_binary_report(monkeypatch, known_points, binary_sizing, models, tmp_path, scale, passed, capsys):
+    array = predict.read_sizing(binary_sizing)
+    sigma = check_sigma.predictions(models, array, POINTS)["tt"]
+    monkeypatch.setattr(check_sigma, "own_monte_carlo", fake_monte_carlo(sigma))
+    expected = predict.simulate(array.grouping, sigma).unit_mismatch_pct
+    report = report_with(tmp_path, round(expected * scale, 6))
+    assert check_sigma.main(binary_sizing, report, tmp_path, models=models) is passed
+    assert "sign-off spec.unit_mismatch (code 1 minus code 0)" in capsys.readouterr().out
+
+
+# DNL AND INL AGAINST THE PREDICTION
+def test_sample_linearity_by_hand():
+    # one sample of four codes: LSB 1, steps 1.2, 0.8, 1.0, code 1 sits 0.2 high
+    dnl, inl = check_sigma.sample_linearity([[0.0, 1.2, 2.0, 3.0]])
+    assert dnl[0] == pytest.approx(0.2) and inl[0] == pytest.approx(0.2)
+
+
+def test_sample_linearity_is_the_statistic_of_predict():
+    # the draws of predict.simulate, turned into code currents through the order, give its own figures
+    unary = grouping.unary(order.switching_order(), order.ROWS, order.COLUMNS)
+    rng = np.random.default_rng(4)
+    cells = 1 + 0.02 * rng.standard_normal((200, order.ROWS, order.COLUMNS))
+    places = np.array(order.switching_order())
+    steps = cells[:, places[:, 0], places[:, 1]]
+    sweeps = np.concatenate([np.zeros((200, 1)), np.cumsum(steps, axis=1)], axis=1)
+    dnl, inl = check_sigma.sample_linearity(sweeps)
+    found = predict.simulate(unary, 0.02, draws=200, seed=4)
+    assert predict.three_sigma(dnl) == pytest.approx(found.dnl_3sigma, rel=1e-9)
+    assert predict.three_sigma(inl) == pytest.approx(found.inl_3sigma, rel=1e-9)
+
+
+def test_flat_sample_fails():
+    with pytest.raises(InputError, match="no positive LSB"):
+        check_sigma.sample_linearity([[1.0, 1.0, 1.0]])
+
+
+def scaled_run(root, sigma, scale):
+    """A unary run whose code currents give exactly the statistic of predict at sigma, times scale in error."""
+    rng = np.random.default_rng(9)
+    for corner in CORNERS:
+        steps = 1 + scale * sigma * rng.standard_normal((30, 63))
+        for index, row in enumerate(steps, start=1):
+            folder = root / f"{corner}_sample_{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            currents = 1e-6 * np.concatenate([[0.0], np.cumsum(row)])
+            text = "\n".join(f" {code:.10e}  {current:.10e} " for code, current in enumerate(currents))
+            (folder / check_spread.IOUT_FILE).write_text(text + "\n")
+    return root
+
+
+@pytest.mark.parametrize("scale, passed", [(1.0, True), (2.0, False), (0.5, False)])
+def test_linearity_run_catches_a_factor_of_two(tmp_path, scale, passed):
+    unary = grouping.unary(order.switching_order(), order.ROWS, order.COLUMNS)
+    root = scaled_run(tmp_path / "linearity", 0.025, scale)
+    found = check_sigma.linearity_run(root, check_sigma.limits_of("dac6_unary"), unary,
+                                      {corner: 0.025 for corner in CORNERS})
+    assert len(found) == 6 and all(comparison.unit == "LSB" for comparison in found)
+    assert all(comparison.passed for comparison in found) is passed
+
+
+def test_linearity_run_without_a_prediction_fails(tmp_path):
+    unary = grouping.unary(order.switching_order(), order.ROWS, order.COLUMNS)
+    root = scaled_run(tmp_path / "linearity", 0.025, 1.0)
+    with pytest.raises(InputError, match="no prediction at ss_cold"):
+        check_sigma.linearity_run(root, check_sigma.limits_of("dac6_unary"), unary, {"tt": 0.025, "ff_hot": 0.025})

@@ -182,3 +182,43 @@ def test_monte_carlo_mean_of_nothing_fails():
     proof = design.load(ROOT / "designs" / "dac6_unary.toml")
     with pytest.raises(InputError):
         check_spread.check_mean(np.array([]), proof, "tt")
+
+
+# A GROUPED BLOCK'S RUN
+
+def write_binary_run(root, sigma, samples=30, seed=9):
+    """Binary sample folders, whose codes step by bit weights and drop at 31 to 32, with a given full-scale sigma."""
+    from huesteer import grouping
+    block = grouping.build("binary", 6)
+    rng = np.random.default_rng(seed)
+    draws = rng.standard_normal(samples)
+    draws = (draws - draws.mean()) / draws.std(ddof=1)
+    for index, value in enumerate(draws, start=1):
+        # B[5] is 4% short, so code 32 is below code 31
+        weights = np.array([1.0, 2.0, 4.0, 8.0, 16.0, 32.0 * 0.96])
+        currents = 63e-6 * (1 + sigma / 100 * value) * weights / weights.sum()
+        codes = block.codes() @ currents
+        folder = root / f"tt_sample_{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        text = "\n".join(f" {code:.10e}  {current:.10e} " for code, current in enumerate(codes))
+        (folder / check_spread.IOUT_FILE).write_text(text + "\n")
+    return root
+
+
+def test_binary_run_reads_unchanged(tmp_path):
+    root = write_binary_run(tmp_path / "linearity", 4.4)
+    sweep = check_spread.read_sweep(root / "tt_sample_1")
+    assert sweep[32] < sweep[31]
+    assert check_spread.read_full_scale(root / "tt_sample_1") == pytest.approx(sweep[63])
+    measured = check_spread.collect(root, ["tt"], 30)
+    rows, worst = check_spread.compare(measured, {"tt": 4.0}, 30)
+    assert rows[0][1] == pytest.approx(63e-6) and rows[0][4] == pytest.approx(1.1) and rows[0][5] and worst == "tt"
+
+
+def test_block_settings_come_from_its_own_configuration(tmp_path):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text('[design]\nname = "no_such_block"\n')
+    with pytest.raises(InputError, match="no sign-off configuration signoff/no_such_block.toml"):
+        check_spread.check_run(sizing, tmp_path)
+    assert check_spread.row_settings(ROOT / "signoff" / "dac6_binary.toml") == \
+        check_spread.row_settings(ROOT / "signoff" / "dac6_unary.toml") == (30, ["tt", "ss_cold", "ff_hot"])

@@ -16,22 +16,22 @@ OXIDE = 3.9
 # LARGEST AND TOTAL, EITHER ORDER
 
 @pytest.mark.parametrize("case, ibn, ibc", [
-    ("coupling_first_largest.spice", "0.760 fF from the switching nets (0.750 fF from T[k], 0.010 fF from *_tb), "
+    ("coupling_first_largest.spice", "0.760 fF from the switching nets (0.750 fF from the inputs, 0.010 fF from the complements), "
                                      "largest 0.500 fF from T[0]",
-     "0.750 fF from the switching nets (0.400 fF from T[k], 0.350 fF from *_tb), largest 0.400 fF from T[0]"),
-    ("coupling_second_largest.spice", "0.820 fF from the switching nets (0.810 fF from T[k], 0.010 fF from *_tb), "
+     "0.750 fF from the switching nets (0.400 fF from the inputs, 0.350 fF from the complements), largest 0.400 fF from T[0]"),
+    ("coupling_second_largest.spice", "0.820 fF from the switching nets (0.810 fF from the inputs, 0.010 fF from the complements), "
                                       "largest 0.510 fF from T[1]",
-     "0.850 fF from the switching nets (0.400 fF from T[k], 0.450 fF from *_tb), largest 0.450 fF from xu1_tb"),
+     "0.850 fF from the switching nets (0.400 fF from the inputs, 0.450 fF from the complements), largest 0.450 fF from xu1_tb"),
 ])
 def test_largest_is_named_in_either_order(capsys, case, ibn, ibc):
     assert cli.main(["coupling", str(CASES / case)]) == 0
     out = capsys.readouterr().out
-    assert "2 T[k] nets and 2 *_tb nets" in out
+    assert "2 input nets and 2 complement nets" in out
     assert f"IBN: {ibn}" in out and f"IBC: {ibc}" in out
 
 
 def test_capacitors_in_either_direction_are_summed():
-    found, switching = coupling.couplings(CASES / "coupling_first_largest.spice")
+    found, switching, _ = coupling.couplings(CASES / "coupling_first_largest.spice")
     assert switching == ["T[0]", "T[1]", "xu0_tb", "xu1_tb"]
     assert found["IBN"]["T[0]"] == pytest.approx(0.5e-15)
     assert found["IBC"]["T[1]"] == 0.0
@@ -59,7 +59,7 @@ def test_capacitance_that_is_no_number(text):
     ("coupling_short_line.spice", "coupling_short_line.spice:4: a capacitor needs two nets and a value"),
     ("coupling_no_ibc.spice", "no net IBC"),
     ("coupling_no_parasitics.spice", "no capacitor on IBN"),
-    ("coupling_no_switching.spice", "no T[k] or *_tb net"),
+    ("coupling_no_switching.spice", "no T[k], B[k] or complement net"),
 ])
 def test_unusable_netlist_fails(capsys, case, reason):
     assert cli.main(["coupling", str(CASES / case)]) == 1
@@ -100,6 +100,21 @@ def test_one_crossing_against_a_hand_estimate(tmp_path):
                                           "ext2spice cthresh 0\next2spice -o crossing.spice\nquit -noprompt\n")
     subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"], cwd=tmp_path,
                    stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
-    pairs, _, _ = coupling.read(tmp_path / "crossing.spice")
+    pairs, _, _, _ = coupling.read(tmp_path / "crossing.spice")
     extracted = pairs[frozenset(("IBN", "T[0]"))] * 1e18
     assert 0.75 < extracted / estimate < 1.33, f"extracted {extracted:.1f} aF, estimate {estimate:.1f} aF"
+
+
+def test_binary_inputs_and_complements_found_from_the_switches(tmp_path):
+    # complements named after their place, found as the gates of the switches into IOUTB
+    path = tmp_path / "binary.spice"
+    path.write_text(
+        ".subckt dac B[0] B[1] IBN IBC IOUT IOUTB VDD VSS\n"
+        "X1 IOUTB net_1_2 tail1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=0.5\n"
+        "X2 net_3_4 IOUTB tail2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=0.5\n"
+        "C1 B[0] IBC 0.2f\nC2 net_1_2 IBC 0.3f\nC3 B[1] IBN 0.1f\nC4 IBN VSS 1f\nC5 IBC VSS 1f\n"
+        "C6 IOUTB IBC 0.7f\n.ends\n")
+    found, switching, complements = coupling.couplings(path)
+    assert complements == {"net_1_2"}
+    assert sorted(switching) == ["B[0]", "B[1]", "net_1_2"]
+    assert found["IBC"]["B[0]"] == pytest.approx(0.2e-15) and found["IBC"]["net_1_2"] == pytest.approx(0.3e-15)

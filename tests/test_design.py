@@ -54,9 +54,8 @@ def test_supply_at_rating_passes():
     ("compliance", "min", 2.6, "must be below max"),
     ("supply", "min", 3.7, "must be below max"),
     (None, "bits", 6.5, "not a whole number"),
-    (None, "bits", 9, "above 8"),
-    (None, "bits", 5, r"bits = 5, but the array is drawn only as a 9 by 7 grid of 63 units \(bits = 6\)"),
-    (None, "bits", 7, r"bits = 7, but the array is drawn only as a 9 by 7 grid"),
+    (None, "bits", 9, "bits = 9 is above the largest built size = 8"),
+    (None, "bits", 2, "bits = 2 is below the smallest built size = 3"),
     (None, "iref", 4.5e-6, "iref = 4.5e-06 A is not a whole number of lsb_current"),
     (None, "iref", 17e-6, "needs 17 input units, more than 16"),
     (None, "lsb_current", -1e-6, "below"),
@@ -115,9 +114,79 @@ def test_iref_of_sixteen_units_passes():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("design_bits_five.toml", "bits = 5, but the array is drawn only as a 9 by 7 grid"),
+    ("design_bits_nine.toml", "bits = 9 is above the largest built size = 8"),
     ("design_over_supply.toml", r"max = 3.8 is above supply.min = 3.0"),
 ])
 def test_refused_cases_fail(name, message):
     with pytest.raises(InputError, match=message):
         design.load(CASES / name)
+
+
+# ARCHITECTURE
+def test_binary_block_loads():
+    block = design.load(ROOT / "designs" / "dac6_binary.toml")
+    assert block.architecture == "binary" and block.grouping.inputs == tuple(f"B[{bit}]" for bit in range(6))
+    assert block.cells["unit"] == "dac6_binary_unit" and block.cells["tree"] == "dac6_binary_tree"
+
+
+def test_segmented_block_loads():
+    block = design.load(ROOT / "designs" / "dac6_segmented.toml")
+    assert block.architecture == "segmented" and block.unary_bits == 3 and block.remote_copies == 26
+    assert block.grouping.inputs == tuple(f"T[{j}]" for j in range(7)) + tuple(f"B[{k}]" for k in range(3))
+    assert block.cells["array"] == "dac6_segmented" and block.cells["remote"] == "dac6_segmented_remote"
+
+
+def test_unknown_architecture_fails():
+    table = proof_table()
+    table["architecture"] = "ladder"
+    with pytest.raises(InputError, match="architecture = 'ladder' is none of unary, binary, segmented"):
+        design.parse(table)
+
+
+def test_unary_bits_outside_a_segmented_block_fails():
+    table = proof_table()
+    table["unary_bits"] = 3
+    with pytest.raises(InputError, match="unary_bits is for a segmented block, this one is unary"):
+        design.parse(table)
+
+
+@pytest.mark.parametrize("bits", [3, 8])
+@pytest.mark.parametrize("architecture", ["unary", "binary", "segmented"])
+def test_every_architecture_takes_the_end_sizes(architecture, bits):
+    table = dict(proof_table(), architecture=architecture, bits=bits)
+    if architecture == "segmented":
+        table["unary_bits"] = bits - 1
+    found = design.parse(table)
+    assert found.units == 2 ** bits - 1 and found.grouping.bits == bits
+
+
+@pytest.mark.parametrize("architecture", ["unary", "binary", "segmented"])
+def test_every_architecture_refuses_sizes_past_the_ends(architecture):
+    table = dict(proof_table(), architecture=architecture)
+    if architecture == "segmented":
+        table["unary_bits"] = 1
+    for value, message in ((2, "below the smallest built size = 3"), (9, "above the largest built size = 8")):
+        with pytest.raises(InputError, match=rf"bits = {value} is {message}"):
+            design.parse(dict(table, bits=value))
+
+
+@pytest.mark.parametrize("bits", [3, 6, 8])
+@pytest.mark.parametrize("unary_bits, message", [("bits", "above bits - 1 = {high}"), (0, "below 1")])
+def test_segmented_unary_bits_must_fit(bits, unary_bits, message):
+    value = bits if unary_bits == "bits" else unary_bits
+    table = dict(proof_table(), architecture="segmented", bits=bits, unary_bits=value)
+    with pytest.raises(InputError, match=rf"unary_bits = {value} is " + message.format(high=bits - 1)):
+        design.parse(table)
+
+
+@pytest.mark.parametrize("bits", [3, 6, 8])
+def test_segmented_unary_bits_at_the_ends_pass(bits):
+    for value in (1, bits - 1):
+        found = design.parse(dict(proof_table(), architecture="segmented", bits=bits, unary_bits=value))
+        assert found.grouping.segments == 2 ** value - 1
+
+
+def test_segmented_without_unary_bits_fails():
+    table = dict(proof_table(), architecture="segmented")
+    with pytest.raises(InputError, match="unary_bits is missing"):
+        design.parse(table)

@@ -212,3 +212,15 @@ def test_plots_are_drawn_from_the_committed_models(tmp_path):
     written = fit.plot_dc(fit.MODELS, tmp_path)
     assert [path.name for path in written] == ["fit_dc_gds.png", "fit_dc_vth.png", "fit_dc_gmid.png"]
     assert all(path.stat().st_size > 5000 for path in written)
+
+
+
+@pytest.mark.parametrize("module, other", [("fit", "mismatch"), ("mismatch", "fit")])
+def test_fit_and_mismatch_import_apart(module, other):
+    # imports inside functions count too
+    import ast
+    tree = ast.parse((Path(fit.__file__).parent / f"{module}.py").read_text())
+    names = [alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names]
+    names += [f"{node.module}.{alias.name}" for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)
+              for alias in node.names]
+    assert names and not [name for name in names if f"huesteer.{other}" in name]

@@ -121,6 +121,22 @@ def test_pick_fails_just_past_what_the_lengths_allow():
                        aim=floor - 0.01)
 
 
+class SwappedModels(FlatModels):
+    GM = {"nfet": {"tt": 9.6, "ss_cold": 8.0, "ff_hot": 6.5}, "pfet": FlatModels.GM["pfet"]}
+
+
+@pytest.mark.parametrize("models, worst", [(FlatModels(), "ss_cold"), (SwappedModels(), "tt")])
+def test_refusal_gives_the_floor_of_the_units_and_copies(models, worst):
+    # 9.6 / V x 11.8 mV um / sqrt(2) / sqrt(0.84 x 4.27 um2) = 4.23%, and with 7 units and 32 copies
+    # 3 x 4.23% x sqrt(1/32 + 1/7) + 0.5% = 5.79% at the corner of the larger gm/I_D
+    unit = fullscale.device_sigma(TABLE, "nfet", 9.6, CS.w, CS.l)
+    floor = 300 * unit * math.sqrt(1 / 32 + 1 / 7) + fullscale.MEAN_ALLOWANCE_PCT
+    assert (100 * unit, floor) == (pytest.approx(4.23, abs=0.005), pytest.approx(5.79, abs=0.005))
+    with pytest.raises(InputError, match=rf"the 7 units and 32 remote copies alone give {floor:.2f}% at {worst}, "
+                                         rf"unit sigma {100 * unit:.2f}%"):
+        fullscale.pick(models, TABLE, BASE, CURRENTS, CASCODES, 1e-6, 7, LENGTHS, aim=3.5)
+
+
 def test_pick_meets_a_wide_aim_with_the_smallest_tree():
     choice = fullscale.pick(FlatModels(), TABLE, BASE, CURRENTS, CASCODES, 1e-6, 63, LENGTHS, aim=30.0)
     assert (choice.n, choice.p, choice.counts.copies, choice.counts.diode) == (BASE["n"], BASE["p"], 2, 1)
@@ -158,3 +174,69 @@ def test_with_copies_keeps_the_tree_and_widens_the_spread():
     for corner in fullscale.CORNERS:
         assert two.spreads[corner].sigma_pct > choice.spreads[corner].sigma_pct
         assert two.spreads[corner].terms["nmos_split"] == pytest.approx(choice.spreads[corner].terms["nmos_split"])
+
+
+# UNIT LIMIT
+
+def test_unit_budget_by_hand():
+    # 1% of sigma in all within 3.5% at a 0.5% mean, 0.6% of it from the tree, 7 units and 32 copies
+    assert fullscale.unit_budget(0.006, 32, 7) == pytest.approx(0.008 / math.sqrt(1 / 32 + 1 / 7))
+
+
+@pytest.mark.parametrize("tree_sigma, mean", [(0.0101, 0.5), (0.0, 3.6)])
+def test_unit_budget_is_nothing_past_the_aim(tree_sigma, mean):
+    assert fullscale.unit_budget(tree_sigma, 32, 7, mean) == 0.0
+
+
+def scaled_cs(limits, ratio):
+    """M_cs whose unit sigma over the limit is ratio at the corner nearest its limit, L and W scaled together."""
+    worst = max(fullscale.device_sigma(TABLE, "nfet", FlatModels.GM["nfet"][corner], CS.w, CS.l) / limits[corner]
+                for corner in fullscale.CORNERS)
+    factor = worst / ratio
+    return Device("nfet", CS.w * factor, CS.l * factor)
+
+
+@pytest.mark.parametrize("ratio", [1 - 1e-4, 1 + 1e-4])
+def test_pick_holds_the_aim_just_inside_the_unit_limit_and_refuses_just_past(ratio):
+    limits = fullscale.unit_limit(FlatModels(), TABLE, BASE, CURRENTS, 1e-6, 7, LENGTHS, aim=AIM)
+    base = dict(BASE, cs=scaled_cs(limits, ratio))
+    if ratio > 1:
+        with pytest.raises(InputError, match=rf"no N up to 32 .* within {AIM}% at every corner"):
+            fullscale.pick(FlatModels(), TABLE, base, CURRENTS, CASCODES, 1e-6, 7, LENGTHS, aim=AIM)
+        return
+    choice = fullscale.pick(FlatModels(), TABLE, base, CURRENTS, CASCODES, 1e-6, 7, LENGTHS, aim=AIM)
+    assert (choice.counts.copies, choice.counts.diode) == (32, max(fullscale.DIODE_UNITS))
+    assert max(value.spread_pct for value in choice.spreads.values()) <= AIM
+
+
+def test_unit_limit_falls_with_fewer_copies():
+    many = fullscale.unit_limit(FlatModels(), TABLE, BASE, CURRENTS, 1e-6, 7, LENGTHS, aim=AIM)
+    few = fullscale.unit_limit(FlatModels(), TABLE, BASE, CURRENTS, 1e-6, 7, LENGTHS, aim=AIM, copies_max=8)
+    assert all(few[corner] < many[corner] for corner in fullscale.CORNERS)
+
+
+def tree_floor():
+    """|mean| + 3 sigma of the largest tree with no unit mismatch, at its worst corner."""
+    rungs = {role: fullscale.ladder(BASE[role].kind, BASE[role].w, fullscale.WIDTH_STEP, LENGTHS[role])[-1]
+             for role in ("n", "p")}
+    counts = fullscale.Counts(input=4, main=8, diode=4, ibn=16, ibc=1, copies=32, units=7)
+    return max(fullscale.MEAN_ALLOWANCE_PCT + 300 * fullscale.rss(fullscale.terms(
+        fullscale.device_sigma(TABLE, "nfet", FlatModels.GM["nfet"][corner], rungs["n"].w, rungs["n"].l),
+        fullscale.device_sigma(TABLE, "pfet", FlatModels.GM["pfet"][corner], rungs["p"].w, rungs["p"].l), 0.0,
+        counts)) for corner in fullscale.CORNERS)
+
+
+def test_unit_limit_of_a_tree_just_past_the_aim_fails():
+    floor = tree_floor()
+    with pytest.raises(InputError, match=rf"the bias tree alone, .* gives {floor:.2f}% .* at ss_cold, past the"):
+        fullscale.unit_limit(FlatModels(), TABLE, BASE, CURRENTS, 1e-6, 7, LENGTHS, aim=floor - 0.001)
+
+
+def test_unit_limit_of_a_tree_just_inside_the_aim_is_small():
+    limits = fullscale.unit_limit(FlatModels(), TABLE, BASE, CURRENTS, 1e-6, 7, LENGTHS, aim=tree_floor() + 0.001)
+    assert 0 < limits["ss_cold"] < 0.001
+
+
+def test_unit_limit_without_a_whole_pmos_unit_of_copies_fails():
+    with pytest.raises(InputError, match="no N up to 1"):
+        fullscale.unit_limit(FlatModels(), TABLE, BASE, CURRENTS, 1e-6, 7, LENGTHS, aim=AIM, copies_max=1)

@@ -5,12 +5,12 @@ import klayout.db as db
 import pytest
 import tomli_w
 
-from huesteer import InputError, layout
+from huesteer import InputError, array, layout
 
 CASES = Path(__file__).parent / "cases"
 PORTS = {
-    "unit_cell": "T VBN VBC IOUT IOUTB VDD VSS".split(),
-    "remote_bias": "IBN IBC VSS".split(),
+    "dac6_unary_unit": "T VBN VBC IOUT IOUTB VDD VSS".split(),
+    "dac6_unary_remote": "IBN IBC VSS".split(),
 }
 METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
 
@@ -18,7 +18,7 @@ METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     output = tmp_path_factory.mktemp("layout")
-    layout.build(CASES / "sizing_provisional.toml", output)
+    array.build(CASES / "sizing_provisional.toml", output)
     return output
 
 
@@ -47,7 +47,7 @@ def test_every_port_is_labelled_on_its_metal(built, cell):
 
 
 def test_devices_drawn_once(built):
-    drawn = sorted(path.name for path in (built / "devices").glob("*.gds"))
+    drawn = sorted(path.name for path in (built / "devices" / "dac6_unary").glob("*.gds"))
     assert len(drawn) == 6
     assert "nfet_g5v0d10v5_w0p42_l4.gds" in drawn
 
@@ -62,7 +62,7 @@ def test_devices_drawn_once(built):
 ])
 def test_unusable_sizing_fails(tmp_path, case, reason):
     with pytest.raises(InputError, match=reason):
-        layout.build(CASES / case, tmp_path)
+        array.build(CASES / case, tmp_path)
 
 
 @pytest.mark.parametrize("section, key, value, reason", [
@@ -75,14 +75,14 @@ def test_unusable_structure_fails_before_drawing(tmp_path, section, key, value, 
     path = tmp_path / "sizing.toml"
     path.write_text(tomli_w.dumps(table))
     with pytest.raises(InputError, match=reason):
-        layout.build(path, tmp_path / "out")
+        array.build(path, tmp_path / "out")
     assert not (tmp_path / "out").exists()
 
 
 def test_magic_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(layout.LayoutError, match="magic not found"):
-        layout.build(CASES / "sizing_provisional.toml", tmp_path)
+        array.build(CASES / "sizing_provisional.toml", tmp_path)
 
 
 def test_magic_failure_shows_log(tmp_path, monkeypatch):
@@ -93,4 +93,4 @@ def test_magic_failure_shows_log(tmp_path, monkeypatch):
     stand_in.chmod(0o755)
     monkeypatch.setenv("PATH", str(tools))
     with pytest.raises(layout.LayoutError, match="(?s)exit 3.*generator stopped"):
-        layout.build(CASES / "sizing_provisional.toml", tmp_path / "out")
+        array.build(CASES / "sizing_provisional.toml", tmp_path / "out")

@@ -274,3 +274,13 @@ def test_sizer_grows_m_cs_for_a_tight_target(models):
     assert plan.prediction["target_sigma"] == target.target_sigma
     table = size.sizing_table(plan, CASES / "mismatch_design_tight.toml")
     assert table["prediction"]["unit_sigma"] == pytest.approx(plan.prediction["unit_sigma"], rel=1e-4)
+
+
+@pytest.mark.parametrize("shorter", [True, False])
+def test_grow_up_to_exactly_the_longest_length(models, shorter):
+    width, length, sigma = mismatch.grow(models, "tt", 0.84, 4.27, 1e-6, 0.02)
+    if shorter:
+        with pytest.raises(InputError, match="longer than"):
+            mismatch.grow(models, "tt", 0.84, 4.27, 1e-6, 0.02, l_max=round(length - 0.01, 2))
+    else:
+        assert mismatch.grow(models, "tt", 0.84, 4.27, 1e-6, 0.02, l_max=length) == (width, length, sigma)

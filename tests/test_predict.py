@@ -6,13 +6,14 @@ import numpy as np
 import pytest
 import tomli_w
 
-from huesteer import InputError, cli, mismatch, order, predict
+from huesteer import InputError, cli, grouping, mismatch, order, predict, size
 from huesteer.models import Models
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 UNITS = order.ROWS * order.COLUMNS
 ORDER = order.switching_order()
+UNARY = grouping.unary(ORDER, order.ROWS, order.COLUMNS)
 
 
 @pytest.fixture(scope="module")
@@ -40,7 +41,7 @@ def row_major():
 def test_largest_inl_against_the_brownian_bridge():
     # E[max |B|] of a bridge over N units of sigma s is sqrt(pi/2) ln 2 s sqrt(N); 63 steps read a little lower
     sigma = 0.02
-    found = predict.simulate(ORDER, order.ROWS, order.COLUMNS, sigma)
+    found = predict.simulate(UNARY, sigma)
     closed = math.sqrt(math.pi / 2) * math.log(2) * sigma * math.sqrt(UNITS)
     assert found.inl.mean() == pytest.approx(closed, rel=0.12)
 
@@ -51,12 +52,12 @@ def test_largest_dnl_against_the_largest_of_n_normals():
     x = np.linspace(0, 8, 8001)
     inside = np.array([math.erf(value / math.sqrt(2)) for value in x])
     expected = np.trapezoid(1 - inside ** UNITS, x) * sigma * math.sqrt(1 - 1 / UNITS)
-    found = predict.simulate(ORDER, order.ROWS, order.COLUMNS, sigma)
+    found = predict.simulate(UNARY, sigma)
     assert found.dnl.mean() == pytest.approx(expected, rel=0.03)
 
 
 def test_unit_mismatch_is_one_unit_sigma():
-    found = predict.simulate(ORDER, order.ROWS, order.COLUMNS, 0.02)
+    found = predict.simulate(UNARY, 0.02)
     assert found.unit_mismatch_pct == pytest.approx(2.0 * math.sqrt(1 - 1 / UNITS), rel=0.03)
 
 
@@ -65,8 +66,8 @@ def test_three_sigma_statistic_by_hand():
 
 
 def test_statistics_scale_with_unit_sigma():
-    small = predict.simulate(ORDER, order.ROWS, order.COLUMNS, 0.01)
-    large = predict.simulate(ORDER, order.ROWS, order.COLUMNS, 0.02)
+    small = predict.simulate(UNARY, 0.01)
+    large = predict.simulate(UNARY, 0.02)
     assert large.inl_3sigma == pytest.approx(2 * small.inl_3sigma, rel=0.02)
     assert large.dnl_3sigma == pytest.approx(2 * small.dnl_3sigma, rel=0.02)
 
@@ -75,29 +76,29 @@ def test_statistics_scale_with_unit_sigma():
 def test_linear_gradient_along_a_line_by_hand():
     # units 1 + g (j - c) switched in order give INL_k = -g k (N - k) / 2, largest g 31 * 32 / 2 at N = 63
     line = [(0, column) for column in range(UNITS)]
-    found = predict.simulate(line, 1, UNITS, 0.0, draws=2, linear=(0.0, 1e-3))
+    found = predict.simulate(grouping.unary(line, 1, UNITS), 0.0, draws=2, linear=(0.0, 1e-3))
     assert found.inl[0] == pytest.approx(1e-3 * 31 * 32 / 2, rel=1e-9)
     assert found.dnl[0] == pytest.approx(1e-3 * 31, rel=1e-9)
 
 
 def test_switching_order_cancels_a_linear_gradient():
     gradient = (2e-3, 2e-3)
-    centred = predict.simulate(ORDER, order.ROWS, order.COLUMNS, 0.0, draws=2, linear=gradient)
-    rows = predict.simulate(row_major(), order.ROWS, order.COLUMNS, 0.0, draws=2, linear=gradient)
+    centred = predict.simulate(UNARY, 0.0, draws=2, linear=gradient)
+    rows = predict.simulate(grouping.unary(row_major(), order.ROWS, order.COLUMNS), 0.0, draws=2, linear=gradient)
     assert centred.inl[0] < 0.2 * rows.inl[0]
 
 
 def test_quadratic_gradient_by_hand():
     # a single row of three units, switched from the middle out: units 1, 1 + q, 1 + q
-    found = predict.simulate([(0, 1), (0, 0), (0, 2)], 1, 3, 0.0, draws=2, quadratic=0.03)
+    found = predict.simulate(grouping.unary([(0, 1), (0, 0), (0, 2)], 1, 3), 0.0, draws=2, quadratic=0.03)
     lsb = (3 + 2 * 0.03) / 3
     assert found.inl[0] == pytest.approx(abs(1 / lsb - 1), rel=1e-9)
     assert found.dnl[0] == pytest.approx(abs(1 / lsb - 1), rel=1e-9)
 
 
 def test_no_gradient_by_default():
-    plain = predict.simulate(ORDER, order.ROWS, order.COLUMNS, 0.02)
-    zero = predict.simulate(ORDER, order.ROWS, order.COLUMNS, 0.02, linear=(0.0, 0.0), quadratic=0.0)
+    plain = predict.simulate(UNARY, 0.02)
+    zero = predict.simulate(UNARY, 0.02, linear=(0.0, 0.0), quadratic=0.0)
     assert np.array_equal(plain.inl, zero.inl)
 
 
@@ -105,19 +106,22 @@ def test_no_gradient_by_default():
 def test_target_sigma_meets_the_design_targets():
     targets = predict.design_targets()
     assert targets == pytest.approx({"inl": 0.7, "dnl": 0.35})
-    sigma, binding = predict.target_sigma(ORDER, order.ROWS, order.COLUMNS, targets["inl"], targets["dnl"])
-    found = predict.simulate(ORDER, order.ROWS, order.COLUMNS, sigma)
+    sigma, binding = predict.target_sigma(UNARY, targets["inl"], targets["dnl"])
+    found = predict.simulate(UNARY, sigma)
     assert binding == "inl"
     assert found.inl_3sigma == pytest.approx(0.7, rel=0.01)
     assert found.dnl_3sigma < 0.35
 
 
-def test_design_target_sigma_matches_the_prediction():
-    design = tomllib.loads((ROOT / "designs" / "dac6_unary.toml").read_text())
-    targets = predict.design_targets()
-    sigma, _ = predict.target_sigma(ORDER, order.ROWS, order.COLUMNS, targets["inl"], targets["dnl"])
-    assert design["target_sigma"] == pytest.approx(sigma, rel=0.005)
-    assert design["target_sigma"] <= sigma
+@pytest.mark.parametrize("architecture, unary_bits, expected, binding", [
+    ("unary", None, 0.0557, "inl"),
+    ("binary", None, 0.0174, "dnl"),
+    ("segmented", 3, 0.0278, "dnl"),
+])
+def test_grouping_targets(architecture, unary_bits, expected, binding):
+    # the plan's statistic: 12.5 sigma_u for unary INL, 20.1 for binary DNL, 12.6 for 3 + 3 segmented DNL
+    sigma, found = size.grouping_target(architecture, 6, unary_bits)
+    assert sigma == pytest.approx(expected, rel=0.02) and found == binding
 
 
 def test_spec_limits_are_read_from_the_limits_file(tmp_path):
@@ -145,7 +149,7 @@ def test_cli_predict_runs(sizing, capsys):
 @pytest.mark.parametrize("case, message", [
     ("absent.toml", "sizing file not found"),
     ("predict_garbled.toml", "not valid TOML"),
-    ("predict_repeated_order.toml", "repeated or missing"),
+    ("predict_repeated_order.toml", "missing \\[\\(0, 2\\)\\]"),
     ("predict_outside_order.toml", "outside it"),
     ("predict_no_cs.toml", "no \\[device.cs\\]"),
     ("predict_text_width.toml", "w must be a positive number"),
@@ -162,7 +166,7 @@ def test_cli_predict_on_a_garbled_sizing_fails(capsys):
 
 def test_small_sizing_is_read():
     array = predict.read_sizing(CASES / "predict_line.toml")
-    assert array.order == ((0, 1), (0, 0), (0, 2)) and (array.width, array.length) == (0.84, 4.0)
+    assert array.grouping.places() == [(0, 1), (0, 0), (0, 2)] and (array.width, array.length) == (0.84, 4.0)
 
 
 def test_fingers_add_up_to_the_matching_width(sizing, tmp_path):

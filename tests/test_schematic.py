@@ -14,12 +14,12 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 PORTS = {
-    "unit_cell": "T VBN VBC IOUT IOUTB VDD VSS",
-    "remote_bias": "IBN IBC VSS",
+    "dac6_unary_unit": "T VBN VBC IOUT IOUTB VDD VSS",
+    "dac6_unary_remote": "IBN IBC VSS",
 }
 
 DEVICES = {
-    "unit_cell": [
+    "dac6_unary_unit": [
         ("XMCSF1", "ncs VBN VSS VSS", NFET, "cs"),
         ("XMCSF2", "ncs VBN VSS VSS", NFET, "cs"),
         ("XMCAS", "tail VBC ncs VSS", NFET, "cas"),
@@ -28,7 +28,7 @@ DEVICES = {
         ("XMINN", "TB T VSS VSS", NFET, "invn"),
         ("XMINP", "TB T VDD VDD", PFET, "invp"),
     ],
-    "remote_bias": [
+    "dac6_unary_remote": [
         ("XMCS1F1", "n1 IBN VSS VSS", NFET, "cs"),
         ("XMCS1F2", "n1 IBN VSS VSS", NFET, "cs"),
         ("XMCAS1", "IBN IBC n1 VSS", NFET, "cas"),
@@ -85,7 +85,7 @@ def provisional(tmp_path_factory):
 
 # NETLISTS AGAINST THE SIZING
 
-@pytest.mark.parametrize("cell", ["unit_cell", "remote_bias"])
+@pytest.mark.parametrize("cell", ["dac6_unary_unit", "dac6_unary_remote"])
 def test_netlist_ports_and_devices(provisional, cell):
     sizes = tomllib.loads(PROVISIONAL.read_text())["device"]
     ports, elements = block((provisional / f"{cell}.spice").read_text(), cell)
@@ -101,7 +101,7 @@ def test_netlist_ports_and_devices(provisional, cell):
 
 def test_fingers_reach_the_netlist(tmp_path):
     netlist = write_into(tmp_path, CASES / "schematic_fingers.toml")
-    _, elements = block((netlist / "unit_cell.spice").read_text(), "unit_cell")
+    _, elements = block((netlist / "dac6_unary_unit.spice").read_text(), "dac6_unary_unit")
     fingers = [element for element in elements if element[0].startswith("XMCS")]
     assert [element[0] for element in fingers] == ["XMCSF1", "XMCSF2", "XMCSF3", "XMCSF4"]
     assert {tuple(element[1:]) for element in fingers} == {
@@ -139,19 +139,19 @@ def test_symbols_netlist_in_port_order(tmp_path):
     ports, elements = block(text, "schematic_pair")
     assert ports == ["T", "IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS"]
     assert sorted(elements) == [
-        ["x1", "T", "IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS", "unit_cell"],
-        ["x2", "T", "IBN", "IBC", "IOUTB", "IOUT", "VDD", "VSS", "unit_cell"],
-        ["xbias", "IBN", "IBC", "VSS", "remote_bias"],
+        ["x1", "T", "IBN", "IBC", "IOUT", "IOUTB", "VDD", "VSS", "dac6_unary_unit"],
+        ["x2", "T", "IBN", "IBC", "IOUTB", "IOUT", "VDD", "VSS", "dac6_unary_unit"],
+        ["xbias", "IBN", "IBC", "VSS", "dac6_unary_remote"],
     ]
-    assert block(text, "unit_cell")[0] == PORTS["unit_cell"].split()
-    assert block(text, "remote_bias")[0] == PORTS["remote_bias"].split()
+    assert block(text, "dac6_unary_unit")[0] == PORTS["dac6_unary_unit"].split()
+    assert block(text, "dac6_unary_remote")[0] == PORTS["dac6_unary_remote"].split()
 
 
 # REMOTE STACKS
 
 def test_eight_copies_reach_the_netlist(tmp_path):
     netlist = write_into(tmp_path, CASES / "sizing_eight_copies.toml")
-    _, elements = block((netlist / "remote_bias.spice").read_text(), "remote_bias")
+    _, elements = block((netlist / "dac6_unary_remote.spice").read_text(), "dac6_unary_remote")
     found = {element[0]: element[1:5] for element in elements}
     expected = {}
     for copy in range(1, 9):
@@ -162,8 +162,8 @@ def test_eight_copies_reach_the_netlist(tmp_path):
     assert found == expected
 
     _, elements = block((netlist / "dac6_unary.spice").read_text(), "dac6_unary")
-    assert [element for element in elements if element[-1] == "remote_bias"] == [
-        ["XBIAS", "IBN", "IBC", "VSS", "remote_bias"]]
+    assert [element for element in elements if element[-1] == "dac6_unary_remote"] == [
+        ["XBIAS", "IBN", "IBC", "VSS", "dac6_unary_remote"]]
 
 
 def sizing_with(tmp_path, change):
@@ -240,7 +240,7 @@ def test_xschem_missing_from_path_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(schematic.SchematicError, match="xschem is not on PATH"):
         write_into(tmp_path)
-    assert not (tmp_path / "netlist" / "unit_cell.spice").exists()
+    assert not (tmp_path / "netlist" / "dac6_unary_unit.spice").exists()
 
 
 def test_xschem_exit_status_fails(tmp_path, monkeypatch):
@@ -257,11 +257,11 @@ def test_xschem_without_netlist_fails(tmp_path, monkeypatch):
 
 def test_netlist_with_wrong_ports_fails(tmp_path, monkeypatch):
     body = ("(output / (schematic.stem + '.spice')).write_text("
-            "'.subckt unit_cell VBN T VBC IOUT IOUTB VDD VSS\\n.ends\\n')")
+            "'.subckt dac6_unary_unit VBN T VBC IOUT IOUTB VDD VSS\\n.ends\\n')")
     monkeypatch.setenv("PATH", fake_xschem(tmp_path / "bin", body))
     with pytest.raises(schematic.SchematicError, match="(?s)has ports VBN T.*holds 0 devices"):
         write_into(tmp_path)
-    assert not (tmp_path / "netlist" / "unit_cell.spice").exists()
+    assert not (tmp_path / "netlist" / "dac6_unary_unit.spice").exists()
 
 
 # SIMULATION OF THE NETLIST
@@ -269,16 +269,16 @@ def test_netlist_with_wrong_ports_fails(tmp_path, monkeypatch):
 @pytest.fixture(scope="module")
 def currents(provisional, tmp_path_factory):
     """IOUT and IOUTB of two unit cells on one remote bias, one steered each way."""
-    deck = f"""* unit_cell steered by T, biased from remote_bias
+    deck = f"""* dac6_unary_unit steered by T, biased from dac6_unary_remote
 .lib {spice.model_library()} tt
-.include {provisional / 'remote_bias.spice'}
-.include {provisional / 'unit_cell.spice'}
+.include {provisional / 'dac6_unary_remote.spice'}
+.include {provisional / 'dac6_unary_unit.spice'}
 vdd vdd 0 3.3
 ibn vdd ibn 2u
 ibc vdd ibc 2u
-xbias ibn ibc 0 remote_bias
-xhigh vdd ibn ibc out_high outb_high vdd 0 unit_cell
-xlow 0 ibn ibc out_low outb_low vdd 0 unit_cell
+xbias ibn ibc 0 dac6_unary_remote
+xhigh vdd ibn ibc out_high outb_high vdd 0 dac6_unary_unit
+xlow 0 ibn ibc out_low outb_low vdd 0 dac6_unary_unit
 vout_high out_high 0 1.65
 voutb_high outb_high 0 1.65
 vout_low out_low 0 1.65

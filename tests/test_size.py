@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from huesteer import InputError, cli, design, schematic, size, spice
+from huesteer import InputError, cli, design, schematic, size, spice, tree
 from huesteer.models import Models
 
 ROOT = Path(__file__).parent.parent
@@ -67,9 +67,9 @@ def second_deck(corner, netlists, vdd, vout, ibn):
     """Remote bias and one unit from the xschem netlists, with the inverter, at one corner."""
     return "\n".join([
         f"* margins at {corner.name}", spice.header(corner, vdd=vdd),
-        f".include {netlists / 'remote_bias.spice'}", f".include {netlists / 'unit_cell.spice'}",
+        f".include {netlists / 'dac6_unary_remote.spice'}", f".include {netlists / 'dac6_unary_unit.spice'}",
         "Vdd vdd 0 {vdd}", f"Ibn vdd ibn {ibn:g}", "Ibc vdd ibc 2u",
-        "Xbias ibn ibc 0 remote_bias", "Xunit vdd ibn ibc out outb vdd 0 unit_cell",
+        "Xbias ibn ibc 0 dac6_unary_remote", "Xunit vdd ibn ibc out outb vdd 0 dac6_unary_unit",
         f"Vout out 0 {vout}", "Voutb outb 0 1.65",
         ".control", "op",
         f"let cs_margin = v(xunit.ncs) - @m.xunit.xmcsf1.m{spice.NFET}[vdsat]",
@@ -342,14 +342,15 @@ def with_current(current):
     return design.parse(table)
 
 
+# Below 0.5 uA M_cs is grown for the full-scale spread, and the longer M_cs needs more of the diode
 def test_current_just_past_the_diode_reach_fails(models):
-    with pytest.raises(InputError, match=r"lsb_current = 3.45e-07 A is below what the VBC diode can bias: at W = 0.42 "
-                                         r"um and L up to 16 um, .* 137 mV above its edge at tt, under the 150 mV"):
-        size.size_equations(with_current(0.345e-6), models)
+    with pytest.raises(InputError, match=r"lsb_current = 4.95e-07 A is below what the VBC diode can bias: at W = 0.42 "
+                                         r"um and L up to 16 um, .* 134 mV above its edge at tt, under the 150 mV"):
+        size.size_equations(with_current(0.495e-6), models)
 
 
 def test_current_just_inside_the_diode_reach_passes(models):
-    plan = size.size_equations(with_current(0.35e-6), models)
+    plan = size.size_equations(with_current(0.5e-6), models)
     cs, cas = plan.devices["cs"], plan.devices["cas"]
     whole = spice.Device("nfet", cs.w * cs.fingers, cs.l)
     assert size.diode_margin(models, "tt", plan.design, whole, cas, 16.0) >= size.CS_MARGIN[0]
@@ -389,6 +390,54 @@ def test_refused_input_removes_an_earlier_sizing(tmp_path, capsys):
     out = tmp_path / "out"
     out.mkdir()
     (out / "sizing.toml").write_text("from an earlier run\n")
-    assert cli.main(["size", str(ROOT / "tests" / "cases" / "design_bits_five.toml"), "--output", str(out)]) == 1
-    assert "bits = 5" in capsys.readouterr().err
+    assert cli.main(["size", str(ROOT / "tests" / "cases" / "design_bits_nine.toml"), "--output", str(out)]) == 1
+    assert "bits = 9" in capsys.readouterr().err
     assert not (out / "sizing.toml").exists()
+
+
+# UNIT TARGET
+
+FULL_SCALE = size.FULL_SCALE_ROW
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((0.0172, "dnl"), (0.0385, FULL_SCALE), (0.0172, "dnl")),
+    ((0.0385, FULL_SCALE), (0.0172, "dnl"), (0.0172, "dnl")),
+    ((0.0557, "inl"), (0.0200, FULL_SCALE), (0.0200, FULL_SCALE)),
+    ((0.0200, FULL_SCALE), (0.0557, "inl"), (0.0200, FULL_SCALE)),
+])
+def test_tighter_takes_the_smaller_target_in_both_orders(first, second, expected):
+    assert size.tighter(first, second) == expected
+
+
+def test_tighter_keeps_the_first_on_a_tie():
+    assert size.tighter((0.02, "dnl"), (0.02, FULL_SCALE)) == (0.02, "dnl")
+
+
+def test_full_scale_limit_binds_only_where_it_is_under_the_linearity_target():
+    found = design.load(ROOT / "designs" / "dac6_binary.toml")
+    linearity, binding = size.unit_target(found)
+    targets = size.unit_targets(found, {"tt": linearity * 1.001, "ss_cold": linearity * 0.999, "ff_hot": 1.0})
+    assert targets == {"tt": (linearity, binding), "ss_cold": (linearity * 0.999, FULL_SCALE),
+                       "ff_hot": (linearity, binding)}
+
+
+def three_bits():
+    table = copy.deepcopy(proof_table())
+    table.update(name="dac3_unary", bits=3)
+    return design.parse(table)
+
+
+@pytest.mark.parametrize("shorter", [True, False])
+def test_m_cs_for_the_full_scale_target_just_past_the_longest_length_is_refused(models, monkeypatch, shorter):
+    found = three_bits()
+    targets = size.unit_targets(found, tree.full_scale_limits(found, models))
+    start = spice.Device("nfet", size.W_CS_MIN, size.snap_up(size.length_for_vov(models, "tt", size.W_CS_MIN, 1e-6, 0.35)))
+    grown, _ = size.matched(models, found, start, targets)
+    monkeypatch.setattr(size, "L_MAX", round(grown.l - 0.01, 2) if shorter else grown.l)
+    if shorter:
+        with pytest.raises(InputError, match=r"the full_scale_spread target of .*% unit sigma at ss_cold can't be met: "
+                                             r"a unit sigma of .* needs M_cs longer than"):
+            size.matched(models, found, start, targets)
+    else:
+        assert size.matched(models, found, start, targets)[0] == grown

@@ -54,3 +54,34 @@ def test_missing_run_folder_fails(tmp_path):
     (tmp_path / "run.sp").write_text("* t\ntran 0.1n 1u\n")
     with pytest.raises(InputError, match="cells.spice is missing"):
         step_check.check(tmp_path, tmp_path / "work")
+
+
+def test_figures_named_on_the_command_line():
+    assert step_check.figure_names("glitch_up_lsb_ns, glitch_down_lsb_ns") == ("glitch_up_lsb_ns", "glitch_down_lsb_ns")
+
+
+@pytest.mark.parametrize("text", ["", "settle_ns,,glitch_up_lsb_ns", "settle_ns glitch_up_lsb_ns", "settle_ns;rise_ns"])
+def test_garbled_figure_list_fails(text):
+    with pytest.raises(InputError, match="--figures"):
+        step_check.figure_names(text)
+
+
+def test_largest_step_is_halved_too():
+    deck, step = step_check.halved("* t\ntran 0.1n 3000n 0 1n\n", "deck")
+    assert step == pytest.approx(1e-10) and "tran 5e-11 3000n 0 5e-10\n" in deck
+
+
+def test_start_alone_is_kept():
+    deck, _ = step_check.halved("* t\ntran 0.2n 1u 10n uic\n", "deck")
+    assert "tran 1e-10 1u 10n uic\n" in deck
+
+
+@pytest.mark.parametrize("line", ["tran 0.1n", "tran 0.1n 1u 0 1n 2n"])
+def test_tran_line_of_the_wrong_length_fails(line):
+    with pytest.raises(InputError, match="tran line"):
+        step_check.halved(f"* t\n{line}\n", "deck")
+
+
+def test_garbled_largest_step_fails():
+    with pytest.raises(InputError, match="not a time"):
+        step_check.halved("* t\ntran 0.1n 1u 0 1x\n", "deck")

@@ -53,9 +53,9 @@ def deck(title, corner, includes, body, vdd=None):
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tree_second")
-    schematic.write(PROOF, folder / "xschem", folder / "netlist", cells=("remote_bias",))
-    netlists = [folder / "netlist" / "bias_tree.spice", folder / "netlist" / "remote_bias.spice"]
-    flawed = [CASES / "tree_flawed_startup.spice", folder / "netlist" / "remote_bias.spice"]
+    schematic.write(PROOF, folder / "xschem", folder / "netlist", cells=("dac6_unary_remote",))
+    netlists = [folder / "netlist" / "dac6_unary_tree.spice", folder / "netlist" / "dac6_unary_remote.spice"]
+    flawed = [CASES / "tree_flawed_startup.spice", folder / "netlist" / "dac6_unary_remote.spice"]
     found, _ = sized_tree(PROOF)
     corners = spice.corners()
 
@@ -76,8 +76,8 @@ def second(tmp_path_factory):
 
 def test_tree_netlist_matches_the_cell(second):
     _, _, folder = second
-    text = (folder / "netlist" / "bias_tree.spice").read_text()
-    ports, elements = schematic.subcircuits(text)["bias_tree"]
+    text = (folder / "netlist" / "dac6_unary_tree.spice").read_text()
+    ports, elements = schematic.subcircuits(text)["dac6_unary_tree"]
     found, _ = sized_tree(PROOF)
     assert ports == ("IREF", "IBN", "IBC", "VDD", "VSSB")
     assert len(elements) == len(found.parts()) == 66   # 42 with two remote copies, and 24 more PMOS for the other 24
@@ -440,7 +440,7 @@ def region(source, layer, datatype):
 def test_tree_ports_labelled_on_metal(drawn, case):
     source = drawn[case]
     top = source.top_cells()[0]
-    assert top.name == "bias_tree" and len(source.top_cells()) == 1
+    assert top.name == "dac6_unary_tree" and len(source.top_cells()) == 1
     found = {}
     for text_layer, metal_layer in (((68, 5), (68, 20)), ((69, 5), (69, 20)), ((70, 5), (70, 20))):
         text_index = source.find_layer(*text_layer)
@@ -476,9 +476,9 @@ def test_guard_rings_enclose_their_devices(drawn, case):
 def test_load_matches_the_remote_bias_netlist(tmp_path):
     # The tree's own load is the remote bias as drawn, finger for finger
     found, _ = sized_tree()
-    schematic.write(SIZED, tmp_path / "xschem", tmp_path / "netlist", cells=("remote_bias",))
-    drawn = schematic.subcircuits((tmp_path / "netlist" / "remote_bias.spice").read_text())["remote_bias"][1]
-    own = schematic.subcircuits("\n".join(tree.load_subckt(found)))["remote_bias"][1]
+    schematic.write(SIZED, tmp_path / "xschem", tmp_path / "netlist", cells=("dac6_unary_remote",))
+    drawn = schematic.subcircuits((tmp_path / "netlist" / "dac6_unary_remote.spice").read_text())["dac6_unary_remote"][1]
+    own = schematic.subcircuits("\n".join(tree.load_subckt(found)))["dac6_unary_remote"][1]
 
     def device(line):
         return (line[0].upper(),) + tuple(line[1:5]) + tuple(sorted(token for token in line[6:] if token[0] in "WL"))

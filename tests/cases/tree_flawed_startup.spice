@@ -1,6 +1,6 @@
-* Hand-written: bias_tree with the VCN diode fed from a copy of the main PMOS diode, the start-up hazard of
+* Hand-written: the tree with the VCN diode fed from a copy of the main PMOS diode, the start-up hazard of
 * finding 8 in the design review. The main PMOS diode is fed through the leg whose cascodes need VCN.
-.subckt bias_tree IREF IBN IBC VDD VSSB
+.subckt dac6_unary_tree IREF IBN IBC VDD VSSB
 XMNI1 xin IREF VSSB VSSB sky130_fd_pr__nfet_g5v0d10v5 L=2.62 W=1 nf=1 m=1
 XMNL1 xleg IREF VSSB VSSB sky130_fd_pr__nfet_g5v0d10v5 L=2.62 W=1 nf=1 m=1
 XMNI2 xin IREF VSSB VSSB sky130_fd_pr__nfet_g5v0d10v5 L=2.62 W=1 nf=1 m=1

@@ -1,4 +1,7 @@
 # Hand-written: the proof block's tree sizes with four sites
+[design]
+name = "dac6_unary"
+
 [tree]
 sites = 4
 iref = 4e-06

@@ -1,0 +1,494 @@
+import argparse
+import csv
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+RUNS = HERE / "runs"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CURVES = {"linearity": ["tt"], "supply": CORNERS, "compliance": CORNERS}
+
+DESCRIPTIONS = {
+    "unary": "{bits}-bit current-steering DAC with {units} thermometer-coded unit cells of {lsb} uA each.",
+    "binary": "{bits}-bit binary-weighted current-steering DAC. Input B[k] steers 2^k unit cells of {lsb} uA each.",
+    "segmented": "{bits}-bit segmented current-steering DAC. The {unary_bits} upper bits drive {segments} thermometer "
+                 "segments T[k] of {segment_units} unit cells each, and the {binary_bits} lower bits drive binary "
+                 "inputs B[k] of 2^k unit cells, each unit {lsb} uA.",
+}
+COMMON = ("Every unit is a cascoded current source with a steering pair to IOUT and IOUTB, on SKY130 "
+          "thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5). The bias tree {tree} turns the reference "
+          "current IREF into IBN and IBC, which feed the remote bias inside the array.")
+
+PORTS = {  # name pattern: meaning
+    r"T\[(\d+)\]": "thermometer input {0}, high steers its units to IOUT",
+    r"B\[(\d+)\]": "binary input {0}, high steers its 2^{0} units to IOUT",
+    r"IBN": "bias current from the tree into the remote bias, 26 unit currents",
+    r"IBC": "cascode bias current from the tree into the remote bias, 2 unit currents",
+    r"IOUT": "output, sinks the current of every selected unit",
+    r"IOUTB": "complementary output, sinks the current of every other unit",
+    r"VDD": "supply",
+    r"VSS": "ground of the array",
+    r"VSSB": "ground of the bias tree",
+    r"IREF": "reference current input, sunk by the tree",
+}
+DIRECTIONS = {"IOUT": "output", "IOUTB": "output", "VDD": "power", "VSS": "ground", "VSSB": "ground"}
+
+NAMES = {  # sign-off row: parameter
+    "dnl": "DNL, mean + 3 sigma over mismatch",
+    "inl": "INL against the endpoint line, mean + 3 sigma over mismatch",
+    "dnl_nominal": "DNL without mismatch",
+    "full_scale": "Full-scale current",
+    "full_scale_spread": "Full-scale current over mismatch",
+    "fs_supply": "Full-scale change over VDD from 3.0 V to 3.6 V",
+    "fs_ground": "Full-scale change with VSS 10 mV off VSSB",
+    "fs_compliance": "Full-scale change over IOUT from 0.8 V to 2.5 V",
+    "static_current": "Supply current at full scale against the hand sum",
+    "settling": "Settling of a full-scale step to 0.5 LSB",
+    "bias_kick": "Largest move of VBN or VBC on a full-scale step",
+    "carry_glitch": "Glitch area of the code 31 to 32 carry",
+    "unit_mismatch": "Unit current error, sigma over mismatch",
+    "area": "Layout area, guard rings included",
+    "unit_current": "Unit current into IOUT",
+    "unit_steering": "Unit current into IOUTB",
+    "unit_compliance": "Unit current change over IOUT from 0.8 V to 2.5 V",
+    "tree_ibn": "IBN",
+    "tree_ibc": "IBC",
+    "tree_ibn_supply": "IBN change over VDD from 3.0 V to 3.6 V",
+    "tree_ibc_supply": "IBC change over VDD from 3.0 V to 3.6 V",
+    "tree_ibn_ground": "IBN change with the remote VSS 10 mV off VSSB",
+    "tree_ibc_ground": "IBC change with the remote VSS 10 mV off VSSB",
+    "tree_supply_current": "Supply current against the hand sum",
+    "tree_startup": "Error of IBN and IBC 10 us after a VDD ramp",
+}
+ORDER = ["dnl", "inl", "dnl_nominal", "full_scale", "full_scale_spread", "fs_supply", "fs_ground", "fs_compliance",
+         "settling", "bias_kick", "carry_glitch", "static_current", "unit_mismatch", "area"]
+
+
+class DatasheetError(Exception):
+    """A run copy that can't give a datasheet, with the reason."""
+
+
+# READING THE RUN COPY
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: missing from the run copy") from None
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not valid TOML: {error}") from None
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text} is not a finite number")
+    return value
+
+
+def read_values(path):
+    """{row: [(where, value, unit)]} in the order of the file."""
+    rows = {}
+    reader = csv.DictReader(read_text(path).splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+        raise DatasheetError(f"{path}: no row, where, value and unit columns")
+    for line, record in enumerate(reader, start=2):
+        if not record["row"]:
+            raise DatasheetError(f"{path}:{line}: no row name")
+        value = number(record["value"], f"{path}:{line} ({record['row']})")
+        rows.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    return rows
+
+
+def read_table(path):
+    """Rows of sign-off's table.md as dicts of its columns."""
+    lines = [line for line in read_text(path).splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: no table")
+    split = lambda line: [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+    header = split(lines[0])
+    return [dict(zip(header, split(line))) for line in lines[2:]]
+
+
+def read_curve(path):
+    points = []
+    for number_, line in enumerate(read_text(path).splitlines(), start=1):
+        words = line.split()
+        if len(words) != 2:
+            raise DatasheetError(f"{path}:{number_}: expected two columns")
+        points.append(tuple(number(word, f"{path}:{number_}") for word in words))
+    if not points:
+        raise DatasheetError(f"{path}: no points")
+    return points
+
+
+class Run:
+    def __init__(self, block, folder=None):
+        self.block = block
+        self.folder = Path(folder or RUNS / block)
+        if not self.folder.is_dir():
+            raise DatasheetError(f"{self.folder}: no run copy of {block}")
+        self.about = read_toml(self.folder / "run.toml")
+        for key in ("run", "commit", "verdict"):
+            if not self.about.get(key):
+                raise DatasheetError(f"{self.folder / 'run.toml'}: no {key}")
+        self.design = read_toml(self.folder / "design.toml")
+        self.config = read_toml(self.folder / "signoff.toml")
+        self.limits = read_toml(self.folder / "limits.toml")
+        self.values = read_values(self.folder / "values.csv")
+        self.table = read_table(self.folder / "table.md")
+        self.specs = {spec["name"]: spec for spec in self.limits.get("spec", []) + self.config.get("spec", [])}
+        self.corners = {corner["name"]: corner for corner in self.limits.get("corner", [])}
+        if list(self.corners) != CORNERS:
+            raise DatasheetError(f"{self.folder / 'limits.toml'}: corners {list(self.corners)}, not {CORNERS}")
+        self.check_rows()
+
+    def check_rows(self):
+        """Every sign-off row has figures, and table.md lists the same rows in the same order."""
+        for name in self.specs:
+            if name not in self.values:
+                raise DatasheetError(f"{self.folder / 'values.csv'}: no figure of row {name}")
+        if len(self.table) != len(self.values):
+            raise DatasheetError(f"{self.folder}: table.md has {len(self.table)} rows, values.csv {len(self.values)}")
+        for (name, figures), row in zip(self.values.items(), self.table):
+            worst = number(row.get("Worst", ""), f"{self.folder / 'table.md'} ({name})")
+            if not any(math.isclose(worst, value, rel_tol=1e-4, abs_tol=1e-12) for _, value, _ in figures):
+                raise DatasheetError(f"{self.folder}: table.md's worst {worst} of {name} is none of its values")
+            row["name"] = name
+
+    def figures(self, name):
+        """{corner: [values]} of one row; a row with no corner (the area) comes back under None."""
+        found = {}
+        for where, value, _ in self.values[name]:
+            corner = where.split(",")[0].strip()
+            found.setdefault(corner if corner in self.corners else None, []).append(value)
+        return found
+
+    def curve(self, bench, corner):
+        return read_curve(self.folder / f"{bench}_{corner}.txt")
+
+
+# FORMATTING
+
+def figure(value):
+    return f"{value:.5g}"
+
+
+def volts(value):
+    return f"{value:.2f}"
+
+
+def limit(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{figure(low)} to {figure(high)}"
+    if high is not None:
+        return f"at most {figure(high)}"
+    if low is not None:
+        return f"at least {figure(low)}"
+    return "none (stretch)"
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+# SECTIONS
+
+def description(run):
+    design = run.design
+    bits = design["bits"]
+    unary_bits = design.get("unary_bits", 0)
+    values = {"bits": bits, "units": 2 ** bits - 1, "lsb": figure(design["lsb_current"] * 1e6),
+              "unary_bits": unary_bits, "segments": 2 ** unary_bits - 1,
+              "segment_units": 2 ** (bits - unary_bits), "binary_bits": bits - unary_bits}
+    text = DESCRIPTIONS[design["architecture"]].format(**values)
+    return [text + " " + COMMON.format(tree=f"{run.block}_tree"), ""]
+
+
+def port_meaning(port):
+    for pattern, meaning in PORTS.items():
+        match = re.fullmatch(pattern, port)
+        if match:
+            return meaning.format(*match.groups())
+    raise DatasheetError(f"no description of port {port}")
+
+
+def ports(run):
+    rows = []
+    for cell in (run.block, f"{run.block}_tree"):
+        entry = next((entry for entry in run.config.get("cell", []) if entry.get("name") == cell), None)
+        if entry is None:
+            raise DatasheetError(f"{run.folder / 'signoff.toml'}: no [[cell]] {cell}")
+        names = entry["ports"].split() if isinstance(entry["ports"], str) else entry["ports"]
+        thermometer = [name for name in names if name.startswith("T[")]
+        for name in names:
+            if name in thermometer[1:]:
+                continue
+            way = DIRECTIONS.get(name) or ("output" if cell.endswith("_tree") and name in ("IBN", "IBC") else "input")
+            if name in thermometer and len(thermometer) > 1:
+                shown, meaning = f"T[0] to T[{len(thermometer) - 1}]", "thermometer inputs, high steers the units to IOUT"
+            else:
+                shown, meaning = name, port_meaning(name)
+            rows.append([cell, f"``{shown}``", way, meaning])
+    return list_table(["Cell", "Port", "Direction", "Description"], rows, [18, 20, 10, 52])
+
+
+def conditions(run):
+    design = run.design
+    supply, compliance = design["supply"], design["compliance"]
+    rows = [["Supply VDD", volts(supply["min"]), volts(supply["nominal"]), volts(supply["max"]), "V"],
+            ["Temperature", figure(min(c["temp"] for c in run.corners.values())), figure(run.corners["tt"]["temp"]),
+             figure(max(c["temp"] for c in run.corners.values())), "°C"],
+            ["Output voltage IOUT, IOUTB", volts(compliance["min"]), volts((compliance["min"] + compliance["max"]) / 2),
+             volts(compliance["max"]), "V"]]
+    lines = list_table(["Condition", "Min", "Typ", "Max", "Unit"], rows)
+    lines += [f"IREF is {figure(design['iref'] * 1e6)} uA, and one unit carries {figure(design['lsb_current'] * 1e6)} uA. "
+              "The benches feed IREF from an ideal current source and hold the outputs at the typical voltage unless "
+              "they sweep it.", ""]
+    corners = [[name, corner["process"], figure(corner["vdd"]), figure(corner["temp"])]
+               for name, corner in run.corners.items()]
+    lines += ["The characteristics are simulated at three corners of the kit's models:", ""]
+    return lines + list_table(["Corner", "Process", "VDD (V)", "Temperature (°C)"], corners)
+
+
+def characteristic_rows(run, cells):
+    rows = []
+    ordered = sorted(run.table, key=lambda row: ORDER.index(row["name"]) if row["name"] in ORDER else len(ORDER))
+    for row in ordered:
+        name = row["name"]
+        spec = run.specs.get(name)
+        if spec is None:
+            raise DatasheetError(f"{run.folder / 'values.csv'}: row {name} is in no [[spec]] of the run")
+        if spec.get("cell", run.block) not in cells:
+            continue
+        found = run.figures(name)
+        unit = run.values[name][0][2]
+        parameter = NAMES.get(name, row["Row"])
+        if None in found:
+            value = found[None]
+            if len(value) != 1:
+                raise DatasheetError(f"row {name}: {len(value)} figures with no corner")
+            rows.append([parameter] + [figure(value[0])] * 3 + [unit, limit(spec)])
+            continue
+        if "tt" not in found:
+            raise DatasheetError(f"{run.folder / 'values.csv'}: row {name} has no tt figure")
+        spread = spec.get("statistic") == "3sigma"
+        for corner, values in found.items():
+            if spread and len(values) != 2:
+                raise DatasheetError(f"row {name}: {len(values)} figures at {corner}, not mean - and + 3 sigma")
+            if not spread and len(values) != 1:
+                raise DatasheetError(f"row {name}: {len(values)} figures at {corner}")
+        ends = [(" (mean + 3 sigma)" if "min" in spec else "", 1)] if spread else [("", 0)]
+        if spread and "min" in spec:
+            ends.insert(0, (" (mean - 3 sigma)", 0))
+        for suffix, end in ends:
+            values = {corner: sorted(values)[end] if spread else values[0] for corner, values in found.items()}
+            rows.append([parameter + suffix, figure(min(values.values())), figure(values["tt"]),
+                         figure(max(values.values())), unit, limit(spec)])
+    return rows
+
+
+def characteristics(run):
+    lines = []
+    header = ["Parameter", "Min", "Typ (tt)", "Max", "Unit", "Limit"]
+    widths = [40, 10, 10, 10, 8, 22]
+    groups = [("Converter", {run.block}), ("Unit cell", {f"{run.block}_unit"}), ("Bias tree", {f"{run.block}_tree"})]
+    for title, cells in groups:
+        rows = characteristic_rows(run, cells)
+        if not rows:
+            raise DatasheetError(f"{run.folder}: no figures of the {title.lower()}")
+        lines += heading(title, "~") + list_table(header, rows, widths)
+    return lines
+
+
+# PLOTS
+
+def samples(run):
+    count = run.specs["dnl"].get("samples", 0)
+    if not count:
+        raise DatasheetError(f"{run.folder / 'limits.toml'}: row dnl names no samples")
+    return [f"tt_sample_{number_}" for number_ in range(1, count + 1)]
+
+
+def linearity(run, corner="tt"):
+    currents = [current for _, current in run.curve("linearity", corner)]
+    if len(currents) != 2 ** run.design["bits"]:
+        raise DatasheetError(f"{run.folder}: linearity_{corner}.txt has {len(currents)} codes")
+    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
+    dnl = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, len(currents))]
+    inl = [(currents[code] - currents[0]) / lsb - code for code in range(len(currents))]
+    return dnl, inl
+
+
+def draw_plots(run, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    paths = {}
+    figure_, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for corner in samples(run):
+        dnl, inl = linearity(run, corner)
+        axes[0].plot(range(1, len(dnl) + 1), dnl, color="0.7", linewidth=0.6)
+        axes[1].plot(range(len(inl)), inl, color="0.7", linewidth=0.6)
+    dnl, inl = linearity(run)
+    axes[0].plot(range(1, len(dnl) + 1), dnl, color="C0")
+    axes[1].plot(range(len(inl)), inl, color="C0")
+    axes[0].set_ylabel("DNL (LSB)")
+    axes[1].set_ylabel("INL (LSB)")
+    axes[1].set_xlabel("code")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    paths["linearity"] = output / f"{run.block}_linearity.png"
+    figure_.tight_layout()
+    figure_.savefig(paths["linearity"], dpi=100)
+    plt.close(figure_)
+
+    for bench, label in (("supply", "VDD (V)"), ("compliance", "IOUT (V)")):
+        figure_, axis = plt.subplots(figsize=(7, 3.5))
+        for corner in CORNERS:
+            points = run.curve(bench, corner)
+            axis.plot([x for x, _ in points], [current * 1e6 for _, current in points], marker=".", label=corner)
+        axis.set_xlabel(label)
+        axis.set_ylabel("full scale (uA)")
+        axis.grid(True, alpha=0.3)
+        axis.legend()
+        paths[bench] = output / f"{run.block}_{bench}.png"
+        figure_.tight_layout()
+        figure_.savefig(paths[bench], dpi=100)
+        plt.close(figure_)
+    return paths
+
+
+def plots(run):
+    for bench, corners in CURVES.items():
+        for corner in corners:
+            run.curve(bench, corner)
+    for corner in ["tt"] + samples(run):
+        linearity(run, corner)
+    commit = run.about["commit"]
+    lines = [f".. figure:: {run.block}_linearity.png", "",
+             f"   DNL and INL of every code at tt, for each of the {len(samples(run))} mismatch samples (grey) and "
+             f"without mismatch (blue), from the linearity bench of commit {commit}.", "",
+             f".. figure:: {run.block}_supply.png", "",
+             f"   Full-scale current against VDD at each corner, from the supply bench of commit {commit}.", "",
+             f".. figure:: {run.block}_compliance.png", "",
+             f"   Full-scale current against the output voltage at each corner, from the compliance bench of commit "
+             f"{commit}.", ""]
+    if not (run.folder / "layout.png").is_file():
+        raise DatasheetError(f"{run.folder / 'layout.png'}: missing from the run copy")
+    lines += [f".. figure:: runs/{run.block}/layout.png", "",
+              f"   Layout of {run.block} as built by the same run (commit {commit}).", ""]
+    return lines
+
+
+# DATASHEET
+
+def render(run):
+    about = run.about
+    lines = [f".. Generated by doc/datasheet/write.py from doc/datasheet/runs/{run.block}, do not edit.", ""]
+    lines += heading(f"{run.block} datasheet", "=")
+    lines += description(run)
+    lines += [f"Every figure below comes from the {about['run']} of commit {about['commit']}, whose sign-off of "
+              f"{run.block} ended in {about['verdict']}. Min and Max are the least and greatest over the three "
+              f"corners, and Typ is the tt figure. The unit current error is measured at tt only and the area once, "
+              f"so their one figure fills every column. Every figure is of the extracted layout.", ""]
+    lines += heading("Ports", "-") + ports(run)
+    lines += heading("Operating conditions", "-") + conditions(run)
+    lines += heading("Characteristics", "-") + characteristics(run)
+    lines += heading("Plots", "-") + plots(run)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def write(block, folder=None, draw=True):
+    run = Run(block, folder)
+    text = render(run)
+    if draw:
+        draw_plots(run, HERE)
+    path = HERE / f"{block}.rst"
+    path.write_text(text)
+    return path
+
+
+# COPYING A RUN
+
+def copy_run(source, block, label):
+    """Copies the files of one sign-off run that a datasheet needs into runs/BLOCK."""
+    source = Path(source)
+    spec = source / "build" / "signoff" / block / "spec"
+    target = RUNS / block
+    target.mkdir(parents=True, exist_ok=True)
+    pairs = [(spec / "table.md", "table.md"), (spec / "values.csv", "values.csv"),
+             (source / "designs" / f"{block}.toml", "design.toml"),
+             (source / "signoff" / f"{block}.toml", "signoff.toml"),
+             (source / "signoff" / f"{block}.limits.toml", "limits.toml")]
+    pairs += [(spec / bench / corner / f"{bench}_iout.txt", f"{bench}_{corner}.txt")
+              for bench, corners in CURVES.items() for corner in corners]
+    count = tomllib.loads((source / "signoff" / f"{block}.limits.toml").read_text())
+    count = next(spec["samples"] for spec in count["spec"] if spec["name"] == "dnl")
+    pairs += [(spec / "linearity" / f"tt_sample_{number_}" / "linearity_iout.txt", f"linearity_tt_sample_{number_}.txt")
+              for number_ in range(1, count + 1)]
+    for path, name in pairs:
+        if not path.is_file():
+            raise DatasheetError(f"{path}: missing from the run")
+        shutil.copyfile(path, target / name)
+
+    report = json.loads((source / "build" / "signoff" / block / "report.json").read_text())
+    verdict = report.get("verdict")
+    if not verdict:
+        raise DatasheetError(f"{source}: report.json of {block} has no verdict")
+    commit = subprocess.run(["git", "-C", str(source), "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True, check=True).stdout.strip()
+    (target / "run.toml").write_text(f'run = "{label}"\ncommit = "{commit}"\nverdict = "SIGNOFF {verdict}"\n')
+
+    sys.path.insert(0, str(ROOT / "doc"))
+    from dac6_unary_layout import render as render_layout
+    render_layout(source / "build" / "gds" / f"{block}.gds", target / "layout.png", width=1200)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheets from committed copies of a sign-off run")
+    parser.add_argument("blocks", nargs="+")
+    parser.add_argument("--copy", metavar="FOLDER", help="first copy the run of this project folder into runs/BLOCK")
+    parser.add_argument("--label", default="clean-clone CI run", help="how the datasheet names the copied run")
+    args = parser.parse_args(argv)
+    try:
+        for block in args.blocks:
+            if args.copy:
+                copy_run(args.copy, block, args.label)
+            print(f"write.py: wrote {write(block)}")
+    except DatasheetError as error:
+        print(f"write.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,209 @@
+import re
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from huesteer import InputError
+
+METALS = {  # kit's tech LEF name: drawing layer, label layer
+    "li1": ((67, 20), (67, 5)),
+    "met1": ((68, 20), (68, 5)),
+    "met2": ((69, 20), (69, 5)),
+    "met3": ((70, 20), (70, 5)),
+    "met4": ((71, 20), (71, 5)),
+    "met5": ((72, 20), (72, 5)),
+}
+POWER = {"VDD"}
+GROUND = {"VSS", "VSSB"}
+INPUTS = re.compile(r"^(T|B)(\[\d+\])?$|^(IREF|VBN|VBC)$")
+OUTPUTS = {"IOUT", "IOUTB"}
+BIAS_LINKS = {"IBN", "IBC"}
+
+
+class LefError(InputError):
+    """A layout that can't be abstracted, with the reason."""
+
+
+def direction(cell, port):
+    """LEF DIRECTION and USE of one port of one of our cells."""
+    if port in POWER:
+        return "INOUT", "POWER"
+    if port in GROUND:
+        return "INOUT", "GROUND"
+    if port in OUTPUTS:
+        return "OUTPUT", "SIGNAL"
+    if port in BIAS_LINKS:
+        # The tree sources IBN and IBC, and every other cell sinks them into its remote diodes.
+        return ("OUTPUT" if cell.endswith("_tree") else "INPUT"), "SIGNAL"
+    if port == "IREF" and cell.endswith("_reference"):
+        # The reference sources IREF into the tree's input diode.
+        return "OUTPUT", "SIGNAL"
+    if INPUTS.match(port):
+        return "INPUT", "SIGNAL"
+    raise LefError(f"{cell}: no direction known for port {port}")
+
+
+def read_layout(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: GDS not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"{path}: can't read the GDS: {error}") from None
+    if not layout.has_cell(cell_name):
+        raise LefError(f"{path}: no cell {cell_name}")
+    cell = layout.cell(cell_name)
+    if cell.bbox().empty():
+        raise LefError(f"{path}: cell {cell_name} is empty")
+    return layout, cell
+
+
+def _labels(layout, cell):
+    """Labels of the top cell: {net: [(metal, point)]}."""
+    found = {}
+    for metal, (_, label) in METALS.items():
+        index = layout.find_layer(*label)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                text = shape.text
+                found.setdefault(text.string, []).append((metal, db.Point(text.x, text.y)))
+    return found
+
+
+def _metal(layout, cell, metal):
+    index = layout.find_layer(*METALS[metal][0])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _rectangles(region):
+    """Boxes that tile a Manhattan region, in a fixed order."""
+    boxes = []
+    for polygon in region.each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            if not piece.is_box():
+                raise LefError(f"shape at {piece.bbox()} is not Manhattan")
+            boxes.append(piece.bbox())
+    return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def abstract(gds, cell_name, ports):
+    """Size, pins and obstructions of one cell: (width, height, {port: {metal: Region}}, {metal: Region}), in dbu."""
+    layout, cell = read_layout(gds, cell_name)
+    box = cell.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{gds}: {cell_name} starts at ({box.left}, {box.bottom}) dbu, not at its origin")
+    metals = {metal: _metal(layout, cell, metal) for metal in METALS}
+    labels = _labels(layout, cell)
+
+    # PINS
+    pins = {}
+    for port in ports:
+        if port not in labels:
+            raise LefError(f"{gds}: port {port} of {cell_name} has no label on metal")
+        shapes = {}
+        for metal, point in labels[port]:
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            under = metals[metal].interacting(probe)
+            if under.is_empty():
+                raise LefError(f"{gds}: no {metal} under the label {port} at "
+                               f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) um")
+            shapes[metal] = (shapes.get(metal, db.Region()) + under).merged()
+        pins[port] = shapes
+
+    # OBSTRUCTIONS
+    obstructions = {}
+    for metal, region in metals.items():
+        rest = region.dup()
+        for shapes in pins.values():
+            if metal in shapes:
+                rest -= shapes[metal]
+        if not rest.is_empty():
+            obstructions[metal] = rest
+    return box.width(), box.height(), pins, obstructions, layout.dbu
+
+
+def _um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def _rects(region, dbu, indent):
+    return [f"{indent}RECT {_um(b.left, dbu)} {_um(b.bottom, dbu)} {_um(b.right, dbu)} {_um(b.top, dbu)} ;"
+            for b in _rectangles(region)]
+
+
+def lef_text(gds, cell_name, ports, source):
+    width, height, pins, obstructions, dbu = abstract(gds, cell_name, ports)
+    lines = [f"# Generated by huesteer lef from {source}; do not edit",
+             "VERSION 5.7 ;",
+             'BUSBITCHARS "[]" ;',
+             'DIVIDERCHAR "/" ;',
+             f"MACRO {cell_name}",
+             "  CLASS BLOCK ;",
+             f"  FOREIGN {cell_name} ;",
+             "  ORIGIN 0.000 0.000 ;",
+             f"  SIZE {_um(width, dbu)} BY {_um(height, dbu)} ;",
+             "  SYMMETRY X Y ;"]
+    for port in ports:
+        way, use = direction(cell_name, port)
+        lines += [f"  PIN {port}", f"    DIRECTION {way} ;", f"    USE {use} ;", "    PORT"]
+        for metal in METALS:
+            if metal in pins[port]:
+                lines.append(f"      LAYER {metal} ;")
+                lines += _rects(pins[port][metal], dbu, "        ")
+        lines += ["    END", f"  END {port}"]
+    if obstructions:
+        lines.append("  OBS")
+        for metal in METALS:
+            if metal in obstructions:
+                lines.append(f"    LAYER {metal} ;")
+                lines += _rects(obstructions[metal], dbu, "      ")
+        lines.append("  END")
+    lines += [f"END {cell_name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def port_list(ports):
+    return ports.split() if isinstance(ports, str) else list(ports)
+
+
+def read_config(path):
+    """Cells of a sign-off configuration: [(name, ports, layout pattern)]."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise LefError(f"{path}: configuration not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LefError(f"{path}: not valid TOML: {error}") from None
+    layout = config.get("library", {}).get("layout", "")
+    cells = []
+    for entry in config.get("cell", []):
+        if "name" not in entry or "ports" not in entry:
+            raise LefError(f"{path}: a [[cell]] without name or ports")
+        pattern = entry.get("layout", layout)
+        if not pattern.endswith(".gds"):
+            raise LefError(f"{path}: {entry['name']} has no GDS layout")
+        cells.append((entry["name"], port_list(entry["ports"]), pattern))
+    if not cells:
+        raise LefError(f"{path}: no [[cell]] entries")
+    return cells
+
+
+def write_config(config, root, output):
+    """Writes OUTPUT/CELL.lef for every cell of a sign-off configuration, and returns the paths."""
+    written = []
+    for name, ports, pattern in read_config(config):
+        source = pattern.format(cell=name)
+        text = lef_text(Path(root) / source, name, ports, source)
+        path = Path(output) / f"{name}.lef"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written

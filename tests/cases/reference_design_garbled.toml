@@ -1,0 +1,4 @@
+name = "beta_reference"
+iref = 4.0e-6
+[supply
+min = 3.0
