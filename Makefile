@@ -26,6 +26,9 @@ $(PACKAGES): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $$($(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
 	$(PYTHON) -m pip freeze > $@
 
+# Runs a command and keeps its output in build/NAME/study, for the datasheet's copy of the run
+keep = { $(3); echo $$? > build/$(1)/study/$(2).status; } | tee build/$(1)/study/$(2).txt; exit $$(cat build/$(1)/study/$(2).status)
+
 # BUILD
 size: $(SIZINGS)
 
@@ -43,11 +46,13 @@ layout: $(SIZINGS) | $(PACKAGES)
 # REFERENCE
 $(REFERENCE_SIZING): designs/reference/$(REFERENCE).toml models/g5v0d10v5.toml huesteer/reference.py \
                      signoff/$(REFERENCE).limits.toml | $(PACKAGES)
-	$(HUESTEER) reference size --design $<
+	@mkdir -p build/$(REFERENCE)/study
+	$(call keep,$(REFERENCE),size,$(HUESTEER) reference size --design $<)
 
 # The DAC's schematic netlists come first, for its compliance at the reference's smallest and largest IREF
 reference: $(REFERENCE_SIZING) schematic | $(PACKAGES)
-	$(HUESTEER) reference check-dac --sizing $(REFERENCE_SIZING)
+	@mkdir -p build/$(REFERENCE)/study
+	$(call keep,$(REFERENCE),check_dac,$(HUESTEER) reference check-dac --sizing $(REFERENCE_SIZING))
 	$(HUESTEER) reference schematic --sizing $(REFERENCE_SIZING)
 	$(HUESTEER) reference layout --sizing $(REFERENCE_SIZING)
 
@@ -57,7 +62,7 @@ lef: layout reference | $(PACKAGES)
 
 # Regenerates the committed datasheets and their plots from the run copies in doc/datasheet/runs; not part of the build
 datasheet: | $(PACKAGES)
-	$(PYTHON) doc/datasheet/write.py $(SIGNED)
+	$(PYTHON) doc/datasheet/write.py $(SIGNOFF_RUNS)
 
 # Regenerates the committed device tables; not part of the build
 fit: | $(PACKAGES)
@@ -90,16 +95,18 @@ STEP_FIGURES_dac6_segmented := $(STEP_FIGURES),glitch_up_lsb,glitch_down_lsb,gli
 
 define study
 	@echo "SIGN-OFF STUDY OF $(1)"
-	$(HUESTEER) budget build/signoff/$(1)
-	$(HUESTEER) check-sigma --sizing build/$(1)/sizing.toml --report build/signoff/$(1)/report.json --folder build/signoff/$(1)/spec/linearity \
-	  --workdir build/$(1)/check_sigma
-	$(HUESTEER) coupling build/signoff/$(1)/netlists/$(1).spice
-	$(HUESTEER) check-spread --sizing build/$(1)/sizing.toml --folder build/signoff/$(1)/spec/linearity \
-	  --workdir build/$(1)/check_spread
-	$(HUESTEER) step-check build/signoff/$(1)/spec/settling/tt --figures $(or $(STEP_FIGURES_$(1)),$(STEP_FIGURES)) \
-	  --work build/$(1)/step_check
+	@mkdir -p build/$(1)/study
+	$(call keep,$(1),budget,$(HUESTEER) budget build/signoff/$(1))
+	$(call keep,$(1),check_sigma,$(HUESTEER) check-sigma --sizing build/$(1)/sizing.toml --report build/signoff/$(1)/report.json \
+	  --folder build/signoff/$(1)/spec/linearity --workdir build/$(1)/check_sigma)
+	$(call keep,$(1),coupling,$(HUESTEER) coupling build/signoff/$(1)/netlists/$(1).spice)
+	$(call keep,$(1),check_spread,$(HUESTEER) check-spread --sizing build/$(1)/sizing.toml --folder build/signoff/$(1)/spec/linearity \
+	  --workdir build/$(1)/check_spread)
+	$(call keep,$(1),step_check,$(HUESTEER) step-check build/signoff/$(1)/spec/settling/tt \
+	  --figures $(or $(STEP_FIGURES_$(1)),$(STEP_FIGURES)) --work build/$(1)/step_check)
 
 endef
+
 
 check-layout: $(SIZINGS) | $(PACKAGES)
 	for block in $(BLOCKS); do $(HUESTEER) check-layout build/gds/$$block.gds --sizing build/$$block/sizing.toml || exit 1; done

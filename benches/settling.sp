@@ -76,5 +76,7 @@ if kick_vbc_mv > bias_kick_mv
 end
 
 print rise_ns fall_ns settle_ns kick_vbn_mv kick_vbc_mv bias_kick_mv
+* WAVEFORM, for the datasheet's plot
+wrdata settling_iout.txt iout ioutb
 .endc
 .end

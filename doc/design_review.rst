@@ -410,3 +410,18 @@ The cases below came up while the LEF generator was written and held against sig
      - medium
      - doc/datasheet/write.py reads only committed copies of one run, checks every row of that run's configuration for figures at tt and the two ends of every 3 sigma spread, and stops on anything missing or not a finite number.
      - tests/test_datasheet.py (every datasheet regenerated unchanged, a missing row, tt figure, spread end, file and curve point, a garbled figure, a table.md that disagrees with values.csv)
+   * - 54
+     - A datasheet could print the figures of an own check that failed or stopped half-way, since the study's output is only text.
+     - medium
+     - ``make signoff-study`` keeps each check's output in build/NAME/study, and the generator stops when a kept output has a FAIL line or lacks the line that the check prints only when it ends (its verdict, or its count for budget and coupling).
+     - tests/test_datasheet.py (a FAIL line added, the verdict removed, each output missing)
+   * - 55
+     - A settling or start-up waveform is far larger than a curve file, and waveforms are not committed, so the datasheet's waveform plots can't be drawn again from the copies.
+     - low
+     - The waveform plots are drawn once when a run is copied, like the layout picture, and committed as PNG files in the run copy. The benches write the waveforms into the build only. A waveform file with an odd column count or a word that is no number stops the copy.
+     - tests/test_datasheet.py (garbled, short and missing waveforms; the PNG files missing)
+   * - 56
+     - The reference's DC benches gained vectors that collect the swept points, and a new vector that shadowed a node or a figure could change a figure of the row it serves.
+     - low
+     - The vectors live in the constants plot under names that no deck uses for a node, and the decks with and without them were run on the build of ca8358c. Supply at tt, and compliance and reference at every corner, printed the same figures to every digit.
+     - the sign-off runs of beta_reference

@@ -21,9 +21,17 @@ set middle = "$&middle"
 * Steps of 0.1 V halve the cost of the 0.05 V of the DAC's own bench.
 set high = 0
 set low = 1e9
+* The points are kept in vectors of the constants plot, which outlives each operating point's plot
+setplot const
+let sweep = vector(18)
+let curve = vector(18)
+let point = 0
 foreach value 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5
   alter Vout $value
   op
+  let sweep[point] = $value
+  let curve[point] = -i(Vout)
+  let point = point + 1
   let here = -i(Vout) * 1e6
   if here > $high
     set high = "$&here"
@@ -34,5 +42,9 @@ foreach value 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.
 end
 let fs_change_pct = 100 * ($high - $low) / $middle
 print fs_change_pct
+* CURVE, for the datasheet's plot
+setplot const
+setscale sweep
+wrdata compliance_iout.txt curve
 .endc
 .end

@@ -23,9 +23,17 @@ set iref_corner = "$&iref_ua"
 * One operating point a step, each from the last: a DC sweep in HSPICE mode starts every point cold
 set high = 0
 set low = 1e9
+* The points are kept in vectors of the constants plot, which outlives each operating point's plot
+setplot const
+let sweep = vector(13)
+let curve = vector(13)
+let point = 0
 foreach value 3.00 3.05 3.10 3.15 3.20 3.25 3.30 3.35 3.40 3.45 3.50 3.55 3.60
   alter Vdd $value
   op
+  let sweep[point] = $value
+  let curve[point] = i(Vir)
+  let point = point + 1
   let here = i(Vir) * 1e6
   if here > $high
     set high = "$&here"
@@ -36,5 +44,9 @@ foreach value 3.00 3.05 3.10 3.15 3.20 3.25 3.30 3.35 3.40 3.45 3.50 3.55 3.60
 end
 let iref_supply_pct = 100 * ($high - $low) / $iref_corner
 print iref_supply_pct
+* CURVE, for the datasheet's plot
+setplot const
+setscale sweep
+wrdata reference_supply.txt curve
 .endc
 .end

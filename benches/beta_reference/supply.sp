@@ -22,9 +22,17 @@ set fs_corner = "$&fs_ua"
 * One operating point a step, each from the last: a DC sweep in HSPICE mode starts every point cold
 set high = 0
 set low = 1e9
+* The points are kept in vectors of the constants plot, which outlives each operating point's plot
+setplot const
+let sweep = vector(13)
+let curve = vector(13)
+let point = 0
 foreach value 3.00 3.05 3.10 3.15 3.20 3.25 3.30 3.35 3.40 3.45 3.50 3.55 3.60
   alter Vdd $value
   op
+  let sweep[point] = $value
+  let curve[point] = -i(Vout)
+  let point = point + 1
   let here = -i(Vout) * 1e6
   if here > $high
     set high = "$&here"
@@ -35,5 +43,9 @@ foreach value 3.00 3.05 3.10 3.15 3.20 3.25 3.30 3.35 3.40 3.45 3.50 3.55 3.60
 end
 let fs_change_pct = 100 * ($high - $low) / $fs_corner
 print fs_change_pct
+* CURVE, for the datasheet's plot
+setplot const
+setscale sweep
+wrdata supply_iout.txt curve
 .endc
 .end

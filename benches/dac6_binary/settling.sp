@@ -121,5 +121,7 @@ end
 print rise_ns fall_ns settle_ns kick_vbn_mv kick_vbc_mv bias_kick_mv
 print rise_area_lsb_ns fall_area_lsb_ns
 print carry_up_ns carry_down_ns glitch_up_lsb glitch_down_lsb glitch_peak_lsb glitch_up_lsb_ns glitch_down_lsb_ns glitch_area_lsb_ns
+* WAVEFORM, for the datasheet's plot
+wrdata settling_iout.txt iout ioutb
 .endc
 .end
