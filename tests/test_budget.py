@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from huesteer import InputError, budget, spice
-from test_benches import ideal_linearity_deck
+from bench_cases import UNARY
 
 CASES = Path(__file__).parent / "cases"
 
@@ -39,7 +39,7 @@ def counts_with(worst_code, worst, typical=14):
 
 # STAND-IN RUN
 def test_stand_in_deck_prints_a_count_for_every_code(tmp_path):
-    spice.run(ideal_linearity_deck([1.0] * 63), tmp_path / "run", name="run")
+    spice.run(UNARY.linearity_deck([1.0] * 63), tmp_path / "run", name="run")
     counts, fallbacks = budget.code_iterations(tmp_path / "run" / "run.out")
     assert len(counts) == budget.CODES
     assert all(1 <= count <= budget.ITERATION_LIMIT for count in counts)
