@@ -234,9 +234,9 @@ def resistor_lines(segments, corner, declared, per_um):
     return "\n".join(lines), nodeset
 
 
-def direct(name, ratio, segments, target, declared, per_um):
+def direct(name, ratio, stack, segments, target, declared, per_um):
     """Trim the segments together at tt to the target IREF, if one is given, then run every corner."""
-    reference = sizer.Reference(DESIGN, dict(STANDARD), 1.0, ratio)
+    reference = sizer.Reference(DESIGN, dict(STANDARD, na=stack), 1.0, ratio)
     placeholder = sizer.resistor_instance("XR1", "RS", "VSSB", 1.0)
     folder = WORK / "direct" / name.replace(" ", "_")
 
@@ -278,13 +278,16 @@ ESTIMATES = (("K2", "high_po"), ("K8", "high_po"), ("K16", "high_po"), ("K2", "x
              ("K12", mix_name(0.25)), ("K12", mix_name(0.25) + " declared"), ("K16", mix_name(0.3)),
              ("K16", mix_name(0.3) + " declared"), ("K2_stack4x8", "high_po"), ("K2_stack2x8", "high_po"),
              ("plain_K8", "high_po"), ("plain_K8", "generic_nd"))
-# Name, K, segments near 240 kohm, declared; K2 high_po keeps the signed-off length untrimmed
-DIRECT = (("K2 high_po", 2, [("high_po", 238.82)], False),
-          ("K2 generic_po", 2, [("generic_po", 1356.0)], False),
-          ("K12 0.25 high_po + 0.75 xhigh_po", 12, [("high_po", 66.0), ("xhigh_po", 26.8)], False),
-          ("K12 0.25 high_po + 0.75 xhigh_po declared", 12, [("high_po", 66.0), ("xhigh_po", 26.8)], True),
-          ("K16 0.3 high_po + 0.7 xhigh_po", 16, [("high_po", 80.0), ("xhigh_po", 25.3)], False),
-          ("K16 0.3 high_po + 0.7 xhigh_po declared", 16, [("high_po", 80.0), ("xhigh_po", 25.3)], True))
+# Name, K, MNA, segments near their R1, declared; K2 high_po keeps the signed-off length untrimmed
+DIRECT = (("K2 high_po", 2, sizer.STACK, [("high_po", 238.82)], False),
+          ("K2 generic_po", 2, sizer.STACK, [("generic_po", 1356.0)], False),
+          ("K12 0.25 high_po + 0.75 xhigh_po", 12, sizer.STACK, [("high_po", 66.0), ("xhigh_po", 26.8)], False),
+          ("K12 0.25 high_po + 0.75 xhigh_po declared", 12, sizer.STACK, [("high_po", 66.0), ("xhigh_po", 26.8)],
+           True),
+          ("K16 0.3 high_po + 0.7 xhigh_po", 16, sizer.STACK, [("high_po", 80.0), ("xhigh_po", 25.3)], False),
+          ("K16 0.3 high_po + 0.7 xhigh_po declared", 16, sizer.STACK, [("high_po", 80.0), ("xhigh_po", 25.3)], True),
+          ("K2_stack4x8 high_po", 2, Device("nfet", 4.0, 8.0), [("high_po", 305.0)], False),
+          ("K2_stack2x8 high_po", 2, Device("nfet", 2.0, 8.0), [("high_po", 348.0)], False))
 
 
 def print_resistors(table):
@@ -333,19 +336,21 @@ def main():
 
     print("\nDirect: the sizer's confirm deck with the kit resistors, trimmed at tt to the estimate's tt value")
     header_line()
-    for name, ratio, segments, declared in DIRECT:
+    for name, ratio, stack, segments, declared in DIRECT:
         loop_name, label = name.removesuffix(" declared").split(" ", 1)
         target = None if name == "K2 high_po" else targets[loop_name, label]
         per_um = {kind.name: table["tt"][kind.name] / kind.l for kind in KINDS}
-        segments, found = direct(name, ratio, segments, target, declared, per_um)
+        segments, found = direct(name, ratio, stack, segments, target, declared, per_um)
         values = {corner: entry["iref"] for corner, entry in found.items()}
         least = min((value, key[4:].upper(), corner) for corner, entry in found.items()
                     for key, value in entry.items() if key.startswith("sat_"))
+        locked = sizer.judge(sizer.Reference(DESIGN, {}, 1.0, ratio, confirmed=found), CORNERS[:3])
         supply = max((entry["supply_change_pct"], corner) for corner, entry in found.items())
         row(name, values)
         print(f"{'':4}segments {', '.join(f'{kind} {length:.2f} um' for kind, length in segments)}; least margin "
               f"{least[0] * 1e3:.0f} mV ({least[1]} at {least[2]}); largest change over the supply "
               f"{supply[0]:.3f}% at {supply[1]}")
+        print(f"{'':4}sizer's bounds at the locked corners: {'; '.join(locked) if locked else 'met'}")
 
 
 if __name__ == "__main__":
