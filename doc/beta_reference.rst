@@ -160,6 +160,225 @@ Current over corners and crossings
 
 The iref row holds IREF within 2.8 uA to 5.2 uA at every locked corner, 4 uA +-30%. The tree's mirrors pass the same error on to full scale, which no locked row of the DAC sees, since every full-scale row is relative, and the DAC's compliance held 1.02% at 2.5 times its current in the plan's run (architecture note, section Reference). At the locked corners IREF stays within -4.0% and +0.7% of 4 uA. At the crossings it misses the bound both ways: 5.541 uA (+38.5%) with the passives low at ss, -40 C, and 2.729 uA to 2.732 uA (-31.8% and -31.7%) with the passives high at ff, 125 C. There the resistor's corner and V_GS of MNA push the same way, and the spread between the two, a factor of 2.03, is past the 1.86 that any centring of +-30% allows. The crossings run failed its iref row for these three and passed every other row, start-up included, and signoff/pending lists the miss. ``huesteer reference check-dac`` (commit a261472), which ``make reference`` runs before it draws the cell, feeds the schematic tree and DAC an ideal IREF at the smallest and the largest of these currents, each at its own corner. With 2.729 uA at ff_hot_low_passives_high full scale came to 43.07 uA and moved 0.119% over IOUT from 0.8 V to 2.5 V, and with 5.540 uA at ss_cold_passives_low to 87.30 uA and 0.082%, against the 1% of fs_compliance. The least margin of a saturated device in the sizer's operating points is 133 mV (MPA) at ss_cold, but only 12 mV (MPAC) at ss_cold_passives_low, where VGN is highest.
 
+Crossings study
+---------------
+
+We looked once more for a cell that holds IREF within 2.8 uA to 5.2 uA at the three locked corners and the four crossings together, where 5.2 over 2.8 allows a spread of 1.857. We counted a candidate as reaching the bound only with at least 5% to each bound in every form of the model that it depends on. No candidate did, so nothing was built and the signed-off cell stands. Every figure of this section comes from ``build/venv/bin/python doc/beta_reference_crossings.py`` at commit 8ba50bf, with ngspice on one core.
+
+The sizer's header loads the FET parameters of the process corner and the res and cap parameter files of the passives corner (low, nom or high) from the kit's combined continuous library. The resistor cards also read the FET file's poly and active CD, so R moves with the process corner too. Each kind was drawn at about 240 kohm and run with 1 V across it:
+
+.. list-table:: Kit resistors in ngspice, R over R at tt, and the body coefficient against the card's tc1
+   :header-rows: 1
+
+   * - Kind
+     - Passives low, high (27 C)
+     - ss, ff (27 C)
+     - ppm/K, -40 C to 27 C and 27 C to 125 C
+     - Card tc1 (ppm/K)
+   * - res_high_po
+     - 0.852, 1.138
+     - 0.967, 1.035
+     - 437, 625
+     - 514
+   * - res_xhigh_po
+     - 0.850, 1.150
+     - 1.000, 1.000
+     - 0, -2
+     - -2470
+   * - res_generic_po
+     - 0.873, 1.154
+     - 1.087, 0.926
+     - 885, 974
+     - 892
+   * - res_generic_nd
+     - 0.900, 1.100
+     - 0.907, 1.115
+     - 1518, 1443
+     - 1422
+   * - res_generic_pd
+     - 0.843, 1.157
+     - 0.904, 1.119
+     - 1201, 1475
+     - 1259
+
+Only res_xhigh_po has a negative coefficient, and ngspice drops it. res_generic_po is the only kind whose R rises at ss, because its card narrows the body as the poly CD grows, where the res_high_po card widens it. In ngspice 45 the source in series with res_generic_pd reads no current although its body carries 4.2 uA, so the script reads the body. res_iso_pw was left out. Its card's sheet corners are -26.6% and +27.1%, which alone spread 1 / R by 1.73, and a trial deck (not kept) gave 0.097 ohm for 166 um.
+
+The loops were run with an ideal R1 stepped from 10 kohm to 1 Mohm at every corner, and each candidate was read off at its resistor's R at that corner ("estimate"). R1 was set for equal margins to both bounds. The nearest candidates were then run in the sizer's own confirm deck with the kit resistors in series, trimmed at tt to the estimate's value ("direct"). Where both were run, the two spreads agree within 0.2%. "Card tc" rows stretch each res_xhigh_po segment by the card's body factor at the corner's temperature, which stands in for the coefficient that ngspice drops.
+
+.. list-table:: IREF (uA) at the corners and crossings, doc/beta_reference_crossings.py at commit 8ba50bf
+   :header-rows: 1
+
+   * - Candidate
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_passives_low
+     - ff_hot_low
+     - ff_hot_passives_high
+     - ff_hot_low_passives_high
+     - Max/min
+     - How
+   * - Signed-off cell: K = 2, MNA 10/4, res_high_po 238.82 um
+     - 4.027
+     - 4.024
+     - 3.840
+     - 5.537
+     - 3.837
+     - 2.732
+     - 2.729
+     - 2.029
+     - direct
+   * - K = 16, res_high_po
+     - 3.908
+     - 3.820
+     - 3.878
+     - 5.256
+     - 3.874
+     - 2.773
+     - 2.770
+     - 1.897
+     - estimate
+   * - K = 2, res_xhigh_po as ngspice runs it
+     - 3.889
+     - 3.593
+     - 4.152
+     - 5.015
+     - 4.149
+     - 2.906
+     - 2.904
+     - 1.727
+     - estimate
+   * - K = 2, res_xhigh_po with its card tc
+     - 3.693
+     - 2.830
+     - 5.145
+     - 4.017
+     - 5.140
+     - 3.752
+     - 3.748
+     - 1.818
+     - estimate
+   * - K = 2, res_generic_po 1351 um
+     - 4.045
+     - 3.615
+     - 4.120
+     - 4.913
+     - 4.116
+     - 2.966
+     - 2.964
+     - 1.657
+     - direct
+   * - K = 2, res_generic_po without its process term
+     - 4.040
+     - 3.959
+     - 3.754
+     - 5.384
+     - 3.751
+     - 2.707
+     - 2.704
+     - 1.991
+     - estimate
+   * - K = 2, res_generic_nd
+     - 4.038
+     - 4.852
+     - 3.035
+     - 6.062
+     - 3.033
+     - 2.404
+     - 2.402
+     - 2.524
+     - estimate
+   * - K = 2, res_generic_pd
+     - 4.062
+     - 4.530
+     - 3.276
+     - 6.443
+     - 3.274
+     - 2.262
+     - 2.260
+     - 2.851
+     - estimate
+   * - K = 2, 0.25 res_high_po and 0.75 res_xhigh_po in series
+     - 3.907
+     - 3.679
+     - 4.050
+     - 5.119
+     - 4.046
+     - 2.847
+     - 2.845
+     - 1.799
+     - estimate
+   * - The same with the card tc
+     - 3.781
+     - 3.077
+     - 4.732
+     - 4.341
+     - 4.727
+     - 3.422
+     - 3.419
+     - 1.538
+     - estimate
+   * - K = 16, res_high_po 80.11 um and res_xhigh_po 25.33 um
+     - 3.869
+     - 3.576
+     - 4.147
+     - 4.968
+     - 4.143
+     - 2.931
+     - 2.928
+     - 1.697
+     - direct
+   * - The same with the card tc
+     - 3.869
+     - 3.118
+     - 4.931
+     - 4.387
+     - 4.926
+     - 3.575
+     - 3.572
+     - 1.582
+     - direct
+   * - K = 2, MNA 4/8, res_high_po 305.90 um
+     - 3.910
+     - 3.690
+     - 4.104
+     - 5.181
+     - 4.099
+     - 2.812
+     - 2.810
+     - 1.844
+     - direct
+   * - K = 2, MNA 2/8, res_high_po 349.43 um
+     - 3.989
+     - 3.597
+     - 4.438
+     - 4.926
+     - 4.362
+     - 2.961
+     - 2.955
+     - 1.667
+     - direct
+   * - Plain cascoded beta multiplier, K = 8, no MNA, res_generic_nd
+     - 3.842
+     - 3.245
+     - 4.487
+     - 4.067
+     - 4.472
+     - 3.597
+     - 3.584
+     - 1.383
+     - estimate
+
+What each direction gives:
+
+- A larger K adds a PTAT step to V_R, but R1 grows only from 242.6 kohm to 264.9 kohm between K = 2 and K = 16, so the step is about 90 mV against the 1 V of V_GS,A, and K = 16 still spreads by 1.897.
+- res_generic_po passes with 5.9% to each bound, and that margin comes wholly from its process term (+8.7% at ss, -7.4% at ff). The term runs against the res_high_po card and against both diffusion resistors, and without it the spread is 1.991. We do not build a cell whose compliance rests on one card's sign, for the same reason that the res_xhigh_po cell was withdrawn.
+- A series mix with res_xhigh_po holds the bound both as ngspice runs it and with the card's coefficient, but with 4.6% to the nearer bound at best (K = 16, 0.3 of R1 in res_high_po), and it needs sixteen pair copies. K = 12 with 0.25 of R1 in res_high_po leaves 3.8% with the card tc. res_xhigh_po also brings back false operating points. In working copies of the script (not committed), first with no .nodeset on RS and the joint and then with one placed inside the subcircuit, operating points landed far off the loop, one at tt with VGP and RS near -0.7 V and IREF at 128 uA. With the .nodeset one supply step at ss_cold of the K = 12 card run still landed off, and read 4351% over the supply.
+- Taking MNA towards strong inversion lowers its temperature coefficient, but VGN rises with V_GA. With MNA at 4/8 MPAC is 46 mV into triode at ss_cold. At 2/8 MPAC keeps 9 mV at tt, MPA and MPAC leave saturation at ss_cold, and IREF moves 1.2% to 1.7% over the supply at every locked corner.
+- A plain cascoded beta multiplier whose weak-inversion pair puts n U_T ln K across a res_generic_nd resistor of about 21 kohm spreads by only 1.383, since the resistor's positive coefficient takes up part of the rise of U_T. It has no MNA and no start-up yet, so it is a new cell rather than a change of this one. Its V_R is about 80 mV, so an offset of the pair, which is not simulated, is a twelve times larger share of the current than in the present cell.
+
+The direct run of the signed-off cell read 0.187% over the supply at ss_cold_passives_low, where the sizer's run of the same cell (``huesteer reference size`` at commit ca8358c) reads 0.099%. Only the .nodeset on RS differs, and the first supply step settled 0.09% low. That deck with ``.options reltol=1e-5`` added, run by ngspice alone, read 5.5418 uA for that step, against 5.5370 uA at the default reltol and 5.5427 uA for the next step. The reference bench sets no reltol either, so the iref_supply row's 0.25% sits within a few reltol of ngspice's default.
+
 Start-up
 --------
 
@@ -275,7 +494,7 @@ Cost of the sign-off
 Open points
 -----------
 
-- IREF leaves +-30% at three of the four crossings (signoff/pending, huesteer:crossings:beta_reference), and MPAC keeps only 12 mV above its edge at ss_cold_passives_low. No row of the specification holds the crossings in CI.
+- IREF leaves +-30% at three of the four crossings (signoff/pending, huesteer:crossings:beta_reference), and MPAC keeps only 12 mV above its edge at ss_cold_passives_low. No row of the specification holds the crossings in CI. The crossings study above found no change of resistor, K or MNA that holds them with 5% to spare.
 - The start_up_current row measures MS2 alone, through a 0 V source from S to VSSB. Extracted devices are renumbered, so MS1 and MS4 can't be probed there, and their share (gate at VSSB) is held only in the sizer's operating points (under 0.11 nA at the locked corners, the sum of all four).
 - The sizer's table prediction runs 3.6% to 6.6% above ngspice at every corner, which we put down to the pair's threshold at V_SB past the fitted range.
 - Mismatch is not simulated. The resistor and the lifted diode set IREF alone, and the tree's own spread is held in the DAC blocks with an ideal IREF.
