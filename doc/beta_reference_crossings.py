@@ -237,7 +237,7 @@ def resistor_lines(segments, corner, declared, per_um):
 def direct(name, ratio, stack, segments, target, declared, per_um):
     """Trim the segments together at tt to the target IREF, if one is given, then run every corner."""
     reference = sizer.Reference(DESIGN, dict(STANDARD, na=stack), 1.0, ratio)
-    placeholder = sizer.resistor_instance("XR1", "RS", "VSSB", 1.0)
+    placeholder = sizer.resistor_instance(reference.kind, "XR1", "RS", "VSSB", 1.0)
     folder = WORK / "direct" / name.replace(" ", "_")
 
     def run(corners, segments):

@@ -11,11 +11,7 @@ from huesteer.tree import Part
 NAME = "beta_reference"
 LIMITS = ROOT / "signoff" / "beta_reference.limits.toml"
 PORTS = ("IREF", "VDD", "VSSB")
-RESISTOR = "high_po_0p35"     # the kit's 325 ohm/sq poly at its narrowest fixed width
-RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
-RESISTOR_W = 0.35
-RESISTOR_L_MIN = 2.0
-RESISTOR_SEGMENTS = 8
+RESISTOR_L_MIN = 2.0         # um, a segment of the snake
 
 # SIZES, um
 STACK = Device("nfet", 10.0, 4.0)          # lower diode of the reference side, and the VCP feed
@@ -44,6 +40,36 @@ SATURATED = ("MNA", "MNB", "MN2_1", "MPA", "MPAC", "MPB", "MPO", "MPOC", "MPD", 
 LABELS = ("VGA", "VGN", "VGP", "VCP", "RS", "YA", "YO", "S")   # inner nets the benches hold or probe
 
 
+# RESISTOR KINDS
+
+@dataclass(frozen=True)
+class ResistorKind:
+    name: str        # as the design input and the sizing file give it
+    model: str       # the kit's subcircuit in the sizer's decks
+    w: float         # um
+    body: bool       # a third terminal, on VSSB
+    symbol: str      # xschem symbol, and the model that it netlists with the sky130_fd_pr__ prefix
+    values: str      # the symbol's netlist values after the model
+    generator: str   # Magic's device generator, sky130::NAME_draw
+    segments: int    # of the drawn snake
+    bend_um: float   # extracted minus drawn length of that snake
+    l_max: float     # um, the longest snake that stays beside the NMOS rows
+
+
+RESISTORS = {kind.name: kind for kind in (
+    ResistorKind("high_po_0p35", "sky130_fd_pr__res_high_po", 0.35, True, "res_high_po_0p35", "L={l} mult=1 m=1",
+                 "sky130_fd_pr__res_high_po_0p35", 8, -3.25, 320.0),
+    # Unsalicided poly at the generator's least width, where the kit's poly CD moves R by -7.4% to +8.7%
+    ResistorKind("generic_po", "sky130_fd_pr__res_generic_po", 0.33, False, "res_generic_po", "W={w} L={l} m=1",
+                 "sky130_fd_pr__res_generic_po", 34, -2.92, 1500.0))}
+
+
+def resistor_kind(name, where):
+    if not isinstance(name, str) or name not in RESISTORS:
+        raise InputError(f"{where}: resistor {name!r} is not one of {', '.join(RESISTORS)}")
+    return RESISTORS[name]
+
+
 def say(text):
     print(f"size: reference: {text}", flush=True)
 
@@ -60,6 +86,11 @@ class Design:
     supply_min: float
     supply_nominal: float
     supply_max: float
+    resistor: str    # a key of RESISTORS
+
+    @property
+    def kind(self):
+        return resistor_kind(self.resistor, "design")
 
 
 def read_design(path):
@@ -70,7 +101,7 @@ def read_design(path):
         raise InputError(f"{path}: design input not found") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise InputError(f"{path}: can't read the design input: {error}") from None
-    unknown = set(table) - {"name", "iref", "supply"}
+    unknown = set(table) - {"name", "iref", "resistor", "supply"}
     if unknown:
         raise InputError(f"{path}: unknown key(s) {', '.join(sorted(unknown))}")
     if table.get("name") != NAME:
@@ -89,7 +120,11 @@ def read_design(path):
         values.append(float(value))
     if not values[0] <= values[1] <= values[2]:
         raise InputError(f"{path}: supply must hold min <= nominal <= max, found {values}")
-    return Design(float(iref), *values)
+    resistor = table.get("resistor")
+    if resistor is None:
+        raise InputError(f"{path}: resistor is missing, one of {', '.join(RESISTORS)}")
+    resistor_kind(resistor, path)
+    return Design(float(iref), *values, resistor)
 
 
 # CORNERS
@@ -195,36 +230,40 @@ class Reference:
     def parts(self, start_up=True):
         return parts(self.ratio, start_up)
 
+    @property
+    def kind(self):
+        return self.design.kind
+
     def resistance(self, corner):
         per_um, heads = self.sheet[corner]
         return per_um * self.resistor_l + heads
 
 
-def resistor_instance(name, plus, minus, length):
-    return f"{name} {plus} {minus} VSSB {RESISTOR_MODEL} W={RESISTOR_W:g} L={length:g} mult=1"
+def resistor_instance(kind, name, plus, minus, length, body="VSSB"):
+    terminals = f"{plus} {minus} {body}" if kind.body else f"{plus} {minus}"
+    return f"{name} {terminals} {kind.model} W={kind.w:g} L={length:g} mult=1"
 
 
 def subckt(reference, name=NAME, start_up=True):
     lines = [f".subckt {name} {' '.join(PORTS)}"]
     lines += [reference.devices[part.role].instance("X" + part.name, part.drain, part.gate, part.source, part.body)
               for part in reference.parts(start_up)]
-    lines.append(resistor_instance("XR1", "RS", "VSSB", reference.resistor_l))
+    lines.append(resistor_instance(reference.kind, "XR1", "RS", "VSSB", reference.resistor_l))
     return lines + [".ends"]
 
 
 # RESISTOR FROM THE KIT'S MODEL
 
-def resistor_deck(corner):
-    lines = [f"* {RESISTOR} at {corner.name}", header(corner), "Va a 0 1", "Vb b 0 1"]
-    lines += [f"XRA a 0 0 {RESISTOR_MODEL} W={RESISTOR_W:g} L=10 mult=1",
-              f"XRB b 0 0 {RESISTOR_MODEL} W={RESISTOR_W:g} L=20 mult=1"]
+def resistor_deck(kind, corner):
+    lines = [f"* {kind.name} at {corner.name}", header(corner), "Va a 0 1", "Vb b 0 1"]
+    lines += [resistor_instance(kind, "XRA", "a", "0", 10, "0"), resistor_instance(kind, "XRB", "b", "0", 20, "0")]
     control = ["op", "let r_short = -1 / i(Va)", "let r_long = -1 / i(Vb)", "print r_short r_long"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
-def sheet_values(corners, workdir):
+def sheet_values(kind, corners, workdir):
     """Resistance per um of body and of the two heads together, at each corner, from two lengths."""
-    jobs = [(resistor_deck(corner), Path(workdir) / "resistor" / corner.name, "resistor") for corner in corners]
+    jobs = [(resistor_deck(kind, corner), Path(workdir) / "resistor" / corner.name, "resistor") for corner in corners]
     found = {}
     for corner, values in zip(corners, run_many(jobs)):
         short, long = require(values, ["r_short", "r_long"], f"resistor at {corner.name}")
@@ -299,16 +338,22 @@ def size_equations(design, models, sheet):
     vr, vga, vgn = resistor_voltage(models, "tt", design.iref)
     per_um, heads = sheet["tt"]
     length = snap_up((vr / design.iref - heads) / per_um)
-    if length < RESISTOR_L_MIN:
-        raise InputError(f"iref = {design.iref:g} A needs a resistor of {length} um, under {RESISTOR_L_MIN} um")
+    check_length(design.kind, length, f"iref = {design.iref:g} A")
     diode, target = diode_length(models, design)
     devices = {"na": STACK, "nb": PAIR, "pm": MIRROR, "pc": CASCODE, "pd": Device("pfet", DIODE_W, diode),
                "s1": START_N, "s3": START_SENSE, "s2": START_PULL}
     reference = Reference(design, devices, length, sheet=sheet)
     say(f"V_R = {vr:.4f} V at tt for {design.iref * 1e6:g} uA (V_GA {vga:.3f} V, V_GN {vgn:.3f} V, the pair's "
-        f"square-law share {square_law_step(models, 'tt', design.iref):.4f} V): {RESISTOR} of {length} um; "
+        f"square-law share {square_law_step(models, 'tt', design.iref):.4f} V): {design.resistor} of {length} um; "
         f"VCP diode {DIODE_W}/{diode} um for {target:.3f} V")
     return reference
+
+
+def check_length(kind, length, what):
+    shortest = kind.segments * RESISTOR_L_MIN + kind.bend_um
+    if not shortest <= length <= kind.l_max:
+        raise InputError(f"{what} needs {kind.name} of {length} um, outside the {shortest:g} um to {kind.l_max:g} um "
+                         f"that its {kind.segments}-segment snake can hold")
 
 
 def predict(reference, models, corners):
@@ -406,7 +451,7 @@ def judge(reference, locked):
 def size_reference(design, models, workdir):
     locked = locked_corners()
     everything = locked + list(CROSSINGS)
-    sheet = sheet_values(everything, workdir)
+    sheet = sheet_values(design.kind, everything, workdir)
     reference = size_equations(design, models, sheet)
 
     # The tables' V_GS misses the pair's body effect by some mV, so the length is trimmed once by ngspice at tt
@@ -414,6 +459,7 @@ def size_reference(design, models, workdir):
     found = reference.confirmed["tt"]["iref"]
     per_um, heads = sheet["tt"]
     trimmed = snap_up(((reference.resistance("tt")) * found / design.iref - heads) / per_um)
+    check_length(design.kind, trimmed, "the trim at tt")
     say(f"ngspice gives {found * 1e6:.3f} uA at tt with {reference.resistor_l} um, so the resistor is {trimmed} um")
     reference.resistor_l = trimmed
     predict(reference, models, everything)
@@ -426,9 +472,14 @@ def size_reference(design, models, workdir):
             f"({least[1]}), over the supply {found['supply_change_pct']:.3f}%, start-up "
             f"{found['start_up'] * 1e12:.2f} pA")
     for corner in CROSSINGS:
-        error = 100.0 * (reference.confirmed[corner.name]["iref"] / design.iref - 1)
+        found = reference.confirmed[corner.name]
+        error = 100.0 * (found["iref"] / design.iref - 1)
         if abs(error) > SPREAD_MAX_PCT:
             reference.notes.append(f"crossing {corner.name}: IREF is {error:+.1f}% from {design.iref * 1e6:g} uA")
+        for key, value in sorted(found.items()):
+            if key.startswith("sat_") and value < SAT_MIN:
+                reference.notes.append(f"crossing {corner.name}: {key[4:].upper()} is {value * 1e3:.0f} mV above its "
+                                       f"edge, under {SAT_MIN * 1e3:.0f} mV")
     failures = judge(reference, locked)
     if failures:
         raise InputError("the sized reference misses its bounds, nothing written:\n  " + "\n  ".join(failures))
@@ -524,10 +575,10 @@ def sizing_text(reference, source):
     lines = [f"# Generated by huesteer reference size {source}; do not edit", "",
              "[design]", f'name = "{NAME}"', f"iref = {reference.design.iref:g}",
              f"supply_min = {reference.design.supply_min:g}", f"supply_nominal = {reference.design.supply_nominal:g}",
-             f"supply_max = {reference.design.supply_max:g}", "",
+             f"supply_max = {reference.design.supply_max:g}", f'resistor = "{reference.design.resistor}"', "",
              "[reference]", f"ratio = {reference.ratio}", f'ports = "{" ".join(PORTS)}"', "",
-             "[reference.resistor]", f'kind = "{RESISTOR}"', f"w = {RESISTOR_W:g}", f"l = {reference.resistor_l:g}",
-             f"segments = {RESISTOR_SEGMENTS}", ""]
+             "[reference.resistor]", f'kind = "{reference.kind.name}"', f"w = {reference.kind.w:g}",
+             f"l = {reference.resistor_l:g}", f"segments = {reference.kind.segments}", ""]
     for role, device in reference.devices.items():
         lines += [f"[reference.device.{role}]", f'kind = "{device.kind}"', f"w = {device.w:g}", f"l = {device.l:g}", ""]
     for name, predicted in reference.predicted.items():
@@ -545,7 +596,8 @@ def report_lines(reference):
     sizes = reference.devices
     lines += [f"| {part.name} | {part.role} | {sizes[part.role].kind} | {sizes[part.role].w:g} | {sizes[part.role].l:g} |"
               for part in reference.parts()]
-    lines += ["", f"Resistor {RESISTOR}, W = {RESISTOR_W} um, L = {reference.resistor_l} um in {RESISTOR_SEGMENTS} "
+    kind = reference.kind
+    lines += ["", f"Resistor {kind.name}, W = {kind.w} um, L = {reference.resistor_l} um in {kind.segments} "
               "segments, from RS to VSSB.", "",
               "| corner | R (kohm) | IREF predicted (uA) | IREF ngspice (uA) | over the supply (%) | start-up (pA) |",
               "| --- | --- | --- | --- | --- | --- |"]
@@ -559,7 +611,7 @@ def report_lines(reference):
 
 
 def read_reference(path):
-    """Sizes, ratio and resistor length from a sizing file that the reference sizer wrote."""
+    """Ratio, resistor kind and length, and sizes from a sizing file that the reference sizer wrote."""
     path = Path(path)
     table = read_sizing_file(path)
     section = table.get("reference")
@@ -569,11 +621,17 @@ def read_reference(path):
     if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= 16:
         raise InputError(f"{path}: [reference] ratio = {ratio!r} is not a whole number from 1 to 16")
     resistor = section.get("resistor")
-    if not isinstance(resistor, dict) or resistor.get("kind") != RESISTOR:
-        raise InputError(f"{path}: [reference.resistor] must be {RESISTOR!r}")
+    if not isinstance(resistor, dict):
+        raise InputError(f"{path}: no [reference.resistor] table")
+    drawn = resistor_kind(resistor.get("kind"), f"{path}: [reference.resistor]")
+    for key in ("w", "segments"):
+        if resistor.get(key) != getattr(drawn, key):
+            raise InputError(f"{path}: [reference.resistor] {key} = {resistor.get(key)!r}, but {drawn.name} is drawn "
+                             f"with {getattr(drawn, key)}")
     length = resistor.get("l")
-    if isinstance(length, bool) or not isinstance(length, (int, float)) or not RESISTOR_L_MIN <= length <= 1000:
-        raise InputError(f"{path}: [reference.resistor] l = {length!r} is not a length from {RESISTOR_L_MIN} um")
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
+        raise InputError(f"{path}: [reference.resistor] l = {length!r} is not a length in um")
+    check_length(drawn, length, f"{path}: [reference.resistor] l")
     entries = section.get("device")
     if not isinstance(entries, dict):
         raise InputError(f"{path}: no [reference.device.*] tables")
@@ -596,7 +654,7 @@ def read_reference(path):
                 raise InputError(f"{where}: {key} = {value} um is off the 10 nm grid of the device generator")
             values.append(float(value))
         devices[role] = Device(kind, *values)
-    return ratio, float(length), devices
+    return ratio, drawn, float(length), devices
 
 
 def main(design_path, output=None):

@@ -8,7 +8,7 @@ import pytest
 
 from huesteer import InputError, reference
 from huesteer.models import Models
-from huesteer.reference_layout import BEND_UM, segment_length
+from huesteer.reference_layout import segment_length
 from huesteer.layout import LayoutError
 from huesteer.schematic import subcircuits
 
@@ -29,8 +29,9 @@ def write(tmp_path, text, name="case.toml"):
     return path
 
 
-def design_text(iref="4.0e-6", low="3.0", nominal="3.3", high="3.6", extra=""):
-    return (f'name = "beta_reference"\niref = {iref}\n{extra}\n[supply]\nnominal = {nominal}\nmin = {low}\n'
+def design_text(iref="4.0e-6", low="3.0", nominal="3.3", high="3.6", extra="", resistor='"generic_po"'):
+    kind = f"resistor = {resistor}\n" if resistor else ""
+    return (f'name = "beta_reference"\niref = {iref}\n{kind}{extra}\n[supply]\nnominal = {nominal}\nmin = {low}\n'
             f"max = {high}\n")
 
 
@@ -39,6 +40,23 @@ def design_text(iref="4.0e-6", low="3.0", nominal="3.3", high="3.6", extra=""):
 def test_design_input_reads():
     design = reference.read_design(DESIGN)
     assert (design.iref, design.supply_min, design.supply_nominal, design.supply_max) == (4e-6, 3.0, 3.3, 3.6)
+    assert design.kind is reference.RESISTORS["generic_po"]
+
+
+def test_design_input_takes_every_resistor_kind(tmp_path):
+    for name in reference.RESISTORS:
+        assert reference.read_design(write(tmp_path, design_text(resistor=f'"{name}"'))).kind.name == name
+
+
+@pytest.mark.parametrize("resistor, says", [
+    ("", "resistor is missing"),
+    ('"generic_pd"', "resistor 'generic_pd' is not one of"),
+    ('"high_po"', "resistor 'high_po' is not one of"),
+    ("1", "resistor 1 is not one of"),
+])
+def test_design_input_refuses_a_missing_or_unknown_resistor(tmp_path, resistor, says):
+    with pytest.raises(InputError, match=says):
+        reference.read_design(write(tmp_path, design_text(resistor=resistor)))
 
 
 @pytest.mark.parametrize("iref", ["0.49e-6", "50.1e-6", '"4u"', "true"])
@@ -77,8 +95,8 @@ def test_design_input_refuses_a_garbled_or_missing_file(tmp_path):
 # SIZING FILE
 
 def test_sizing_reads():
-    ratio, length, devices = reference.read_reference(SIZED)
-    assert ratio == 2 and length == 238.82
+    ratio, kind, length, devices = reference.read_reference(SIZED)
+    assert ratio == 2 and kind.name == "generic_po" and length == 1356.2
     assert set(devices) == set(reference.ROLES)
     assert devices["nb"].w == 20 and devices["nb"].l == 2
 
@@ -89,8 +107,13 @@ def test_sizing_reads():
     ("l = 4.45", "l = 4.455", "off the 10 nm grid"),
     ("ratio = 2", "ratio = 17", "ratio"),
     ("ratio = 2", "ratio = 0", "ratio"),
-    ('kind = "high_po_0p35"', 'kind = "xhigh_po_0p35"', "must be"),
-    ("l = 238.82", "l = 1.99", "not a length"),
+    ('kind = "generic_po"', 'kind = "xhigh_po_0p35"', "is not one of"),
+    ("w = 0.33\n", "w = 0.35\n", "w = 0.35, but generic_po is drawn with 0.33"),
+    ("segments = 34", "segments = 8", "segments = 8, but generic_po is drawn with 34"),
+    ("l = 1356.2", "l = 65.07", "outside the 65.08 um to 1500 um"),
+    ("l = 1356.2", "l = 1500.01", "outside the 65.08 um to 1500 um"),
+    ("l = 1356.2", 'l = "1356.2"', "not a length"),
+    ("l = 1356.2", "l = nan", "not a length"),
     ("[reference.device.s3]", "[reference.device.s9]", "s3] is missing"),
 ])
 def test_sizing_refuses_a_bad_entry(tmp_path, old, new, says):
@@ -100,9 +123,22 @@ def test_sizing_refuses_a_bad_entry(tmp_path, old, new, says):
         reference.read_reference(write(tmp_path, text.replace(old, new, 1)))
 
 
+@pytest.mark.parametrize("length", ["65.08", "1500"])
+def test_sizing_takes_a_resistor_at_its_limits(tmp_path, length):
+    text = SIZED.read_text().replace("l = 1356.2", f"l = {length}", 1)
+    assert reference.read_reference(write(tmp_path, text))[2] == float(length)
+
+
+def test_sizing_refuses_a_missing_resistor_table(tmp_path):
+    text = SIZED.read_text().replace("[reference.resistor]", "[reference.resistance]", 1)
+    with pytest.raises(InputError, match="no \\[reference.resistor\\] table"):
+        reference.read_reference(write(tmp_path, text))
+
+
 def test_sizing_refuses_a_garbled_or_missing_file(tmp_path):
     with pytest.raises(InputError, match="not valid TOML"):
-        reference.read_reference(write(tmp_path, SIZED.read_text()[:200]))
+        text = SIZED.read_text()
+        reference.read_reference(write(tmp_path, text[:text.index("ratio = ") + 7]))
     with pytest.raises(InputError, match="no \\[reference\\]"):
         reference.read_reference(write(tmp_path, "[design]\nname = 'beta_reference'\n"))
 
@@ -140,7 +176,7 @@ def test_voltage_of_the_lower_diode_falls_from_cold_slow_to_hot_fast(models):
 # JUDGING
 
 def sized(iref=4e-6, sat=0.1, change=0.1, start_up=1e-12):
-    found = reference.Reference(reference.Design(4e-6, 3.0, 3.3, 3.6), {}, 32.0)
+    found = reference.Reference(reference.Design(4e-6, 3.0, 3.3, 3.6, "generic_po"), {}, 1356.2)
     corners = [reference.Corner("tt", "tt", 3.3, 27, "nom", "tt")]
     found.confirmed["tt"] = {"iref": iref, "sat_mpa": sat, "sat_mn2_1": 0.2, "supply_change_pct": change,
                              "start_up": start_up}
@@ -186,6 +222,32 @@ def test_corners_come_from_the_locked_limits(tmp_path):
         reference.locked_corners(tmp_path / "missing.toml")
 
 
+# RESISTOR IN THE DECKS
+
+def test_resistor_instance_has_a_body_only_where_the_kind_has_one():
+    generic = reference.resistor_instance(reference.RESISTORS["generic_po"], "XR1", "RS", "VSSB", 1356.2)
+    assert generic == "XR1 RS VSSB sky130_fd_pr__res_generic_po W=0.33 L=1356.2 mult=1"
+    high = reference.resistor_instance(reference.RESISTORS["high_po_0p35"], "XR1", "RS", "VSSB", 238.82)
+    assert high == "XR1 RS VSSB VSSB sky130_fd_pr__res_high_po W=0.35 L=238.82 mult=1"
+
+
+def test_resistor_deck_measures_the_design_kind():
+    corner = reference.locked_corners()[0]
+    deck = reference.resistor_deck(reference.RESISTORS["generic_po"], corner)
+    assert "XRA a 0 sky130_fd_pr__res_generic_po W=0.33 L=10 mult=1" in deck
+    assert "XRB b 0 sky130_fd_pr__res_generic_po W=0.33 L=20 mult=1" in deck
+
+
+def test_length_check_holds_the_snake_at_both_ends():
+    kind = reference.RESISTORS["generic_po"]
+    shortest = kind.segments * reference.RESISTOR_L_MIN + kind.bend_um
+    reference.check_length(kind, shortest, "case")
+    reference.check_length(kind, kind.l_max, "case")
+    for length in (shortest - 0.01, kind.l_max + 0.01):
+        with pytest.raises(InputError, match="case needs generic_po"):
+            reference.check_length(kind, length, "case")
+
+
 def test_header_refuses_an_unknown_passive_corner():
     with pytest.raises(InputError, match="res = 'typical'"):
         reference.header(reference.Corner("tt", "tt", 3.3, 27, "typical", "tt"))
@@ -193,12 +255,14 @@ def test_header_refuses_an_unknown_passive_corner():
 
 # LAYOUT
 
-def test_resistor_segments_add_up_to_the_sized_length():
-    segments = reference.RESISTOR_SEGMENTS
-    assert segments * segment_length(238.82) + BEND_UM == pytest.approx(238.82, abs=0.05)
+@pytest.mark.parametrize("name, length", [("generic_po", 1356.2), ("high_po_0p35", 238.82)])
+def test_resistor_segments_add_up_to_the_sized_length(name, length):
+    kind = reference.RESISTORS[name]
+    assert kind.segments * segment_length(kind, length) + kind.bend_um == pytest.approx(length, abs=0.005 * kind.segments)
+    shortest = kind.segments * reference.RESISTOR_L_MIN + kind.bend_um
     with pytest.raises(LayoutError, match="segments"):
-        segment_length(segments * reference.RESISTOR_L_MIN + BEND_UM - 0.1)
-    assert segment_length(segments * reference.RESISTOR_L_MIN + BEND_UM) == reference.RESISTOR_L_MIN
+        segment_length(kind, shortest - 0.01 * kind.segments)
+    assert segment_length(kind, shortest) == reference.RESISTOR_L_MIN
 
 
 def build(folder, *extra):
@@ -219,7 +283,7 @@ def test_layout_labels_the_ports_and_the_held_nets(tmp_path):
         texts |= {shape.text.string for shape in top.shapes(layer).each() if shape.is_text()}
     assert {"IREF", "VDD", "VSSB", "VGA", "VGN", "VGP", "VCP", "RS", "S"} <= texts
     children = {layout.cell(instance.cell_index).name for instance in top.each_inst()}
-    assert any(name.startswith("res_high_po_0p35") for name in children)
+    assert any(name.startswith("res_generic_po_l") for name in children)
 
 
 def test_schematic_without_start_up_drops_its_four_devices(tmp_path):
@@ -228,7 +292,7 @@ def test_schematic_without_start_up_drops_its_four_devices(tmp_path):
     names = [line[0] for line in cells["beta_reference"][1]]
     assert "XR1" in names and not {"XMS1", "XMS2", "XMS3", "XMS4"} & set(names)
     resistor = next(line for line in cells["beta_reference"][1] if line[0] == "XR1")
-    assert resistor[1:5] == ("VSSB", "RS", "VSSB", "sky130_fd_pr__res_high_po_0p35")
+    assert resistor[1:] == ("VSSB", "RS", "sky130_fd_pr__res_generic_po", "W=0.33", "L=1356.2", "m=1")
 
 
 def test_start_up_fault_patch_leaves_the_start_up_out(tmp_path):

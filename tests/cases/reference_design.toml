@@ -1,6 +1,7 @@
 # Design input of the reference, as designs/reference/beta_reference.toml
 name = "beta_reference"
 iref = 4.0e-6
+resistor = "generic_po"
 
 [supply]
 nominal = 3.3

@@ -6,16 +6,17 @@ iref = 4e-06
 supply_min = 3
 supply_nominal = 3.3
 supply_max = 3.6
+resistor = "generic_po"
 
 [reference]
 ratio = 2
 ports = "IREF VDD VSSB"
 
 [reference.resistor]
-kind = "high_po_0p35"
-w = 0.35
-l = 238.82
-segments = 8
+kind = "generic_po"
+w = 0.33
+l = 1356.2
+segments = 34
 
 [reference.device.na]
 kind = "nfet"
