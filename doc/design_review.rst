@@ -353,23 +353,28 @@ beta_reference replaces the benches' ideal IREF and is signed off as its own blo
    * - 45
      - A plain beta multiplier's current goes as 1 / (mu R^2), and the locked corners pair the high passives with the slow, cold corner. The fitted nfet mu C_ox falls from 116.0 to 58.3 uA/V² between ss_cold and ff_hot, and no poly resistor's temperature coefficient (under 0.1%/K) makes up that factor of two. res_xhigh_po, which the plan named, shows no temperature change in ngspice, though its model card declares -0.247%/K.
      - high
-     - beta_reference lifts the reference side of the loop by one diode, MNA, so the resistor carries V_GS of MNA plus the pair's step. That V_GS is largest at ss_cold and smallest at ff_hot, where the resistor is too. The resistor is res_high_po (239 um at 0.35 um), whose +0.051%/K is applied in ngspice and works against its passives corner, so it spreads by only 1.14 between the locked extremes. A first build with res_xhigh_po was signed off at commit 861eee6 and replaced at a261472.
-     - row iref at every corner (3.840 to 4.027 uA, sign-off run of commit a261472); the crossings run and ``huesteer reference check-dac`` in doc/beta_reference.rst; tests/test_reference.py (the equations, bounds just past each limit)
+     - beta_reference lifts the reference side of the loop by one diode, MNA, so the resistor carries V_GS of MNA plus the pair's step. That V_GS is largest at ss_cold and smallest at ff_hot, where the resistor is too. The resistor is res_generic_po (1356 um at 0.33 um), whose +0.089%/K is applied in ngspice, and it spreads by 1.34 between the locked extremes. Builds with res_xhigh_po (signed off at commit 861eee6) and res_high_po (a261472) came first.
+     - row iref at every corner (3.600 to 4.102 uA, sign-off run of commit 9d32fcd); the crossings run and ``huesteer reference check-dac`` in doc/beta_reference.rst; tests/test_reference.py (the equations, bounds just past each limit)
    * - 46
      - The loop's zero-current state is stable, and its cascode bias VCP is fed by a copy of the loop's own current, so an injector on VGP alone leaves the cascodes off. A start-up that stays on once the loop runs adds its current to IREF.
      - high
      - MS2 pulls the sense node S up from VGP while VGN is low, and S turns on MS1 (VGP into VGN) and MS4 (VCP down). MS3, gated by VGA, holds S at VSSB once the loop runs, and MS2 is then off because VGN sits above VGP less a threshold.
-     - rows start_up_fast, start_up_slow, start_up_held and start_up_dip (10 us and 1 ms ramps from every node at 0, the held zero-current state, and a 10 us dip to 1 V, at every corner) and start_up_current (MS2 at 31.2 pA at ff_hot); the start_up_removed fault, caught by start_up_held at every corner; the same rows at the crossings
+     - rows start_up_fast, start_up_slow, start_up_held and start_up_dip (10 us and 1 ms ramps from every node at 0, the held zero-current state, and a 10 us dip to 1 V, at every corner) and start_up_current (MS2 at 18.7 pA at ff_hot, commit 9d32fcd); the start_up_removed fault, caught by start_up_held at every corner; the same rows at the crossings
    * - 47
      - Two simulator traps hide in the reference's benches. With the trapezoidal rule the transient benches read IREF 1% to 6% off its operating point for hundreds of microseconds with every node settled. A cold operating point in HSPICE mode, as every point of a DC sweep is, settled once with the resistor node at 22 kV, where the model's voltage coefficient leaves the resistor almost open, and full scale read zero.
      - medium
      - The transient benches use Gear integration. The DC benches step the supply and the output with one operating point a step, and shunt every node by 1 Tohm, which adds picoamperes. The sizer's decks do the same.
-     - every start-up run ends within 0.0002% of its operating point, and the full-scale rows of beta_reference agree with their step neighbours (sign-off run of commit a261472)
+     - every start-up run ends within 0.0002% of its operating point, and the full-scale rows of beta_reference agree with their step neighbours (sign-off runs of commits a261472 and 9d32fcd)
    * - 48
-     - At the crossings the resistor's corner and V_GS of MNA push the same way, and IREF reaches 5.541 uA (+38.5%) with the passives low at ss, -40 C, and 2.729 uA (-31.8%) with them high at ff, 125 C, a spread of 2.03 against the 1.86 that +-30% allows. MPAC keeps only 12 mV above its edge at the first.
+     - At the crossings the resistor's corner and V_GS of MNA push the same way. With res_high_po IREF reached 5.541 uA (+38.5%) with the passives low at ss, -40 C, and 2.729 uA (-31.8%) with them high at ff, 125 C, a spread of 2.03 against the 1.86 that +-30% allows, and MPAC kept only 12 mV above its edge at the first (commit a261472).
      - medium
-     - None in the design. The crossings are not locked corners, and the DAC fed either current holds full scale within 0.119% over IOUT. signoff/pending lists the miss.
-     - signoff/crossings_reference.toml, run once outside CI (doc/beta_reference.rst); ``huesteer reference check-dac`` in ``make reference``
+     - R1 is res_generic_po (commit 9d32fcd), whose card moves R with the transistors' process corner as well as with the passives. IREF spans 2.951 uA to 4.892 uA over the corners and crossings, 5.4% inside the nearer bound, and MPAC keeps 72 mV at ss_cold_passives_low. Case 49 covers what this rests on.
+     - signoff/crossings_reference.toml, run once outside CI, passed its iref row at every crossing (commit 9d32fcd); ``huesteer reference check-dac`` in ``make reference`` (full scale within 0.116% over IOUT at both extremes); the sizer's notes in build/beta_reference/sizing.md list a crossing past +-30% or a device under 50 mV
+   * - 49
+     - The crossings margin of the res_generic_po cell comes wholly from one term of the kit's card, the poly CD, which narrows the body at ss (R +8.7%) and widens it at ff (R -7.4%). The res_high_po card moves its width the other way for the same CD, and without the term the spread is 1.991, past the 1.857 that +-30% allows. A resistor whose silicon follows the res_high_po sign would leave IREF outside the bound at the crossings.
+     - medium
+     - None in the design. The card is what the kit declares and what sign-off simulates, so the cell is signed off against it, and the dependency is stated in the design note (section Choice of the resistor). No statistical run of the resistor's process parameters was made.
+     - the crossings study's estimate without the term (doc/beta_reference_crossings.py at commit 8ba50bf); the crossings run of commit 9d32fcd with the term
 
 Review of the views
 -------------------
@@ -385,27 +390,27 @@ The cases below came up while the LEF generator was written and held against sig
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - 49
+   * - 50
      - A port whose label is missing from the top cell, or sits off its metal, would leave its PIN out of the LEF or give it no shape, and a LEF with fewer pins still reads.
      - medium
      - ``huesteer lef`` takes the port list from the cell's [[cell]] entry in the sign-off configuration and stops on a port with no label and on a label with no metal of its own layer under it.
      - tests/test_lef.py (label removed, label moved off its track)
-   * - 50
+   * - 51
      - A cell whose layout does not start at its origin would give pins shifted against SIZE, or a SIZE that leaves metal outside it.
      - low
      - The generator refuses such a cell rather than write an ORIGIN, because every cell that ``huesteer layout`` draws starts at (0, 0).
      - tests/test_lef.py (cell shifted by 0.1 um)
-   * - 51
+   * - 52
      - IBN and IBC flow out of the tree and into the block, so one direction table for every cell would call one side wrong.
      - low
      - IBN and IBC are OUTPUT on a cell named *_tree and INPUT elsewhere, and a port with no known direction stops the generator.
      - tests/test_lef.py (the same cell named with and without _tree, an unknown port)
-   * - 52
+   * - 53
      - A pin carries only the metal of its labelled layer, and OBS follows the drawn metal, so a router may reach a pin on that layer only and may pass over the array in the gaps and on met5.
      - low
      - None yet. The blocks are placed by hand, and no router has used the abstracts.
      - design note Views (Limits of the abstracts)
-   * - 53
+   * - 54
      - A datasheet written from a run that lacks a figure (a bench that failed to print, a corner left out) could show a blank or a zero in place of it, and a datasheet rebuilt in CI from a fresh run could never equal the committed one, because it names its run.
      - medium
      - doc/datasheet/write.py reads only committed copies of one run, checks every row of that run's configuration for figures at tt and the two ends of every 3 sigma spread, and stops on anything missing or not a finite number.

@@ -448,6 +448,22 @@ def judge(reference, locked):
     return failures
 
 
+def crossing_notes(reference, crossings):
+    """The crossings' misses of the locked corners' IREF and saturation bounds, which the sizer only notes."""
+    notes = []
+    target = reference.design.iref
+    for corner in crossings:
+        found = reference.confirmed[corner.name]
+        error = 100.0 * (found["iref"] / target - 1)
+        if abs(error) > SPREAD_MAX_PCT:
+            notes.append(f"crossing {corner.name}: IREF is {error:+.1f}% from {target * 1e6:g} uA")
+        for key, value in sorted(found.items()):
+            if key.startswith("sat_") and value < SAT_MIN:
+                notes.append(f"crossing {corner.name}: {key[4:].upper()} is {value * 1e3:.0f} mV above its edge, "
+                             f"under {SAT_MIN * 1e3:.0f} mV")
+    return notes
+
+
 def size_reference(design, models, workdir):
     locked = locked_corners()
     everything = locked + list(CROSSINGS)
@@ -471,15 +487,7 @@ def size_reference(design, models, workdir):
             f"ngspice, R {predicted['resistance'] / 1e3:.1f} kohm, least margin {least[0] * 1e3:.0f} mV "
             f"({least[1]}), over the supply {found['supply_change_pct']:.3f}%, start-up "
             f"{found['start_up'] * 1e12:.2f} pA")
-    for corner in CROSSINGS:
-        found = reference.confirmed[corner.name]
-        error = 100.0 * (found["iref"] / design.iref - 1)
-        if abs(error) > SPREAD_MAX_PCT:
-            reference.notes.append(f"crossing {corner.name}: IREF is {error:+.1f}% from {design.iref * 1e6:g} uA")
-        for key, value in sorted(found.items()):
-            if key.startswith("sat_") and value < SAT_MIN:
-                reference.notes.append(f"crossing {corner.name}: {key[4:].upper()} is {value * 1e3:.0f} mV above its "
-                                       f"edge, under {SAT_MIN * 1e3:.0f} mV")
+    reference.notes += crossing_notes(reference, CROSSINGS)
     failures = judge(reference, locked)
     if failures:
         raise InputError("the sized reference misses its bounds, nothing written:\n  " + "\n  ".join(failures))

@@ -211,6 +211,31 @@ def test_judge_names_the_least_margin_in_either_order():
     assert [failure.split(" is ")[0] for failure in reference.judge(found, corners)] == ["tt: MPA"]
 
 
+def test_crossing_notes_name_a_value_just_past_each_bound():
+    found, corners = sized(iref=4e-6 * 1.301, sat=0.0499)
+    notes = reference.crossing_notes(found, corners)
+    assert notes == ["crossing tt: IREF is +30.1% from 4 uA", "crossing tt: MPA is 50 mV above its edge, under 50 mV"]
+    found, corners = sized(iref=4e-6 * 0.699)
+    assert reference.crossing_notes(found, corners) == ["crossing tt: IREF is -30.1% from 4 uA"]
+    found, corners = sized(iref=4e-6 * 1.299, sat=0.0501)
+    assert reference.crossing_notes(found, corners) == []
+
+
+def test_crossing_notes_name_every_device_under_its_margin_in_either_order():
+    for first, second in ((0.04, 0.03), (0.03, 0.04)):
+        found, corners = sized()
+        found.confirmed["tt"].update(sat_mpa=first, sat_mn2_1=second)
+        notes = reference.crossing_notes(found, corners)
+        assert [note.split(" is ")[0] for note in notes] == ["crossing tt: MN2_1", "crossing tt: MPA"]
+
+
+def test_crossing_notes_fail_without_a_result():
+    found, corners = sized()
+    del found.confirmed["tt"]
+    with pytest.raises(KeyError):
+        reference.crossing_notes(found, corners)
+
+
 def test_corners_come_from_the_locked_limits(tmp_path):
     names = [corner.name for corner in reference.locked_corners()]
     assert sorted(names) == ["ff_hot", "ss_cold", "tt"]
