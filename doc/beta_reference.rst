@@ -533,7 +533,7 @@ Layout
 Cost of the sign-off
 --------------------
 
-``signoff run signoff/beta_reference.toml`` ended SIGNOFF PASS on commit a261472 in 113.0 s of wall time and 217.6 s of CPU on two cores (24 ngspice runs, the fault's three and its rebuild and extraction included), beside other sign-off runs of this project on the same machine. With the dip bench, ``make signoff SIGNOFF_RUNS=beta_reference`` on commit 9cbfc63 ended SIGNOFF PASS in 125.5 s of wall time and 238.2 s of CPU (27 ngspice runs). ``make signoff`` on commit 5ddf6a2 started dac6_binary, dac6_unary and beta_reference together on two cores, and all three ended SIGNOFF PASS within 1,543 s of wall time and 3,002 s of CPU. beta_reference took 616 s of wall time and 400 s of CPU beside the DAC blocks. It runs DRC, LVS and extraction of the dac6_unary cells again, which took 22 s of CPU alone (``--only drc,lvs,pex`` of signoff/dac6_unary.toml). The crossings run took 106.3 s of wall time and 181.2 s of CPU. With res_generic_po (commit 9d32fcd) the sign-off run ended SIGNOFF PASS in 123.0 s of wall time and 323.7 s of CPU, and the crossings run took 126.8 s of wall time and 269.6 s of CPU, each pinned to three cores beside CI runs of this project.
+``signoff run signoff/beta_reference.toml`` ended SIGNOFF PASS on commit a261472 in 113.0 s of wall time and 217.6 s of CPU on two cores (24 ngspice runs, the fault's three and its rebuild and extraction included), beside other sign-off runs of this project on the same machine. With the dip bench, ``make signoff SIGNOFF_RUNS=beta_reference`` on commit 9cbfc63 ended SIGNOFF PASS in 125.5 s of wall time and 238.2 s of CPU (27 ngspice runs). ``make signoff`` on commit 5ddf6a2 started dac6_binary, dac6_unary and beta_reference together on two cores, and all three ended SIGNOFF PASS within 1,543 s of wall time and 3,002 s of CPU. beta_reference took 616 s of wall time and 400 s of CPU beside the DAC blocks. It runs DRC, LVS and extraction of the dac6_unary cells again, which took 22 s of CPU alone (``--only drc,lvs,pex`` of signoff/dac6_unary.toml). The crossings run took 106.3 s of wall time and 181.2 s of CPU. With res_generic_po (commit 9d32fcd) the sign-off run ended SIGNOFF PASS in 123.0 s of wall time and 323.7 s of CPU, and the crossings run took 126.8 s of wall time and 269.6 s of CPU, each pinned to three cores beside CI runs of this project. The sign-off run of commit 186f35e, which moved the sizer's crossing notes into a function of their own and changed documents and tests, gave the same figures and ended SIGNOFF PASS in 166.6 s of wall time and 342.9 s of CPU.
 
 Open points
 -----------

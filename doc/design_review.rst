@@ -364,7 +364,7 @@ beta_reference replaces the benches' ideal IREF and is signed off as its own blo
      - Two simulator traps hide in the reference's benches. With the trapezoidal rule the transient benches read IREF 1% to 6% off its operating point for hundreds of microseconds with every node settled. A cold operating point in HSPICE mode, as every point of a DC sweep is, settled once with the resistor node at 22 kV, where the model's voltage coefficient leaves the resistor almost open, and full scale read zero.
      - medium
      - The transient benches use Gear integration. The DC benches step the supply and the output with one operating point a step, and shunt every node by 1 Tohm, which adds picoamperes. The sizer's decks do the same.
-     - every start-up run ends within 0.0002% of its operating point, and the full-scale rows of beta_reference agree with their step neighbours (sign-off runs of commits a261472 and 9d32fcd)
+     - every start-up run ends within 0.0002% of its operating point (sign-off runs of commits a261472 and 9d32fcd), and the full-scale rows of beta_reference agree with their step neighbours (sign-off run of commit a261472)
    * - 48
      - At the crossings the resistor's corner and V_GS of MNA push the same way. With res_high_po IREF reached 5.541 uA (+38.5%) with the passives low at ss, -40 C, and 2.729 uA (-31.8%) with them high at ff, 125 C, a spread of 2.03 against the 1.86 that +-30% allows, and MPAC kept only 12 mV above its edge at the first (commit a261472).
      - medium

@@ -53,7 +53,7 @@ class ResistorKind:
     generator: str   # Magic's device generator, sky130::NAME_draw
     segments: int    # of the drawn snake
     bend_um: float   # extracted minus drawn length of that snake
-    l_max: float     # um, the longest snake that stays beside the NMOS rows
+    l_max: float     # um, the longest snake the sizer takes
 
 
 RESISTORS = {kind.name: kind for kind in (
