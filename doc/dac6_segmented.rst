@@ -450,4 +450,4 @@ The segmented block needs less than half of the binary block's M_cs for the same
 Tests
 -----
 
-tests/test_benches_segmented.py holds 48 tests. They regenerate the decks from the writer and compare them with the committed ones, check the drivers against the decoder rule at every code, and check every measurement on ideal stand-ins: a case on each side of a limit where the deck holds one, unequal values in both orders where the deck takes the larger, and a missing net, a run cut short or a sweep cut short, which must fail. The stand-in runs share their ngspice runs through module fixtures. The comparison of the carry on the schematic netlists runs the settling deck once. The whole file took 20 s on two cores at commit c02bd87 (``pytest -q tests/test_benches_segmented.py -n 2``), against 129 s at commit 1de70cd, when that run took 121 s at the fixed 0.1 ns step. tests/test_design.py loads designs/dac6_segmented.toml and checks its inputs and cells.
+tests/test_benches_segmented.py holds 51 tests, with the cases that the three blocks share in tests/bench_cases.py. They regenerate the decks from the writer and compare them with the committed ones, check the drivers against the decoder rule at every code, and check every measurement on ideal stand-ins: a case on each side of a limit where the deck holds one, unequal values in both orders where the deck takes the larger, and a missing net, a run cut short or a sweep cut short, which must fail. The stand-in runs share their ngspice runs through module fixtures. The comparison of the carry on the schematic netlists runs the settling deck once. The whole file took 20 s on two cores at commit c02bd87 (``pytest -q tests/test_benches_segmented.py -n 2``), against 129 s at commit 1de70cd, when that run took 121 s at the fixed 0.1 ns step. tests/test_design.py loads designs/dac6_segmented.toml and checks its inputs and cells.

@@ -86,7 +86,7 @@ The signed-off first release (commit 5374d1a) was probed with a sign-off run at 
      - The settling bench read only IOUT, which carries nothing at code 0, so its falling edge said nothing. Under trapezoidal integration I(Vout) alternated between time points and the figure moved with the step, and at ff_hot the final-value window began 11 ns after the settled point.
      - medium
      - Each edge is read on the output that carries the current after it, with Gear integration, 1 us phases, the final value from the last 200 ns of each phase, and a settled point that must fall in the first 500 ns or the deck fails.
-     - tests/test_benches.py (stand-ins with both edges in both orders, late edges and missing nets fail); the half-step test on the schematic netlists, where fall_ns and settle_ns move under 5% and rise_ns, which settles in 0.6 ns without wiring, moves 13% and is a listed miss
+     - tests/test_benches.py (stand-ins with both edges in both orders, late edges and missing nets fail); the half-step test on the schematic netlists, where rise_ns, fall_ns and settle_ns move under 5% (rise_ns 1.6% on the build of ca8358c)
    * - 13
      - The tree's mismatch spread full scale by sigma 5.6% (tt), 6.5% (ss_cold) and 4.8% (ff_hot), 52 uA to 75 uA at mean and 3 sigma, and no row saw it. The 1:1 PMOS mirror of single 2/1.94 um devices, the 4:2 NMOS split and two remote M_cs against 63 units each took a share.
      - high
@@ -326,7 +326,7 @@ With dac6_segmented, CI signs off three blocks, and the clean-clone runs on two 
      - Every linearity deck prints its figures only when the sweep holds all 64 codes, and otherwise echoes how many it holds (commit e478d2a).
      - tests/test_benches.py, tests/test_benches_binary.py and tests/test_benches_segmented.py (a sweep cut short prints no figures)
    * - 43
-     - The settling deck of dac6_binary held its step at the 0.1 ns print step over all 3,000 ns, because a larger step had moved the carry area by 5.61% at half the step (row 37). One tt run took 150 s alone on one core (sign-off deck of eb6bba4). The schematic settling run of the unary tests moved rise_ns by 13% at half the step, a listed miss.
+     - The settling deck of dac6_binary held its step at the 0.1 ns print step over all 3,000 ns, because a larger step had moved the carry area by 5.61% at half the step (row 37). One tt run took 150 s alone on one core (sign-off deck of eb6bba4). The schematic settling run of the unary tests moved rise_ns by 13% at half the step before the deck's step was tightened (trtol 0.01); on the build of ca8358c it moves 1.6%.
      - low
      - As for dac6_segmented (row 38), the binary and unary settling decks set trtol=0.01 and let the step grow to 1 ns (commits e478d2a and 9d8a775). The binary tt run took 23 s alone (sign-off deck of e478d2a), and step-check moved no figure by more than 0.73%. The binary carry areas at tt came to 19.43 and 22.87 LSB ns against 19.84 and 23.08 LSB ns at the fixed step, within 2% of the earlier run at half the step. The unary schematic run now moves rise_ns by 1.6% at half the step (0.515 ns to 0.507 ns), so that case passes, and the schematic settling tests of both blocks take seconds instead of minutes.
      - ``huesteer step-check`` in ``make signoff-study``; tests/test_benches.py (time step on the schematic netlists); tests/test_benches_binary.py (carry on the schematic netlists)
@@ -415,17 +415,17 @@ The cases below came up while the LEF generator was written and held against sig
      - medium
      - doc/datasheet/write.py reads only committed copies of one run, checks every row of that run's configuration for figures at tt and the two ends of every 3 sigma spread, and stops on anything missing or not a finite number.
      - tests/test_datasheet.py (every datasheet regenerated unchanged, a missing row, tt figure, spread end, file and curve point, a garbled figure, a table.md that disagrees with values.csv)
-   * - 54
+   * - 55
      - A datasheet could print the figures of an own check that failed or stopped half-way, since the study's output is only text.
      - medium
      - ``make signoff-study`` keeps each check's output in build/NAME/study, and the generator stops when a kept output has a FAIL line or lacks the line that the check prints only when it ends (its verdict, or its count for budget and coupling).
      - tests/test_datasheet.py (a FAIL line added, the verdict removed, each output missing)
-   * - 55
+   * - 56
      - A settling or start-up waveform is far larger than a curve file, and waveforms are not committed, so the datasheet's waveform plots can't be drawn again from the copies.
      - low
      - The waveform plots are drawn once when a run is copied, like the layout picture, and committed as PNG files in the run copy. The benches write the waveforms into the build only. A waveform file with an odd column count or a word that is no number stops the copy.
      - tests/test_datasheet.py (garbled, short and missing waveforms; the PNG files missing)
-   * - 56
+   * - 57
      - The reference's DC benches gained vectors that collect the swept points, and a new vector that shadowed a node or a figure could change a figure of the row it serves.
      - low
      - The vectors live in the constants plot under names that no deck uses for a node, and the decks with and without them were run on the build of ca8358c. Supply at tt, and compliance and reference at every corner, printed the same figures to every digit.

@@ -296,7 +296,7 @@ The first bench, in the sign-off run of commit 5374d1a, read both edges on IOUT 
 
 The slow settling came from the bias lines, not from the units' tail nodes. The T tracks in met3 crossed the met2 VBN and VBC rails of every row below their own, so a full-scale step coupled charge onto both lines. The tt deck of the before run, run again with its waveforms written out, shows VBN rising from 1.134 V to 1.264 V at the end of the rising edge and VBC from 1.541 V to 1.820 V, and the falling edge pulling them down to 0.989 V and 1.227 V. Every M_cs gate moves with VBN, so IOUTB was at 28 uA 2 ns after the falling edge, 35 LSB low, while the tail nodes were within 6.5 mV of their final value. Two changes mend it. The T tracks now run on met4 over grounded met3 plates, which cut the extracted coupling from the switching nets to IBN from 29.0 fF to 5.5 fF and to IBC from 32.4 fF to 19.2 fF (``huesteer coupling`` on the pex netlists of 87a1988 and of the run of 5e71560). The 26 remote copies of M_cs that the full-scale spread needs give VBN thirteen times the conductance of the two copies before, so the line recovers that much faster. The settling aim of 50 ns is met at every corner. VBC still kicks by about 110 mV, mostly through the coupling left inside the unit cell, which stands in signoff/pending as huesteer:bias_coupling.
 
-``huesteer step-check build/signoff/dac6_unary/spec/settling/tt`` (in ``make signoff-study``) runs the tt deck of the sign-off run again with its time step halved to 0.05 ns (and, since commit 5e690bd, its largest step halved from 1 ns to 0.5 ns) and holds rise_ns, fall_ns, settle_ns and both kicks within 5% of the sign-off figures. It fails on a deck without exactly one tran line, a missing figure or a missing run file. On the run folder of the CI run of 5e71560 it gave rise_ns 18.91 ns against 18.91 ns, fall_ns 19.63 ns against 19.63 ns, kick_vbn_mv 22.9 against 23.3 (1.8%) and kick_vbc_mv 108.8 against 111.2 (2.2%), in 4.3 minutes. On the before design the same halving moved rise_ns at tt from 273.864 ns to 273.867 ns and left fall_ns at 297.23 ns (run once, outside CI). tests/test_benches.py also runs the pair on the schematic netlists of the build at tt, in about 90 s on two cores. There fall_ns and settle_ns move by 2.6% (0.77 ns to 0.75 ns), but rise_ns, which settles in 0.6 ns without wiring capacitance, moves by 13% (0.636 ns to 0.556 ns), six time steps after the edge, so that case is listed as an expected failure.
+``huesteer step-check build/signoff/dac6_unary/spec/settling/tt`` (in ``make signoff-study``) runs the tt deck of the sign-off run again with its time step halved to 0.05 ns (and, since commit 5e690bd, its largest step halved from 1 ns to 0.5 ns) and holds rise_ns, fall_ns, settle_ns and both kicks within 5% of the sign-off figures. It fails on a deck without exactly one tran line, a missing figure or a missing run file. On the run folder of the CI run of 5e71560 it gave rise_ns 18.91 ns against 18.91 ns, fall_ns 19.63 ns against 19.63 ns, kick_vbn_mv 22.9 against 23.3 (1.8%) and kick_vbc_mv 108.8 against 111.2 (2.2%), in 4.3 minutes. On the before design the same halving moved rise_ns at tt from 273.864 ns to 273.867 ns and left fall_ns at 297.23 ns (run once, outside CI). tests/test_benches.py also runs the pair on the schematic netlists of the build at tt, in about 90 s on two cores. With the deck's earlier step control, fall_ns and settle_ns moved by 2.6% (0.77 ns to 0.75 ns) there, but rise_ns, which settles in 0.6 ns without wiring capacitance, moved by 13% (0.636 ns to 0.556 ns), six time steps after the edge, and that case was listed as an expected failure. Since the deck runs Gear integration with trtol 0.01, rise_ns moves from 0.515 ns to 0.507 ns (1.6%) and fall_ns and settle_ns stay at 0.84 ns (schematic netlists of the build of ca8358c, run once outside pytest with the test's two decks), so the case passes and is no longer listed.
 
 Planted faults
 --------------

@@ -393,6 +393,13 @@ class BenchCases:
         assert worst == pytest.approx(error, abs=1e-3)
 
     # DESIGN CURRENTS TYPED INTO THE BENCHES AND ROWS
+    def test_ramp_feeds_iref_from_the_ramping_supply(self):
+        deck = (self.block.folder / "tree_ramp.sp").read_text()
+        sources = [line for line in deck.splitlines() if re.match(r"(?i)^[vib]\w*\s", line)]
+        assert not [line for line in sources if re.match(r"(?i)^v\w*\s+\w+\s+0\s+\{vdd\}", line)]
+        (iref,) = [line for line in sources if re.search(r"(?i)\biref\b", line.split("I =")[0])]
+        assert iref.split()[1:3] == ["vdd", "iref"]
+
     def test_benches_hold_the_block_currents(self):
         found, currents = self.block, self.block.currents()
         assert currents["ibn"] == pytest.approx(currents["copies"])
@@ -506,6 +513,16 @@ class CarryCases(BenchCases):
     def test_carry_fails_when_it_settles_late(self, up, down, late, tmp_path):
         with pytest.raises(spice.SpiceError, match=late):
             self.block.settling_figures(self.block.settling_stand_in(up=up, down=down), tmp_path)
+
+    def test_carry_just_inside_its_window_passes(self, tmp_path):
+        # The triangle falls through 0.5 LSB at 0.875 of its width after its start, 142 ns after the edge
+        figures = self.block.settling_figures(self.block.settling_stand_in(up=(2, 160), down=(0, 1)), tmp_path)
+        assert figures["carry_up_ns"] == pytest.approx(GLITCH_DELAY + 0.875 * 160, abs=0.2)
+
+    def test_carry_just_past_its_window_fails(self, tmp_path):
+        # 0.5 LSB is crossed 152.5 ns after the edge
+        with pytest.raises(spice.SpiceError, match="down_end"):
+            self.block.settling_figures(self.block.settling_stand_in(up=(0, 1), down=(2, 172)), tmp_path)
 
     def test_carry_fails_on_a_run_cut_short(self, tmp_path):
         deck = self.block.deck("settling", self.block.settling_stand_in()).replace("tran 0.1n 3000n", "tran 0.1n 2100n")

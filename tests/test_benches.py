@@ -1,5 +1,3 @@
-import re
-
 import numpy
 import pytest
 
@@ -69,16 +67,6 @@ def test_settling_fails_without_current_on_ioutb(tmp_path):
     lines = [line for line in stand_in(10, 10) if not line.startswith("Bdacb")]
     with pytest.raises(spice.SpiceError, match="fall_last"):
         UNARY.settling_figures(lines, tmp_path)
-
-
-# TREE RAMP
-
-def test_ramp_feeds_iref_from_the_ramping_supply():
-    deck = (ROOT / "benches" / "tree_ramp.sp").read_text()
-    sources = [line for line in deck.splitlines() if re.match(r"(?i)^[vib]\w*\s", line)]
-    assert not [line for line in sources if re.match(r"(?i)^v\w*\s+\w+\s+0\s+\{vdd\}", line)]
-    (iref,) = [line for line in sources if re.search(r"(?i)\biref\b", line.split("I =")[0])]
-    assert iref.split()[1:3] == ["vdd", "iref"]
 
 
 # TIME STEP, the settling bench on the schematic netlists of the build at tt

@@ -3,9 +3,8 @@ import re
 import numpy
 import pytest
 
-from huesteer import spice
 from huesteer.block import read as read_block
-from bench_cases import CODES, GLITCH_DELAY, SEGMENTED, CarryCases, load_writer, pwl_points
+from bench_cases import CODES, SEGMENTED, CarryCases, load_writer, pwl_points
 
 NETS = SEGMENTED.nets
 
@@ -57,18 +56,6 @@ def test_full_scale_benches_hold_code_63():
 
 
 # SETTLING AND THE SEGMENT CARRY
-
-def test_carry_just_inside_its_window_passes(tmp_path):
-    # The triangle falls through 0.5 LSB at 0.875 of its width after its start, 142 ns after the edge
-    figures = SEGMENTED.settling_figures(SEGMENTED.settling_stand_in(up=(2, 160), down=(0, 1)), tmp_path)
-    assert figures["carry_up_ns"] == pytest.approx(GLITCH_DELAY + 0.875 * 160, abs=0.2)
-
-
-def test_carry_just_past_its_window_fails(tmp_path):
-    # 0.5 LSB is crossed 152.5 ns after the edge
-    with pytest.raises(spice.SpiceError, match="down_end"):
-        SEGMENTED.settling_figures(SEGMENTED.settling_stand_in(up=(0, 1), down=(2, 172)), tmp_path)
-
 
 def level_at(points, time_ns):
     """The level of a PWL input at a time that is no breakpoint, in units of the supply."""
