@@ -70,22 +70,23 @@ Limits of the abstracts:
 Datasheets
 ----------
 
-doc/datasheet/BLOCK.rst is the datasheet of each signed-off block, with its bias tree and unit cell. It holds a short description, the ports of the block and its tree, the operating conditions and corners, the characteristics with the least, tt and greatest figure over the corners against each row's limit, and plots of DNL and INL per code, full scale against VDD and against the output voltage, and the layout. It names the run and commit that made every figure.
+doc/datasheet/BLOCK.rst is the datasheet of each signed-off block. A DAC's datasheet covers its bias tree and unit cell too. It holds a short description, the ports, the operating conditions and corners, the characteristics with the least, tt and greatest figure over the corners against each row's limit, the plots, and the printed output of the project's own checks on the same run. It names the run and commit that made every figure.
+
+The plots of a DAC block are DNL and INL per code, full scale against VDD and against the output voltage, the settling waveform of the full-scale steps (and of the worst code step of a grouped block) at every corner with its error in LSB, and the layout. Those of beta_reference are IREF against VDD, full scale against VDD and against the output voltage with the reference feeding the tree, IREF in its four start-up benches at every corner, and the layout. The own checks of a DAC block are those of ``make signoff-study`` (budget, check-sigma, coupling, check-spread and step-check), and those of beta_reference are the sizer's prediction against its ngspice operating points and ``huesteer reference check-dac``. Each keeps its output in build/NAME/study.
 
 A datasheet can't be rebuilt from a fresh sign-off run, because it names the run it came from. It is written instead from committed copies of that run in doc/datasheet/runs/BLOCK:
 
 - table.md and values.csv of sign-off's spec folder
 - the block's design input, sign-off configuration and limits, as the run had them
-- the curve files of the linearity bench at tt (the nominal run and every mismatch sample) and of the supply and compliance benches at every corner, a few kilobytes each
-- run.toml with the run's name, commit and verdict, and layout.png drawn from the run's GDS
+- the curve files of the linearity bench at tt (the nominal run and every mismatch sample), of the supply and compliance benches and, for the reference, of IREF against VDD, at every corner, a few kilobytes each
+- the kept output of every own check
+- run.toml with the run's name, commit and verdict, layout.png drawn from the run's GDS, and settling.png or start_up.png drawn from the run's waveforms
 
-``build/venv/bin/python doc/datasheet/write.py --copy FOLDER BLOCK ...`` copies these from the project folder of a finished run and writes the datasheet and its plots. ``make datasheet`` writes them again from the copies alone. The generator stops with a message when a row of the run's configuration has no figure, a row has no tt figure or only one end of a 3 sigma spread, a figure or curve point is not a finite number, a curve has the wrong number of codes, table.md and values.csv disagree, or any copied file is missing. It never writes a blank or a zero in place of a figure. tests/test_datasheet.py regenerates every datasheet from its copies and compares it with the committed file, and covers each of these failures on a damaged copy.
+The waveforms stay in the build, so their plots are drawn once, when the run is copied. ``build/venv/bin/python doc/datasheet/write.py --copy FOLDER BLOCK ...`` copies these from the project folder of a finished run (after ``make test``) and writes the datasheet and its plots. ``make datasheet`` writes them again from the copies alone. The generator stops with a message when a row of the run's configuration has no figure, a row has no tt figure or only one end of a 3 sigma spread, a figure or curve point is not a finite number, a curve has the wrong number of codes, table.md and values.csv disagree, an own check's output has a FAIL line or lacks its closing line, a waveform is garbled, or any copied file is missing. It never writes a blank or a zero in place of a figure. tests/test_datasheet.py regenerates every datasheet from its copies and compares it with the committed file, and covers each of these failures on a damaged copy.
 
-The datasheets come from the clean-clone CI run of commit 6b2bef2 on six cores, in which the three DAC blocks and beta_reference ended in SIGNOFF PASS with their lef and rebuilt checks. The first datasheets came from the run of e478d2a, which had no LEF views yet. Since then only the unary figures changed, by the tighter time step of its settling deck (bias_kick and settling).
+The datasheets come from the clean-clone CI run of commit b83b0c0 on six cores (``.ci/run`` with an empty HOME, pinned to six of eight cores), in which the three DAC blocks and beta_reference ended in SIGNOFF PASS with their lef and rebuilt checks, and ``make signoff-study`` passed. The DAC blocks' figures and curves are those of the earlier run of 6b2bef2 to every digit, since no DAC design or bench figure changed between the two. beta_reference is now built with res_generic_po (doc/beta_reference.rst).
 
 Not yet in the datasheets:
 
-- the settling waveform, because sign-off keeps no text copy of it and waveform files are not committed
-- the figures of the own checks (``make signoff-study``)
 - the supply current in uA, which no bench prints (the static current rows give its error against the hand sum)
-- beta_reference, which is not designed yet
+- a comparison of the plots in CI: tests/test_datasheet.py regenerates and compares the text only, and the layout picture and the waveform plots are drawn from the build, not from the copies

@@ -13,12 +13,21 @@ SPEC.loader.exec_module(write)
 BLOCKS = sorted(path.name for path in (FOLDER / "runs").iterdir() if path.is_dir())
 
 
+def copied(tmp_path, block):
+    target = tmp_path / block
+    shutil.copytree(FOLDER / "runs" / block, target)
+    return target
+
+
 @pytest.fixture
 def copy(tmp_path):
-    """A copy of the first block's run copy, to damage."""
-    target = tmp_path / BLOCKS[0]
-    shutil.copytree(FOLDER / "runs" / BLOCKS[0], target)
-    return target
+    """A copy of dac6_unary's run copy, to damage."""
+    return copied(tmp_path, "dac6_unary")
+
+
+@pytest.fixture
+def reference_copy(tmp_path):
+    return copied(tmp_path, "beta_reference")
 
 
 def render(folder):
@@ -32,7 +41,8 @@ def edit(path, change):
 # REGENERATION
 
 def test_every_signed_off_block_has_a_run_copy():
-    signed = sorted(path.stem for path in (ROOT / "designs").glob("*.toml") if (ROOT / "signoff" / path.name).is_file())
+    designs = list((ROOT / "designs").glob("*.toml")) + list((ROOT / "designs" / "reference").glob("*.toml"))
+    signed = sorted(path.stem for path in designs if (ROOT / "signoff" / path.name).is_file())
     assert BLOCKS == signed
 
 
@@ -97,7 +107,9 @@ def test_table_that_disagrees(copy):
 
 @pytest.mark.parametrize("name", ["table.md", "values.csv", "run.toml", "design.toml", "limits.toml",
                                   "supply_ss_cold.txt", "compliance_ff_hot.txt", "linearity_tt.txt",
-                                  "linearity_tt_sample_30.txt", "layout.png"])
+                                  "linearity_tt_sample_30.txt", "layout.png", "settling.png",
+                                  "study_budget.txt", "study_check_sigma.txt", "study_coupling.txt",
+                                  "study_check_spread.txt", "study_step_check.txt"])
 def test_missing_file(copy, name):
     (copy / name).unlink()
     with pytest.raises(write.DatasheetError, match="missing from the run copy|no row, where"):
@@ -125,3 +137,81 @@ def test_run_without_commit(copy):
 def test_no_run_copy(tmp_path):
     with pytest.raises(write.DatasheetError, match="no run copy of nothing"):
         write.Run("nothing", tmp_path / "nothing")
+
+
+# OWN CHECKS
+
+def test_failed_check(copy):
+    edit(copy / "study_check_spread.txt", lambda text: text + "check-spread: FAIL: ss_cold outside the bound\n")
+    with pytest.raises(write.DatasheetError, match="study_check_spread.txt: the check failed"):
+        render(copy)
+
+
+def test_unfinished_check(copy):
+    edit(copy / "study_step_check.txt", lambda text: text.replace("PASS", ""))
+    with pytest.raises(write.DatasheetError, match="study_step_check.txt: no line with 'PASS'"):
+        render(copy)
+
+
+def test_checks_are_printed(copy):
+    text = render(copy)
+    for line in (copy / "study_check_sigma.txt").read_text().splitlines():
+        assert f"   {line}".rstrip() in text
+
+
+# REFERENCE
+
+def test_reference_sections(reference_copy):
+    text = render(reference_copy)
+    for title in ("Ports", "Operating conditions", "Reference", "Full scale fed by the reference", "Own checks"):
+        assert f"\n{title}\n" in text, title
+    assert "start_up.png" in text
+
+
+@pytest.mark.parametrize("name", ["reference_tt.txt", "supply_ff_hot.txt", "compliance_ss_cold.txt", "start_up.png",
+                                  "study_size.txt", "study_check_dac.txt"])
+def test_reference_missing_file(reference_copy, name):
+    (reference_copy / name).unlink()
+    with pytest.raises(write.DatasheetError, match="missing from the run copy"):
+        render(reference_copy)
+
+
+def test_reference_row_of_no_table(reference_copy):
+    edit(reference_copy / "values.csv", lambda text: text + "settling,tt,19.0,ns,layout\n")
+    edit(reference_copy / "table.md", lambda text: text + "| settling | x | 19.0 | pass |\n")
+    with pytest.raises(write.DatasheetError, match="rows settling belong to no table"):
+        render(reference_copy)
+
+
+def test_reference_ports_undescribed(reference_copy):
+    edit(reference_copy / "signoff.toml", lambda text: text.replace('ports = "IREF VDD VSSB"', 'ports = "IREF VDD VSSB EN"'))
+    with pytest.raises(write.DatasheetError, match="have no description"):
+        render(reference_copy)
+
+
+# WAVEFORMS, read when a run is copied
+
+def test_waveform_pairs(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 1 0 2\n 1e-9 1.5 1e-9 2.5\n")
+    time, (first, second) = write.read_waveform(path)
+    assert list(time) == [0, 1e-9] and list(first) == [1, 1.5] and list(second) == [2, 2.5]
+
+
+@pytest.mark.parametrize("text", [" 0 1 0\n 1 2 1\n", " 0 1\n", " 0 x 0 2\n 1 2 1 3\n", ""])
+def test_garbled_waveform(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(write.DatasheetError, match="wave.txt"):
+        write.read_waveform(path)
+
+
+def test_missing_waveform(tmp_path):
+    with pytest.raises(write.DatasheetError, match="not a waveform"):
+        write.read_waveform(tmp_path / "none.txt")
+
+
+def test_reference_without_its_resistor(reference_copy):
+    edit(reference_copy / "design.toml", lambda text: re.sub(r"^resistor = .*\n", "", text, flags=re.M))
+    with pytest.raises(write.DatasheetError, match="no resistor"):
+        render(reference_copy)
