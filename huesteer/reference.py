@@ -3,10 +3,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from huesteer import InputError, read_sizing_file
+from huesteer import InputError, read_sizing_file, spice
 from huesteer.models import Models, vth_body
 from huesteer.spice import NFET, PFET, ROOT, Device, SpiceError, model_library, require, run_many, spec_max
-from huesteer.tree import Part
+from huesteer.tree import Part, read_size
 
 NAME = "beta_reference"
 LIMITS = ROOT / "signoff" / "beta_reference.limits.toml"
@@ -130,11 +130,7 @@ def read_design(path):
 # CORNERS
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
+class Corner(spice.Corner):
     res: str     # nom, high or low
     tables: str  # the fitted device corner whose tables hold at this one
 
@@ -643,25 +639,9 @@ def read_reference(path):
     entries = section.get("device")
     if not isinstance(entries, dict):
         raise InputError(f"{path}: no [reference.device.*] tables")
-    devices = {}
-    for role, kind in ROLES.items():
-        entry = entries.get(role)
-        where = f"{path}: [reference.device.{role}]"
-        if not isinstance(entry, dict):
-            raise InputError(f"{where} is missing")
-        if entry.get("kind") != kind:
-            raise InputError(f"{where}: kind = {entry.get('kind')!r}, the reference needs {kind!r}")
-        values = []
-        for key, low in (("w", 0.42), ("l", L_MIN)):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise InputError(f"{where}: {key} = {value!r} is not a size in um")
-            if value < low - 1e-9:
-                raise InputError(f"{where}: {key} = {value} um is below the kit minimum of {low} um")
-            if abs(value / GRID - round(value / GRID)) > 1e-6:
-                raise InputError(f"{where}: {key} = {value} um is off the 10 nm grid of the device generator")
-            values.append(float(value))
-        devices[role] = Device(kind, *values)
+    devices = {role: Device(kind, *read_size(entries.get(role), f"{path}: [reference.device.{role}]", kind,
+                                             "the reference"))
+               for role, kind in ROLES.items()}
     return ratio, drawn, float(length), devices
 
 

@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -7,10 +6,11 @@ from pathlib import Path
 import klayout.db as db
 
 from huesteer import layout, reference as reference_sizing
-from huesteer.layout import (GRID_NM, LAYERS, MCON, MCON_PITCH, VIA1_PAD, VIA2_PAD, Device, LayoutError, Sheet,
-                             _snap, draw_devices)
-from huesteer.tree_layout import (EDGE, RING, RING_CLEAR, RING_IMPLANT, ROW_ORDER, TRUNK, TRUNK_PITCH, TRUNK_START,
-                                  WELL_GAP, WELL_OVER_RING, PER_ROW, Row, connect, region, ring, strip, track)
+from huesteer.layout import (GRID_NM, LAYERS, MCON, MCON_PITCH, VIA1_PAD, Device, LayoutError, Sheet, _snap,
+                             draw_devices)
+from huesteer.tree_layout import (EDGE, RING, RING_CLEAR, RING_IMPLANT, ROW_ORDER, TRUNK_PITCH, TRUNK_START, WELL_GAP,
+                                  WELL_OVER_RING, PER_ROW, Row, connect, draw_trunks, frame, outline, region, ring,
+                                  route_tracks, strip)
 
 RESISTOR_GAP = 1500      # resistor body to the first device column
 MCON_END = 60            # met1 past an mcon on the resistor's terminals
@@ -46,13 +46,7 @@ def segment_length(kind, total):
 def draw_resistor(kind, length, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    magic = shutil.which("magic")
-    if magic is None:
-        raise LayoutError("magic not found on PATH, so the resistor can't be drawn")
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    rcfile = pdk_root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.is_file():
-        raise LayoutError(f"Magic start-up file not found: {rcfile} (is PDK_ROOT set?)")
+    magic, pdk_root, rcfile = layout.magic_setup("resistor")
     name = f"{kind.symbol}_l{str(length).replace('.', 'p')}"
     for suffix in (".gds", ".mag"):
         (folder / f"{name}{suffix}").unlink(missing_ok=True)
@@ -181,36 +175,12 @@ def reference_cell(parts, devices, resistor, name):
     sheet.via1(riser, rs_y)
     tracks["RS"] = [(y, min(start, riser), end) if y == rs_y else (y, start, end) for y, start, end in tracks["RS"]]
 
-    for net, found in tracks.items():
-        for y, start, end in found:
-            if net in supply_rings:
-                left_x, right_x = supply_rings[net]
-                track(sheet, y, left_x - VIA1_PAD // 2, right_x + VIA1_PAD // 2)
-                sheet.via1(left_x, y)
-                sheet.via1(right_x, y)
-            elif net in trunks:
-                track(sheet, y, start - VIA1_PAD // 2, trunks[net] + VIA2_PAD // 2)
-                sheet.via2(trunks[net], y)
-            else:
-                track(sheet, y, start - VIA1_PAD // 2, end + VIA1_PAD // 2)
-
-    # OUTLINE
-    width = _snap((trunk_start + (len(trunks) - 1) * TRUNK_PITCH + TRUNK // 2 if trunks else ring_right) + EDGE + 600)
-    height = _snap(p_ring_top + WELL_OVER_RING + EDGE)
-    width += width % (2 * GRID_NM)
-    height += height % (2 * GRID_NM)
-
-    # TRUNKS, the output's up to the top edge for the level above
-    for net, x in trunks.items():
-        ys = [y for y, _, _ in tracks[net]]
-        top = height - EDGE if net in ports else max(ys) + VIA2_PAD // 2
-        sheet.box("met3", x - TRUNK // 2, min(ys) - VIA2_PAD // 2, x + TRUNK // 2, top)
+    route_tracks(sheet, tracks, supply_rings, trunks)
+    width, height = outline(trunks, trunk_start, ring_right, p_ring_top)
+    draw_trunks(sheet, trunks, tracks, ports, height)
 
     # LABELS, the ports and the inner nets that the start-up benches hold
-    sheet.box("hvi", 0, 0, width, height)
-    sheet.box("boundary", 0, 0, width, height)
-    sheet.label("met1", "VSSB", (ring_left + ring_right) // 2 // GRID_NM * GRID_NM, n_bottom + RING // 2)
-    sheet.label("met1", "VDD", (ring_left + ring_right) // 2 // GRID_NM * GRID_NM, p_ring_top - RING // 2)
+    frame(sheet, width, height, ring_left, ring_right, n_bottom, p_ring_top)
     for net in ports:
         ys = [y for y, _, _ in tracks[net]]
         sheet.label("met3", net, trunks[net], min(ys))

@@ -861,25 +861,31 @@ def read_tree(path):
     for role, kind in ROLES.items():
         where = f"{path}: [tree.device.{role}]"
         entry = devices.get(role)
-        if not isinstance(entry, dict):
-            raise InputError(f"{where} is missing")
-        if entry.get("kind") != kind:
-            raise InputError(f"{where}: kind = {entry.get('kind')!r}, the tree needs {kind!r}")
-        values = {}
-        for key, low in (("w", W_MIN), ("l", L_MIN)):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise InputError(f"{where}: {key} = {value!r} is not a size in um")
-            if value < low - 1e-9:
-                raise InputError(f"{where}: {key} = {value} um is below the kit minimum of {low} um")
-            if abs(value / GRID - round(value / GRID)) > 1e-6:
-                raise InputError(f"{where}: {key} = {value} um is off the 10 nm grid of the device generator")
-            values[key] = float(value)
+        w, l = read_size(entry, where, kind, "the tree")
         nf = entry.get("nf", 1)
         if nf != 1:
             raise InputError(f"{where}: nf = {nf!r}, but the tree is drawn with single-finger devices")
-        sizes[role] = Device(kind, values["w"], values["l"], 1)
+        sizes[role] = Device(kind, w, l, 1)
     return sites, counts, sizes
+
+
+def read_size(entry, where, kind, owner):
+    """W and L in um of one [*.device.ROLE] table, within the kit's minima and on the generator's grid."""
+    if not isinstance(entry, dict):
+        raise InputError(f"{where} is missing")
+    if entry.get("kind") != kind:
+        raise InputError(f"{where}: kind = {entry.get('kind')!r}, {owner} needs {kind!r}")
+    values = []
+    for key, low in (("w", W_MIN), ("l", L_MIN)):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise InputError(f"{where}: {key} = {value!r} is not a size in um")
+        if value < low - 1e-9:
+            raise InputError(f"{where}: {key} = {value} um is below the kit minimum of {low} um")
+        if abs(value / GRID - round(value / GRID)) > 1e-6:
+            raise InputError(f"{where}: {key} = {value} um is off the 10 nm grid of the device generator")
+        values.append(float(value))
+    return tuple(values)
 
 
 def load_from_sizing(path):

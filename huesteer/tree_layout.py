@@ -163,6 +163,45 @@ def track(sheet, y, x0, x1):
 
 # CELL
 
+def route_tracks(sheet, tracks, supply_rings, trunks):
+    """Each met2 track to both supply rings, to its trunk, or across its own vias."""
+    for net, found in tracks.items():
+        for y, low, high in found:
+            if net in supply_rings:
+                left_x, right_x = supply_rings[net]
+                track(sheet, y, left_x - VIA1_PAD // 2, right_x + VIA1_PAD // 2)
+                sheet.via1(left_x, y)
+                sheet.via1(right_x, y)
+            elif net in trunks:
+                track(sheet, y, low - VIA1_PAD // 2, trunks[net] + VIA2_PAD // 2)
+                sheet.via2(trunks[net], y)
+            else:
+                track(sheet, y, low - VIA1_PAD // 2, high + VIA1_PAD // 2)
+
+
+def outline(trunks, trunk_start, ring_right, p_ring_top):
+    """Width and height in nm, on an even grid so that the cell's centre is on the grid."""
+    width = _snap((trunk_start + (len(trunks) - 1) * TRUNK_PITCH + TRUNK // 2 if trunks else ring_right) + EDGE + 600)
+    height = _snap(p_ring_top + WELL_OVER_RING + EDGE)
+    return width + width % (2 * GRID_NM), height + height % (2 * GRID_NM)
+
+
+def draw_trunks(sheet, trunks, tracks, ports, height):
+    """The met3 trunks, those of the ports up to the top edge for the level above."""
+    for net, x in trunks.items():
+        ys = [y for y, _, _ in tracks[net]]
+        top = height - EDGE if net in ports else max(ys) + VIA2_PAD // 2
+        sheet.box("met3", x - TRUNK // 2, min(ys) - VIA2_PAD // 2, x + TRUNK // 2, top)
+
+
+def frame(sheet, width, height, ring_left, ring_right, n_bottom, p_ring_top):
+    """The thick-oxide and boundary layers over the cell, and the supply labels on the rings."""
+    sheet.box("hvi", 0, 0, width, height)
+    sheet.box("boundary", 0, 0, width, height)
+    sheet.label("met1", "VSSB", (ring_left + ring_right) // 2 // GRID_NM * GRID_NM, n_bottom + RING // 2)
+    sheet.label("met1", "VDD", (ring_left + ring_right) // 2 // GRID_NM * GRID_NM, p_ring_top - RING // 2)
+
+
 def bias_tree(parts, devices, port_names, name):
     sheet = Sheet(name)
     rows = rows_of(parts)
@@ -202,36 +241,12 @@ def bias_tree(parts, devices, port_names, name):
     trunk_nets = [net for net in tracks if net not in supply_rings and (len(tracks[net]) > 1 or net in port_names)]
     trunk_start = ring_right + WELL_OVER_RING + TRUNK_START
     trunks = {net: trunk_start + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
-    for net, found in tracks.items():
-        for y, low, high in found:
-            if net in supply_rings:
-                left_x, right_x = supply_rings[net]
-                track(sheet, y, left_x - VIA1_PAD // 2, right_x + VIA1_PAD // 2)
-                sheet.via1(left_x, y)
-                sheet.via1(right_x, y)
-            elif net in trunks:
-                track(sheet, y, low - VIA1_PAD // 2, trunks[net] + VIA2_PAD // 2)
-                sheet.via2(trunks[net], y)
-            else:
-                track(sheet, y, low - VIA1_PAD // 2, high + VIA1_PAD // 2)
-
-    # OUTLINE
-    width = _snap((trunk_start + (len(trunks) - 1) * TRUNK_PITCH + TRUNK // 2 if trunks else ring_right) + EDGE + 600)
-    height = _snap(p_ring_top + WELL_OVER_RING + EDGE)
-    width += width % (2 * GRID_NM)
-    height += height % (2 * GRID_NM)
-
-    # TRUNKS, those of the ports up to the top edge for the level above
-    for net, x in trunks.items():
-        ys = [y for y, _, _ in tracks[net]]
-        top = height - EDGE if net in port_names else max(ys) + VIA2_PAD // 2
-        sheet.box("met3", x - TRUNK // 2, min(ys) - VIA2_PAD // 2, x + TRUNK // 2, top)
+    route_tracks(sheet, tracks, supply_rings, trunks)
+    width, height = outline(trunks, trunk_start, ring_right, p_ring_top)
+    draw_trunks(sheet, trunks, tracks, port_names, height)
 
     # LABELS
-    sheet.box("hvi", 0, 0, width, height)
-    sheet.box("boundary", 0, 0, width, height)
-    sheet.label("met1", "VSSB", (ring_left + ring_right) // 2 // GRID_NM * GRID_NM, n_bottom + RING // 2)
-    sheet.label("met1", "VDD", (ring_left + ring_right) // 2 // GRID_NM * GRID_NM, p_ring_top - RING // 2)
+    frame(sheet, width, height, ring_left, ring_right, n_bottom, p_ring_top)
     for net in port_names:
         if net in trunks:
             ys = [y for y, _, _ in tracks[net]]
