@@ -215,19 +215,23 @@ def draw_devices(sizes, folder):
 
 # DEVICE GEOMETRY
 
+def read_generated(gds):
+    """The layout of one generated cell, its one top cell, and the transformation of its units to nm."""
+    source = db.Layout()
+    source.read(str(gds))
+    tops = source.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"{gds}: expected one top cell, found {len(tops)}")
+    return source, tops[0], db.ICplxTrans(source.dbu / 0.001)
+
+
 class Device:
     """A generated device read back, with its terminals in nm about its centre."""
 
     def __init__(self, size, gds, name=None):
         self.size = size
         self.name = name or size.name   # the cell's name where it is placed
-        self.source = db.Layout()
-        self.source.read(str(gds))
-        tops = self.source.top_cells()
-        if len(tops) != 1:
-            raise LayoutError(f"{gds}: expected one top cell, found {len(tops)}")
-        self.cell = tops[0]
-        to_nm = db.ICplxTrans(self.source.dbu / 0.001)
+        self.source, self.cell, to_nm = read_generated(gds)
 
         def boxes(layer):
             index = self.source.find_layer(*LAYERS[layer])

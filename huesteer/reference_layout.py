@@ -8,29 +8,13 @@ import klayout.db as db
 from huesteer import layout, reference as reference_sizing
 from huesteer.layout import (GRID_NM, LAYERS, MCON, MCON_PITCH, VIA1_PAD, Device, LayoutError, Sheet, _snap,
                              draw_devices)
-from huesteer.tree_layout import (EDGE, RING, RING_CLEAR, RING_IMPLANT, ROW_ORDER, TRUNK_PITCH, TRUNK_START, WELL_GAP,
-                                  WELL_OVER_RING, PER_ROW, Row, connect, draw_trunks, frame, outline, region, ring,
-                                  route_tracks, strip)
+from huesteer.tree_layout import (EDGE, RING, RING_CLEAR, RING_IMPLANT, TRUNK_PITCH, TRUNK_START, WELL_GAP,
+                                  WELL_OVER_RING, connect, draw_trunks, frame, outline, region, ring, route_tracks,
+                                  rows_of, strip)
 
 RESISTOR_GAP = 1500      # resistor body to the first device column
 MCON_END = 60            # met1 past an mcon on the resistor's terminals
 MAGIC_LIMIT_S = 300
-
-
-def rows_of(parts):
-    rows = []
-    for name in ROW_ORDER:
-        members = [part for part in parts if part.row == name]
-        for start in range(0, len(members), PER_ROW):
-            chunk = members[start:start + PER_ROW]
-            row = Row(reference_sizing.ROLES[chunk[0].role], chunk)
-            for part in chunk:
-                for net, nets in ((part.gate, row.bottom_nets), (part.source, row.bottom_nets),
-                                  (part.drain, row.top_nets)):
-                    if net not in nets:
-                        nets.append(net)
-            rows.append(row)
-    return rows
 
 
 def segment_length(kind, total):
@@ -76,13 +60,7 @@ class Resistor:
     """The generated snake read back, with its two li terminals in nm about its origin."""
 
     def __init__(self, gds):
-        self.source = db.Layout()
-        self.source.read(str(gds))
-        tops = self.source.top_cells()
-        if len(tops) != 1:
-            raise LayoutError(f"{gds}: expected one top cell, found {len(tops)}")
-        self.cell = tops[0]
-        to_nm = db.ICplxTrans(self.source.dbu / 0.001)
+        self.source, self.cell, to_nm = layout.read_generated(gds)
         index = self.source.find_layer(*LAYERS["li"])
         pads = [] if index is None else [polygon.bbox() for polygon in
                                          db.Region(self.cell.begin_shapes_rec(index)).transformed(to_nm).merged().each()]
@@ -119,7 +97,7 @@ def pad_contacts(sheet, pad):
 
 def reference_cell(parts, devices, resistor, name):
     sheet = Sheet(name)
-    rows = rows_of(parts)
+    rows = rows_of(parts, reference_sizing.ROLES)
     n_rows = [row for row in rows if row.kind == "nfet"]
     p_rows = [row for row in rows if row.kind == "pfet"]
 

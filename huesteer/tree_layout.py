@@ -37,13 +37,13 @@ class Row:
     top_tracks: dict = field(default_factory=dict)
 
 
-def rows_of(parts):
+def rows_of(parts, roles=tree_sizing.ROLES):
     rows = []
     for name in ROW_ORDER:
         members = [part for part in parts if part.row == name]
         for start in range(0, len(members), PER_ROW):
             chunk = members[start:start + PER_ROW]
-            row = Row(tree_sizing.ROLES[chunk[0].role], chunk)
+            row = Row(roles[chunk[0].role], chunk)
             for part in chunk:
                 for net, nets in ((part.gate, row.bottom_nets), (part.source, row.bottom_nets),
                                   (part.drain, row.top_nets)):
