@@ -541,4 +541,5 @@ Open points
 - IREF holds 4 uA +-30% at every crossing with 5.4% to the nearer bound, but only through the poly CD term of the res_generic_po card, whose sign is opposite to that of the res_high_po card (section Choice of the resistor). Without the term the spread is 1.991, past the bound. No row of the specification holds the crossings in CI, and the crossings run is run once outside it.
 - The start_up_current row measures MS2 alone, through a 0 V source from S to VSSB. Extracted devices are renumbered, so MS1 and MS4 can't be probed there, and their share (gate at VSSB) is held only in the sizer's operating points (under 0.08 nA at the locked corners and 0.55 nA at the crossings, the sum of all four).
 - The sizer's table prediction runs 3.7% to 6.6% above ngspice at every corner, which we put down to the pair's threshold at V_SB past the fitted range.
+- In the reference bench of the clean-clone CI run of 4f1107e, ngspice printed "Dynamic gmin stepping failed" 8 times at tt and 14 times at ss_cold, where an operating point of the supply sweep fell back to its next homotopy, and none at ff_hot. The same decks with reltol at 1e-5 and 1e-6 (run once outside CI) printed IREF and iref_supply_pct to the same ten digits at all three corners, so the row does not rest on the solver's tolerance there. No check counts these fall-backs in the reference's benches, as ``huesteer budget`` does for the DAC's linearity deck.
 - Mismatch is not simulated. The resistor and the lifted diode set IREF alone, and the tree's own spread is held in the DAC blocks with an ideal IREF. The process spread of R1 is taken only at the kit's corners, and its statistical part (sw_rp1 and the poly CD of the Monte Carlo parameters) is not run.
