@@ -430,3 +430,8 @@ The cases below came up while the LEF generator was written and held against sig
      - low
      - The vectors live in the constants plot under names that no deck uses for a node, and the decks with and without them were run on the build of ca8358c. Supply at tt, and compliance and reference at every corner, printed the same figures to every digit.
      - the sign-off runs of beta_reference
+   * - 58
+     - The supply, ground and compliance decks of the three DAC blocks started every DC point cold, as ngspice does in HSPICE mode, and every point fell back to gmin stepping. The compliance deck of dac6_binary took 77 s alone at tt (12,565 Newton iterations for 35 points) in the two-core clean-clone run of 6c6e11f, whose CI took 4,723 s, past the 60 minutes.
+     - medium
+     - The three decks solve one operating point first and seed nodesets on the tree's nets from it, as the linearity deck does. The same compliance deck took 6.7 s (394 iterations). Over the three blocks and corners, ``signoff sim`` on the build of 6c6e11f gave the same fs_compliance, full_scale and static_current to five digits, fs_supply within 0.5% and fs_ground within 5.7%, a change of under 3e-7 of full scale in a figure over 1,000 times under its limit.
+     - the sign-off runs of the three DAC blocks, and the two-core CI run recorded in the verification note

@@ -27,6 +27,8 @@ Every bench instantiates the extracted dac6_unary_tree and the extracted dac6_un
 
 The linearity deck solves one operating point before its sweep and sets nodesets on every net of the tree from it (alterparam, then reset). Sign-off runs ngspice in HSPICE mode, which solves each point of a DC sweep from a cold start rather than from the previous point. From that start Newton does not converge on the tree: a leg's cascode cut off in one iteration leaves the node under it held only by its unit's output conductance, the next step is tens of volts, and the device limiting folds it back into a cycle. Without the seeds every code fell back to gmin stepping and a sample took 25 s to 40 s; with them each code converges in 13 to 16 iterations, a sample takes about 5 s at each corner, and the 64 currents agree with the unseeded sweep to 3e-9.
 
+The supply, ground and compliance decks of the three DAC blocks seed the same nodesets from one operating point before their sweeps (since the commit after 6c6e11f; design review, row 58). Before, every point of their sweeps fell back to gmin stepping: the compliance deck of dac6_binary took 77 s alone at tt, 12,565 Newton iterations for 35 points, and 6.7 s (394 iterations) with the seeds. ``signoff sim`` of the three benches of each block on the build of 6c6e11f, with the seeded decks, gave the same fs_compliance, full_scale and static_current as the sign-off run of that commit to five digits at every corner, fs_supply within 0.5% and fs_ground within 5.7%. fs_ground is about 5e-4% to 9e-4% against a limit of 1%, and the change is under 3e-7 of full scale.
+
 The cost of a sign-off run is held by counts, since its wall time moved by a factor of two between runs of the same decks on this machine. ``huesteer budget build/signoff/dac6_unary``, called by ``make signoff-study``, prints the number of ngspice runs in the sign-off run folder and reads the Newton iterations of every code of every linearity run from ngspice's own count. The deck sets a breakpoint after each code but the last (``stop after``), prints the running total of iterations (``rusage totiter``) before the sweep and at every pause, and resumes. Every code must converge in at most 25 iterations, and no gmin or source stepping may be noted after the first count. A log with other than 65 counts, a count that does not grow, or an unreadable line fails the check. Stepping of the seed operating point, which comes before the first count, is allowed. .ci/run prints the run count, CPU seconds and wall time of each block's ``signoff run`` (from /usr/bin/time).
 
 The pauses leave the sweep itself unchanged. On the deck of ss_cold_sample_1 from the run of commit d72e5cc, run alone in HSPICE mode, the sweep with pauses gave the same 64 currents as the plain sweep (difference 0) and took 14.6 s of CPU against 16.4 s, both while the sign-off run shared the two cores. The codes took 13 to 16 iterations. A first version ran one DC analysis a code, which gives the same counts but took 35.1 s of CPU on the same deck. We take the extra time to be the temperature set-up that ngspice repeats at every analysis, for each device with its own mismatch. The first pause prints "doAnalyses: Too many iterations without convergence" in place of "pause requested". We take it to be the message left from the seed operating point, which falls back to gmin stepping, because code 0 took 13 iterations there as in a separate analysis of that code, and a code that had failed its Newton loop would show at least 50 (ngspice's itl2). The log of that run with pauses, and the title line of its deck, are kept as the case tests/cases/budget_run of tests/test_budget.py.

@@ -573,6 +573,9 @@ def scan_deck(tree, corner, candidates):
     lines = [f"* bias tree diode scan at {corner.name}", header(corner, vdd=design.supply_min)]
     lines += load_subckt(tree) + ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd}", "Vss vss 0 0"]
     control = ["op"]
+    # Only the vectors that the lets read are saved: a let in a plot of every node and device of the scan's
+    # copies took about 20 ms, a third of the deck's time
+    saved = {}
     for index, (nd, pd) in enumerate(candidates):
         name = f"{design.cells['tree']}_{index}"
         lines += subckt(tree, name, {"nd": nd, "pd": pd})
@@ -584,8 +587,10 @@ def scan_deck(tree, corner, candidates):
                 drain = node(part.drain, f"xtree{index}", outer)
                 source = node(part.source, f"xtree{index}", outer)
                 vds = f"({drain} - {source})" if ROLES[part.role] == "nfet" else f"({source} - {drain})"
-                control += [f"let sat_{key} = {vds} - {probe(f'xtree{index}', part, 'vdsat')}",
-                            f"print sat_{key}"]
+                vdsat = probe(f'xtree{index}', part, 'vdsat')
+                control += [f"let sat_{key} = {vds} - {vdsat}", f"print sat_{key}"]
+                saved.update((vector, None) for vector in (drain, source, vdsat) if vector != "0")
+    lines += [f".save {vector}" for vector in saved]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 

@@ -381,6 +381,19 @@ def test_window_miss(values, miss):
     assert tree.window_miss(values) == miss
 
 
+def test_scan_deck_saves_exactly_what_its_lets_read():
+    found, _ = sized_tree(PROOF)
+    single = replace(found, design=replace(found.design, sites=1))
+    candidates = [(Device("nfet", tree.W_MIN, length), Device("pfet", tree.W_MIN, length)) for length in (2.0, 4.0)]
+    text = tree.scan_deck(single, spice.corners()["tt"], candidates)
+    lets = [line for line in text.splitlines() if line.startswith("let ")]
+    read = {vector for line in lets for vector in re.findall(r"v\([^)]*\)|@[^ ]*\]", line)}
+    saved = {line.split(None, 1)[1] for line in text.splitlines() if line.startswith(".save ")}
+    assert len(lets) == 2 * sum(part.group in ("n_bottom", "p_bottom", "n_cascode", "p_cascode")
+                                for part in single.parts())
+    assert read and saved == read
+
+
 # SIZING FILE
 
 @pytest.mark.parametrize("case, message", [
