@@ -435,3 +435,8 @@ The cases below came up while the LEF generator was written and held against sig
      - medium
      - The three decks solve one operating point first and seed nodesets on the tree's nets from it, as the linearity deck does. The same compliance deck took 6.7 s (394 iterations). Over the three blocks and corners, ``signoff sim`` on the build of 6c6e11f gave the same fs_compliance, full_scale and static_current to five digits, fs_supply within 0.5% and fs_ground within 5.7%, a change of under 3e-7 of full scale in a figure over 1,000 times under its limit.
      - the sign-off runs of the three DAC blocks, and the two-core CI run recorded in the verification note
+   * - 59
+     - The project's ngspice runs took as many at a time as the machine has cores (os.cpu_count()), so CI confined to two of eight cores by taskset or a runner's cpuset started up to eight decks on two cores in the sizer and in each pytest worker. Eight copies of one linearity deck on two cores took 9.2 s to 9.7 s of CPU each, against 7.1 s to 7.4 s for two copies (build of 6c6e11f, run once outside CI).
+     - low
+     - ``huesteer.spice.workers`` takes the cores that the process may run on (its CPU affinity) unless HUESTEER_JOBS sets the count, and a HUESTEER_JOBS that is not a whole number of at least one is refused. signoff already runs as many decks as its affinity allows, but ``make signoff`` starts the four runs together, so on two cores eight decks still share them.
+     - tests/test_spice_jobs.py (the affinity, a narrowed affinity, 1 and 3 from the environment, 0, -2, a word, an empty value and 1.5 refused)

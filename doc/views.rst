@@ -84,7 +84,7 @@ A datasheet can't be rebuilt from a fresh sign-off run, because it names the run
 
 The waveforms stay in the build, so their plots are drawn once, when the run is copied. ``build/venv/bin/python doc/datasheet/write.py --copy FOLDER BLOCK ...`` copies these from the project folder of a finished run (after ``make test``) and writes the datasheet and its plots. ``make datasheet`` writes them again from the copies alone. The generator stops with a message when a row of the run's configuration has no figure, a row has no tt figure or only one end of a 3 sigma spread, a figure or curve point is not a finite number, a curve has the wrong number of codes, table.md and values.csv disagree, an own check's output has a FAIL line or lacks its closing line, a waveform is garbled, or any copied file is missing. It never writes a blank or a zero in place of a figure. tests/test_datasheet.py regenerates every datasheet from its copies and compares it with the committed file, and covers each of these failures on a damaged copy.
 
-The datasheets come from the clean-clone CI run of commit b83b0c0 on six cores (``.ci/run`` with an empty HOME, pinned to six of eight cores), in which the three DAC blocks and beta_reference ended in SIGNOFF PASS with their lef and rebuilt checks, and ``make signoff-study`` passed. The DAC blocks' figures and curves are those of the earlier run of 6b2bef2 to every digit, since no DAC design or bench figure changed between the two. beta_reference is now built with res_generic_po (doc/beta_reference.rst).
+The datasheets come from the clean-clone CI run of commit a39a694 on two cores (``.ci/run`` with CI=true and an empty HOME, pinned to two of eight cores), in which the three DAC blocks and beta_reference ended in SIGNOFF PASS with their lef and rebuilt checks, and ``make signoff-study`` passed. Against the earlier copies from the six-core run of b83b0c0, only the rows of the supply, ground and compliance benches moved, which since a39a694 seed the tree's nodesets before their sweeps (design review, row 58): fs_supply by up to 0.49%, fs_ground by up to 5.7% (a figure about 1,000 times under its limit), and full_scale and static_current by under 2e-8. Every other figure and curve is the same to every digit, and the layout pictures and settling plots are unchanged. beta_reference is built with res_generic_po (doc/beta_reference.rst).
 
 Not yet in the datasheets:
 

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from huesteer import ToolError
+from huesteer import InputError, ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dac6_unary.limits.toml"
@@ -150,7 +150,21 @@ def require(values, names, source):
 
 
 def workers():
-    return max(1, int(os.environ.get("HUESTEER_JOBS", os.cpu_count() or 1)))
+    """ngspice runs at a time: HUESTEER_JOBS, or the cores that this process may run on.
+
+    os.cpu_count() counts every core of the machine, so a run confined to two of eight cores (taskset, a CI
+    runner's cpuset) would start eight decks on two cores, each taking about 30% more CPU time (design review).
+    """
+    found = os.environ.get("HUESTEER_JOBS")
+    if found is None:
+        return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    try:
+        jobs = int(found)
+    except ValueError:
+        raise InputError(f"HUESTEER_JOBS = {found!r} is not a whole number of ngspice runs") from None
+    if jobs < 1:
+        raise InputError(f"HUESTEER_JOBS = {jobs} is under one ngspice run")
+    return jobs
 
 
 def run_many(jobs):

@@ -2,8 +2,8 @@
 |---|---|---|---|---|---|---|---|
 | largest \|DNL\| over all 64 codes, endpoint LSB, mean + 3 sigma over mismatch | at most 0.5 | 0.25246 | LSB | ss_cold, 3sigma of 30 samples | -0.045986 | 0.25246 | met |
 | largest \|INL\| over all 64 codes against the endpoint line, mean + 3 sigma over mismatch | at most 1 | 0.16048 | LSB | ss_cold, 3sigma of 30 samples | -3.6685e-05 | 0.16048 | met |
-| full-scale current, largest minus smallest over VDD from 3.0 V to 3.6 V, over full scale at the corner supply | at most 1 | 0.03246 | % | ss_cold | 0.023871 | 0.03246 | met |
-| full-scale change with the ground of the DAC array offset by +10 mV and by -10 mV from the ground of the bias reference | at most 1 | 0.00052332 | % | ff_hot | 0.00051344 | 0.00052332 | met |
+| full-scale current, largest minus smallest over VDD from 3.0 V to 3.6 V, over full scale at the corner supply | at most 1 | 0.032619 | % | ss_cold | 0.023871 | 0.032619 | met |
+| full-scale change with the ground of the DAC array offset by +10 mV and by -10 mV from the ground of the bias reference | at most 1 | 0.00055307 | % | ff_hot | 0.00053938 | 0.00055307 | met |
 | full-scale current, largest minus smallest over output voltages from 0.8 V to 2.5 V, over full scale at 1.65 V | at most 1 | 0.10251 | % | ff_hot | 0.037521 | 0.10251 | met |
 | bounding box of the DAC layout, guard rings included | no limit | 23075 | um2 | the bounding box of dac6_binary | 23075 | 23075 | measured (stretch) |
 | code step from 0 to 63 and back, output within 0.5 LSB of final value | no limit | 36.1 | ns | tt | 32.3 | 40.61 | measured (stretch) |

@@ -2,8 +2,8 @@
 |---|---|---|---|---|---|---|---|
 | largest \|DNL\| over all 64 codes, endpoint LSB, mean + 3 sigma over mismatch | at most 0.5 | 0.28498 | LSB | ss_cold, 3sigma of 30 samples | 0.0099606 | 0.28498 | met |
 | largest \|INL\| over all 64 codes against the endpoint line, mean + 3 sigma over mismatch | at most 1 | 0.32079 | LSB | ss_cold, 3sigma of 30 samples | -0.014727 | 0.32079 | met |
-| full-scale current, largest minus smallest over VDD from 3.0 V to 3.6 V, over full scale at the corner supply | at most 1 | 0.033645 | % | ss_cold | 0.023946 | 0.033645 | met |
-| full-scale change with the ground of the DAC array offset by +10 mV and by -10 mV from the ground of the bias reference | at most 1 | 0.00083736 | % | ss_cold | 0.00070852 | 0.00083736 | met |
+| full-scale current, largest minus smallest over VDD from 3.0 V to 3.6 V, over full scale at the corner supply | at most 1 | 0.033804 | % | ss_cold | 0.023946 | 0.033804 | met |
+| full-scale change with the ground of the DAC array offset by +10 mV and by -10 mV from the ground of the bias reference | at most 1 | 0.00084772 | % | ss_cold | 0.00072358 | 0.00084772 | met |
 | full-scale current, largest minus smallest over output voltages from 0.8 V to 2.5 V, over full scale at 1.65 V | at most 1 | 0.12615 | % | ff_hot | 0.081361 | 0.12615 | met |
 | bounding box of the DAC layout, guard rings included | no limit | 18738 | um2 | the bounding box of dac6_segmented | 18738 | 18738 | measured (stretch) |
 | code step from 0 to 63 and back, output within 0.5 LSB of final value | no limit | 21.27 | ns | tt | 19.26 | 23.91 | measured (stretch) |

@@ -2,8 +2,8 @@
 |---|---|---|---|---|---|---|---|
 | largest \|DNL\| over all 64 codes, endpoint LSB, mean + 3 sigma over mismatch | at most 0.5 | 0.11263 | LSB | ss_cold, 3sigma of 30 samples | 0.020536 | 0.11263 | met |
 | largest \|INL\| over all 64 codes against the endpoint line, mean + 3 sigma over mismatch | at most 1 | 0.34811 | LSB | ss_cold, 3sigma of 30 samples | -0.0090882 | 0.34811 | met |
-| full-scale current, largest minus smallest over VDD from 3.0 V to 3.6 V, over full scale at the corner supply | at most 1 | 0.033693 | % | ss_cold | 0.023835 | 0.033693 | met |
-| full-scale change with the ground of the DAC array offset by +10 mV and by -10 mV from the ground of the bias reference | at most 1 | 0.00087093 | % | ss_cold | 0.00072606 | 0.00087093 | met |
+| full-scale current, largest minus smallest over VDD from 3.0 V to 3.6 V, over full scale at the corner supply | at most 1 | 0.033835 | % | ss_cold | 0.023835 | 0.033835 | met |
+| full-scale change with the ground of the DAC array offset by +10 mV and by -10 mV from the ground of the bias reference | at most 1 | 0.00088549 | % | ss_cold | 0.00073918 | 0.00088549 | met |
 | full-scale current, largest minus smallest over output voltages from 0.8 V to 2.5 V, over full scale at 1.65 V | at most 1 | 0.13038 | % | ff_hot | 0.086421 | 0.13038 | met |
 | bounding box of the DAC layout, guard rings included | no limit | 16853 | um2 | the bounding box of dac6_unary | 16853 | 16853 | measured (stretch) |
 | code step from 0 to 63 and back, output within 0.5 LSB of final value | no limit | 19.56 | ns | tt | 17.79 | 21.93 | measured (stretch) |
