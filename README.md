@@ -36,7 +36,7 @@ make test                     # the tests, the open items and the sign-off runs 
 
 ## Tools
 
-The project needs ngspice, Magic, xschem, KLayout, Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later with its venv module, access to PyPI for the packages in pyproject.toml, GNU time (/usr/bin/time) and `signoff`, the sign-off command installed on the machine. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the specification's corners and holds each figure against the locked limits in signoff/NAME.limits.toml. `make signoff` starts the runs of every block together. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which `make test` prints.
+The project needs ngspice, Magic, xschem, KLayout, Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later with its venv module, access to PyPI for the packages in pyproject.toml, GNU time (/usr/bin/time) and `signoff`, the sign-off command installed on the machine. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the specification's corners and holds each figure against the locked limits in signoff/NAME.limits.toml. `make signoff` starts the runs of every block together. The project's own ngspice runs (sizer, tests, own checks) take as many decks at a time as the cores that the process may use, which a runner's cpuset or taskset narrows; `HUESTEER_JOBS=N` sets another count. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which `make test` prints.
 
 ## Layout of the repository
 
