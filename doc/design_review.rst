@@ -434,7 +434,7 @@ The cases below came up while the LEF generator was written and held against sig
      - The supply, ground and compliance decks of the three DAC blocks started every DC point cold, as ngspice does in HSPICE mode, and every point fell back to gmin stepping. The compliance deck of dac6_binary took 77 s alone at tt (12,565 Newton iterations for 35 points) in the two-core clean-clone run of 6c6e11f, whose CI took 4,723 s, past the 60 minutes.
      - medium
      - The three decks solve one operating point first and seed nodesets on the tree's nets from it, as the linearity deck does. The same compliance deck took 6.7 s (394 iterations). Over the three blocks and corners, ``signoff sim`` on the build of 6c6e11f gave the same fs_compliance, full_scale and static_current to five digits, fs_supply within 0.5% and fs_ground within 5.7%, a change of under 3e-7 of full scale in a figure over 1,000 times under its limit.
-     - the sign-off runs of the three DAC blocks, and the two-core CI run recorded in the verification note
+     - tests/test_seeded_decks.py (every seed, operating point and reset before the sweep in the nine decks; a deck without its reset, without one nodeset, and seeded after its sweep), the sign-off runs of the three DAC blocks, and the two-core CI run recorded in the verification note
    * - 59
      - The project's ngspice runs took as many at a time as the machine has cores (os.cpu_count()), so CI confined to two of eight cores by taskset or a runner's cpuset started up to eight decks on two cores in the sizer and in each pytest worker. Eight copies of one linearity deck on two cores took 9.2 s to 9.7 s of CPU each, against 7.1 s to 7.4 s for two copies (build of 6c6e11f, run once outside CI).
      - low
