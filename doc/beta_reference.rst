@@ -200,7 +200,7 @@ Current over corners and crossings
      - 2.951
      - 2.951
 
-The iref row holds IREF within 2.8 uA to 5.2 uA at every locked corner, 4 uA +-30%, and the crossings run holds the same row at all four crossings. IREF spans 2.951 uA to 4.892 uA, a spread of 1.658 against the 1.857 that the bound allows. The nearer bound is the lower one, which IREF clears by 5.4% with the passives high at ff, 125 C and 3.0 V. The upper bound is 6.3% above IREF with the passives low at ss, -40 C. The sizer trims R1 for 4 uA at tt, and the study's direct run, trimmed for 4.045 uA, left 5.9% to both bounds. The tree's mirrors pass the same error on to full scale, which no locked row of the DAC sees, since every full-scale row is relative. ``huesteer reference check-dac`` (commit 9d32fcd), which ``make reference`` runs before it draws the cell, feeds the schematic tree and DAC an ideal IREF at the smallest and the largest of these currents, each at its own corner. With 2.951 uA at ff_hot_low_passives_high full scale came to 46.55 uA and moved 0.116% over IOUT from 0.8 V to 2.5 V, and with 4.892 uA at ss_cold_passives_low to 77.08 uA and 0.082%, against the 1% of fs_compliance.
+The iref row holds IREF within 2.8 uA to 5.2 uA at every locked corner, 4 uA +-30%, and the crossings run holds the same row at all four crossings. The locked corners and the crossings keep each process at its own temperature, ss at -40 C and ff at 125 C, and cross only the passives and the supply. IREF falls as the temperature rises, and at the locked corners the passives corner of R1 pulls against that fall. With the slow corner's high passives at 125 C, or the fast corner's low passives at -40 C, the two add, IREF leaves 2.8 uA to 5.2 uA, and full scale follows it. IREF spans 2.951 uA to 4.892 uA, a spread of 1.658 against the 1.857 that the bound allows. The nearer bound is the lower one, which IREF clears by 5.4% with the passives high at ff, 125 C and 3.0 V. The upper bound is 6.3% above IREF with the passives low at ss, -40 C. The sizer trims R1 for 4 uA at tt, and the study's direct run, trimmed for 4.045 uA, left 5.9% to both bounds. The tree's mirrors pass the same error on to full scale, which no locked row of the DAC sees, since every full-scale row is relative. ``huesteer reference check-dac`` (commit 9d32fcd), which ``make reference`` runs before it draws the cell, feeds the schematic tree and DAC an ideal IREF at the smallest and the largest of these currents, each at its own corner. With 2.951 uA at ff_hot_low_passives_high full scale came to 46.55 uA and moved 0.116% over IOUT from 0.8 V to 2.5 V, and with 4.892 uA at ss_cold_passives_low to 77.08 uA and 0.082%, against the 1% of fs_compliance.
 
 The least margin of a saturated device in the sizer's operating points is 122 mV (MPA) at ss_cold among the locked corners. At the crossings MPAC keeps 72 mV above its edge at ss_cold_passives_low, where VGN is highest (2.355 V), against 12 mV with res_high_po, which gave 5.54 uA there. Every other saturated device keeps at least 151 mV at every crossing.
 
@@ -538,7 +538,7 @@ Cost of the sign-off
 Open points
 -----------
 
-- IREF holds 4 uA +-30% at every crossing with 5.4% to the nearer bound, but only through the poly CD term of the res_generic_po card, whose sign is opposite to that of the res_high_po card (section Choice of the resistor). Without the term the spread is 1.991, past the bound. No row of the specification holds the crossings in CI, and the crossings run is run once outside it.
+- IREF holds 4 uA +-30% at the locked corners and the four crossings listed, with 5.4% to the nearer bound, and not where temperature is crossed against the process corner's own passives (section Current over corners and crossings). At those points it holds only through the poly CD term of the res_generic_po card, whose sign is opposite to that of the res_high_po card (section Choice of the resistor). Without the term the spread is 1.991, past the bound. No row of the specification holds the crossings in CI, and the crossings run is run once outside it.
 - The start_up_current row measures MS2 alone, through a 0 V source from S to VSSB. Extracted devices are renumbered, so MS1 and MS4 can't be probed there, and their share (gate at VSSB) is held only in the sizer's operating points (under 0.08 nA at the locked corners and 0.55 nA at the crossings, the sum of all four).
 - The sizer's table prediction runs 3.7% to 6.6% above ngspice at every corner, which we put down to the pair's threshold at V_SB past the fitted range.
 - In the reference bench of the clean-clone CI run of 4f1107e, ngspice printed "Dynamic gmin stepping failed" 8 times at tt and 14 times at ss_cold, where an operating point of the supply sweep fell back to its next homotopy, and none at ff_hot. The same decks with reltol at 1e-5 and 1e-6 (run once outside CI) printed IREF and iref_supply_pct to the same ten digits at all three corners, so the row does not rest on the solver's tolerance there. No check counts these fall-backs in the reference's benches, as ``huesteer budget`` does for the DAC's linearity deck.

@@ -11,10 +11,10 @@ dac6_binary is the binary-weighted variant of the proof block. It holds the same
      - Function
    * - B[0] to B[5]
      - in
-     - B[k] steers the 2^k units of its group to IOUT when high
+     - B[k] steers the 2^k units of its group to IOUT when high. B[0] to B[5] are CMOS inputs of the block's own supply, low at VSS and high at VDD, since each unit's inverter runs on VDD. Logic on a lower supply must drive them through level shifters.
    * - IBN
      - inout
-     - 10 unit currents in, the VBN net (the remote bias's M_cs diode node)
+     - 26 unit currents (26 uA) in, one for each stack of the remote bias, the VBN net (the remote bias's M_cs diode node)
    * - IBC
      - inout
      - 2 unit currents in, the VBC net (the remote bias's cascode diode node)

@@ -14,7 +14,7 @@ dac6_segmented is the segmented variant of the proof block. The three MSBs are d
      - T[j] steers the 8 units of segment j to IOUT when high. T[j] must be high while code div 8 exceeds j.
    * - B[0] to B[2]
      - in
-     - B[k] steers the 2^k units of its group to IOUT when high (bit k of the code)
+     - B[k] steers the 2^k units of its group to IOUT when high (bit k of the code). T[0] to T[6] and B[0] to B[2] are CMOS inputs of the block's own supply, low at VSS and high at VDD, since each unit's inverter runs on VDD. Logic on a lower supply must drive them through level shifters.
    * - IBN
      - inout
      - 26 unit currents in, the VBN net (the remote bias's M_cs diode node)

@@ -11,10 +11,10 @@ dac6_unary holds 63 unit cells in a grid of 9 columns by 7 rows, one ring of dum
      - Function
    * - T[0] to T[62]
      - in
-     - T[k] steers the unit at place k of the switching order to IOUT when high
+     - T[k] steers the unit at place k of the switching order to IOUT when high. T[0] to T[62] are CMOS inputs of the block's own supply, low at VSS and high at VDD, since each unit's inverter runs on VDD. Logic on a lower supply must drive them through level shifters.
    * - IBN
      - inout
-     - 2 unit currents in, the VBN net (the remote bias's M_cs diode node)
+     - 26 unit currents (26 uA) in, one for each stack of the remote bias, the VBN net (the remote bias's M_cs diode node)
    * - IBC
      - inout
      - 2 unit currents in, the VBC net (the remote bias's cascode diode node)

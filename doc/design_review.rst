@@ -369,7 +369,7 @@ beta_reference replaces the benches' ideal IREF and is signed off as its own blo
      - At the crossings the resistor's corner and V_GS of MNA push the same way. With res_high_po IREF reached 5.541 uA (+38.5%) with the passives low at ss, -40 C, and 2.729 uA (-31.8%) with them high at ff, 125 C, a spread of 2.03 against the 1.86 that +-30% allows, and MPAC kept only 12 mV above its edge at the first (commit a261472).
      - medium
      - R1 is res_generic_po (commit 9d32fcd), whose card moves R with the transistors' process corner as well as with the passives. IREF spans 2.951 uA to 4.892 uA over the corners and crossings, 5.4% inside the nearer bound, and MPAC keeps 72 mV at ss_cold_passives_low. Case 49 covers what this rests on.
-     - signoff/crossings_reference.toml, run once outside CI, passed its iref row at every crossing (commit 9d32fcd); ``huesteer reference check-dac`` in ``make reference`` (full scale within 0.116% over IOUT at both extremes); the sizer's notes in build/beta_reference/sizing.md list a crossing past +-30% or a device under 50 mV
+     - signoff/crossings_reference.toml, run once outside CI, passed its iref row at each of its four crossings (commit 9d32fcd); ``huesteer reference check-dac`` in ``make reference`` (full scale within 0.116% over IOUT at both extremes); the sizer's notes in build/beta_reference/sizing.md list a crossing past +-30% or a device under 50 mV
    * - 49
      - The crossings margin of the res_generic_po cell comes wholly from one term of the kit's card, the poly CD, which narrows the body at ss (R +8.7%) and widens it at ff (R -7.4%). The res_high_po card moves its width the other way for the same CD, and without the term the spread is 1.991, past the 1.857 that +-30% allows. A resistor whose silicon follows the res_high_po sign would leave IREF outside the bound at the crossings.
      - medium
@@ -440,3 +440,8 @@ The cases below came up while the LEF generator was written and held against sig
      - low
      - ``huesteer.spice.workers`` takes the cores that the process may run on (its CPU affinity) unless HUESTEER_JOBS sets the count, and a HUESTEER_JOBS that is not a whole number of at least one is refused. signoff already runs as many decks as its affinity allows, but ``make signoff`` starts the four runs together, so on two cores eight decks still share them.
      - tests/test_spice_jobs.py (the affinity, a narrowed affinity, 1 and 3 from the environment, 0, -2, a word, an empty value and 1.5 refused)
+   * - 60
+     - T[k] or B[k] driven from logic on a lower supply leaves current on IOUTB and makes the unit inverters draw supply current.
+     - medium
+     - Datasheets and port tables give CMOS levels of VDD and call for level shifters.
+     - tests/test_datasheet.py (test_input_levels)

@@ -159,6 +159,20 @@ def test_checks_are_printed(copy):
         assert f"   {line}".rstrip() in text
 
 
+@pytest.mark.parametrize("block, names", [("dac6_unary", "T[0] to T[62]"), ("dac6_binary", "B[0] to B[5]"),
+                                          ("dac6_segmented", "T[0] to T[6] and B[0] to B[2]")])
+def test_input_levels(tmp_path, block, names):
+    text = render(copied(tmp_path, block))
+    assert f"{names} are CMOS inputs of the block's own supply, low at VSS and high at VDD" in text
+    assert "level shifters" in text.split("Operating conditions")[0]
+
+
+def test_block_without_digital_inputs(copy):
+    edit(copy / "signoff.toml", lambda text: re.sub(r'"T\[\d+\]",\s*', "", text))
+    with pytest.raises(write.DatasheetError, match=r"has no T\[k\] or B\[k\] input"):
+        render(copy)
+
+
 # REFERENCE
 
 def test_reference_sections(reference_copy):
@@ -186,6 +200,18 @@ def test_reference_row_of_no_table(reference_copy):
 def test_reference_ports_undescribed(reference_copy):
     edit(reference_copy / "signoff.toml", lambda text: text.replace('ports = "IREF VDD VSSB"', 'ports = "IREF VDD VSSB EN"'))
     with pytest.raises(write.DatasheetError, match="have no description"):
+        render(reference_copy)
+
+
+def test_reference_iref_scope(reference_copy):
+    text = render(reference_copy)
+    assert "2.8 to 5.2, at the three corners and the listed crossings only" in text
+    assert "The limit of the IREF row, 2.8 uA to 5.2 uA, holds at these three corners" in text
+
+
+def test_reference_iref_without_its_range(reference_copy):
+    edit(reference_copy / "signoff.toml", lambda text: text.replace("min = 2.8\n", "", 1))
+    with pytest.raises(write.DatasheetError, match="no iref row with a min, a max and a unit"):
         render(reference_copy)
 
 

@@ -30,9 +30,10 @@ COMMON = ("Every unit is a cascoded current source with a steering pair to IOUT 
           "thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5). The bias tree {tree} turns the reference "
           "current IREF into IBN and IBC, which feed the remote bias inside the array.")
 
+LEVELS = ". CMOS levels, low at VSS and high at VDD. Logic on a lower supply needs level shifters."
 PORTS = {  # name pattern: meaning
-    r"T\[(\d+)\]": "thermometer input {0}, high steers its units to IOUT",
-    r"B\[(\d+)\]": "binary input {0}, high steers its 2^{0} units to IOUT",
+    r"T\[(\d+)\]": "thermometer input {0}, high steers its units to IOUT" + LEVELS,
+    r"B\[(\d+)\]": "binary input {0}, high steers its 2^{0} units to IOUT" + LEVELS,
     r"IBN": "bias current from the tree into the remote bias, 26 unit currents",
     r"IBC": "cascode bias current from the tree into the remote bias, 2 unit currents",
     r"IOUT": "output, sinks the current of every selected unit",
@@ -81,6 +82,8 @@ NAMES = {  # sign-off row: parameter
 REFERENCE_ROWS = ["iref", "iref_supply", "start_up_current", "start_up_fast", "start_up_slow", "start_up_held",
                   "start_up_dip"]
 FULL_SCALE_ROWS = ["fs_supply", "fs_ground", "fs_compliance"]
+# Rows whose limit holds over fewer conditions than the datasheet's operating conditions: row, where it holds
+SCOPES = {"iref": "at the three corners and the listed crossings only"}
 ORDER = ["dnl", "inl", "dnl_nominal", "full_scale", "full_scale_spread", "fs_supply", "fs_ground", "fs_compliance",
          "settling", "bias_kick", "carry_glitch", "static_current", "unit_mismatch", "area",
          *REFERENCE_ROWS]
@@ -315,11 +318,30 @@ def ports(run):
                 continue
             way = DIRECTIONS.get(name) or ("output" if cell.endswith("_tree") and name in ("IBN", "IBC") else "input")
             if name in thermometer and len(thermometer) > 1:
-                shown, meaning = f"T[0] to T[{len(thermometer) - 1}]", "thermometer inputs, high steers the units to IOUT"
+                shown, meaning = (f"T[0] to T[{len(thermometer) - 1}]",
+                                  "thermometer inputs, high steers the units to IOUT" + LEVELS)
             else:
                 shown, meaning = name, port_meaning(name)
             rows.append([cell, f"``{shown}``", way, meaning])
     return list_table(["Cell", "Port", "Direction", "Description"], rows, [18, 20, 10, 52])
+
+
+def inputs(run):
+    """The block's digital inputs as a reader names them: 'T[0] to T[62]', 'T[0] to T[6] and B[0] to B[2]'."""
+    entry = next((entry for entry in run.config.get("cell", []) if entry.get("name") == run.block), None)
+    if entry is None:
+        raise DatasheetError(f"{run.folder / 'signoff.toml'}: no [[cell]] {run.block}")
+    names = entry["ports"].split() if isinstance(entry["ports"], str) else entry["ports"]
+    groups = []
+    for letter in ("T", "B"):
+        count = len([name for name in names if re.fullmatch(rf"{letter}\[\d+\]", name)])
+        if count == 1:
+            groups.append(f"{letter}[0]")
+        elif count:
+            groups.append(f"{letter}[0] to {letter}[{count - 1}]")
+    if not groups:
+        raise DatasheetError(f"{run.folder / 'signoff.toml'}: {run.block} has no T[k] or B[k] input")
+    return " and ".join(groups)
 
 
 def conditions(run):
@@ -333,7 +355,11 @@ def conditions(run):
     lines = list_table(["Condition", "Min", "Typ", "Max", "Unit"], rows)
     lines += [f"IREF is {figure(design['iref'] * 1e6)} uA, and one unit carries {figure(design['lsb_current'] * 1e6)} uA. "
               "The benches feed IREF from an ideal current source and hold the outputs at the typical voltage unless "
-              "they sweep it.", ""]
+              "they sweep it.", "",
+              f"{inputs(run)} are CMOS inputs of the block's own supply, low at VSS and high at VDD, because each "
+              "unit's inverter runs on VDD. Logic on a lower supply must drive them through level shifters. A high "
+              "level well below VDD can leave part of a unit's current on IOUTB, and it makes the unit inverters draw "
+              "supply current.", ""]
     corners = [[name, corner["process"], figure(corner["vdd"]), figure(corner["temp"])]
                for name, corner in run.corners.items()]
     lines += ["The characteristics are simulated at three corners of the kit's models:", ""]
@@ -351,7 +377,16 @@ def reference_conditions(run):
               "them. The characteristics are simulated at three corners of the kit's models:", ""]
     corners = [[name, corner["process"], corner.get("res", "typical"), figure(corner["vdd"]), figure(corner["temp"])]
                for name, corner in run.corners.items()]
-    return lines + list_table(["Corner", "Process", "Passives", "VDD (V)", "Temperature (°C)"], corners)
+    lines += list_table(["Corner", "Process", "Passives", "VDD (V)", "Temperature (°C)"], corners)
+    spec = run.specs.get("iref")
+    if spec is None or spec.get("min") is None or spec.get("max") is None or not spec.get("unit"):
+        raise DatasheetError(f"{run.folder}: no iref row with a min, a max and a unit")
+    low, high, unit = figure(spec["min"]), figure(spec["max"]), spec["unit"]
+    return lines + [f"The limit of the IREF row, {low} {unit} to {high} {unit}, holds at these "
+                    "three corners and at the four crossings that the design note Beta-multiplier reference lists "
+                    "(section Current over corners and crossings), not at every pairing of the conditions above. "
+                    "With the slow corner's high passives at 125 °C, or the fast corner's low passives at -40 °C, "
+                    "IREF leaves it, and full scale follows IREF.", ""]
 
 
 def characteristic_rows(run, cells):
@@ -386,8 +421,9 @@ def characteristic_rows(run, cells):
             ends.insert(0, (" (mean - 3 sigma)", 0))
         for suffix, end in ends:
             values = {corner: sorted(values)[end] if spread else values[0] for corner, values in found.items()}
+            scope = f", {SCOPES[name]}" if name in SCOPES else ""
             rows.append([parameter + suffix, figure(min(values.values())), figure(values["tt"]),
-                         figure(max(values.values())), unit, limit(spec)])
+                         figure(max(values.values())), unit, limit(spec) + scope])
     return rows
 
 
