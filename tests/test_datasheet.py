@@ -173,6 +173,13 @@ def test_block_without_digital_inputs(copy):
         render(copy)
 
 
+@pytest.mark.parametrize("cell", ["dac6_unary", "dac6_unary_tree"])
+def test_cell_missing_from_the_configuration(copy, cell):
+    edit(copy / "signoff.toml", lambda text: text.replace(f'name = "{cell}"\n', 'name = "renamed_cell"\n', 1))
+    with pytest.raises(write.DatasheetError, match=rf"no \[\[cell\]\] {cell}$"):
+        render(copy)
+
+
 # REFERENCE
 
 def test_reference_sections(reference_copy):

@@ -287,11 +287,16 @@ REFERENCE_PORTS = [["``IREF``", "output", "reference current into the tree's inp
                    ["``VSSB``", "ground", "ground of the reference and the tree, the only net that taps the substrate"]]
 
 
-def reference_ports(run):
-    entry = next((entry for entry in run.config.get("cell", []) if entry.get("name") == run.block), None)
+def cell_ports(run, cell):
+    """Port names of one [[cell]] entry of the run's sign-off configuration."""
+    entry = next((entry for entry in run.config.get("cell", []) if entry.get("name") == cell), None)
     if entry is None:
-        raise DatasheetError(f"{run.folder / 'signoff.toml'}: no [[cell]] {run.block}")
-    names = entry["ports"].split() if isinstance(entry["ports"], str) else entry["ports"]
+        raise DatasheetError(f"{run.folder / 'signoff.toml'}: no [[cell]] {cell}")
+    return entry["ports"].split() if isinstance(entry["ports"], str) else entry["ports"]
+
+
+def reference_ports(run):
+    names = cell_ports(run, run.block)
     if names != [row[0].strip("`") for row in REFERENCE_PORTS]:
         raise DatasheetError(f"{run.folder / 'signoff.toml'}: ports {names} of {run.block} have no description")
     return list_table(["Port", "Direction", "Description"], REFERENCE_PORTS, [14, 12, 74])
@@ -308,10 +313,7 @@ def port_meaning(port):
 def ports(run):
     rows = []
     for cell in (run.block, f"{run.block}_tree"):
-        entry = next((entry for entry in run.config.get("cell", []) if entry.get("name") == cell), None)
-        if entry is None:
-            raise DatasheetError(f"{run.folder / 'signoff.toml'}: no [[cell]] {cell}")
-        names = entry["ports"].split() if isinstance(entry["ports"], str) else entry["ports"]
+        names = cell_ports(run, cell)
         thermometer = [name for name in names if name.startswith("T[")]
         for name in names:
             if name in thermometer[1:]:
@@ -328,10 +330,7 @@ def ports(run):
 
 def inputs(run):
     """The block's digital inputs as a reader names them: 'T[0] to T[62]', 'T[0] to T[6] and B[0] to B[2]'."""
-    entry = next((entry for entry in run.config.get("cell", []) if entry.get("name") == run.block), None)
-    if entry is None:
-        raise DatasheetError(f"{run.folder / 'signoff.toml'}: no [[cell]] {run.block}")
-    names = entry["ports"].split() if isinstance(entry["ports"], str) else entry["ports"]
+    names = cell_ports(run, run.block)
     groups = []
     for letter in ("T", "B"):
         count = len([name for name in names if re.fullmatch(rf"{letter}\[\d+\]", name)])
