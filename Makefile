@@ -13,7 +13,7 @@ REFERENCE := beta_reference
 REFERENCE_SIZING := build/$(REFERENCE)/sizing.toml
 SIGNOFF_RUNS := $(SIGNED) $(if $(wildcard signoff/$(REFERENCE).toml),$(REFERENCE))
 
-.PHONY: all venv size $(SIGNED:%=study/%) schematic layout reference lef datasheet fit test pytest check-sigma signoff-study check-layout signoff pending clean
+.PHONY: all venv size $(SIGNED:%=study/%) schematic layout reference lef datasheet fit test pytest check-sigma signoff-study check-layout check-implants signoff pending clean
 
 all: schematic layout reference lef
 
@@ -68,7 +68,7 @@ datasheet: | $(PACKAGES)
 fit: | $(PACKAGES)
 	$(HUESTEER) fit --dc
 
-test: all pytest check-layout pending signoff signoff-study
+test: all pytest check-layout check-implants pending signoff signoff-study
 
 # TESTS
 # One worker a core, each test file on one worker so that its module fixtures are built once
@@ -110,6 +110,10 @@ endef
 
 check-layout: $(SIZINGS) | $(PACKAGES)
 	for block in $(BLOCKS); do $(HUESTEER) check-layout build/gds/$$block.gds --sizing build/$$block/sizing.toml || exit 1; done
+
+# The nsdm and psdm rules that the sign-off's KLayout deck leaves out, on every cell drawn
+check-implants: | $(PACKAGES)
+	$(HUESTEER) check-implants build/gds/*.gds
 
 # The blocks' runs start together, so that one block's single-threaded fault runs overlap another's benches.
 # Each run's output goes to its own log, printed when all have ended, with the CPU and wall seconds of the

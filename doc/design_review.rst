@@ -445,3 +445,8 @@ The cases below came up while the LEF generator was written and held against sig
      - medium
      - Datasheets and port tables give CMOS levels of VDD and call for level shifters.
      - tests/test_datasheet.py (test_input_levels)
+   * - 61
+     - The sign-off's DRC deck and Magic's rules leave out the enclosure of diffusion and tap by nsdm and psdm (n/psd.5a and 5b, 0.125 um), so a tap strip enclosed by 0.12 um on its inner side, in every unit, dummy and remote row, and a p+ strip of beta_reference whose implant ended flush with the tap passed sign-off.
+     - medium
+     - Every tap strip's implant runs 0.125 um past the tap on every free side. ``huesteer check-implants`` holds the n/psd rules that the deck leaves out on every cell, in ``make test``.
+     - tests/test_check_implants.py (each rule at and just past its value, butting edges, bad inputs), tests/test_faults.py (short_tap_implant), the layout tests of every cell, block size and the reference, and ``make check-implants`` in CI

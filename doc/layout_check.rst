@@ -150,3 +150,44 @@ At commit 0881d33 each patch was applied to a ``git archive`` copy, the copy was
      - both
      - the left side of the p+ ring's tap stops 0.5 um above the bottom side
      - p+ tap ring is open, gap at (2.835, 3.265; 3.265, 3.765) um
+
+Implant rules
+-------------
+
+The sign-off's KLayout deck holds the width and spacing of nsdm and psdm, but none of the other n/psd rules of the SKY130 periphery rules. Magic's full rules don't hold the enclosure either, since a tap strip enclosed by 0.12 um passed them. ``huesteer check-implants`` holds those rules on each GDS that it is given, over the whole hierarchy of its one top cell, and ``make test`` runs it on every file in build/gds after the layout check:
+
+.. code-block:: none
+
+   python3 -m huesteer check-implants build/gds/*.gds
+
+A diffusion or tap shape takes the type of the implant that overlaps it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 65 20
+
+   * - Rule
+     - Passes when
+     - Value
+   * - nsd.5a, psd.5a
+     - the implant encloses every diffusion shape under it, measured in the Euclidean metric. An edge that butts a tap is exempt
+     - 0.125 um
+   * - nsd.5b, psd.5b
+     - the same for tap, with edges that butt diffusion exempt
+     - 0.125 um
+   * - nsd.7, psd.7
+     - the implant keeps away from diffusion and tap under the other implant, butting edges aside
+     - 0.130 um
+   * - n/psd.8
+     - no diffusion or tap lies under both implants
+     -
+   * - n/psd.9
+     - every diffusion and tap lies under one of them
+     -
+   * - nsd.10a, psd.10b
+     - every nsdm polygon, and every psdm polygon, has at least the rule's area
+     - 0.265 um², 0.255 um²
+
+Rule n/psd.6 (the implant reaches a butting edge) has no part of its own. An implant that stops short of a butting edge leaves bare diffusion or tap, which n/psd.9 catches, and one that runs past it covers the other side too, which n/psd.8 catches. The exemptions of n/psd.9 (seal rings, die-edge diffusion rings, gated_npn and areaid.zer) don't occur in these cells. Each failing rule prints the cell, its count and the centres of its first three markers in um. A missing, unreadable or empty GDS, one with more than one top cell, and a call with no GDS fail.
+
+The tap strips of the unit, its dummy and the remote rows carry their implant 0.125 um past the tap's inner edge, 5 nm beyond the met1 rail. tests/faults/short_tap_implant.patch stops the implant at the rail, and tests/test_faults.py holds that check-implants then fails nsd.5b and psd.5b in dac6_unary_unit, dac6_unary_remote and dac6_unary, and passes the tree.

@@ -169,7 +169,7 @@ Layout
 
 ``huesteer layout`` draws every device with Magic's generator and places and wires them with klayout.db. dac6_unary_unit is 11.44 um by 9.50 um (108.68 um² in sign-off's figure). VSS and VDD run along the bottom and top edges in metal 1, VBN and VBC cross in metal 2, and IOUT and IOUTB run up and down in metal 3, so the unit tiles into rows and columns. The p+ tap under the VSS rail and the n-well strip under the VDD rail tie the wells inside the cell. Units stacked in rows must be mirrored in alternate rows, because the n-well of one row would sit too close to the p-tap of the next (Magic's rule for MV diffusion in n-well to p-tap spacing). The two fingers of M_cs are stacked in y, and each finger's lower gate bar lies on the upper bar of the finger below, so the gates join without a strap. A met1 riser on each side joins the sources and the drains, 0.14 um clear of the gate bars. The remote bias is drawn as a cell dac6_unary_remote_half, which holds its share of the stacks side by side with one half of the VBC diode above them. dac6_unary places two of them turned by 180 degrees about the array centre, and the signed-off cell dac6_unary_remote places the two side by side (27.86 um by 64.60 um for the proof block's 26 stacks, the size in its LEF abstract, which the rebuilt check of ``signoff run signoff/dac6_unary.toml`` in the clean-clone CI run of commit 4969e0b held equal to the build's).
 
-Both cells are clean in the kit's KLayout DRC deck and in Magic's full rules, match their xschem netlists in LVS, and go through extraction in ``signoff run signoff/dac6_unary.toml``.
+Both cells are clean in the kit's KLayout DRC deck and in Magic's full rules, match their xschem netlists in LVS, and go through extraction in ``signoff run signoff/dac6_unary.toml``. They also pass the implant rules that the deck leaves out (``huesteer check-implants``, design note Layout check, section Implant rules).
 
 Corner crossings
 ----------------

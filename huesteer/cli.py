@@ -48,6 +48,12 @@ def check_layout_command(args):
         raise SystemExit(1)
 
 
+def check_implants_command(args):
+    from huesteer import check_implants
+    if not check_implants.main([Path(path) for path in args.gds]):
+        raise SystemExit(1)
+
+
 def coupling_command(args):
     from huesteer import coupling
     coupling.main(Path(args.netlist))
@@ -138,6 +144,11 @@ def main(argv=None):
     check_gds.add_argument("gds", help="the block's GDS, such as build/gds/dac6_unary.gds")
     check_gds.add_argument("--sizing", default=DEFAULT_SIZING, help="sizing.toml, for the array's grouping")
     check_gds.set_defaults(handler=check_layout_command)
+
+    implants = commands.add_parser("check-implants", help="the nsdm and psdm rules that the sign-off's DRC deck "
+                                   "leaves out, on each GDS")
+    implants.add_argument("gds", nargs="*", help="GDS files, such as build/gds/*.gds")
+    implants.set_defaults(handler=check_implants_command)
 
     coupling = commands.add_parser("coupling", help="coupling capacitance from the switching nets to IBN and IBC")
     coupling.add_argument("netlist", help="an extraction of dac6_unary, such as "

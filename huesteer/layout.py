@@ -73,6 +73,7 @@ NWELL_OVER_P_DIFF = 330
 P_DIFF_TO_N_TAP = 370
 TAP_EDGE = 350
 TAP_HEIGHT = 430
+IMPLANT_OVER_TAP = 125  # nsdm or psdm past a tap strip's inner edge (n/psd.5b)
 LICON = 170
 LICON_PITCH = 340
 MCON = 170
@@ -344,7 +345,7 @@ def tap_strip(sheet, width, bottom, top, kind):
         implant, inset, tap = "psdm", 200, (bottom + TAP_EDGE, bottom + TAP_EDGE + TAP_HEIGHT)
     else:
         implant, inset, tap = "nsdm", 400, (top - TAP_EDGE - TAP_HEIGHT, top - TAP_EDGE)
-    sheet.box(implant, 0, bottom, width, top)
+    sheet.box(implant, 0, min(bottom, tap[0] - IMPLANT_OVER_TAP), width, max(top, tap[1] + IMPLANT_OVER_TAP))
     sheet.box("tap", inset, tap[0], width - inset, tap[1])
     sheet.box("li", inset, tap[0], width - inset, tap[1])
     middle = _middle(*tap)

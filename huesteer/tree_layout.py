@@ -102,7 +102,7 @@ def strip(sheet, kind, left, right, bottom):
     """A tap band across a ring, between two rows, that keeps every device within the latch-up distance of a tap."""
     implant = "psdm" if kind == "p" else "nsdm"
     top = bottom + RING
-    sheet.box(implant, left, bottom - RING_IMPLANT, right, top + RING_IMPLANT)
+    sheet.box(implant, left - RING_IMPLANT, bottom - RING_IMPLANT, right + RING_IMPLANT, top + RING_IMPLANT)
     for layer in ("tap", "li", "met1"):
         sheet.box(layer, left, bottom, right, top)
     middle = bottom + RING // 2

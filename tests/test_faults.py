@@ -13,7 +13,7 @@ FAULTS = ROOT / "tests" / "faults"
 SIZED = ROOT / "tests" / "cases" / "tree_sizing.toml"
 BINARY = ROOT / "tests" / "cases" / "sizing_binary.toml"
 PATCHES = ("gate_voltage_tree", "halved_unit", "lost_centroid", "lost_centroid_binary", "missing_dummy",
-           "missing_guard_ring", "start_up_removed")
+           "missing_guard_ring", "short_tap_implant", "start_up_removed")
 LAYOUT_FAULTS = {  # patch: what check-layout prints on it
     "lost_centroid": "code 3: on-set centroid is",
     "missing_dummy": "no unit or dummy at",
@@ -129,6 +129,18 @@ def test_unpatched_layout_passes_the_layout_check(tmp_path):
     build = tmp_path / "build"
     run([sys.executable, "-m", "huesteer", "layout", "--sizing", SIZED, "--output", build], ROOT)
     run([sys.executable, "-m", "huesteer", "check-layout", build / "gds" / "dac6_unary.gds", "--sizing", SIZED], ROOT)
+    run([sys.executable, "-m", "huesteer", "check-implants", *sorted((build / "gds").glob("*.gds"))], ROOT)
+
+
+def test_short_tap_implant_is_caught_by_the_implant_check(tmp_path):
+    build = plant("short_tap_implant", tmp_path)
+    result = subprocess.run([sys.executable, "-m", "huesteer", "check-implants", *sorted((build / "gds").glob("*.gds"))],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 1, result.stdout + result.stderr
+    for failure in ("dac6_unary_unit/nsd.5b: FAIL", "dac6_unary_unit/psd.5b: FAIL", "dac6_unary_remote/psd.5b: FAIL",
+                    "dac6_unary/nsd.5b: FAIL", "dac6_unary/psd.5b: FAIL"):
+        assert failure in result.stdout, result.stdout
+    assert "dac6_unary_tree/" not in result.stdout
 
 
 def check_binary(folder, build):

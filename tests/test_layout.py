@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 import tomli_w
 
-from huesteer import InputError, array, layout
+from huesteer import InputError, array, check_implants, layout
 
 CASES = Path(__file__).parent / "cases"
 PORTS = {
@@ -44,6 +44,11 @@ def test_every_port_is_labelled_on_its_metal(built, cell):
             found[shape.text.string] = on_metal
     assert sorted(found) == sorted(PORTS[cell])
     assert all(found.values()), found
+
+
+@pytest.mark.parametrize("cell", ["dac6_unary_unit", "dac6_unary_remote", "dac6_unary"])
+def test_cell_passes_the_implant_rules(built, cell):
+    assert check_implants.judge(built / "gds" / f"{cell}.gds") == []
 
 
 def test_devices_drawn_once(built):

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from huesteer import InputError, reference
+from huesteer import InputError, check_implants, reference
 from huesteer.models import Models
 from huesteer.reference_layout import segment_length
 from huesteer.layout import LayoutError
@@ -309,6 +309,7 @@ def test_layout_labels_the_ports_and_the_held_nets(tmp_path):
     assert {"IREF", "VDD", "VSSB", "VGA", "VGN", "VGP", "VCP", "RS", "S"} <= texts
     children = {layout.cell(instance.cell_index).name for instance in top.each_inst()}
     assert any(name.startswith("res_generic_po_l") for name in children)
+    assert check_implants.judge(tmp_path / "build" / "gds" / "beta_reference.gds") == []
 
 
 def test_schematic_without_start_up_drops_its_four_devices(tmp_path):

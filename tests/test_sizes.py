@@ -141,6 +141,7 @@ def test_size_draws_and_passes_the_layout_check(sized, tmp_path, capsys, bits, a
     assert "huesteer check-layout: PASS" in out, out
     assert f"{2 ** bits - 1} units from their" in out
     assert f"{plan.devices['cs'].fingers * plan.copies} M_cs fingers on IBN" in out
+    assert cli.main(["check-implants", str(path)]) == 0
 
     cs, prediction = plan.devices["cs"], plan.prediction
     results[bits, architecture] = {

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from huesteer import InputError, design, schematic, size, spice, tree, tree_layout
+from huesteer import InputError, check_implants, design, schematic, size, spice, tree, tree_layout
 from huesteer.models import Models
 from huesteer.spice import Device
 
@@ -447,6 +447,13 @@ def drawn(tmp_path_factory):
 def region(source, layer, datatype):
     index = source.find_layer(layer, datatype)
     return db.Region(source.top_cells()[0].begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+
+@pytest.mark.parametrize("case", sorted(DRAWINGS))
+def test_tree_passes_the_implant_rules(drawn, case, tmp_path):
+    path = tmp_path / "tree.gds"
+    drawn[case].write(str(path))
+    assert check_implants.judge(path) == []
 
 
 @pytest.mark.parametrize("case", sorted(DRAWINGS))

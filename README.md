@@ -28,6 +28,7 @@ make test                     # the tests, the open items and the sign-off runs 
 | `huesteer check-sigma [--report R] [--folder F]` | predicted unit sigma against our own Monte Carlo at tt, sign-off's unit_mismatch figure, the unit sigma pooled over sign-off's linearity samples at every corner (code steps of a unary block, input groups of a grouped one), and sign-off's DNL and INL statistic against the prediction |
 | `huesteer check-spread [--monte-carlo CORNER [--pick]]` | predicted full-scale sigma against code 63 of sign-off's linearity samples, or against our own Monte Carlo of the tree |
 | `huesteer check-layout build/gds/NAME.gds --sizing S` | common centroid of the odd codes (unary) or each input's unit count and group centroid, dummies, shields and guard rings, from the layout's connectivity |
+| `huesteer check-implants GDS...` | the nsdm and psdm rules of the SKY130 periphery rules that the sign-off's DRC deck leaves out (n/psd.5a, 5b, 7, 8, 9, 10a and 10b), on each cell's whole hierarchy; `make check-implants` runs it on build/gds/*.gds |
 | `huesteer coupling NETLIST` | coupling capacitance from the T[k] and *_tb nets to IBN and IBC in an extracted netlist |
 | `huesteer step-check FOLDER [--figures F]` | one sign-off settling run again at half its time step, every figure (or those named in F) within 5% |
 | `huesteer budget build/signoff/dac6_unary` | ngspice runs of one sign-off run, and the worst Newton iteration count of a linearity code (limit 25, no gmin stepping) |
@@ -36,7 +37,7 @@ make test                     # the tests, the open items and the sign-off runs 
 
 ## Tools
 
-The project needs ngspice, Magic, xschem, KLayout, Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later with its venv module, access to PyPI for the packages in pyproject.toml, GNU time (/usr/bin/time) and `signoff`, the sign-off command installed on the machine. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the specification's corners and holds each figure against the locked limits in signoff/NAME.limits.toml. `make signoff` starts the runs of every block together. The project's own ngspice runs (sizer, tests, own checks) take as many decks at a time as the cores that the process may use, which a runner's cpuset or taskset narrows; `HUESTEER_JOBS=N` sets another count. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which `make test` prints.
+The project needs ngspice, Magic, xschem, KLayout, Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later with its venv module, access to PyPI for the packages in pyproject.toml, GNU time (/usr/bin/time) and `signoff`, the sign-off command installed on the machine. `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the specification's corners and holds each figure against the locked limits in signoff/NAME.limits.toml. `make signoff` starts the runs of every block together. The project's own ngspice runs (sizer, tests, own checks) take as many decks at a time as the cores that the process may use, which a runner's cpuset or taskset narrows; `HUESTEER_JOBS=N` sets another count. The sign-off's KLayout deck holds the width and spacing of nsdm and psdm but not their enclosure of diffusion and tap, so `make test` runs `huesteer check-implants` on every cell as well. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which `make test` prints.
 
 ## Layout of the repository
 
