@@ -190,4 +190,6 @@ A diffusion or tap shape takes the type of the implant that overlaps it.
 
 Rule n/psd.6 (the implant reaches a butting edge) has no part of its own. An implant that stops short of a butting edge leaves bare diffusion or tap, which n/psd.9 catches, and one that runs past it covers the other side too, which n/psd.8 catches. The exemptions of n/psd.9 (seal rings, die-edge diffusion rings, gated_npn and areaid.zer) don't occur in these cells. Each failing rule prints the cell, its count and the centres of its first three markers in um. A missing, unreadable or empty GDS, one with more than one top cell, and a call with no GDS fail.
 
+The kit's older KLayout deck (sky130A.lydrc, run from a copy outside the project with its FEOL group switched on) merges nsdm and psdm before it measures the enclosure. On dac6_unary_unit it reports the same two taps as check-implants on the build of commit 1dbb20e (its n/psdm.5b) and nothing on the build of commit e02771b. It doesn't flag an implant that ends flush with a tap, as a p+ strip of beta_reference did at 1dbb20e, and check-implants does (tests/test_check_implants.py).
+
 The tap strips of the unit, its dummy and the remote rows carry their implant 0.125 um past the tap's inner edge, 5 nm beyond the met1 rail. tests/faults/short_tap_implant.patch stops the implant at the rail, and tests/test_faults.py holds that check-implants then fails nsd.5b and psd.5b in dac6_unary_unit, dac6_unary_remote and dac6_unary, and passes the tree.

@@ -44,6 +44,11 @@ def test_enclosure_limit(tmp_path, layer, implant, rule, side):
     assert failed(tmp_path, [(layer, *box), (implant, *implant_box)]) == [f"case/{rule}"]
 
 
+@pytest.mark.parametrize("implant, rule", [("nsdm", "nsd.5b"), ("psdm", "psd.5b")])
+def test_implant_flush_with_the_end_of_a_tap(tmp_path, implant, rule):
+    assert failed(tmp_path, [("tap", 0, 0, 3000, 430), (implant, 0, -125, 3125, 555)]) == [f"case/{rule}"]
+
+
 def test_diffusion_past_its_implant(tmp_path):
     assert failed(tmp_path, [("diff", 0, 0, 1000, 500), ("nsdm", -125, -125, 800, 625)]) == ["case/nsd.5a",
                                                                                            "case/n/psd.9"]
@@ -58,6 +63,12 @@ def test_butting_edge_needs_no_enclosure(tmp_path):
     shapes[2] = ("nsdm", -125, -125, 1000, 625)
     shapes[3] = ("psdm", 1000, -125, 1420, 625)
     assert failed(tmp_path, shapes) == ["case/psd.5b"]
+
+
+def test_implant_off_a_butting_edge(tmp_path):
+    tap = [("diff", 0, 0, 1000, 500), ("tap", 1000, 0, 1300, 500), ("psdm", 1000, -125, 1425, 625)]
+    assert failed(tmp_path, tap + [("nsdm", -125, -125, 1005, 625)]) == ["case/nsd.5b", "case/n/psd.8"]
+    assert failed(tmp_path, tap + [("nsdm", -125, -125, 995, 625)]) == ["case/nsd.5a", "case/psd.7", "case/n/psd.9"]
 
 
 # SPACING TO THE OTHER IMPLANT'S DIFFUSION
