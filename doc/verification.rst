@@ -520,6 +520,16 @@ With dac6_binary and dac6_segmented, ``make test`` signs off three DAC blocks, a
      - 1159 passed, 1 expected failure, 602 s
      - 1,312, 1,313, 1,344 and 385 s, all SIGNOFF PASS, wall 796 to 2,181 s
      - green, 3,398 s
+   * - e02771b, 8
+     - all three and beta_reference, with LEF views and datasheets
+     - 1225 passed, 1 expected failure, 352 s
+     - 2,025, 2,016, 2,054 and 641 s, all SIGNOFF PASS, wall 551 to 870 s
+     - green, 1,749 s
+   * - c3c84d9, 2, short single-core runs on the other cores
+     - all three and beta_reference, with LEF views and datasheets
+     - 1228 passed, 1 expected failure, 935 s
+     - 2,125, 2,136, 2,176 and 626 s, all SIGNOFF PASS, wall 1,284 to 3,542 s
+     - green, 5,444 s, past the 60 minutes
 
 In the green run of 9d8a775, ``make`` took about 4 minutes (the three sizings one after the other, each running its ngspice decks on both cores), pytest 8 minutes, the three sign-off runs 31 minutes side by side, and the studies of the three blocks 2.5 minutes side by side. Sizing the three blocks side by side with ``make -j`` did not help (about 3.5 minutes for two blocks at commit 3ebf44c against 3 minutes one after the other), so .ci/run sizes them in turn. Every sign-off run held 120 ngspice runs, and the worst linearity code took 16 Newton iterations (dac6_unary at ss_cold, code 1, and dac6_segmented at ff_hot, sample 16, code 8) and 19 for dac6_binary (ff_hot, sample 16, code 32).
 
@@ -528,5 +538,7 @@ The settling decks were the largest saving. With trtol=0.01 and a 1 ns largest s
 With beta_reference and the LEF views the two-core run of 81e61d4 took 3,059 s, 9 minutes inside the budget. Each fault of a DAC block then rebuilt the reference and its LEF in its copy as well (``make all BLOCKS=NAME``), about 30 s of a fault build on six cores. Since the commit after a39a694 the specification faults of a DAC block remake only that block's schematic and layout (``make schematic layout BLOCKS=NAME``), which are all that the patched code changes and all that the faulted row's bench reads; ``huesteer reference check-dac`` alone took 24 s of CPU a build. With these builds, ``signoff run --only faults`` of each DAC block (the seeded decks, on the build of 6c6e11f, six cores) caught gate_voltage_tree with fs_ground at 6.24%, 7.02% and 6.40% (unary, binary, segmented, at ss_cold) and halved_unit with dnl_nominal at 0.494 LSB in every block, each fault's build taking 4 s. That run was stopped in the clean copy's full specification run, which ``--only faults`` adds and a whole sign-off run has already done. The two-core run of 81e61d4 shared the machine with a two-core and a six-core run for most of its time.
 
 The two-core run of 6c6e11f took 4,723 s, 19 minutes more than the earlier runs of nearly the same design, with only short single-core work on the other six cores. Its ``make`` took 6 minutes, pytest 11 and the four sign-off runs 57 side by side, and each DAC block's sign-off took about 2,050 s of CPU where the run of 6035587 had taken about 1,220 s. Run alone on one core, the compliance deck of dac6_binary took 77 s at tt, every one of its 35 points falling back to gmin stepping, and the supply deck 18 s. Eight copies of a linearity deck on two cores took 9.2 s to 9.7 s of CPU each against 7.1 s to 7.4 s for two copies, so the eight decks that the four sign-off runs keep on two cores cost about 30% more CPU than the same decks run two at a time. Seeding the tree's nodesets in the supply, ground and compliance decks (design review, row 58) brought the next run, of a39a694, to 3,398 s: ``make`` 5 minutes, pytest 10, the sign-off runs 36 (spec about 33 minutes and the faults 3 to 4 of each DAC block) and the studies 4. The same commit saves only the vectors that the sizer's scan of the tree's diodes reads, which took its deck from 39 s to 26 s alone and left the sizings of all three blocks the same to every byte. How much of the 19 minutes came from the machine rather than the decks is not known: the decks of 6035587 had the same gmin stepping, and no run of that commit was repeated on this machine.
+
+The runs of e02771b and c3c84d9 took about 60% more CPU than the runs above for the same decks. The layouts of e02771b differ from those of 1dbb20e only in nsdm and psdm, and ``signoff run signoff/dac6_binary.toml --only pex`` on the layouts of 1dbb20e gave the same four extracted netlists to the byte as the run of e02771b. The time goes into setting the circuit up. Alone on one core of the machine of those runs, the compliance deck of dac6_binary at tt from the run of e02771b took 41.8 s, of which ngspice counted 1.1 s as analysis, because it sets the extracted block and tree up twice (once for its seed operating point and again after its reset). One operating point of the same circuit took 22.5 s, 2.3 s of it analysis. The clean-clone run of 1dbb20e on eight cores, made earlier the same day, was green in 911 s.
 
 The unary deck's trtol moved its kick figures: at tt kick_vbc_mv came to 113.7 mV against 108.9 mV at the default trtol (bias_kick row), and settle_ns to 19.56 ns against 19.57 ns. In the run of 9d8a775 step-check moved no unary figure by more than 0.26% at half the step.
