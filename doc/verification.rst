@@ -539,6 +539,6 @@ With beta_reference and the LEF views the two-core run of 81e61d4 took 3,059 s, 
 
 The two-core run of 6c6e11f took 4,723 s, 19 minutes more than the earlier runs of nearly the same design, with only short single-core work on the other six cores. Its ``make`` took 6 minutes, pytest 11 and the four sign-off runs 57 side by side, and each DAC block's sign-off took about 2,050 s of CPU where the run of 6035587 had taken about 1,220 s. Run alone on one core, the compliance deck of dac6_binary took 77 s at tt, every one of its 35 points falling back to gmin stepping, and the supply deck 18 s. Eight copies of a linearity deck on two cores took 9.2 s to 9.7 s of CPU each against 7.1 s to 7.4 s for two copies, so the eight decks that the four sign-off runs keep on two cores cost about 30% more CPU than the same decks run two at a time. Seeding the tree's nodesets in the supply, ground and compliance decks (design review, row 58) brought the next run, of a39a694, to 3,398 s: ``make`` 5 minutes, pytest 10, the sign-off runs 36 (spec about 33 minutes and the faults 3 to 4 of each DAC block) and the studies 4. The same commit saves only the vectors that the sizer's scan of the tree's diodes reads, which took its deck from 39 s to 26 s alone and left the sizings of all three blocks the same to every byte. How much of the 19 minutes came from the machine rather than the decks is not known: the decks of 6035587 had the same gmin stepping, and no run of that commit was repeated on this machine.
 
-The runs of e02771b and c3c84d9 took about 60% more CPU than the runs above for the same decks. The layouts of e02771b differ from those of 1dbb20e only in nsdm and psdm, and ``signoff run signoff/dac6_binary.toml --only pex`` on the layouts of 1dbb20e gave the same four extracted netlists to the byte as the run of e02771b. The time goes into setting the circuit up. Alone on one core of the machine of those runs, the compliance deck of dac6_binary at tt from the run of e02771b took 41.8 s, of which ngspice counted 1.1 s as analysis, because it sets the extracted block and tree up twice (once for its seed operating point and again after its reset). One operating point of the same circuit took 22.5 s, 2.3 s of it analysis. The clean-clone run of 1dbb20e on eight cores, made earlier the same day, was green in 911 s.
+The runs of e02771b and c3c84d9 took about 60% more CPU than the runs above for the same decks. The layouts of e02771b differ from those of 1dbb20e only in nsdm and psdm, and ``signoff run signoff/dac6_binary.toml --only pex`` on the layouts of 1dbb20e gave the same four extracted netlists to the byte as the run of e02771b. Most of a deck's time goes into setting the circuit up. Alone on one core of the machine of those runs, the compliance deck of dac6_binary at tt from the run of e02771b took 41.8 s, of which ngspice counted 1.1 s as analysis, because it sets the extracted block and tree up twice (once for its seed operating point and again after its reset). One operating point of the same circuit took 22.5 s, 2.3 s of it analysis. The clean-clone run of 1dbb20e on eight cores, made earlier the same day, was green in 911 s.
 
 The unary deck's trtol moved its kick figures: at tt kick_vbc_mv came to 113.7 mV against 108.9 mV at the default trtol (bias_kick row), and settle_ns to 19.56 ns against 19.57 ns. In the run of 9d8a775 step-check moved no unary figure by more than 0.26% at half the step.

@@ -46,7 +46,7 @@ def off_butting(pairs, butting):
 
 
 def judge_shapes(shapes):
-    """Rule name, text and markers for every failing rule of the n/psd group that signoff's deck does not hold."""
+    """Name, text and markers of each n/psd rule that signoff's deck leaves out, with no markers where it passes."""
     diff, tap = shapes["diff"], shapes["tap"]
     difftap = (diff + tap).merged()
     butting = diff.edges() & tap.edges()
